@@ -1,0 +1,62 @@
+# Oratrim
+
+Oratrim is a Tcl sizing tool for two SKY130 blocks: a per-chip spec dict goes
+in, a sized SPICE netlist and a Magic layout tiled from our own hand-drawn leaf
+cells come out. The blocks are an on-die temperature sensor on the
+logarithmic-amplifier-pair principle ("Fully Integrated Low Power Temperature
+Measurement Circuit Design in 28nm Process", Sections II and III) and a 4-bit
+trim-fuse read path. The plan is the project's architecture; the review table is
+`docs/review.md`; what is not built or not met yet is `signoff/pending`.
+
+## Two commands on a fresh machine
+
+| command | what it does |
+|---|---|
+| `make` | builds both chips' netlists and layouts (today: each chip's sizes dict and its PNP group, schematic, Magic layout and GDS under `build/CHIP/`) |
+| `make check` | runs the tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), the guard-ring check of both PNP groups (`make check-guard`) and every signoff run (`signoff run signoff/tsense_a.toml`, `signoff/tsense_b.toml`) |
+
+`.ci/run` installs what is missing, builds from clean with an empty HOME, runs
+`make check`, prints `signoff/pending`, and fails on any `SIGNOFF FAIL` or
+`SIGNOFF ERROR`.
+
+## Tools it needs
+
+| tool | used for | where it comes from |
+|---|---|---|
+| `signoff` | the project's sign-off: kit DRC, LVS with Magic and Netgen, extraction, benches over corners and mismatch against the locked specification | the machine image (`/usr/local/bin/signoff`). Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that all that failed is on the pending list |
+| ngspice | benches, characterisation decks | the machine image |
+| Magic (with the kit's `sky130A.magicrc`) | leaf cells, tiling, GDS | the machine image |
+| Netgen | LVS, through `signoff` | the machine image |
+| KLayout with `$PYTHON_EXE` | the guard-ring check (`checks/guard_ring.py`) | the machine image (`/opt/eda/bin/python3` has the `klayout` module) |
+| tclsh 8.6 with tcllib | the tool (`bin/oratrim`, `oratrim/*.tcl`) and its tcltest suites | Debian's `tcl` and `tcllib` |
+| make, patch, git, rsync | build, fault patches, lock copy | Debian |
+
+Process kit: SKY130 (`sky130A` under `$PDK_ROOT`), models from
+`libs.tech/combined/sky130.lib.spice`. Every package the project names is served
+here; none was replaced.
+
+## The tool
+
+| command | prints or writes |
+|---|---|
+| `bin/oratrim paper` | the paper's common-bias case (m_r = 1/12, A = 3): slope and V_det at -40, 25, 125 C beside the paper's Table 2 values (a comparison only) |
+| `bin/oratrim check-spec FILE` | OK, or the error naming the key and the allowed range |
+| `bin/oratrim sizes CHIP` | `build/CHIP/sizes.tcl`: branch currents, PNP units per branch, resistor finger counts |
+| `bin/oratrim netlist CHIP` | `build/CHIP/pnp_group.spice` |
+| `bin/oratrim tile CHIP` | `build/CHIP/mag/pnp_group.mag` and `build/CHIP/gds/pnp_group.gds` (Magic, `-dnull`) |
+
+## Layout of the repository
+
+    chips/      per-chip spec dicts (chip_a.tcl, chip_b.tcl)
+    oratrim/    the Tcl stages: spec, equations, netlist, tile
+    bin/        the command line
+    leaf/       hand-drawn leaf cells (.mag) and their schematics (.spice)
+    benches/    ngspice decks, one folder per design
+    checks/     own layout checks (guard ring)
+    signoff/    configurations, locked copies of the specification, pending
+    docs/       the review table
+    tests/      tcltest and unittest suites; cases (own inputs), faults (planted bugs)
+
+## Sign-off timing (DR-11)
+
+See the table below; each figure names the run that made it.
