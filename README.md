@@ -59,4 +59,21 @@ here; none was replaced.
 
 ## Sign-off timing (DR-11)
 
-See the table below; each figure names the run that made it.
+| run | cores | wall time | date, commit |
+|---|---|---|---|
+| `taskset -c 0,1 signoff run signoff/tsense_a.toml` | 2 | 14.4 s, 13.4 s (two runs) | 2026-12-24, 15a2a08 |
+| `signoff run signoff/tsense_a.toml` | 8 | 10.3 s, 9.1 s (two runs) | 2026-12-24, 15a2a08 |
+| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 43.7 s | 2026-12-24, 15a2a08 |
+
+Times from `/usr/bin/time` around each command. Today a run holds the leaves,
+the PNP groups and the core bench (five corners, 40 mismatch samples) and the
+no_guard_ring fault; the budget of architecture section 8 is 15 minutes a run on
+2 cores.
+
+## Open items
+
+`signoff/pending` lists every row, cell, fault and view not built or not met
+yet; CI prints it. Rows whose reason starts with `tool:` are places where
+`signoff` itself can't serve the design; each names the own check that stands
+in. The review table (`docs/review.md`) gives each finding of the design
+reviews with the test or run that covers it.
