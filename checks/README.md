@@ -68,8 +68,8 @@ one piece with 6 holes, one per column of 4 units; with the ring's left side
 deleted the first rail still closes the first column's loop. The check reads
 this correctly (each PNP is still inside a closed p+ tap loop tied to VSS);
 the test's premise, that every ring side is needed, does not hold for this
-layout. The test stays in as a known miss until the lead decides whether the
-unit's strip or the test changes.
+layout. The test stays in as a listed miss (`tests/misses`); it is never
+swapped for one that passes.
 
 In the first run, before the group was tiled, the real-layout tests failed
 with "layout not built"; they never skip.
