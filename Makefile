@@ -1,5 +1,6 @@
 # Oratrim: both chips' netlists and layouts (today the PNP groups), tests and sign-off.
-# `make` builds; `make check` runs the tests and every signoff run.
+# `make` builds each chip's PNP group, resistor array and sensing core;
+# `make check` runs the tests and every signoff run.
 
 CHIPS   := chip_a chip_b
 PYTHON  ?= $(or $(PYTHON_EXE),python3)
@@ -7,25 +8,32 @@ ORATRIM := bin/oratrim
 LEAVES  := $(wildcard leaf/*.mag)
 SRC     := $(wildcard oratrim/*.tcl)
 
-GROUPS  := $(foreach c,$(CHIPS),build/$(c)/pnp_group.spice build/$(c)/mag/pnp_group.mag)
+CELLS   := pnp_group res_array core
+GROUPS  := $(foreach c,$(CHIPS),$(foreach n,$(CELLS),build/$(c)/$(n).spice build/$(c)/mag/$(n).mag))
 
-.PHONY: all check test check-guard signoff signoff-a signoff-b clean
+.PHONY: all char check test check-guard check-predict signoff signoff-a signoff-b clean
 all: $(GROUPS)
 
 # Keep every built view (sizes dicts included) between runs.
 .SECONDARY:
 
 # Sizes dict of one chip, from its spec dict (oratrim::equations).
-build/%/sizes.tcl: chips/%.tcl $(SRC)
+build/%/sizes.tcl: chips/%.tcl char/%_pnp_excess.csv $(SRC)
 	$(ORATRIM) sizes $*
 
-# Schematic of the PNP group (oratrim::netlist).
-build/%/pnp_group.spice: build/%/sizes.tcl $(SRC)
+# Schematics of the PNP group, resistor array and core (oratrim::netlist).
+build/%/pnp_group.spice build/%/res_array.spice build/%/core.spice: build/%/sizes.tcl $(SRC)
 	$(ORATRIM) netlist $*
 
-# Layout and GDS of the PNP group, tiled from the leaves in Magic (oratrim::tile).
-build/%/mag/pnp_group.mag build/%/gds/pnp_group.gds: build/%/sizes.tcl $(SRC) $(LEAVES)
+# Layouts and GDS of the same cells, tiled from the leaves in Magic (oratrim::tile).
+build/%/mag/pnp_group.mag build/%/mag/res_array.mag build/%/mag/core.mag \
+build/%/gds/pnp_group.gds build/%/gds/res_array.gds build/%/gds/core.gds: build/%/sizes.tcl $(SRC) $(LEAVES)
 	$(ORATRIM) tile $*
+
+# PNP excess tables (committed): the drawn PNP pair swept in ngspice (oratrim::char).
+# Run after a change to the PNP group; the sizes read these tables.
+char: $(foreach c,$(CHIPS),build/$(c)/mag/pnp_group.mag)
+	@for c in $(CHIPS); do $(ORATRIM) char $$c || exit 1; done
 
 # Tests: tcltest suites and the own checks' unit tests; last line "N passed, N failed".
 test: all
@@ -45,7 +53,12 @@ signoff-b: all
 
 signoff: signoff-a signoff-b
 
-check: test check-guard signoff
+# Predicted delta V_EB at 25 C against the extracted core's in the last signoff runs.
+check-predict:
+	tclsh checks/predict_vs_extracted.tcl chip_a build/signoff/tsense_a/spec/core/tt/run.log
+	tclsh checks/predict_vs_extracted.tcl chip_b build/signoff/tsense_b/spec/core/tt/run.log
+
+check: test check-guard signoff check-predict
 
 clean:
 	rm -rf build

@@ -2,8 +2,9 @@
 # "Fully Integrated Low Power Temperature Measurement Circuit Design in 28nm
 # Process" (Section II, Eqs. 1, 2, 3, 6, 7; Section III, Eqs. 8, 9, 10), the
 # gain decode of the trim code, and the branch sizing of a chip from its spec
-# dict. Inside the equations: V, A, ohm, K. In the sizes dict: the unit that
-# each key names.
+# dict and its PNP excess table (finger counts by oratrim::size, the table read
+# by oratrim::char). Inside the equations: V, A, ohm, K. In the sizes dict: the
+# unit that each key names.
 
 namespace eval oratrim::equations {}
 namespace eval oratrim::cli {}
@@ -85,27 +86,15 @@ proc oratrim::equations::decode_gain {spec g} {
     return $gain
 }
 
-# Returns the fixed choices of the branch sizing as a dict (unit in each key name).
+# Returns the fixed choices of the branch sizing as a dict (unit in each key name): the low-branch
+# target current that sets the PNP units, the current per unit, and the res_xhigh_po unit finger.
 proc oratrim::equations::sizing_rules {} {
     return {
         i1_target_uA         0.15
-        i1_max_uA            0.25
         pnp_unit_density_uA  0.04
-        r_unit_w_um          0.35
+        r_unit_w_um          0.69
         r_unit_l_um          35.0
-        r_sheet_ohm_per_sq   2000.0
     }
-}
-
-# Returns the number of parallel R_2 strings, round(1/m_r); an m_r whose 1/m_r is not whole is an error.
-proc oratrim::equations::parallel_strings {m_r} {
-    set inverse [expr {1.0 / $m_r}]
-    set whole [expr {round($inverse)}]
-    if {abs($inverse - $whole) > 1e-6} {
-        error [format "m_r = %s: 1/m_r = %.9g is not within 1e-6 of a whole number;\
-            the common-bias finger scheme needs a whole number of parallel R_2 strings" $m_r $inverse]
-    }
-    return $whole
 }
 
 # Returns count unchanged; a count below 1 is an error naming it.
@@ -130,22 +119,22 @@ proc oratrim::equations::pnp_units_per_branch {i1_uA} {
         [expr {2 * int(ceil($i1_uA / (2 * $density) - 1e-9))}] "n = 2 ceil(I_1 / (2 x $density uA))"]
 }
 
-# Returns I_1 in uA at vdd_V max through the drawn R_1; above i1_max_uA it is an error.
-proc oratrim::equations::i1_at_vdd_max_uA {spec r1_ohm} {
-    set vdd_max [lindex [dict get $spec vdd_V] 2]
-    set i1_max [expr {[dict get $spec vtop_ratio] * $vdd_max / $r1_ohm * 1e6}]
-    set bound [dict get [sizing_rules] i1_max_uA]
-    if {$i1_max > $bound + 1e-9} {
-        error [format "vdd_V max = %s V: I_1 there is %.5g uA through R_1 = %.6g ohm,\
-            over the %s uA bound of the low branch (allowed: vtop_ratio * vdd_V max / R_1 <= %s uA)" \
-            $vdd_max $i1_max $r1_ohm $bound $bound]
+# Returns table unchanged when it was swept at I_2/I_1 = 1/m_r of spec; otherwise an error naming it.
+proc oratrim::equations::require_table_ratio {spec table} {
+    set inv_mr [expr {1.0 / [dict get $spec m_r]}]
+    if {abs([dict get $table inv_mr] / $inv_mr - 1.0) > 1e-6} {
+        error [format "%s: swept at I_2/I_1 = %.6g, but m_r = %s gives 1/m_r = %.6g; run bin/oratrim char %s" \
+            [dict get $table file] [dict get $table inv_mr] [dict get $spec m_r] $inv_mr [dict get $spec chip]]
     }
-    return $i1_max
+    return $table
 }
 
-# Returns the sizes dict of the shared interface (units in key names) derived from a spec dict.
-proc oratrim::equations::sizes {spec} {
+# Returns the sizes dict of the shared interface (units in key names) from a spec dict and its
+# char table (oratrim::char::read); without a table, the chip's committed char/CHIP_pnp_excess.csv.
+proc oratrim::equations::sizes {spec {table ""}} {
     oratrim::spec::check $spec
+    if {$table eq ""} { set table [oratrim::char::table_of_spec $spec] }
+    require_table_ratio $spec $table
     set rules [sizing_rules]
     set m_r [dict get $spec m_r]
     set gain [dict get $spec default_gain]
@@ -153,30 +142,32 @@ proc oratrim::equations::sizes {spec} {
     set vbias [expr {[dict get $spec vtop_ratio] * $vdd_nom}]
     set w [dict get $rules r_unit_w_um]
     set l [dict get $rules r_unit_l_um]
-    set r_unit [expr {[dict get $rules r_sheet_ohm_per_sq] * $l / $w}]
-    set r2_parallel [require_count r2_parallel [parallel_strings $m_r] "round(1/m_r)"]
-    set r1_target [expr {$vbias / ([dict get $rules i1_target_uA] * 1e-6)}]
-    set r1_series [require_count r1_series [expr {round($r1_target / $r_unit)}] \
-        "R_1 = V_bias / I_1 = [fmt $r1_target] ohm is under half a $r_unit ohm unit"]
-    set r1 [expr {$r1_series * $r_unit}]
-    set i1 [expr {$vbias / $r1 * 1e6}]
-    i1_at_vdd_max_uA $spec $r1
-    set n [pnp_units_per_branch $i1]
+    set r_unit [oratrim::size::r_unit_ohm $w $l]
+    set f [oratrim::size::fingers $spec $table]
+    set a [dict get $f a]
+    set b [dict get $f b]
+    set c [dict get $f c]
+    set r2 [expr {$b * $r_unit / $c}]
+    set n [pnp_units_per_branch [dict get $rules i1_target_uA]]
     set T25 [kelvin 25]
     return [dict create \
         chip [dict get $spec chip] m_r [fmt $m_r] gain $gain vdd_V [fmt $vdd_nom] \
-        vbias_V [fmt $vbias] i1_uA [fmt $i1] i2_uA [fmt [expr {$i1 / $m_r}]] \
+        vbias_V [fmt $vbias] i1_uA [fmt [dict get $f i1_uA]] i2_uA [fmt [expr {1e6 * $vbias / $r2}]] \
         pnp_units_per_branch $n r_unit_w_um [fmt $w] r_unit_l_um [fmt $l] r_unit_ohm [fmt $r_unit] \
-        r1_series $r1_series r1_parallel 1 r2_series $r1_series r2_parallel $r2_parallel \
-        r1_ohm [fmt $r1] r2_ohm [fmt [expr {$r1 / $r2_parallel}]] \
+        r1_series $a r1_parallel 1 r2_series $b r2_parallel $c \
+        r1_ohm [fmt [dict get $f r1_ohm]] r2_ohm [fmt $r2] \
         slope_mV_per_K [fmt [expr {1e3 * [eq10_slope_V_per_K $gain $m_r]}]] \
-        vdet25_mV [fmt [expr {1e3 * [eq10_vdet_V $gain $m_r $T25]}]]]
+        vdet25_mV [fmt [expr {1e3 * [eq10_vdet_V $gain $m_r $T25]}]] \
+        ratio_target [fmt [dict get $f target]] ratio_drawn [fmt [dict get $f ratio]] \
+        e0_pct [fmt [dict get $f e0_pct]] sigma_rr_mV [fmt [dict get $f sigma_rr_mV]] \
+        sigma_pnp_mV [fmt [oratrim::size::sigma_pnp_mV $gain $n]]]
 }
 
 # Returns the text of a sizes file: comment lines naming the generator, then one dict create command.
 proc oratrim::equations::sizes_text {sizes generator source} {
     set lines [list \
-        "# Generated file, do not edit: written by `$generator` (oratrim::equations::sizes)" \
+        "# Generated file, do not edit: written by `$generator` (oratrim::equations::sizes," \
+        "# finger counts by oratrim::size)" \
         "# from $source. Re-run that command to change it." \
         "# Units are in the key names; counts are unit fingers or PNP units." \
         "dict create \\"]
@@ -188,9 +179,11 @@ proc oratrim::equations::sizes_text {sizes generator source} {
     return "[join $lines \n]\n"
 }
 
-# Returns out_file after writing spec_file's sizes to it via a temp file and a rename; on error writes nothing.
-proc oratrim::equations::write_sizes {spec_file out_file generator source} {
-    set sizes [sizes [oratrim::spec::load $spec_file]]
+# Returns out_file after writing the sizes of spec_file and its char table to it via a temp file
+# and a rename; on any error (a missing or garbled table too) it writes nothing.
+proc oratrim::equations::write_sizes {spec_file table_file out_file generator source} {
+    set spec [oratrim::spec::load $spec_file]
+    set sizes [sizes $spec [oratrim::char::read $table_file]]
     set text [sizes_text $sizes $generator $source]
     set dir [file dirname $out_file]
     file mkdir $dir
@@ -237,7 +230,8 @@ proc oratrim::cli::paper {root args} {
     puts [oratrim::equations::paper_table]
 }
 
-# Returns nothing; writes build/CHIP/sizes.tcl from chips/CHIP.tcl and prints it, or fails writing nothing.
+# Returns nothing; writes build/CHIP/sizes.tcl from chips/CHIP.tcl and char/CHIP_pnp_excess.csv
+# and prints it, or fails writing nothing.
 proc oratrim::cli::sizes {root args} {
     if {[llength $args] != 1 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $args 0]]} {
         error "usage: oratrim sizes CHIP (CHIP names chips/CHIP.tcl, e.g. chip_a)"
@@ -247,8 +241,10 @@ proc oratrim::cli::sizes {root args} {
     if {[dict get [oratrim::spec::load $spec_file] chip] ne $chip} {
         error "$spec_file: key chip is not $chip"
     }
+    set table_file [oratrim::char::table_file $root $chip]
     set out [file join $root build $chip sizes.tcl]
-    oratrim::equations::write_sizes $spec_file $out "bin/oratrim sizes $chip" chips/$chip.tcl
+    oratrim::equations::write_sizes $spec_file $table_file $out "bin/oratrim sizes $chip" \
+        "chips/$chip.tcl and char/[file tail $table_file]"
     puts "wrote build/$chip/sizes.tcl"
     dict for {key value} [oratrim::spec::read_dict_file $out] {
         puts [format "  %-22s %s" $key $value]

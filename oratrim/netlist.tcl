@@ -1,11 +1,20 @@
 # oratrim::netlist: SPICE views written from a chip's sizes dict
-# (build/CHIP/sizes.tcl). For now: the PNP group, build/CHIP/pnp_group.spice.
-# The grid of the PNP group (which unit sits where, and in which branch) is
-# defined once here, in pnp_grid; oratrim::tile places the layout from it.
+# (build/CHIP/sizes.tcl): the PNP group, the resistor array and the sensing
+# core (build/CHIP/{pnp_group,res_array,core}.spice). The grids of the PNP
+# group and of the resistor array (which unit sits where, in which branch, and
+# the order of every series string) are defined once here, in pnp_grid and
+# res_plan; oratrim::tile places the layout from them.
 
 namespace eval oratrim::netlist {
     # Keys of the sizes dict that this stage reads.
     variable needed {chip pnp_units_per_branch}
+    # Keys that the resistor array reads on top of those.
+    variable res_needed {r1_series r1_parallel r2_series r2_parallel}
+    # Column and row pitch (um) of the resistor array, used only to choose a
+    # near-square row count; oratrim::tile's pitch table holds the exact ones.
+    variable res_pitch_um {1.20 43.5}
+    # Largest row count tried for the resistor array.
+    variable res_max_rows 12
 }
 
 # Returns the sizes dict of CHIP (plain numbers, units in the key names),
@@ -127,12 +136,358 @@ proc oratrim::netlist::write_pnp_group {root chip} {
     return $path
 }
 
+# ------------------------------------------------------- resistor array
+
+# Returns the finger counts {a b c} of SIZES: R_1 = a fingers in series, R_2 =
+# c parallel strings of b fingers each. Fails on a missing key, a count that
+# is not a whole number from 1 to 1000, or r1_parallel other than 1.
+proc oratrim::netlist::res_counts {sizes} {
+    variable res_needed
+    foreach key $res_needed {
+        if {![dict exists $sizes $key]} {
+            error "sizes have no key $key"
+        }
+        set v [dict get $sizes $key]
+        if {![string is double -strict $v] || $v != round($v) || $v < 1 || $v > 1000} {
+            error "$key = '$v' is not a whole number of fingers from 1 to 1000"
+        }
+        set n($key) [expr {int(round($v))}]
+    }
+    if {$n(r1_parallel) != 1} {
+        error "r1_parallel = $n(r1_parallel): the array builds R_1 as one series string"
+    }
+    return [list $n(r1_series) $n(r2_series) $n(r2_parallel)]
+}
+
+# Returns the half-turn mirror {row col} of ROW COL in an array of ROWS rows
+# and COLS active columns (columns 1 ... COLS; 0 and COLS+1 are the end dummies).
+proc oratrim::netlist::res_mirror {rows cols row col} {
+    return [list [expr {$rows - 1 - $row}] [expr {$cols + 1 - $col}]]
+}
+
+# Returns the spare positions {row col} (extra dummies in the active field) of
+# an array ROWS x COLS with NSPARE of them: mirror pairs next to the end
+# dummies of the middle row (or of the two middle rows). Fails if NSPARE is
+# odd or the pairs do not fit in the row.
+proc oratrim::netlist::res_spares {rows cols nspare} {
+    if {$nspare % 2} {
+        error "$nspare spare positions: an odd count has no mirror"
+    }
+    set spares {}
+    for {set k 0} {$k < $nspare / 2} {incr k} {
+        set p [list [expr {$rows / 2}] [expr {1 + $k}]]
+        set q [res_mirror $rows $cols {*}$p]
+        if {[lindex $p 0] == [lindex $q 0] && [lindex $p 1] >= [lindex $q 1]} {
+            error "$nspare spare positions do not fit in a row of $cols"
+        }
+        lappend spares $p $q
+    }
+    return $spares
+}
+
+# Returns the number of R_1 fingers in each row 0 ... ROWS-1 for A in all: as
+# equal as possible, the same in rows r and ROWS-1-r, an odd share only in the
+# middle row. Fails if A is odd and ROWS even.
+proc oratrim::netlist::res_row_counts {rows a} {
+    set q [expr {$a / $rows}]
+    set rem [expr {$a - $q * $rows}]
+    set n [lrepeat $rows $q]
+    if {$rem % 2} {
+        if {$rows % 2 == 0} {
+            error "an odd R_1 count ($a) needs an odd row count"
+        }
+        lset n [expr {$rows / 2}] [expr {$q + 1}]
+        incr rem -1
+    }
+    for {set r [expr {$rows / 2 - 1}]} {$rem > 0} {incr r -1} {
+        set m [expr {$rows - 1 - $r}]
+        lset n $r [expr {[lindex $n $r] + 1}]
+        lset n $m [expr {[lindex $n $m] + 1}]
+        incr rem -2
+    }
+    return $n
+}
+
+# Returns N columns picked evenly from ACTIVE (ascending free columns of one
+# row): at a quarter step from the left, or, in a row that is its own mirror
+# (SELF 1, the middle row), symmetric about the centre of COLS columns.
+proc oratrim::netlist::res_spread {active n self cols} {
+    set m [llength $active]
+    set picked {}
+    if {!$self} {
+        for {set k 0} {$k < $n} {incr k} {
+            lappend picked [lindex $active [expr {int(floor(($k + 0.25) * $m / $n))}]]
+        }
+        return $picked
+    }
+    for {set k 0} {$k < $n / 2} {incr k} {
+        set c [lindex $active [expr {int(floor(($k + 0.5) * $m / $n))}]]
+        lappend picked $c [expr {$cols + 1 - $c}]
+    }
+    if {$n % 2} {
+        lappend picked [expr {($cols + 1) / 2}]
+    }
+    return [lsort -integer $picked]
+}
+
+# Returns the role grid of an array of ROWS x COLS active positions for A
+# fingers of R_1 and BC of R_2, as a dict "row,col" -> A (R_1), B (R_2) or D
+# (dummy), columns 0 ... COLS+1. R_1's fingers are spread over every row, each
+# row's share mirrored by a half turn about the centre, so that R_1 and R_2
+# have one common centroid. Fails if no such grid fits.
+proc oratrim::netlist::res_roles {rows cols a bc} {
+    set nspare [expr {$rows * $cols - $a - $bc}]
+    if {$nspare < 0} {
+        error "$rows x $cols positions hold fewer than [expr {$a + $bc}] fingers"
+    }
+    set role [dict create]
+    for {set r 0} {$r < $rows} {incr r} {
+        for {set c 0} {$c <= $cols + 1} {incr c} {
+            dict set role $r,$c [expr {$c == 0 || $c == $cols + 1 ? "D" : "B"}]
+        }
+    }
+    foreach p [res_spares $rows $cols $nspare] {
+        dict set role [join $p ,] D
+    }
+    set counts [res_row_counts $rows $a]
+    for {set r 0} {$r <= $rows - 1 - $r} {incr r} {
+        set active {}
+        for {set c 1} {$c <= $cols} {incr c} {
+            if {[dict get $role $r,$c] eq "B"} { lappend active $c }
+        }
+        set self [expr {$r == $rows - 1 - $r}]
+        foreach c [res_spread $active [lindex $counts $r] $self $cols] {
+            dict set role $r,$c A
+            dict set role [join [res_mirror $rows $cols $r $c] ,] A
+        }
+    }
+    res_check_roles $role $rows $cols $a $bc
+    return $role
+}
+
+# Checks a role grid ROLE (from res_roles) of ROWS x COLS: A and BC fingers,
+# every other position a dummy, the end columns dummies, and every role equal
+# to that of its half-turn mirror. Returns nothing; fails on the first miss.
+proc oratrim::netlist::res_check_roles {role rows cols a bc} {
+    set n [dict create A 0 B 0 D 0]
+    dict for {key r} $role {
+        lassign [split $key ,] row col
+        dict incr n $r
+        if {($col == 0 || $col == $cols + 1) && $r ne "D"} {
+            error "position $key is an end column but holds $r"
+        }
+        if {$r ne [dict get $role [join [res_mirror $rows $cols $row $col] ,]]} {
+            error "position $key ($r) differs from its mirror"
+        }
+    }
+    if {[dict get $n A] != $a || [dict get $n B] != $bc} {
+        error "grid holds [dict get $n A] R_1 and [dict get $n B] R_2 fingers, not $a and $bc"
+    }
+}
+
+# Returns the positions {row col} of ROLE in the grid ROLES (ROWS x COLS) in
+# serpentine order: the top row left to right, the next right to left, and
+# so on down.
+proc oratrim::netlist::res_scan {roles rows cols role} {
+    set out {}
+    for {set r [expr {$rows - 1}]} {$r >= 0} {incr r -1} {
+        set cs {}
+        for {set c 0} {$c <= $cols + 1} {incr c} {
+            if {[dict get $roles $r,$c] eq $role} { lappend cs $c }
+        }
+        if {($rows - 1 - $r) % 2} { set cs [lreverse $cs] }
+        foreach c $cs { lappend out [list $r $c] }
+    }
+    return $out
+}
+
+# Returns the series strings of the grid ROLES as a list of {net prefix
+# positions}: R_1 (net X1, prefix r1) holds the A positions in scan order; R_2
+# (net X2, prefixes r2_s1 ... r2_sC) the B positions in scan order cut into C
+# strings of B. The first position of a string hangs from its X net, the last
+# ends on VSS. Fails if two neighbours in a string are more than one row apart.
+proc oratrim::netlist::res_strings {roles rows cols b c} {
+    set strings [list [list X1 r1 [res_scan $roles $rows $cols A]]]
+    set bs [res_scan $roles $rows $cols B]
+    for {set s 0} {$s < $c} {incr s} {
+        set part [lrange $bs [expr {$s * $b}] [expr {($s + 1) * $b - 1}]]
+        lappend strings [list X2 r2_s[expr {$s + 1}] $part]
+    }
+    foreach str $strings {
+        set prev {}
+        foreach p [lindex $str 2] {
+            if {$prev ne {} && [lindex $prev 0] - [lindex $p 0] > 1} {
+                error "string [lindex $str 1] skips a row between $prev and $p"
+            }
+            set prev $p
+        }
+    }
+    return $strings
+}
+
+# Returns the plan of the resistor array for SIZES as a dict: rows, cols
+# (active columns), roles (from res_roles) and strings (from res_strings).
+# For each row count 1 ... res_max_rows the fewest columns where a
+# half-turn-symmetric grid fits are taken; of those, the outline nearest to a
+# square wins.
+proc oratrim::netlist::res_plan {sizes} {
+    variable res_pitch_um
+    variable res_max_rows
+    lassign [res_counts $sizes] a b c
+    set n [expr {$a + $b * $c}]
+    if {$a % 2 && ($b * $c) % 2} {
+        error "R_1 ($a fingers) and R_2 ($b x $c) are both odd: a half-turn-symmetric grid has one centre"
+    }
+    lassign $res_pitch_um px py
+    set best {}
+    for {set rows 1} {$rows <= $res_max_rows} {incr rows} {
+        set c0 [expr {($n + $rows - 1) / $rows}]
+        foreach cols [list $c0 [expr {$c0 + 1}]] {
+            if {[catch {
+                set roles [res_roles $rows $cols $a [expr {$b * $c}]]
+                set strings [res_strings $roles $rows $cols $b $c]
+            }]} {
+                continue
+            }
+            set score [expr {abs(log(($cols + 2) * $px / ($rows * $py)))}]
+            if {$best eq {} || $score < [lindex $best 0] - 1e-9} {
+                set best [list $score [dict create rows $rows cols $cols roles $roles strings $strings]]
+            }
+            break
+        }
+    }
+    if {$best eq {}} {
+        error "no common-centroid array of $a + $b x $c fingers fits in 1 to $res_max_rows rows"
+    }
+    return [lindex $best 1]
+}
+
+# Returns a dict "row,col" -> {R0 R1} of every finger in PLAN: the nets of its
+# top and bottom head. Dummies have both on VSS.
+proc oratrim::netlist::res_pins {plan} {
+    set pins [dict create]
+    dict for {key role} [dict get $plan roles] {
+        if {$role eq "D"} { dict set pins $key {VSS VSS} }
+    }
+    foreach str [dict get $plan strings] {
+        lassign $str net prefix positions
+        set k 0
+        foreach p $positions {
+            set top [expr {$k == 0 ? $net : "${prefix}_n$k"}]
+            incr k
+            set bottom [expr {$k == [llength $positions] ? "VSS" : "${prefix}_n$k"}]
+            dict set pins [join $p ,] [list $top $bottom]
+        }
+    }
+    return $pins
+}
+
+# Returns the instance name of the finger in ROW, COL (the layout uses it too).
+proc oratrim::netlist::finger_name {row col} {
+    return "xr_r${row}_c${col}"
+}
+
+# Returns the text map of PLAN, one line per row from the top: A (R_1),
+# B (R_2) or D (dummy) for each column.
+proc oratrim::netlist::res_map {plan} {
+    set lines {}
+    for {set r [expr {[dict get $plan rows] - 1}]} {$r >= 0} {incr r -1} {
+        set row {}
+        for {set c 0} {$c <= [dict get $plan cols] + 1} {incr c} {
+            append row [dict get $plan roles $r,$c]
+        }
+        lappend lines [format "row %d: %s" $r $row]
+    }
+    return $lines
+}
+
+# Returns the text of build/CHIP/res_array.spice for SIZES.
+proc oratrim::netlist::res_array_text {sizes} {
+    set chip [dict get $sizes chip]
+    lassign [res_counts $sizes] a b c
+    set plan [res_plan $sizes]
+    set pins [res_pins $plan]
+    set rows [dict get $plan rows]
+    set cols [dict get $plan cols]
+    set lines [list \
+        "* res_array of $chip: R_1 = $a fingers in series, R_2 = $c parallel strings of $b fingers, common centroid" \
+        "* generated by bin/oratrim netlist $chip (oratrim::netlist); edit oratrim/netlist.tcl, not this file" \
+        "* X1: top of R_1; X2: top of R_2; VSS: bottom of both, every tap strip, the dummies (R0, R1 and SUB on VSS)" \
+        "* every finger stands with R0 (top head) toward X; rows 0 ... [expr {$rows - 1}] from the bottom, columns 0 ... [expr {$cols + 1}] from the left" \
+        "* map (A: R_1, B: R_2, D: dummy):"]
+    foreach line [res_map $plan] { lappend lines "*   $line" }
+    lappend lines ".subckt res_array X1 X2 VSS"
+    set done [dict create]
+    foreach str [dict get $plan strings] {
+        foreach p [lindex $str 2] {
+            dict set done [join $p ,] 1
+            lappend lines [res_line $p [dict get $pins [join $p ,]]]
+        }
+    }
+    foreach key [lsort -dictionary [dict keys $pins]] {
+        if {![dict exists $done $key]} {
+            lappend lines [res_line [split $key ,] [dict get $pins $key]]
+        }
+    }
+    lappend lines ".ends res_array"
+    return "[join $lines \n]\n"
+}
+
+# Returns the netlist line of the finger at position P {row col} with head
+# nets HEADS {R0 R1}; its SUB is VSS.
+proc oratrim::netlist::res_line {p heads} {
+    lassign $heads r0 r1
+    return [format "%-12s %-10s %-10s %-4s res_finger" [finger_name {*}$p] $r0 $r1 VSS]
+}
+
+# Returns the text of build/CHIP/core.spice for SIZES.
+proc oratrim::netlist::core_text {sizes} {
+    set chip [dict get $sizes chip]
+    set lines [list \
+        "* core of $chip: the PNP group and the resistor array side by side, VSS joined" \
+        "* generated by bin/oratrim netlist $chip (oratrim::netlist); edit oratrim/netlist.tcl, not this file" \
+        "* E1, B1, X1: branch 1; E2, B2, X2: branch 2; VSS: collectors, taps and dummies of both" \
+        ".subckt core E1 E2 B1 B2 X1 X2 VSS" \
+        "xpnp       E1 E2 B1 B2 VSS pnp_group" \
+        "xres       X1 X2 VSS res_array" \
+        ".ends core"]
+    return "[join $lines \n]\n"
+}
+
+# Writes TEXT to build/CHIP/CELL.spice (through a temporary file); returns
+# the path.
+proc oratrim::netlist::write_view {root chip cell text} {
+    set path [file join $root build $chip $cell.spice]
+    set tmp "$path.tmp"
+    set f [open $tmp w]
+    puts -nonewline $f $text
+    close $f
+    file rename -force $tmp $path
+    return $path
+}
+
+# Writes build/CHIP/{pnp_group,res_array,core}.spice from build/CHIP/sizes.tcl;
+# returns the three paths. Nothing is written unless all three texts build.
+proc oratrim::netlist::write_all {root chip} {
+    set sizes [read_sizes $root $chip]
+    set texts [list \
+        pnp_group [pnp_group_text $sizes] \
+        res_array [res_array_text $sizes] \
+        core [core_text $sizes]]
+    set paths {}
+    foreach {cell text} $texts {
+        lappend paths [write_view $root $chip $cell $text]
+    }
+    return $paths
+}
+
 namespace eval oratrim::cli {}
 
-# Writes build/CHIP/pnp_group.spice; returns nothing (prints the path).
+# Writes build/CHIP/{pnp_group,res_array,core}.spice; returns nothing (prints
+# the paths).
 proc oratrim::cli::netlist {root args} {
     if {[llength $args] != 1} {
         error "usage: oratrim netlist CHIP"
     }
-    puts [oratrim::netlist::write_pnp_group $root [lindex $args 0]]
+    puts [join [oratrim::netlist::write_all $root [lindex $args 0]] \n]
 }

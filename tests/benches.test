@@ -14,15 +14,13 @@ proc benchconst::slurp {path} {
     return $t
 }
 
-# Returns {gain inv_mr i_low_A i_high_A} read from a bench deck.
+# Returns {gain inv_mr ratio_target} read from a bench deck.
 proc benchconst::of_bench {path} {
     set t [benchconst::slurp $path]
     if {![regexp -line {^let gain = (\d+)$} $t -> g]} { return -code error "$path: no gain" }
-    if {![regexp -line {^let ln_inv_mr = ln\((\d+)\)$} $t -> n]} { return -code error "$path: no ln_inv_mr" }
-    if {![regexp -line {^\.param i_low = ([0-9.]+)u i_high = ([0-9.]+)u$} $t -> il ih]} {
-        return -code error "$path: no branch currents"
-    }
-    return [list $g $n [expr {$il*1e-6}] [expr {$ih*1e-6}]]
+    if {![regexp -line {^let inv_mr = (\d+)$} $t -> n]} { return -code error "$path: no inv_mr" }
+    if {![regexp -line {^let ratio_target = ([0-9.]+)$} $t -> r]} { return -code error "$path: no ratio_target" }
+    return [list $g $n $r]
 }
 
 # Returns {gain inv_mr slope_center_mV_per_K} read from a locked limits file.
@@ -39,18 +37,29 @@ proc benchconst::of_lock {path} {
 
 # Returns "" when the bench agrees with the lock, else what differs.
 proc benchconst::compare {bench lock} {
-    lassign [benchconst::of_bench $bench] g n il ih
+    lassign [benchconst::of_bench $bench] g n -
     lassign [benchconst::of_lock $lock] lg ln center
     set msgs {}
     if {$g != $lg} { lappend msgs "gain $g against $lg" }
     if {$n != $ln} { lappend msgs "1/m_r $n against $ln" }
-    if {abs($ih/$il - $ln) > 1e-9} { lappend msgs "current ratio [expr {$ih/$il}] against $ln" }
     set slope [expr {$lg * 8.617333262e-5 * log($ln) * 1e3}]
     if {abs($slope/$center - 1) > 1e-3} { lappend msgs "slope window centre $center against $slope" }
     return [join $msgs "; "]
 }
 
+# Returns the relative difference of the bench's ratio_target from the sizes dict's.
+proc benchconst::ratio_vs_sizes {bench sizes_file} {
+    lassign [benchconst::of_bench $bench] - - r
+    if {![file readable $sizes_file]} { return -code error "cannot read $sizes_file" }
+    set sizes [source $sizes_file]
+    return [expr {abs($r / [dict get $sizes ratio_target] - 1)}]
+}
+
 foreach chip {a b} {
+    test core-ratio-$chip "tsense_$chip core bench carries the tool's ratio target (to 1e-4)" -body {
+        expr {[benchconst::ratio_vs_sizes [file join $root benches tsense_$chip core.sp] \
+            [file join $root build chip_$chip sizes.tcl]] < 1e-4}
+    } -result 1
     test core-constants-$chip "tsense_$chip core bench carries the locked gain and m_r" -body {
         benchconst::compare [file join $root benches tsense_$chip core.sp] \
             [file join $root signoff tsense_$chip.limits.toml]
@@ -59,11 +68,11 @@ foreach chip {a b} {
 
 test swapped-benches "chip A's bench against chip B's lock differs in gain and m_r" -body {
     benchconst::compare [file join $root benches tsense_a core.sp] [file join $root signoff tsense_b.limits.toml]
-} -match glob -result {gain 3 against 5; 1/m_r 12 against 16; current ratio*}
+} -result {gain 3 against 5; 1/m_r 12 against 16}
 
 test one-eighth "a bench at m_r = 1/8 is caught" -body {
     benchconst::compare [file join $root tests cases benches core_mr_eighth.sp] [file join $root signoff tsense_a.limits.toml]
-} -result {1/m_r 8 against 12; current ratio 8.0 against 12}
+} -result {1/m_r 8 against 12}
 
 test garbled-bench "a bench with no gain line is an error" -body {
     benchconst::compare [file join $root tests cases benches core_no_gain.sp] [file join $root signoff tsense_a.limits.toml]

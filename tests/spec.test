@@ -7,8 +7,8 @@ namespace import tcltest::test
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-source [file join $root oratrim spec.tcl]
-source [file join $root oratrim equations.tcl]
+# check-spec sizes the spec too, which needs oratrim::size and the chip's char table (oratrim::char).
+foreach stage {spec equations char size} { source [file join $root oratrim $stage.tcl] }
 set cases [file join $here cases spec]
 
 # A valid spec (chip A's values), changed key by key in the tests below.
@@ -58,6 +58,17 @@ test spec-1.5 {check-spec without a file is a usage error} -body {
 test spec-1.6 {the base spec of these tests passes} -body {
     oratrim::spec::check $base
 } -result $base
+
+test spec-1.7 {check-spec of a valid spec whose chip has no char table raises that error and prints no OK} -setup {
+    set f [file join /tmp oratrim_spec_nokit_[pid].tcl]
+    set fh [open $f w]
+    puts $fh "dict create [string map {chip_a nokit} $base]"
+    close $fh
+} -body {
+    oratrim::cli::check-spec $root $f
+} -cleanup {
+    file delete -force $f
+} -returnCodes error -match glob -result {*char/nokit_pnp_excess.csv: no such char table*} -output ""
 
 # --- keys ------------------------------------------------------------------------
 
