@@ -11,7 +11,7 @@ SRC     := $(wildcard oratrim/*.tcl)
 CELLS   := pnp_group res_array core
 GROUPS  := $(foreach c,$(CHIPS),$(foreach n,$(CELLS),build/$(c)/$(n).spice build/$(c)/mag/$(n).mag))
 
-.PHONY: all char check test check-guard check-predict signoff signoff-a signoff-b clean
+.PHONY: all char check test check-guard check-strings check-predict signoff signoff-a signoff-b clean
 all: $(GROUPS)
 
 # Keep every built view (sizes dicts included) between runs.
@@ -53,12 +53,17 @@ signoff-b: all
 
 signoff: signoff-a signoff-b
 
+# String order of both chips' resistor arrays and PNP groups: each layout extracted in
+# Magic, instance by instance against its schematic (checks/res_strings.tcl).
+check-strings: $(foreach c,$(CHIPS),$(foreach n,res_array pnp_group,build/$(c)/$(n).spice build/$(c)/mag/$(n).mag))
+	@for c in $(CHIPS); do tclsh checks/res_strings.tcl $$c || exit 1; done
+
 # Predicted delta V_EB at 25 C against the extracted core's in the last signoff runs.
 check-predict:
 	tclsh checks/predict_vs_extracted.tcl chip_a build/signoff/tsense_a/spec/core/tt/run.log
 	tclsh checks/predict_vs_extracted.tcl chip_b build/signoff/tsense_b/spec/core/tt/run.log
 
-check: test check-guard signoff check-predict
+check: test check-guard check-strings signoff check-predict
 
 clean:
 	rm -rf build

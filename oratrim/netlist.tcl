@@ -18,7 +18,7 @@ namespace eval oratrim::netlist {
 }
 
 # Returns the sizes dict of CHIP (plain numbers, units in the key names),
-# read from build/CHIP/sizes.tcl in a child interpreter.
+# read from build/CHIP/sizes.tcl in the spec loader's safe child interpreter.
 proc oratrim::netlist::read_sizes {root chip} {
     variable needed
     if {![regexp {^[a-z][a-z0-9_]*$} $chip]} {
@@ -28,14 +28,8 @@ proc oratrim::netlist::read_sizes {root chip} {
     if {![file exists $path]} {
         error "$path not found: run bin/oratrim sizes $chip first"
     }
-    set child [interp create]
-    set failed [catch {$child eval [list source $path]} sizes]
-    interp delete $child
-    if {$failed} {
-        error "$path could not be read: $sizes"
-    }
-    if {[catch {dict size $sizes}]} {
-        error "$path does not end in a dict (got '[string range $sizes 0 60]')"
+    if {[catch {oratrim::spec::read_dict_file $path} sizes]} {
+        error "sizes file $sizes"
     }
     foreach key $needed {
         if {![dict exists $sizes $key]} {

@@ -138,7 +138,7 @@ proc oratrim::spec::read_dict_file {path} {
         error "$path: the last command's value is not a list, so not a dict"
     }
     if {[llength $value] % 2} {
-        error "$path: the last command's value has an odd number of elements ([llength $value]), so not a dict"
+        error "$path: the last command's value has an odd number of elements ([llength $value]), so not a dict: key [lindex $value end] has no value"
     }
     if {[llength $value] != 2 * [dict size $value]} {
         error "$path: the last command's value repeats a key, so not a dict"

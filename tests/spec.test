@@ -249,7 +249,7 @@ test spec-11.3 {text that is not a Tcl dict is an error} -body {
 
 test spec-11.4 {a list of odd length is not a dict} -body {
     oratrim::spec::load [file join $cases garbled_odd_length.tcl]
-} -returnCodes error -match glob -result {*garbled_odd_length.tcl: the last command's value has an odd number of elements (19), so not a dict}
+} -returnCodes error -match glob -result {*garbled_odd_length.tcl: the last command's value has an odd number of elements (19), so not a dict: key * has no value}
 
 test spec-11.5 {an unbalanced brace is a Tcl error} -body {
     oratrim::spec::load [file join $cases garbled_syntax.tcl]

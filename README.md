@@ -12,8 +12,8 @@ trim-fuse read path. The plan is the project's architecture; the review table is
 
 | command | what it does |
 |---|---|
-| `make` | builds both chips' netlists and layouts (today: each chip's sizes dict and its PNP group, schematic, Magic layout and GDS under `build/CHIP/`) |
-| `make check` | runs the tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), the guard-ring check of both PNP groups (`make check-guard`) and every signoff run (`signoff run signoff/tsense_a.toml`, `signoff/tsense_b.toml`) |
+| `make` | builds both chips' netlists and layouts (today: each chip's sizes dict and its PNP group, resistor array and sensing core: schematics, Magic layouts and GDS under `build/CHIP/`) |
+| `make check` | runs the tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), the guard-ring check of both PNP groups (`make check-guard`), the string-order check of the resistor arrays and PNP groups (`make check-strings`), every signoff run (`signoff run signoff/tsense_a.toml`, `signoff/tsense_b.toml`) and the comparison of the tool's predicted delta V_EB with the extracted core's (`make check-predict`) |
 
 `.ci/run` installs what is missing, builds from clean with an empty HOME, runs
 `make check`, prints `signoff/pending`, and fails on any `SIGNOFF FAIL` or
@@ -41,18 +41,22 @@ here; none was replaced.
 |---|---|
 | `bin/oratrim paper` | the paper's common-bias case (m_r = 1/12, A = 3): slope and V_det at -40, 25, 125 C beside the paper's Table 2 values (a comparison only) |
 | `bin/oratrim check-spec FILE` | OK, or the error naming the key and the allowed range |
-| `bin/oratrim sizes CHIP` | `build/CHIP/sizes.tcl`: branch currents, PNP units per branch, resistor finger counts |
-| `bin/oratrim netlist CHIP` | `build/CHIP/pnp_group.spice` |
-| `bin/oratrim tile CHIP` | `build/CHIP/mag/pnp_group.mag` and `build/CHIP/gds/pnp_group.gds` (Magic, `-dnull`) |
+| `bin/oratrim sizes CHIP` | `build/CHIP/sizes.tcl`: branch currents, PNP units per branch, resistor finger counts with the excess-corrected ratio |
+| `bin/oratrim char CHIP` | `char/CHIP_pnp_excess.csv` (committed): the extracted PNP pair's excess over V_T ln(1/m_r) against I_1 and temperature (`make char` remakes both) |
+| `bin/oratrim predict CHIP` | predicted slopes of delta V_EB and V_det with and without the excess, the ratio and R3/R2, and the branch currents with the model card's resistor TC applied by hand (DR-8) |
+| `bin/oratrim size CHIP` | predicted mismatch sigma of the budget lines this step computes (PNP I_S, R_1:R_2), against their lines |
+| `bin/oratrim netlist CHIP` | `build/CHIP/{pnp_group,res_array,core}.spice` |
+| `bin/oratrim tile CHIP` | `build/CHIP/mag/*.mag` and `build/CHIP/gds/*.gds` of the same cells (Magic, `-dnull`) |
 
 ## Layout of the repository
 
     chips/      per-chip spec dicts (chip_a.tcl, chip_b.tcl)
-    oratrim/    the Tcl stages: spec, equations, netlist, tile
+    oratrim/    the Tcl stages: spec, equations, char, size, netlist, tile
+    char/       PNP excess characterisation deck and its committed tables
     bin/        the command line
     leaf/       hand-drawn leaf cells (.mag) and their schematics (.spice)
     benches/    ngspice decks, one folder per design
-    checks/     own layout checks (guard ring)
+    checks/     own checks (guard ring; string order; predicted against extracted delta V_EB)
     signoff/    configurations, locked copies of the specification, pending
     docs/       the review table
     tests/      tcltest and unittest suites; cases (own inputs), faults (planted bugs)

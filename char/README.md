@@ -10,6 +10,7 @@ and R3/R2 stays 1 (second review, case R2-2).
 | `pnp_excess.sp` | ngspice deck template: `.lib` of the kit at tt, the extracted group, bench current sources into E1 and E2 (I_2 = I_1/m_r), both bases on one V_bias source, one `dc temp` sweep per I_1, points written with `wrdata` | by hand |
 | `chip_a_pnp_excess.csv` | chip A's table, I_2/I_1 = 12 | `bin/oratrim char chip_a` |
 | `chip_b_pnp_excess.csv` | chip B's table, I_2/I_1 = 16 | `bin/oratrim char chip_b` |
+| `excess_scan.py` | study script, not in the build: the pair's excess over the five sign-off corners for several unit counts and currents (the attempts behind chip B's stretch excess row, `docs/review.md`) | by hand; run as `python3 char/excess_scan.py 16 5` |
 
 Columns: `i1_uA,i2_uA,temp_C,dvbe_mV,excess_pct`; comment lines (`#`) first
 name the command, the layout and the extraction. Grid: I_1 in {0.10, 0.125,

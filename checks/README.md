@@ -4,6 +4,7 @@
 |---|---|---|---|
 | guard ring | `$PYTHON_EXE checks/guard_ring.py build/CHIP/gds/pnp_group.gds --top pnp_group` | On the flattened top cell, every PNP lies inside a hole of the merged p+ substrate tap, so inside one closed loop that is a single connected piece of p+ tap, and that loop reaches a text label `VSS` through licon1, li1, mcon, met1, via and met2. | the file is missing, empty, not GDS (no GDS header record) or unreadable by KLayout (garbled or truncated); the top cell is missing or ambiguous; the layout has no PNP (nothing to prove); any PNP without a closed p+ tap loop; a loop that reaches no `VSS` label; any exception inside the check; klayout.db not importable; a usage error |
 | guard ring tests | `$PYTHON_EXE -m unittest -v tests/test_guard_ring.py` (from the repository root) | the check passes and fails on the synthetic layouts of `tests/cases/guard/make_cases.py` as each test names, and on the real chip A group: the group passes, and a copy with any one side of the ring deleted (left, right, bottom, top, one copy each) fails | any test failing; the five real-layout tests fail while `build/chip_a/gds/pnp_group.gds` is not built |
+| string order | `tclsh checks/res_strings.tcl CHIP` (after `make`; tests: `tclsh tests/res_strings.test`) | `build/CHIP/mag/res_array.mag` and `pnp_group.mag`, each extracted hierarchically in Magic (`-dnull`, the kit's magicrc, output under `build/CHIP/res_strings/`), hold the same leaf instances as `build/CHIP/res_array.spice` and `pnp_group.spice`, and every pin of each (`res_finger` R0 R1 SUB, `pnp_unit` C B E) is on the same net: port nets under their own names, inner nets mapped one to one. So each finger sits in its planned string and order with R0 toward X, and no A unit of the PNP group is swapped with a B unit; what signoff's LVS, which merges series and parallel resistors and drops shorted dummies, cannot see. It proves nothing of DRC, device sizes or where the instances are drawn (tests/tile.test checks the positions). | a missing schematic, layout or leaf schematic; `magic` not on PATH or PDK_ROOT unset; Magic stopping with an error, writing no netlist or reading the leaf from elsewhere than `leaf/`; a line of either netlist that the check does not read; an instance of another cell or with a wrong pin count; a finger or unit in one netlist only; port lists that differ; a pin whose net breaks the mapping (one line per mismatch, then last line `STRINGS FAIL CHIP: ...`; a pass ends `STRINGS PASS CHIP: N fingers, M inner nets match; ...`) |
 
 Output: one line per PNP, numbered by position (lowest y first, then lowest x),
 `pnp N at (x, y) um: ring ok` or `... no closed p+ tap loop` or `... loop not

@@ -17,9 +17,9 @@ stretch) and best figure.
 | DR-5 | trim4 has no leaves for fuse, R_ref, read sources | trim4 signoff run (step 10) | not built: pending `oratrim:cell:fuse_link`, `oratrim:cell:ref_finger`, `oratrim:cell:fet_unit` |
 | DR-6 | a fault aimed at a pending row can't land | `no_guard_ring` aims at the own check `make check-guard`, which passes on the built group; signoff's faults check on every run | covered for no_guard_ring; other faults not built (pending `oratrim:fault:*`) |
 | DR-7 | power-down leakage of own logic at ff, 125 C | pd bench with each sub-block's share (step 6) | not built: pending `oratrim:block:control_logic`, `tsense_*:spec:idd_pd` |
-| DR-8 | ngspice applies no TC to res_xhigh_po | hand comparison at 125 C in the tool's tests (step 2) | not built: pending `oratrim:block:res_arrays` |
+| DR-8 | ngspice applies no TC to res_xhigh_po | `bin/oratrim predict CHIP` applies the model card's body TC by hand (R(125 C)/R(25 C) = 0.7801; log branches 2 (I_1 + I_2) at 125 C and 1.98 V: 6.05 uA chip A, 7.42 uA chip B, against 4.72 and 5.79 uA without the TC); `tests/size.test` holds the 125 C figure to the hand arithmetic 1 - 2.47e-3 x 100 + 2.7e-6 x 100^2 | covered for the log branches; the whole block's budget comes with `tsense_*:spec:idd_on` (pending) |
 | DR-9 | a dead block passes the startup bench | startup compares with the operating point and with Eq. 10 (see R2-4); fault bias_off (step 7) | not built: pending `tsense_*:spec:startup`, `oratrim:fault:bias_off` |
-| DR-10 | chip B's Monte Carlo misses at the planned resistor area | predicted sigma per budget line from `oratrim::size` (step 2); mc_sigma row | not built: pending `oratrim:block:res_arrays`, `tsense_*:spec:mc_sigma` |
+| DR-10 | chip B's Monte Carlo misses at the planned resistor area | `bin/oratrim size CHIP` prints the PNP I_S and R_1:R_2 lines from the kit's coefficients (chip A 0.118 and 0.198 mV, chip B 0.196 and 0.316 mV, against 0.5 and 0.4 mV); rows core_ratio_sigma and core_dvbe_sigma measure them after extraction | covered for the core's lines; the gain-resistor lines come with the instrumentation amplifier, the total with `tsense_*:spec:mc_sigma` (pending) |
 | DR-11 | CI can't end within 60 minutes on 2 cores | timed signoff runs in the README | see the README's timing table |
 | DR-12 | work items far above three hours | issue sizes (build order of eleven steps) | in force |
 
@@ -34,14 +34,19 @@ stretch) and best figure.
 
 Rules taken into the plan of the parts not built yet:
 
-- Excess correction (R2-2): the excess e belongs to the V_T ln term only, so it
-  is not corrected in R3/R2. The correction goes where it scales the V_T ln term
-  alone: the branch-current ratio (R_1/R_2 = (1/m_r)^(1/(1+e)), about 11.6 for
-  chip A and 15.4 for chip B) or an equivalent, and R3/R2 stays 1. Step 2 checks
-  both bias modes against Eqs. 9 and 10 before the arrays are fixed. With one unit
-  size and equal voltage per unit a non-integer ratio costs many parallel strings
-  (58/5 for 11.6), so step 2 weighs that against a ratio from series and parallel
-  counts with a trimmed unit; the choice and its residual go in this table.
+- Excess correction (R2-2, built in step 2): the excess e belongs to the V_T ln
+  term only, so it is corrected in the branch-current ratio, R_1/R_2 =
+  (1/m_r)^(1/(1+e0)), and R3/R2 stays 1. The ratio is a*c/b: R_1 is a fingers in
+  series, R_2 is c parallel strings of b fingers, all of one unit (res_xhigh_po
+  W 0.69 um, L 35 um). This gives up the plan's equal voltage per unit: with
+  equal series counts the ratio is the count of parallel strings, and 11.63 to
+  within 0.1 % then needs fractions such as 93/8 (over 3 000 fingers). The cost
+  of unequal voltages is nil here: the model card's body voltage coefficient at
+  18.8 mV a finger (R_1) and 27.3 mV a finger (R_2) changes each by under
+  1e-7 (bp2 = -0.1228, bq2 = 1.304, Efac = 0.0284 /um at W 0.69, L 35), and both
+  strings span the same 0 to V_bias against the substrate. The tool picks the
+  fewest fingers with the ratio within 0.1 %, R_1 from 1.6 to 2.4 Mohm and the
+  R_1:R_2 mismatch line within 0.4 mV (`oratrim::size`).
 - Op-amp windows (R2-3): the input common-mode and output windows of A1, A2 and A3
   are checked at every m_b setting (1 to 4) as well as common bias, at ss_cold,
   sf_cold and ff_hot; A1/A2 need an input stage that works from about 0.38 V
@@ -57,32 +62,56 @@ Rules taken into the plan of the parts not built yet:
 
 | configuration | row | figure | limit | why the limit | state | worst figure (corner) |
 |---|---|---|---|---|---|---|
-| tsense_a | core_excess_err | core.excess_err_mV | <= 0.4 mV | budget line "PNP pair excess (after correction)" of architecture section 2.6 | binding, met | 0.170 mV (ff_hot) |
-| tsense_a | core_dvbe_sigma | sigma of core.dvbe25_mV, 40 samples | <= 0.167 mV | 0.5 mV output line for PNP I_S mismatch (2.6), over gain 3 | binding, met | 0.073 mV (sf_cold) |
-| tsense_b | core_excess_err | core.excess_err_mV | <= 0.4 mV | as chip A, at gain 5 | binding, met | 0.329 mV (ff_hot) |
-| tsense_b | core_dvbe_sigma | sigma of core.dvbe25_mV, 40 samples | <= 0.100 mV | 0.5 mV output line over gain 5 | binding, met | 0.073 mV (sf_cold) |
+| tsense_a | core_ratio | core.ratio_err_pct | -0.2 to 0.2 % | R_1/R_2 against the tool's target; 0.2 % is 0.2 mV at gain 3 and 125 C | binding, met | 0.062 % (all corners) |
+| tsense_a | core_ratio_sigma | sigma/mean of core.ratio, 40 samples | <= 0.00519 | R_1:R_2 line of 2.6 (0.4 mV) over 3 x V_T(25 C) | binding, met | 0.00227 (tt) |
+| tsense_a | core_excess_err | core.excess_err_mV | <= 0.4 mV | budget line "PNP pair excess (after correction)" of architecture 2.6 | binding, met | 0.265 mV (ss_cold) |
+| tsense_a | core_dvbe_sigma | sigma of core.dvbe25_mV, 40 samples | <= 0.213 mV | PNP I_S (0.5 mV) and R_1:R_2 (0.4 mV) lines of 2.6 in RSS, over gain 3 | binding, met | 0.067 mV (tt) |
+| tsense_a | core_scaled_err | core.scaled_err_mV | <= 3.0 mV | the locked scaled_dev_eq9 limit: the most the core alone may take | binding, met | 1.86 mV (ss_cold) |
+| tsense_b | core_ratio | core.ratio_err_pct | -0.2 to 0.2 % | as chip A | binding, met | 0.035 % (all corners) |
+| tsense_b | core_ratio_sigma | sigma/mean of core.ratio, 40 samples | <= 0.00311 | 0.4 mV over 5 x V_T(25 C) | binding, met | 0.00229 (tt) |
+| tsense_b | core_excess_err | core.excess_err_mV | <= 0.4 mV | as chip A, at gain 5 | stretch, missed | 0.433 mV (ss_cold) |
+| tsense_b | core_dvbe_sigma | sigma of core.dvbe25_mV, 40 samples | <= 0.128 mV | 0.640 mV RSS over gain 5 | binding, met | 0.079 mV (tt) |
 
-Figures from `signoff sim signoff/tsense_X.toml core --corner C` on the extracted
-PNP groups of commit 15a2a08 (2026-12-24), with the e0 of each bench.
+Figures from `make check` (signoff runs of both configurations) on commit
+fec4a66, 2026-12-24; mismatch rows run at tt.
 
-Both core rows sit on the `pnp_group` sub-block: bench current sources at the
-chip's I_1 = 0.15 uA and I_2 = I_1/m_r, both bases on V_bias = VDD/6, `.dc temp`
--40 to 125 C. The excess row takes the excess e(T) over V_T ln(1/m_r) that is
-left after dividing delta V_EB by (1 + e0), where e0 is the fixed correction the
-chip will carry (the midrange of e(T) of the extracted group at tt: 1.283 % for
-chip A, 1.278 % for chip B), and scales it by the chip's gain: it is the
-output-referred error the PNP pair leaves at every temperature and corner. Its
-0.4 mV limit is the budget line of architecture section 2.6. The uncorrected
-excess at the corners spans 1.19 % (ff_hot, sf_cold) to 1.39 % (ss_cold, -40 C)
-for chip A, which is why e0 is one number per chip and the row is run at every
-corner. The choice of four PNP units per branch (low-branch density near
-0.04 uA per unit) came from probe decks of the pair at tt: the point excess at
--40/25/125 C was 1.14/1.16/1.29 % with two units and 1.30/1.23/1.30 % with four,
-at 0.15 uA and 1.8 uA; the flatter curve leaves less after a fixed correction.
+The core bench (`benches/tsense_X/core.sp`) runs the extracted `core` (PNP group
+and resistor arrays) with ideal log-amp loops: X1 and X2 held at V_bias = VDD/6
+through 0 V current sensors, each branch current copied into its emitter by a
+current-controlled source, both bases on V_bias, `.dc temp` -40 to 125 C. The
+excess row is the output-referred error of delta V_EB against Eq. 3,
+gain x max |delta V_EB - V_T ln(1/m_r)|: what the PNP pair and the ratio leave
+once the ratio carries the correction. Its 0.4 mV limit is the budget line of
+architecture section 2.6. A second copy of the core runs in scaled-bias mode
+(m_b = 3) and prints scaled_err_mV against Eq. 7 with the bench's V_bias; chip B
+has no scaled-mode row in its specification, so its figure (2.41 to 3.11 mV) is
+printed only.
 
-The mismatch row's limit is the PNP I_S line of the 2.6 budget (0.5 mV at the
-output) divided by the chip's gain. The model's 0.22 % per 3.40 um unit with
-four units per branch predicts 25.7 mV x 0.22 % x sqrt(1/4 + 1/4) = 0.040 mV at
-25 C; the 40-sample run at tt gives 0.048 mV for either chip. That is the same
-order, well inside a factor of 2: the hand figure leaves out the model's other
-mismatch terms, and a 40-sample sigma is itself uncertain by about 11 %.
+Chip B's excess row is stretch: 0.433 mV at ss_cold, 0.215 to 0.364 mV at the
+other corners. The excess of the kit's PNP moves with the corner: the model's
+I_S scales with the resistor corner's sheet parameter and the branch currents
+with R (124.5 nA at ss_cold, 205.9 nA at ff_hot, 159.1 nA at tt), so one e0 per
+chip can't follow it. Three attempts, each recorded:
+
+| attempt | what | worst over the five corners |
+|---|---|---|
+| 1 | 4 units per branch, I_1 0.16 uA, e0 the tt midrange (the design as built) | 0.433 mV (ss_cold), signoff run of fec4a66 |
+| 2 | the operating point: 3, 4, 6 and 8 units per branch against I_1 of 0.10 to 0.50 uA, with the sign-off corner model sets and each corner's current scale (`char/excess_scan.py`) | 0.395 mV at best (6 units, 0.25 uA, e0 centred over the corners); 0.404 mV for the built 4 units at 0.16 uA |
+| 3 | e0 centred between the corners' extremes in place of the tt midrange (signed errors +0.433 mV ss_cold, -0.364 mV ff_hot) | +-0.398 mV, with no room for mismatch |
+
+So at gain 5 the budget line is at the edge of what this PNP model allows with a
+fixed correction; chip B's systematic total (architecture 2.6, <= 1 mV) still
+holds. The row stays stretch with its best figure.
+
+The mismatch rows' limits are lines of the 2.6 budget divided by the gain. A
+second source for each: `bin/oratrim size` predicts sigma(R_1/R_2) from the
+kit's 4.64 %/sqrt(W L) per finger as 0.257 % (chip A) and 0.246 % (chip B); the
+40-sample runs give 0.227 % and 0.229 %. For the PNP pair the card's
+0.216 % per unit with four units per branch predicts
+25.69 mV x 0.216 % x sqrt(1/2) = 0.039 mV at 25 C; the group-only bench of step 1
+gave 0.048 mV at tt.
+
+Four PNP units per branch (low-branch density near 0.04 uA per unit) came from
+probe decks of the pair at tt: the point excess at -40/25/125 C was
+1.14/1.16/1.29 % with two units and 1.30/1.23/1.30 % with four, at 0.15 uA and
+1.8 uA; the flatter curve leaves less after a fixed correction.
