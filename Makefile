@@ -9,9 +9,10 @@ LEAVES  := $(wildcard leaf/*.mag)
 SRC     := $(wildcard oratrim/*.tcl)
 
 CELLS   := pnp_group res_array core
+GMID_TABLES := $(foreach d,nfet_01v8 pfet_01v8 pfet_01v8_lvt,$(foreach c,tt ss ff,gmid/$(d)_$(c).csv))
 GROUPS  := $(foreach c,$(CHIPS),$(foreach n,$(CELLS),build/$(c)/$(n).spice build/$(c)/mag/$(n).mag))
 
-.PHONY: all char check test check-guard check-strings check-predict signoff signoff-a signoff-b clean
+.PHONY: all char gmid check test check-guard check-strings check-predict signoff signoff-a signoff-b clean
 all: $(GROUPS)
 
 # Keep every built view (sizes dicts included) between runs.
@@ -34,6 +35,13 @@ build/%/gds/pnp_group.gds build/%/gds/res_array.gds build/%/gds/core.gds: build/
 # Run after a change to the PNP group; the sizes read these tables.
 char: $(foreach c,$(CHIPS),build/$(c)/mag/pnp_group.mag)
 	@for c in $(CHIPS); do $(ORATRIM) char $$c || exit 1; done
+
+# gm/ID tables (committed): one kit MOSFET at one corner point, swept by gmid/sweep.sp
+# (oratrim::gmid). `make gmid` remakes the nine.
+gmid/%.csv: gmid/sweep.sp oratrim/gmid.tcl
+	$(ORATRIM) gmid $*
+
+gmid: $(GMID_TABLES)
 
 # Tests: tcltest suites and the own checks' unit tests; last line "N passed, N failed".
 test: all

@@ -12,7 +12,7 @@ stretch) and best figure.
 |---|---|---|---|
 | DR-1 | single-stage OTAs loaded by the gain string give an open-loop gain near 8 | loaded open-loop-gain row (>= 80 dB) of each op-amp sub-block (build-order step 3) | not built: pending `oratrim:block:opamps`, `oratrim:tool:opamp_sizing` |
 | DR-2 | log-amp loop has two high-impedance poles; single-stage op-amp lacks gate swing at ff_hot/fs_hot | log_amp loop step-response and phase-margin bench (step 4) | not built: pending `oratrim:block:log_amp_pair` |
-| DR-3 | pfet_01v8 has no headroom at 1.62 V, -40 C | gm/ID tables at three corners; sizing window tests; window rows at ss_cold/sf_cold (step 3) | not built: pending `oratrim:tool:gmid_tables`, `oratrim:tool:opamp_sizing` |
+| DR-3 | pfet_01v8 has no headroom at 1.62 V, -40 C | gm/ID tables of the three devices at tt, ss -40 C 1.62 V and ff 125 C 1.98 V (`make gmid`; one point of each table against a direct operating point in `tests/gmid.test`); re-read from the ss tables at 25 nA/um, L 2 um: V_SG 1.109 V (pfet_01v8) and 0.632 V (pfet_01v8_lvt) at W 4 um, 1.127 V and 0.659 V at W 40 um (`gmid/README.md`); sizing window tests and window rows at ss_cold/sf_cold (step 3) | tables built; the sizing and the op-amps not built: pending `oratrim:tool:opamp_sizing`, `oratrim:block:opamps` |
 | DR-4 | dev_eq10's target came from the spec dict | `tests/benches.test`: each chip's core bench carries the gain and m_r of its locked limits file; a bench at m_r = 1/8 and a swapped bench are caught | covered for the core benches; the tsweep benches come with the whole sensor (pending `tsense_a:spec:*`) |
 | DR-5 | trim4 has no leaves for fuse, R_ref, read sources | trim4 signoff run (step 10) | not built: pending `oratrim:cell:fuse_link`, `oratrim:cell:ref_finger`, `oratrim:cell:fet_unit` |
 | DR-6 | a fault aimed at a pending row can't land | `no_guard_ring` aims at the own check `make check-guard`, which passes on the built group; signoff's faults check on every run | covered for no_guard_ring; other faults not built (pending `oratrim:fault:*`) |
