@@ -67,13 +67,16 @@ here; none was replaced.
 
 | run | cores | wall time | date, commit |
 |---|---|---|---|
-| `taskset -c 0,1 signoff run signoff/tsense_a.toml` | 2 | 14.4 s, 13.4 s (two runs) | 2026-12-24, 15a2a08 |
+| `taskset -c 0,1 signoff run signoff/tsense_a.toml` | 2 | 14.4 s, 13.4 s (two runs) | 2026-12-24, 15a2a08 (step 1: PNP group only) |
 | `signoff run signoff/tsense_a.toml` | 8 | 10.3 s, 9.1 s (two runs) | 2026-12-24, 15a2a08 |
-| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 43.7 s | 2026-12-24, 15a2a08 |
+| `taskset -c 0,1 signoff run signoff/tsense_a.toml` | 2 | 65.6 s | 2026-12-24, 533f949 (with arrays and cores) |
+| `signoff run signoff/tsense_a.toml` | 8 | 21.6 s | 2026-12-24, 533f949 |
+| `taskset -c 0,1 signoff run signoff/tsense_b.toml` | 2 | 73.9 s | 2026-12-24, 533f949 |
+| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 43.7 s (15a2a08), 163.4 s (533f949) | 2026-12-24 |
 
 Times from `/usr/bin/time` around each command. Today a run holds the leaves,
-the PNP groups and the core bench (five corners, 40 mismatch samples) and the
-no_guard_ring fault; the budget of architecture section 8 is 15 minutes a run on
+the PNP groups, resistor arrays and cores, the core bench (five corners, 40
+mismatch samples, two copies of the core in the deck) and the no_guard_ring fault; the budget of architecture section 8 is 15 minutes a run on
 2 cores.
 
 ## Open items
