@@ -5,6 +5,10 @@
 namespace eval leafdraw {
     # Contact cut sizes of the kit's rules (um): licon and mcon are 0.17 wide.
     variable cut_um 0.17
+    # met1 over an mcon: 0.03 on every side (m1.4), 0.06 on two opposite
+    # sides (m1.5).
+    variable m1_side_um 0.03
+    variable m1_end_um 0.06
     # Magic internal units per um: sky130A is loaded with lambda 1 2, so one
     # internal unit is 0.005 um. "box values" counts in the snap unit, so the
     # snap is set to internal units. Magic commands are called by their plain
@@ -83,4 +87,89 @@ proc leafdraw::label_port {name index x0 y0 x1 y1} {
     box_um $x0 $y0 $x1 $y1
     label $name c metal1
     port make $index
+}
+
+# Labels the LAYER rectangle x0 y0 x1 y1 (um) as port NAME with index INDEX
+# (label_port on any metal, for leaves whose ports are not on metal1);
+# returns nothing.
+proc leafdraw::label_port_on {layer name index x0 y0 x1 y1} {
+    box_um $x0 $y0 $x1 $y1
+    label $name c $layer
+    port make $index
+}
+
+# Paints one source/drain contact row of a transistor whose diffusion spans
+# x0..x1 (um), in the row y0..y1 between a gate and the diffusion's end or
+# between two gates: li one cut high over x0..x1, centred in y, and a CONT
+# (ndc or pdc) strip in it, inset IN_UM from both x ends. Returns the cut
+# strip {x0 y0 x1 y1} (um).
+proc leafdraw::sd_row {cont x0 y0 x1 y1 in_um} {
+    variable cut_um
+    set yc [expr {($y0 + $y1) / 2.0}]
+    set cy0 [expr {$yc - $cut_um / 2.0}]
+    set cy1 [expr {$yc + $cut_um / 2.0}]
+    rect locali $x0 $cy0 $x1 $cy1
+    set strip [list [expr {$x0 + $in_um}] $cy0 [expr {$x1 - $in_um}] $cy1]
+    rect $cont {*}$strip
+    return $strip
+}
+
+# Paints one straight gate finger along x over y0..y1 (um, the channel length
+# L along y): poly from x0 to a contact head at the right end, where a poly
+# contact column pc_x0..pc_x0+cut sits inset IN_UM from y0 and y1, with the
+# poly HEAD_UM beyond the column, li over the column from y0 to y1, and an
+# mcon column over the contact. Returns the mcon column {x0 y0 x1 y1} (um).
+proc leafdraw::gate_finger {x0 y0 y1 pc_x0 in_um head_um} {
+    variable cut_um
+    set pc_x1 [expr {$pc_x0 + $cut_um}]
+    rect polysilicon $x0 $y0 [expr {$pc_x1 + $head_um}] $y1
+    rect locali $pc_x0 $y0 $pc_x1 $y1
+    set col [list $pc_x0 [expr {$y0 + $in_um}] $pc_x1 [expr {$y1 - $in_um}]]
+    rect polycont {*}$col
+    rect viali {*}$col
+    return $col
+}
+
+# Paints the met1 pad of a gate whose mcon column is COL {x0 y0 x1 y1} (um):
+# m1_side_um past the column on the right, m1_end_um past its ends, WIDTH_UM
+# wide in all (reaching left over the gate). Returns the pad {x0 y0 x1 y1}.
+proc leafdraw::gate_pad {col width_um} {
+    variable m1_side_um
+    variable m1_end_um
+    lassign $col x0 y0 x1 y1
+    set px1 [expr {$x1 + $m1_side_um}]
+    set pad [list [expr {$px1 - $width_um}] [expr {$y0 - $m1_end_um}] $px1 [expr {$y1 + $m1_end_um}]]
+    rect metal1 {*}$pad
+    return $pad
+}
+
+# Paints an mcon strip over the height of the cut strip STRIP {x0 y0 x1 y1}
+# (um) from x0 to x1, each end m1_end_um inside a met1 pad that spans x0..x1;
+# returns nothing.
+proc leafdraw::mcon_strip {strip x0 x1} {
+    variable m1_end_um
+    rect viali [expr {$x0 + $m1_end_um}] [lindex $strip 1] [expr {$x1 - $m1_end_um}] [lindex $strip 3]
+}
+
+# Paints an n+ tap rail over x 0..WIDTH_UM, y0..y1 (um): li and met1 the full
+# width, the n+ tap inset TAP_IN_UM from both side edges (so the n-well of a
+# leaf alone encloses it) with its cut row CUT_IN_UM inside the tap's ends,
+# and the mcon row END_UM from the side edges; returns nothing.
+proc leafdraw::ntap_rail {width_um y0 y1 tap_in_um cut_in_um end_um} {
+    set tx1 [expr {$width_um - $tap_in_um}]
+    rect nsubdiff $tap_in_um $y0 $tx1 $y1
+    rect locali 0 $y0 $width_um $y1
+    rect metal1 0 $y0 $width_um $y1
+    rect nsubdiffcont {*}[cut_strip $tap_in_um $y0 $tx1 $y1 $cut_in_um]
+    rect viali {*}[cut_strip 0 $y0 $width_um $y1 $end_um]
+}
+
+# Paints a gate finger (gate_finger) over the span {y0 y1} (um) with its met1
+# pad PAD_UM wide (gate_pad), labelled as port NAME with index INDEX; returns
+# the pad {x0 y0 x1 y1} (um).
+proc leafdraw::gate_port {x0 span pc_x0 in_um head_um pad_um name index} {
+    lassign $span y0 y1
+    set pad [gate_pad [gate_finger $x0 $y0 $y1 $pc_x0 $in_um $head_um] $pad_um]
+    label_port $name $index {*}$pad
+    return $pad
 }
