@@ -9,10 +9,10 @@ LEAVES  := $(wildcard leaf/*.mag)
 SRC     := $(wildcard oratrim/*.tcl)
 
 CELLS   := pnp_group res_array core
-GMID_TABLES := $(foreach d,nfet_01v8 pfet_01v8 pfet_01v8_lvt,$(foreach c,tt ss ff,gmid/$(d)_$(c).csv))
+GMID_TABLES := $(foreach d,nfet_01v8 pfet_01v8 pfet_01v8_lvt,$(foreach c,tt ss ff sf fs,gmid/$(d)_$(c).csv))
 GROUPS  := $(foreach c,$(CHIPS),$(foreach n,$(CELLS),build/$(c)/$(n).spice build/$(c)/mag/$(n).mag))
 
-.PHONY: all char gmid check test check-guard check-strings check-predict signoff signoff-a signoff-b clean
+.PHONY: all char gmid opamps check test check-guard check-strings check-predict signoff signoff-a signoff-b clean
 all: $(GROUPS)
 
 # Keep every built view (sizes dicts included) between runs.
@@ -42,6 +42,11 @@ gmid/%.csv: gmid/sweep.sp oratrim/gmid.tcl
 	$(ORATRIM) gmid $*
 
 gmid: $(GMID_TABLES)
+
+# Op-amp sizing of both chips from the gm/ID tables (oratrim::opamp). It fails while
+# a role is rejected (today all are: see docs/opamp_sizing.md), so it is not in check.
+opamps: $(GMID_TABLES) $(foreach c,$(CHIPS),char/$(c)_pnp_excess.csv)
+	@for c in $(CHIPS); do $(ORATRIM) opamps $$c || exit 1; done
 
 # Tests: tcltest suites and the own checks' unit tests; last line "N passed, N failed".
 test: all

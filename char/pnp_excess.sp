@@ -7,7 +7,8 @@
 * Bench current sources (ideal, in this deck only) into E1 and E2: I_1 and
 * I_2 = I_1/m_r, the uncorrected ratio; both bases on one bench source at V_bias.
 * Each I_1 of the grid gets one `dc temp` sweep; the points go to pnp_excess.dat,
-* one row each: temp_C i1_uA i2_uA dvbe_mV.
+* one row each: temp_C i1_uA i2_uA dvbe_mV veb1_mV veb2_mV, where veb1_mV and
+* veb2_mV are the absolute V_EB of each branch, V(E_k) - V_bias (both bases on V_bias).
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include pnp_group_extracted.spice
 * Newton tolerances far below ngspice's defaults: with reltol = 1e-3 a point of the
@@ -36,7 +37,9 @@ foreach i1 @I1_GRID_UA@
   let dvbe_mV = (v(e2) - v(e1)) * 1000
   let i1_uA = i1_A * 1e6 + 0 * dvbe_mV
   let i2_uA = i2_A * 1e6 + 0 * dvbe_mV
-  wrdata pnp_excess.dat i1_uA i2_uA dvbe_mV
+  let veb1_mV = (v(e1) - v(vbias)) * 1000
+  let veb2_mV = (v(e2) - v(vbias)) * 1000
+  wrdata pnp_excess.dat i1_uA i2_uA dvbe_mV veb1_mV veb2_mV
   let sweeps = sweeps + 1
 end
 echo "sweeps = $&sweeps"

@@ -3,7 +3,8 @@
 # sweeps it in ngspice at tt over a grid of branch currents and temperatures
 # (deck template char/pnp_excess.sp) and writes char/CHIP_pnp_excess.csv.
 # oratrim::char::read reads such a table back; e0_pct, point_excess_pct and
-# slope_excess_pct interpolate it at a branch current. Units: uA, C, mV, %.
+# slope_excess_pct interpolate it at a branch current, veb_mV gives the absolute
+# V_EB of either branch (tables with the columns veb1_mV, veb2_mV). Units: uA, C, mV, %.
 
 namespace eval oratrim::char {
     # The repository root, for the committed tables (char/CHIP_pnp_excess.csv).
@@ -29,9 +30,15 @@ proc oratrim::char::temp_grid_C {} {
     return $out
 }
 
-# Returns the column names of a table, in their order.
+# Returns the column names of a table, in their order (a table written before the V_EB
+# columns has the first five only; oratrim::char::read takes both).
 proc oratrim::char::columns {} {
-    return {i1_uA i2_uA temp_C dvbe_mV excess_pct}
+    return {i1_uA i2_uA temp_C dvbe_mV excess_pct veb1_mV veb2_mV}
+}
+
+# Returns the column names of a table without the V_EB columns.
+proc oratrim::char::base_columns {} {
+    return [lrange [columns] 0 4]
 }
 
 # Returns the point excess in % of delta V_EB (mV) over V_T ln(I_2/I_1) at temp_C.
@@ -89,7 +96,13 @@ proc oratrim::char::deck_text {template spec pdk_root} {
     return $text
 }
 
-# Returns the rows {i1_uA i2_uA temp_C dvbe_mV} of the deck's data file text, grid checked.
+# Returns 1 when veb2 - veb1 equals dvbe (all in mV) within 1e-5 mV, else 0.
+proc oratrim::char::veb_agrees {dvbe veb1 veb2} {
+    return [expr {abs($veb2 - $veb1 - $dvbe) <= 1e-5}]
+}
+
+# Returns the rows {i1_uA i2_uA temp_C dvbe_mV veb1_mV veb2_mV} of the deck's data file text,
+# grid checked; V_EB not above 0, or not adding up to delta V_EB, is an error naming the line.
 proc oratrim::char::parse_data {text inv_mr} {
     set rows {}
     set n 0
@@ -97,18 +110,23 @@ proc oratrim::char::parse_data {text inv_mr} {
         incr n
         if {[string trim $line] eq ""} continue
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 4} {
-            error "data line $n has [llength $fields] fields, not 4 (temp i1 i2 dvbe): \"$line\""
+        if {[llength $fields] != 6} {
+            error "data line $n has [llength $fields] fields, not 6 (temp i1 i2 dvbe veb1 veb2): \"$line\""
         }
         foreach f $fields {
             if {![oratrim::spec::is_number $f]} { error "data line $n: \"$f\" is not a number" }
         }
-        lassign $fields t i1 i2 dvbe
+        lassign $fields t i1 i2 dvbe veb1 veb2
         if {!($i1 > 0) || abs($i2 / $i1 / $inv_mr - 1) > 1e-9} {
             error "data line $n: I_2 = $i2 uA, I_1 = $i1 uA: I_2/I_1 is not 1/m_r = $inv_mr"
         }
         if {abs($t - round($t)) > 1e-6} { error "data line $n: temperature $t is not on the grid" }
-        lappend rows [list [expr {double($i1)}] [expr {double($i2)}] [expr {round($t)}] [expr {double($dvbe)}]]
+        if {!($veb1 > 0 && $veb2 > 0) || ![veb_agrees $dvbe $veb1 $veb2]} {
+            error "data line $n: V_EB1 = $veb1 mV, V_EB2 = $veb2 mV: not both above 0 with V_EB2 - V_EB1 = delta V_EB = $dvbe mV"
+        }
+        lappend rows [lmap v [list $i1 $i2 $t $dvbe $veb1 $veb2] k {0 1 2 3 4 5} {
+            expr {$k == 2 ? round($v) : double($v)}
+        }]
     }
     check_grid $rows "the deck's data"
     return $rows
@@ -152,20 +170,23 @@ proc oratrim::char::check_grid {rows what} {
     return $out
 }
 
-# Returns the text of a table: comment lines, the header, one row per point with its excess.
+# Returns the text of a table: comment lines, the header, one row per point with its excess
+# and the two V_EB columns.
 proc oratrim::char::table_text {rows inv_mr comments} {
     set lines {}
     foreach c $comments { lappend lines "# $c" }
     lappend lines [join [columns] ,]
     foreach row $rows {
-        lassign $row i1 i2 t dvbe
-        lappend lines [format "%.6g,%.6g,%d,%.6f,%.5f" $i1 $i2 $t $dvbe [excess_pct $dvbe $t $inv_mr]]
+        lassign $row i1 i2 t dvbe veb1 veb2
+        lappend lines [format "%.6g,%.6g,%d,%.6f,%.5f,%.6f,%.6f" $i1 $i2 $t $dvbe \
+            [excess_pct $dvbe $t $inv_mr] $veb1 $veb2]
     }
     return "[join $lines \n]\n"
 }
 
 # Returns the table in a file (dict: file, inv_mr, i1_uA, temp_C, dvbe_mV and excess_pct
-# lists per I_1); a missing file, a garbled line or column, or a wrong grid is an error naming it.
+# lists per I_1, and veb1_mV, veb2_mV lists when the table has those columns); a missing file,
+# a garbled line or column, or a wrong grid is an error naming it.
 proc oratrim::char::read {path} {
     if {![file isfile $path]} { error "$path: no such char table (bin/oratrim char CHIP writes it)" }
     if {[catch {open $path r} fh]} { error "$path: cannot read: $fh" }
@@ -182,33 +203,37 @@ proc oratrim::char::read {path} {
             set header [check_header $path $n $fields]
             continue
         }
-        lappend rows [parse_row $path $n $fields]
+        lappend rows [parse_row $path $n $fields $header]
     }
     if {$header eq ""} { error "$path: no header line ([join [columns] ,])" }
     set rows [check_grid $rows $path]
     return [table_of_rows $path $rows]
 }
 
-# Returns the header fields if they are the table's columns in order; otherwise an error naming the line.
+# Returns the header fields if they are the table's columns in order, with or without the two
+# V_EB columns at the end; otherwise an error naming the line.
 proc oratrim::char::check_header {path n fields} {
-    foreach c [columns] {
+    foreach c [base_columns] {
         if {$c ni $fields} { error "$path line $n: the header lacks column $c (want [join [columns] ,])" }
     }
-    if {$fields ne [columns]} {
-        error "$path line $n: header \"[join $fields ,]\" is not \"[join [columns] ,]\""
+    if {$fields ne [columns] && $fields ne [base_columns]} {
+        error "$path line $n: header \"[join $fields ,]\" is not \"[join [columns] ,]\"\
+            (or its first five columns, a table written before the V_EB columns)"
     }
     return $fields
 }
 
-# Returns one data line's five numbers {i1 i2 temp dvbe excess}; a garbled line is an error naming it.
-proc oratrim::char::parse_row {path n fields} {
-    if {[llength $fields] != [llength [columns]]} {
-        error "$path line $n: [llength $fields] fields, not [llength [columns]] ([join [columns] ,])"
+# Returns one data line's numbers {i1 i2 temp dvbe excess ?veb1 veb2?}, as many as the header
+# has columns; a garbled line is an error naming it.
+proc oratrim::char::parse_row {path n fields {header ""}} {
+    if {$header eq ""} { set header [columns] }
+    if {[llength $fields] != [llength $header]} {
+        error "$path line $n: [llength $fields] fields, not [llength $header] ([join $header ,])"
     }
-    foreach f $fields c [columns] {
+    foreach f $fields c $header {
         if {![oratrim::spec::is_number $f]} { error "$path line $n: $c \"$f\" is not a number" }
     }
-    lassign $fields i1 i2 t dvbe exc
+    lassign $fields i1 i2 t dvbe exc veb1 veb2
     if {!($i1 > 0 && $i2 > $i1 && $dvbe > 0)} {
         error "$path line $n: needs 0 < i1_uA < i2_uA and dvbe_mV > 0"
     }
@@ -218,34 +243,55 @@ proc oratrim::char::parse_row {path n fields} {
         error [format "%s line %d: excess_pct %s does not follow from dvbe_mV %s at %s C (%.5f)" \
             $path $n $exc $dvbe $t $want]
     }
-    return [list [expr {double($i1)}] [expr {double($i2)}] [expr {round($t)}] [expr {double($dvbe)}] [expr {double($exc)}]]
+    set row [list [expr {double($i1)}] [expr {double($i2)}] [expr {round($t)}] [expr {double($dvbe)}] [expr {double($exc)}]]
+    if {[llength $fields] == 5} { return $row }
+    if {!($veb1 > 0 && $veb2 > 0)} { error "$path line $n: needs veb1_mV > 0 and veb2_mV > 0" }
+    if {![veb_agrees $dvbe $veb1 $veb2]} {
+        error [format "%s line %d: veb2_mV - veb1_mV = %s - %s is not dvbe_mV %s" $path $n $veb2 $veb1 $dvbe]
+    }
+    return [concat $row [expr {double($veb1)}] [expr {double($veb2)}]]
 }
 
 # Returns the table dict of grid-ordered rows; rows whose I_2/I_1 differ are an error naming path.
 proc oratrim::char::table_of_rows {path rows} {
     set inv_mr [expr {double([format %.9g [expr {[lindex $rows 0 1] / [lindex $rows 0 0]}]])}]
-    set dvbe {}
-    set exc {}
+    set names [lrange {dvbe_mV excess_pct veb1_mV veb2_mV} 0 [expr {[llength [lindex $rows 0]] - 4}]]
+    set flat [dict create]
     set nt [llength [temp_grid_C]]
     foreach row $rows {
-        lassign $row i1 i2 - d e
+        lassign $row i1 i2
         if {abs($i2 / $i1 / $inv_mr - 1) > 1e-5} {
             error "$path: I_2/I_1 is [format %.6g [expr {$i2 / $i1}]] on one row and [format %.6g $inv_mr] on the first"
         }
-        lappend dvbe $d
-        lappend exc $e
+        foreach name $names v [lrange $row 3 end] { dict lappend flat $name $v }
     }
-    set d_lists {}
-    set e_lists {}
-    for {set k 0} {$k < [llength $dvbe]} {incr k $nt} {
-        lappend d_lists [lrange $dvbe $k [expr {$k + $nt - 1}]]
-        lappend e_lists [lrange $exc $k [expr {$k + $nt - 1}]]
+    set table [dict create file $path inv_mr $inv_mr i1_uA [i1_grid_uA] temp_C [temp_grid_C]]
+    foreach name $names {
+        set values [dict get $flat $name]
+        set lists {}
+        for {set k 0} {$k < [llength $values]} {incr k $nt} {
+            lappend lists [lrange $values $k [expr {$k + $nt - 1}]]
+        }
+        dict set table $name $lists
     }
-    return [dict create file $path inv_mr $inv_mr i1_uA [i1_grid_uA] temp_C [temp_grid_C] \
-        dvbe_mV $d_lists excess_pct $e_lists]
+    return $table
 }
 
-# Returns the list over the table's temperatures of column (dvbe_mV or excess_pct) at i1_uA,
+# Returns V_EB in mV of branch 1 or 2 at temp_C (a temperature of the grid), interpolated linearly
+# in the table's I_1 axis at i1_uA: branch 1 carries I_1, branch 2 carries I_1 x (I_2/I_1 of the
+# table). A table without the V_EB columns, a branch other than 1 or 2, an I_1 outside the grid
+# or a temperature off it is an error naming it.
+proc oratrim::char::veb_mV {table branch i1_uA temp_C} {
+    if {$branch ni {1 2}} { error "branch \"$branch\": the pair has branches 1 and 2" }
+    if {![dict exists $table veb${branch}_mV]} {
+        error "[dict get $table file]: no veb1_mV, veb2_mV columns (a table from before them: run bin/oratrim char CHIP)"
+    }
+    set k [lsearch -exact [dict get $table temp_C] $temp_C]
+    if {$k < 0} { error "temperature $temp_C C is not on the grid of [dict get $table file]" }
+    return [lindex [curve $table veb${branch}_mV $i1_uA] $k]
+}
+
+# Returns the list over the table's temperatures of column (dvbe_mV, excess_pct, veb1_mV, veb2_mV) at i1_uA,
 # interpolated linearly between the grid's I_1; an I_1 outside the grid is an error naming it.
 proc oratrim::char::curve {table column i1_uA} {
     set grid [dict get $table i1_uA]
@@ -383,7 +429,8 @@ proc oratrim::char::comments {chip config layout spec} {
         "PNP pair of $chip: layout $layout, extracted by `signoff extract $config pnp_group`," \
         "swept by the deck template char/pnp_excess.sp in ngspice, tt, one thread." \
         [format "I_2 = I_1 x %.6g (1/m_r, the uncorrected ratio); both bases on V_bias = %.6g V." $inv_mr $vbias] \
-        "excess_pct = dvbe_mV / ((k/q) T ln(i2_uA/i1_uA)) - 1, in %, T = temp_C + 273.15 K."]
+        "excess_pct = dvbe_mV / ((k/q) T ln(i2_uA/i1_uA)) - 1, in %, T = temp_C + 273.15 K." \
+        "veb1_mV, veb2_mV: V_EB of each branch, V(E_k) - V_bias, at i1_uA and i2_uA (tt models; no process shift)."]
 }
 
 # Returns path after writing text to it through a temp file in the same folder and a rename.

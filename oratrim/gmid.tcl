@@ -13,9 +13,11 @@ proc oratrim::gmid::devices {} {
     return {nfet_01v8 pfet_01v8 pfet_01v8_lvt}
 }
 
-# Returns the corner points as a dict: corner -> {temp_C vdd_V}.
+# Returns the corner points as a dict: corner -> {temp_C vdd_V}. tt, ss and ff are the design
+# review's three points (DR-3); sf and fs, the skewed corners sf_cold and fs_hot, are for the
+# op-amp sizing (oratrim::opamp), so that each corner is computed from its own models.
 proc oratrim::gmid::corners {} {
-    return {tt {27 1.8} ss {-40 1.62} ff {125 1.98}}
+    return {tt {27 1.8} ss {-40 1.62} ff {125 1.98} sf {-40 1.62} fs {125 1.98}}
 }
 
 # Returns the lengths in um that gmid/sweep.sp sweeps (its instances xl500 to xl4000).
@@ -245,7 +247,7 @@ proc oratrim::gmid::run {root name {ngspice ngspice}} {
 # Returns nothing; writes gmid/DEVICE_CORNER.csv and prints its size, or fails writing nothing.
 proc oratrim::cli::gmid {root args} {
     if {[llength $args] != 1} {
-        error "usage: oratrim gmid DEVICE_CORNER (e.g. nfet_01v8_tt; `make gmid` writes all nine)"
+        error "usage: oratrim gmid DEVICE_CORNER (e.g. nfet_01v8_tt; `make gmid` writes all fifteen)"
     }
     set path [oratrim::gmid::run $root [lindex $args 0]]
     set table [oratrim::gmid::read $path]

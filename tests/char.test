@@ -1,4 +1,5 @@
-# Tests of oratrim::char: the reader of the PNP excess tables (char/CHIP_pnp_excess.csv),
+# Tests of oratrim::char: the reader of the PNP excess tables (char/CHIP_pnp_excess.csv, with
+# and without the V_EB columns veb1_mV, veb2_mV) and V_EB of either branch,
 # e0 and its interpolation in I_1, the deck's data parser, and `bin/oratrim char` failing
 # without writing a table when a tool, the extracted netlist or ngspice's output is missing
 # or garbled. The failure runs use stand-in tools (shell scripts written below), no signoff
@@ -138,16 +139,86 @@ test char-2.9 {slope excess at 0.15 uA: the least-squares slope of the hand curv
     expr {abs([oratrim::char::slope_excess_pct $hand 0.15] - $want) < 1e-4}
 } -result 1
 
+# --- the V_EB columns ------------------------------------------------------------
+
+test char-5.1 {both committed chip tables carry veb1_mV and veb2_mV, and veb2 - veb1 is dvbe on every row} -body {
+    lmap chip {chip_a chip_b} {
+        set t [oratrim::char::read [oratrim::char::table_file $root $chip]]
+        set worst 0.0
+        foreach d [dict get $t dvbe_mV] a [dict get $t veb1_mV] b [dict get $t veb2_mV] {
+            foreach x $d y $a z $b { set worst [expr {max($worst, abs($z - $y - $x))}] }
+        }
+        list [dict exists $t veb1_mV] [expr {$worst <= 2e-6}]
+    }
+} -result {{1 1} {1 1}}
+
+test char-5.2 {the V_EB of chip A at 0.15 uA: falls with temperature in both branches, branch 2 above branch 1} -body {
+    set t [oratrim::char::read [oratrim::char::table_file $root chip_a]]
+    set v1 [lmap c {-40 25 125} { oratrim::char::veb_mV $t 1 0.15 $c }]
+    set v2 [lmap c {-40 25 125} { oratrim::char::veb_mV $t 2 0.15 $c }]
+    list [expr {[lindex $v1 0] > [lindex $v1 1] && [lindex $v1 1] > [lindex $v1 2]}] \
+        [expr {[lindex $v2 0] > [lindex $v1 0] && [lindex $v2 2] > [lindex $v1 2]}] \
+        [expr {[lindex $v1 2] > 300 && [lindex $v1 0] < 800}]
+} -result {1 1 1}
+
+test char-5.3 {V_EB between two grid currents is linear in I_1: 0.16 uA is 0.4 of the way from 0.15 to 0.175} -body {
+    set t [oratrim::char::read [oratrim::char::table_file $root chip_a]]
+    set a [oratrim::char::veb_mV $t 1 0.15 25]
+    set b [oratrim::char::veb_mV $t 1 0.175 25]
+    expr {abs([oratrim::char::veb_mV $t 1 0.16 25] - (0.6 * $a + 0.4 * $b)) < 1e-9}
+} -result 1
+
+test char-5.4 {a five-column table (before the V_EB columns) still reads; its V_EB is an error naming the command} -body {
+    list [dict exists $hand veb1_mV] [format %.2f [oratrim::char::e0_pct $hand 0.15]] \
+        [catch {oratrim::char::veb_mV $hand 1 0.15 25} msg] [string match {*hand.csv: no veb1_mV, veb2_mV columns*run bin/oratrim char CHIP)} $msg]
+} -result {0 1.30 1 1}
+
+test char-5.5 {V_EB: branch 3, an I_1 just outside the grid and a temperature off it are errors} -body {
+    set t [oratrim::char::read [oratrim::char::table_file $root chip_a]]
+    list [catch {oratrim::char::veb_mV $t 3 0.15 25} a] $a [catch {oratrim::char::veb_mV $t 1 0.0999 25} b] \
+        [string match {I_1 = 0.0999 uA is outside the grid*} $b] [catch {oratrim::char::veb_mV $t 2 0.15 27} c] \
+        [string match {temperature 27 C is not on the grid*} $c]
+} -result {1 {branch "3": the pair has branches 1 and 2} 1 1 1 1}
+
+test char-5.6 {a table whose veb2 - veb1 is not dvbe, a header with one V_EB column, and a V_EB of 0 are errors naming them} -setup {
+    set src [file join $root char chip_a_pnp_excess.csv]
+    set fh [open $src]; set lines [split [read $fh] \n]; close $fh
+    set k [lsearch -glob $lines {0.15,1.8,25,*}]
+    set f [file join /tmp oratrim_char_bad_[pid].csv]
+} -body {
+    set out {}
+    lassign [split [lindex $lines $k] ,] i1 i2 t d e v1 v2
+    foreach variant [list \
+            [lreplace $lines $k $k [join [list $i1 $i2 $t $d $e $v1 [format %.6f [expr {$v2 + 0.001}]]] ,]] \
+            [lmap l $lines { expr {[string match i1_uA* $l] ? "i1_uA,i2_uA,temp_C,dvbe_mV,excess_pct,veb1_mV" : $l} }] \
+            [lreplace $lines $k $k [join [list $i1 $i2 $t $d $e 0 $d] ,]]] {
+        set fh [open $f w]; puts -nonewline $fh [join $variant \n]; close $fh
+        catch {oratrim::char::read $f} msg
+        lappend out [regsub {^.*csv } $msg {}]
+    }
+    set out
+} -cleanup {
+    file delete -force $f
+} -match glob -result {{line * veb2_mV - veb1_mV = * is not dvbe_mV 64.651813} {line *: header "i1_uA,i2_uA,temp_C,dvbe_mV,excess_pct,veb1_mV" is not *} {line *: needs veb1_mV > 0 and veb2_mV > 0}}
+
 # --- the deck and its data --------------------------------------------------------
 
 set spec_a [oratrim::spec::load [file join $root chips chip_a.tcl]]
 
-# Returns the data file text that the deck writes for the hand table (temp i1 i2 dvbe per line).
+# Returns the hand V_EB of branch 1 in mV at t_C and i1_uA: 600 - 2 (t_C - 25) + 25 ln(i1_uA / 0.15).
+proc hand_veb1 {t i1} {
+    return [expr {600.0 - 2.0 * ($t - 25) + 25.0 * log($i1 / 0.15)}]
+}
+
+# Returns the data file text that the deck writes for the hand table (temp i1 i2 dvbe veb1 veb2
+# per line; veb1 from hand_veb1, veb2 = veb1 + dvbe).
 proc hand_data {table} {
     set lines {}
     foreach i1 [dict get $table i1_uA] d [dict get $table dvbe_mV] {
         foreach t [dict get $table temp_C] v $d {
-            lappend lines [format " %.10e  %.10e  %.10e  %.10e " $t $i1 [expr {$i1 * 12}] $v]
+            set veb1 [hand_veb1 $t $i1]
+            lappend lines [format " %.10e  %.10e  %.10e  %.10e  %.10e  %.10e " $t $i1 [expr {$i1 * 12}] $v \
+                $veb1 [expr {$veb1 + $v}]]
         }
     }
     return "[join $lines \n]\n"
@@ -168,6 +239,36 @@ test char-3.2 {data with a word, a short line or a point left out is an error} -
     set out
 } -result {1 1 1 1}
 
+test char-3.8 {data in the old four-field form (no V_EB) is an error naming the six fields} -body {
+    set line [lindex [split [hand_data $hand] \n] 0]
+    oratrim::char::parse_data [join [lrange [regexp -all -inline {\S+} $line] 0 3]] 12
+} -returnCodes error -match glob -result {data line 1 has 4 fields, not 6 (temp i1 i2 dvbe veb1 veb2)*}
+
+test char-3.9 {data whose V_EB2 - V_EB1 is off delta V_EB by 2e-5 mV, or with a V_EB of 0, is an error; 5e-6 mV off passes} -body {
+    set good [split [string trim [hand_data $hand]] \n]
+    lassign [regexp -all -inline {\S+} [lindex $good 0]] t i1 i2 d v1 v2
+    set out {}
+    foreach row [list [list $t $i1 $i2 $d $v1 [expr {$v1 + $d + 2e-5}]] [list $t $i1 $i2 $d $v1 [expr {$v1 + $d - 2e-5}]] \
+            [list $t $i1 $i2 $d 0 $d] [list $t $i1 $i2 $d $v1 [expr {$v1 + $d + 5e-6}]]] {
+        set text [join [lreplace $good 0 0 [join [lmap x $row { format %.12g $x }]]] \n]
+        lappend out [catch {oratrim::char::parse_data $text 12} msg]
+    }
+    lappend out [string match {data line 1: V_EB1 = * not both above 0 with V_EB2 - V_EB1 = delta V_EB*} $msg]
+} -result {1 1 1 0 0}
+
+test char-3.10 {the deck's rows carry V_EB; the written table has seven columns and reads back with them} -body {
+    set rows [oratrim::char::parse_data [hand_data $hand] 12]
+    set text [oratrim::char::table_text $rows 12 {comment}]
+    set f [file join /tmp oratrim_char_veb_[pid].csv]
+    set fh [open $f w]; puts -nonewline $fh $text; close $fh
+    set t [oratrim::char::read $f]
+    file delete $f
+    list [lindex [split $text \n] 1] [llength [lindex $rows 0]] [expr {[dict exists $t veb1_mV] && [dict exists $t veb2_mV]}] \
+        [format %.4f [oratrim::char::veb_mV $t 1 0.15 25]] [format %.4f [expr {[oratrim::char::veb_mV $t 2 0.15 25] - [oratrim::char::veb_mV $t 1 0.15 25]}]] \
+        [format %.4f [lindex [dict get $t dvbe_mV] 2 13]]
+} -result [list i1_uA,i2_uA,temp_C,dvbe_mV,excess_pct,veb1_mV,veb2_mV 6 1 600.0000 \
+    [format %.4f [lindex [dict get $hand dvbe_mV] 2 13]] [format %.4f [lindex [dict get $hand dvbe_mV] 2 13]]]
+
 test char-3.3 {data at another current ratio is an error} -body {
     oratrim::char::parse_data [hand_data $hand] 16
 } -returnCodes error -match glob -result {data line 1: *I_2/I_1 is not 1/m_r = 16}
@@ -178,8 +279,11 @@ test char-3.4 {the deck fills every placeholder; the kit path replaces $PDK_ROOT
     list [regexp -line {^\.lib /kit/sky130A/libs.tech/combined/sky130.lib.spice tt$} $deck] \
         [regexp -line {^let inv_mr = 12$} $deck] [regexp -line {^vbias_src vbias 0 dc 0.3$} $deck] \
         [regexp -line {^foreach i1 0.10 0.125 0.15 0.175 0.20$} $deck] [regexp -line {^  dc temp -40 125 5$} $deck] \
-        [regexp -line {^set num_threads=1$} $deck] [regexp {@[A-Z_]+@} $deck]
-} -result {1 1 1 1 1 1 0}
+        [regexp -line {^set num_threads=1$} $deck] [regexp {@[A-Z_]+@} $deck] \
+        [regexp -line {^  wrdata pnp_excess.dat i1_uA i2_uA dvbe_mV veb1_mV veb2_mV$} $deck] \
+        [regexp -line {^  let veb1_mV = \(v\(e1\) - v\(vbias\)\) \* 1000$} $deck] \
+        [regexp -line {^  let veb2_mV = \(v\(e2\) - v\(vbias\)\) \* 1000$} $deck]
+} -result {1 1 1 1 1 1 0 1 1 1}
 
 test char-3.5 {a template with a placeholder the tool does not know is refused} -body {
     oratrim::char::deck_text "* t\nlet x = @NOKIT_VALUE@\n" $spec_a /kit

@@ -2,7 +2,7 @@
 # lookup (a row, between rows, between lengths, just outside, unknown names), the garbled
 # and missing tables of tests/cases/gmid, `bin/oratrim gmid` failing without writing a table
 # when ngspice or its output is missing or garbled (stand-in ngspice, shell scripts written
-# below), and one point of each table against a direct ngspice operating point (three decks run
+# below), and one point of each table against a direct ngspice operating point (five decks run
 # side by side, one per corner: about 5 s of the suite's time).
 # Run from the repository root: tclsh tests/gmid.test
 
@@ -47,15 +47,18 @@ proc col {row name} {
 
 # --- reading tables --------------------------------------------------------------------
 
-test gmid-1.1 {the nine committed tables load: L 0.5 to 4 um, 161/143/179 rows per L at tt/ss/ff} -body {
+test gmid-1.1 {the fifteen committed tables load: L 0.5 to 4 um, 161/143/179/143/179 rows per L at tt/ss/ff/sf/fs} -body {
     lmap key [lsort [dict keys $tables]] {
         set t [dict get $tables $key]
         list $key [dict get $t l_um] [lsort -unique [lmap c [dict get $t curves] { llength [dict get $c vgs] }]]
     }
 } -result [list \
-    {{nfet_01v8 ff} {0.5 1.0 2.0 4.0} 179} {{nfet_01v8 ss} {0.5 1.0 2.0 4.0} 143} {{nfet_01v8 tt} {0.5 1.0 2.0 4.0} 161} \
-    {{pfet_01v8 ff} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8 ss} {0.5 1.0 2.0 4.0} 143} {{pfet_01v8 tt} {0.5 1.0 2.0 4.0} 161} \
-    {{pfet_01v8_lvt ff} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8_lvt ss} {0.5 1.0 2.0 4.0} 143} {{pfet_01v8_lvt tt} {0.5 1.0 2.0 4.0} 161}]
+    {{nfet_01v8 ff} {0.5 1.0 2.0 4.0} 179} {{nfet_01v8 fs} {0.5 1.0 2.0 4.0} 179} {{nfet_01v8 sf} {0.5 1.0 2.0 4.0} 143} \
+    {{nfet_01v8 ss} {0.5 1.0 2.0 4.0} 143} {{nfet_01v8 tt} {0.5 1.0 2.0 4.0} 161} \
+    {{pfet_01v8 ff} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8 fs} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8 sf} {0.5 1.0 2.0 4.0} 143} \
+    {{pfet_01v8 ss} {0.5 1.0 2.0 4.0} 143} {{pfet_01v8 tt} {0.5 1.0 2.0 4.0} 161} \
+    {{pfet_01v8_lvt ff} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8_lvt fs} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8_lvt sf} {0.5 1.0 2.0 4.0} 143} \
+    {{pfet_01v8_lvt ss} {0.5 1.0 2.0 4.0} 143} {{pfet_01v8_lvt tt} {0.5 1.0 2.0 4.0} 161}]
 
 test gmid-1.2 {the hand table reads: two lengths, four rows each, the device line's point} -body {
     set t [dict get $hand {nfet_01v8 tt}]
@@ -91,7 +94,7 @@ test gmid-1.4 {a missing table file is an error naming it and make gmid} -body {
 
 set work [file join /tmp oratrim_gmid_test_[pid]]
 
-# Makes a work root holding copies of the nine committed tables and gmid/sweep.sp; returns nothing.
+# Makes a work root holding copies of the fifteen committed tables and gmid/sweep.sp; returns nothing.
 proc work_root {} {
     file delete -force $::work
     file mkdir [file join $::work gmid]
@@ -210,9 +213,8 @@ test gmid-3.5 {pfet_01v8 ss: gm_id is looked up above its last peak (1.1 V at L 
 
 test gmid-3.6 {a device or corner with no table: an error naming the ones there are} -body {
     list [catch {oratrim::gmid::lookup $tables nfet_01v8_lvt tt 1 vgs 0.7 gm_id} a] $a \
-        [catch {oratrim::gmid::lookup $tables nfet_01v8 sf 1 vgs 0.7 gm_id} b] $b \
-        [catch {oratrim::gmid::lookup $tables nfet_01v8 nokit 1 vgs 0.7 gm_id}]
-} -result {1 {no gm/ID table for device "nfet_01v8_lvt" at corner "tt": devices nfet_01v8, pfet_01v8, pfet_01v8_lvt; corners ff, ss, tt} 1 {no gm/ID table for device "nfet_01v8" at corner "sf": devices nfet_01v8, pfet_01v8, pfet_01v8_lvt; corners ff, ss, tt} 1}
+        [catch {oratrim::gmid::lookup $tables nfet_01v8 nokit 1 vgs 0.7 gm_id} b] $b
+} -result {1 {no gm/ID table for device "nfet_01v8_lvt" at corner "tt": devices nfet_01v8, pfet_01v8, pfet_01v8_lvt; corners ff, fs, sf, ss, tt} 1 {no gm/ID table for device "nfet_01v8" at corner "nokit": devices nfet_01v8, pfet_01v8, pfet_01v8_lvt; corners ff, fs, sf, ss, tt}}
 
 test gmid-3.7 {an unknown X or Y column, or the L axis as one, is an error naming the columns} -body {
     list [catch {oratrim::gmid::lookup $tables nfet_01v8 tt 1 ft 1e9 gm_id} a] $a \
@@ -262,8 +264,9 @@ test gmid-4.2 {the lengths and width of gmid/sweep.sp are the tool's} -body {
 
 test gmid-4.3 {table names: DEVICE_CORNER of the tables only} -body {
     list [oratrim::gmid::split_name pfet_01v8_lvt_ss] [catch {oratrim::gmid::split_name nokit_tt}] \
-        [catch {oratrim::gmid::split_name nfet_01v8_sf}] [catch {oratrim::gmid::split_name nfet_01v8}]
-} -result {{pfet_01v8_lvt ss} 1 1 1}
+        [catch {oratrim::gmid::split_name nfet_01v8_nokit}] [catch {oratrim::gmid::split_name nfet_01v8}] \
+        [oratrim::gmid::split_name nfet_01v8_sf] [oratrim::gmid::split_name pfet_01v8_lvt_fs]
+} -result {{pfet_01v8_lvt ss} 1 1 1 {nfet_01v8 sf} {pfet_01v8_lvt fs}}
 
 # Returns the text that sweep.sp writes to sweep.dat for a committed table (sweep column first).
 proc data_of {device corner} {
@@ -363,6 +366,12 @@ set op_points {
     ff nfet_01v8     4   0.5
     ff pfet_01v8     1   0.8
     ff pfet_01v8_lvt 4   0.5
+    sf nfet_01v8     2   0.8
+    sf pfet_01v8     1   1.1
+    sf pfet_01v8_lvt 1   0.6
+    fs nfet_01v8     1   0.6
+    fs pfet_01v8     4   0.9
+    fs pfet_01v8_lvt 2   0.5
 }
 
 # Returns the text of a deck with the corner's devices at their points: source and bulk on the
@@ -390,11 +399,11 @@ proc op_deck {corner points} {
     return [join [concat $lines {.control set\ num_threads=1 set\ numdgt=10 op} $ctl {.endc .end}] \n]
 }
 
-test gmid-5.1 {gm/ID and ID/W of one row of each of the nine tables within 1 % of a direct operating point} -setup {
+test gmid-5.1 {gm/ID and ID/W of one row of each of the fifteen tables within 1 % of a direct operating point} -setup {
     file mkdir $work
 } -body {
     set pipes {}
-    foreach corner {tt ss ff} {
+    foreach corner {tt ss ff sf fs} {
         set pts {}
         foreach {c d l v} $op_points { if {$c eq $corner} { lappend pts $d $l $v } }
         set deck [file join $work op_$corner.sp]
@@ -402,7 +411,7 @@ test gmid-5.1 {gm/ID and ID/W of one row of each of the nine tables within 1 % o
         dict set pipes $corner [open "|ngspice -n -b $deck 2>@1" r]
     }
     set out {}
-    foreach corner {tt ss ff} {
+    foreach corner {tt ss ff sf fs} {
         set text [read [dict get $pipes $corner]]
         close [dict get $pipes $corner]
         set k 0
@@ -418,6 +427,6 @@ test gmid-5.1 {gm/ID and ID/W of one row of each of the nine tables within 1 % o
     set out
 } -cleanup {
     file delete -force $work
-} -result {{tt nfet_01v8} 1 1 {tt pfet_01v8} 1 1 {tt pfet_01v8_lvt} 1 1 {ss nfet_01v8} 1 1 {ss pfet_01v8} 1 1 {ss pfet_01v8_lvt} 1 1 {ff nfet_01v8} 1 1 {ff pfet_01v8} 1 1 {ff pfet_01v8_lvt} 1 1}
+} -result {{tt nfet_01v8} 1 1 {tt pfet_01v8} 1 1 {tt pfet_01v8_lvt} 1 1 {ss nfet_01v8} 1 1 {ss pfet_01v8} 1 1 {ss pfet_01v8_lvt} 1 1 {ff nfet_01v8} 1 1 {ff pfet_01v8} 1 1 {ff pfet_01v8_lvt} 1 1 {sf nfet_01v8} 1 1 {sf pfet_01v8} 1 1 {sf pfet_01v8_lvt} 1 1 {fs nfet_01v8} 1 1 {fs pfet_01v8} 1 1 {fs pfet_01v8_lvt} 1 1}
 
 tcltest::cleanupTests

@@ -7,13 +7,21 @@ and R3/R2 stays 1 (second review, case R2-2).
 
 | file | what it is | made by |
 |---|---|---|
-| `pnp_excess.sp` | ngspice deck template: `.lib` of the kit at tt, the extracted group, bench current sources into E1 and E2 (I_2 = I_1/m_r), both bases on one V_bias source, one `dc temp` sweep per I_1, points written with `wrdata` | by hand |
+| `pnp_excess.sp` | ngspice deck template: `.lib` of the kit at tt, the extracted group, bench current sources into E1 and E2 (I_2 = I_1/m_r), both bases on one V_bias source, one `dc temp` sweep per I_1, points (delta V_EB and each branch's V_EB) written with `wrdata` | by hand |
 | `chip_a_pnp_excess.csv` | chip A's table, I_2/I_1 = 12 | `bin/oratrim char chip_a` |
 | `chip_b_pnp_excess.csv` | chip B's table, I_2/I_1 = 16 | `bin/oratrim char chip_b` |
 | `excess_scan.py` | study script, not in the build: the pair's excess over the five sign-off corners for several unit counts and currents (the attempts behind chip B's stretch excess row, `docs/review.md`) | by hand; run as `python3 char/excess_scan.py 16 5` |
 
-Columns: `i1_uA,i2_uA,temp_C,dvbe_mV,excess_pct`; comment lines (`#`) first
-name the command, the layout and the extraction. Grid: I_1 in {0.10, 0.125,
+Columns: `i1_uA,i2_uA,temp_C,dvbe_mV,excess_pct,veb1_mV,veb2_mV`; comment
+lines (`#`) first name the command, the layout and the extraction. veb1_mV and
+veb2_mV are the absolute V_EB of each branch, V(E_k) - V_bias in the deck (both
+bases sit on V_bias), at i1_uA and i2_uA; veb2_mV - veb1_mV is dvbe_mV on every
+row (the reader checks it within 1e-5 mV). They feed the input range of A1/A2
+in the op-amp sizing (`docs/opamp_sizing.md`). Like the rest of the table they
+are at tt: the process shift of V_EB is not in them, and the sizing adds a
+stated margin of 20 mV. The reader also takes a table with the first five
+columns only (written before the V_EB columns); asking such a table for V_EB
+is an error naming `bin/oratrim char CHIP`. Grid: I_1 in {0.10, 0.125,
 0.15, 0.175, 0.20} uA, temperature -40 to 125 C in 5 K steps (170 rows).
 excess_pct = dvbe_mV / ((k/q) T ln(i2_uA/i1_uA)) - 1, in %.
 
@@ -27,6 +35,14 @@ netlist (or leaves one older than the run), when the netlist is not a
 `pnp_group` with ports E1 E2 B1 B2 VSS, when ngspice exits non-zero or prints
 an error, does not report its five sweeps, or writes data that is not the
 full grid at the ratio 1/m_r (`tests/char.test`, cases 4.x, with stand-in tools).
+
+The V_EB columns were added by rerunning `bin/oratrim char chip_a` and
+`bin/oratrim char chip_b` on the PNP groups built in `build/` (layouts of
+2026-12-24); the first five columns of both new tables are identical to the
+tables before (header and 170 rows compared with `diff` after `cut -d, -f1-5`),
+so excess_pct and e0 are unchanged. At I_1 = 0.15 uA chip A's V_EB is 737.3 /
+597.9 / 370.4 mV (branch 1) and 787.8 / 662.6 / 456.7 mV (branch 2) at -40 /
+25 / 125 C.
 
 ## Figures (tt, extracted groups of the layouts built from this tree)
 

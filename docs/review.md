@@ -10,7 +10,7 @@ stretch) and best figure.
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| DR-1 | single-stage OTAs loaded by the gain string give an open-loop gain near 8 | loaded open-loop-gain row (>= 80 dB) of each op-amp sub-block (build-order step 3) | not built: pending `oratrim:block:opamps`, `oratrim:tool:opamp_sizing` |
+| DR-1 | single-stage OTAs loaded by the gain string give an open-loop gain near 8 | `oratrim::opamp` predicts the loaded open-loop gain of each role at the five corners from the gm/ID tables and rejects any under 80 dB (`bin/oratrim opamps CHIP`, `tests/opamp.test`, with a second simulation of the a12 choice at tt: 65.53 dB predicted, 65.48 dB simulated); loaded-gain rows on the op-amp sub-blocks come with them | open: a two-stage Miller op-amp of the drawn leaves reaches at most 64.5 dB (a12), 63.8 dB (la) and 58.9 dB (a3) at its worst corner; no L of 0.5 to 4 um reaches 80 dB within 15 uA (`docs/opamp_sizing.md`): the leaves need cascodes. Pending `oratrim:tool:opamp_sizing`, `oratrim:block:opamps` |
 | DR-2 | log-amp loop has two high-impedance poles; single-stage op-amp lacks gate swing at ff_hot/fs_hot | log_amp loop step-response and phase-margin bench (step 4) | not built: pending `oratrim:block:log_amp_pair` |
 | DR-3 | pfet_01v8 has no headroom at 1.62 V, -40 C | gm/ID tables of the three devices at tt, ss -40 C 1.62 V and ff 125 C 1.98 V (`make gmid`; one point of each table against a direct operating point in `tests/gmid.test`); re-read from the ss tables at 25 nA/um, L 2 um: V_SG 1.109 V (pfet_01v8) and 0.632 V (pfet_01v8_lvt) at W 4 um, 1.127 V and 0.659 V at W 40 um (`gmid/README.md`); sizing window tests and window rows at ss_cold/sf_cold (step 3) | tables built; the sizing and the op-amps not built: pending `oratrim:tool:opamp_sizing`, `oratrim:block:opamps` |
 | DR-4 | dev_eq10's target came from the spec dict | `tests/benches.test`: each chip's core bench carries the gain and m_r of its locked limits file; a bench at m_r = 1/8 and a swapped bench are caught | covered for the core benches; the tsweep benches come with the whole sensor (pending `tsense_a:spec:*`) |
@@ -29,7 +29,7 @@ stretch) and best figure.
 |---|---|---|---|
 | R2-1 | chip B with intact fuses decodes code 00 to gain 3, not its specified gain 5 | `tests/equations.test`: the trim code decodes 00 and 11 to the chip's default gain from its spec dict, 01 to 1 and 10 to the other gain | fixed in the tool's decode (`oratrim::equations::decode_gain`); the drawn decode comes with the control logic (pending `oratrim:block:control_logic`, `oratrim:tool:trim_sizing`) |
 | R2-2 | correcting the PNP excess in R3/R2 cuts the scaled-mode bias term by e (about 7.8 mV at m_b = 3) | arithmetic only: 3 x 2 x 0.1 V x 1.3 % = 7.8 mV, against the 3 mV limit of scaled_dev_eq9 | held: the rule for the excess correction is written below; not built (pending `oratrim:tool:pnp_excess`, `oratrim:stretch:scaled_bias`) |
-| R2-3 | the instrumentation amplifier's windows leave out scaled-bias mode | the same probe with V_top = 0.27 V (1.62 V) at tt, ss and ff: A1's input V(E_1) at 125 C is 0.419 V at m_b = 3 and 0.386 V at m_b = 4 (lower than the case's 0.50 and 0.47 V, since this design's branch 1 runs at 0.15 uA / m_b); 0.80 V and 0.77 V at -40 C | held: the rule for the op-amp windows is written below; not built (pending `oratrim:tool:opamp_sizing`, `oratrim:block:inst_amp`) |
+| R2-3 | the instrumentation amplifier's windows leave out scaled-bias mode (still open, listed) | the same probe with V_top = 0.27 V (1.62 V) at tt, ss and ff: A1's input V(E_1) at 125 C is 0.419 V at m_b = 3 and 0.386 V at m_b = 4 (lower than the case's 0.50 and 0.47 V, since this design's branch 1 runs at 0.15 uA / m_b); 0.80 V and 0.77 V at -40 C | held: the rule for the op-amp windows is written below; not built (pending `oratrim:tool:opamp_sizing`, `oratrim:block:inst_amp`) |
 | R2-4 | the startup bench can pass a block that never starts, when its operating point is dead too | reasoning on the bench as planned (architecture section 5.1) | held: the rule for the startup bench is written below; not built (pending `tsense_*:spec:startup`, `oratrim:fault:bias_off`) |
 
 Rules taken into the plan of the parts not built yet:
@@ -52,7 +52,10 @@ Rules taken into the plan of the parts not built yet:
   sf_cold and ff_hot; A1/A2 need an input stage that works from about 0.38 V
   (the probe's 0.386 V at m_b = 4, 1.62 V, 125 C) to about 1.12 V
   (complementary pairs, or a PMOS pair), and A3 is sized for the scaled V_det
-  (up to about 1.03 V at 1.98 V).
+  (up to about 1.03 V at 1.98 V). `oratrim::opamp` computes these scaled-mode
+  windows and prints each as a stretch window (met, or missed by how much); the
+  a12 choice of the drawn leaves misses the scaled input low edge by 246 mV at
+  ff_hot (`docs/opamp_sizing.md`), so the case stays open with the op-amps.
 - Startup (R2-4): the startup bench prints t_settle_us only if the transient's
   final V_det is within 1 mV of the same netlist's operating point and within
   3 mV of the locked Eq. 10 value at the corner's temperature; otherwise it prints

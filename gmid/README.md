@@ -1,8 +1,10 @@
 # gm/ID tables
 
 The kit's three MOSFETs that the op-amps use, swept at the three corner points
-of the design review's DR-3. The sizing reads them through `oratrim::gmid`
-(Oratrim architecture, section 3.3).
+of the design review's DR-3 (tt, ss, ff) and at the two skewed corner points
+sf and fs, so that the op-amp sizing computes sf_cold and fs_hot from their own
+models (`oratrim::opamp`, `docs/opamp_sizing.md`). The sizing reads them through
+`oratrim::gmid` (Oratrim architecture, section 3.3).
 
 | file | device | corner | temperature | VDD | L, um | rows |
 |---|---|---|---|---|---|---|
@@ -15,6 +17,12 @@ of the design review's DR-3. The sizing reads them through `oratrim::gmid`
 | `pfet_01v8_lvt_tt.csv` | `sky130_fd_pr__pfet_01v8_lvt` | tt | 27 C | 1.80 V | 0.5, 1, 2, 4 | 644 (4 x 161) |
 | `pfet_01v8_lvt_ss.csv` | `sky130_fd_pr__pfet_01v8_lvt` | ss | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
 | `pfet_01v8_lvt_ff.csv` | `sky130_fd_pr__pfet_01v8_lvt` | ff | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
+| `nfet_01v8_sf.csv` | `sky130_fd_pr__nfet_01v8` | sf | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
+| `nfet_01v8_fs.csv` | `sky130_fd_pr__nfet_01v8` | fs | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
+| `pfet_01v8_sf.csv` | `sky130_fd_pr__pfet_01v8` | sf | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
+| `pfet_01v8_fs.csv` | `sky130_fd_pr__pfet_01v8` | fs | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
+| `pfet_01v8_lvt_sf.csv` | `sky130_fd_pr__pfet_01v8_lvt` | sf | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
+| `pfet_01v8_lvt_fs.csv` | `sky130_fd_pr__pfet_01v8_lvt` | fs | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
 | `sweep.sp` | ngspice control script of every table | | | | | |
 
 All tables: W = 4 um (one finger), |VDS| = VDD/2, VSB = 0, |VGS| from 0.2 V
@@ -59,7 +67,7 @@ the full grid (four lengths in order, |VGS| from 0.2 V in 10 mV steps, the
 sweep's sign matching the polarity, every value above 0). `tests/gmid.test`,
 cases 4.x, tests these failures with a stand-in ngspice.
 
-    GMID_TABLES := $(foreach d,nfet_01v8 pfet_01v8 pfet_01v8_lvt,$(foreach c,tt ss ff,gmid/$(d)_$(c).csv))
+    GMID_TABLES := $(foreach d,nfet_01v8 pfet_01v8 pfet_01v8_lvt,$(foreach c,tt ss ff sf fs,gmid/$(d)_$(c).csv))
 
     .PHONY: gmid
 
@@ -70,12 +78,15 @@ cases 4.x, tests these failures with a stand-in ngspice.
     gmid: $(GMID_TABLES)
 
 `gmid` must be phony, because a folder of that name exists. `make -j2 gmid`
-took 21 and 23 s in two runs on two cores (`taskset -c 0,1`); each run spends about 4 s of its
-4.5 s loading the combined models.
+took 21 and 23 s in two runs on two cores (`taskset -c 0,1`) for the first nine
+tables; each run spends about 4 s of its 4.5 s loading the combined models. The
+six sf and fs tables were written by `bin/oratrim gmid DEVICE_CORNER`, six runs
+side by side (5.4 s in all on this machine, not on two cores). The corner list
+(`oratrim::gmid::corners`) now holds five points, so `make gmid` remakes fifteen.
 
 ## Lookup
 
-`oratrim::gmid::load ROOT` reads the nine tables once and returns them as a
+`oratrim::gmid::load ROOT` reads the fifteen tables once and returns them as a
 dict; `oratrim::gmid::lookup TABLES DEVICE CORNER L_um X_NAME X_VALUE Y_NAME`
 returns Y where X equals X_VALUE at that L. It interpolates linearly in X
 between two rows of one L, then linearly in L between the two table lengths
@@ -109,6 +120,12 @@ What `gm_id` as X covers, per table and L (lowest to highest gm/ID, and the
 | pfet_01v8_lvt | tt | 0.98 to 21.71 (0.2 V) | 1.02 to 23.14 (0.2 V) | 1.12 to 23.86 (0.2 V) | 1.18 to 24.02 (0.2 V) |
 | pfet_01v8_lvt | ss | 1.55 to 32.98 (0.2 V) | 1.73 to 33.06 (0.2 V) | 1.87 to 35.14 (0.2 V) | 1.97 to 35.15 (0.2 V) |
 | pfet_01v8_lvt | ff | 0.69 to 10.05 (0.2 V) | 0.65 to 12.82 (0.2 V) | 0.71 to 13.18 (0.2 V) | 0.75 to 13.53 (0.2 V) |
+| nfet_01v8 | sf | 1.50 to 34.65 (0.2 V) | 1.52 to 35.64 (0.2 V) | 1.60 to 34.50 (0.2 V) | 1.58 to 34.80 (0.2 V) |
+| nfet_01v8 | fs | 0.96 to 20.04 (0.2 V) | 0.92 to 20.55 (0.2 V) | 0.90 to 19.72 (0.2 V) | 0.88 to 19.84 (0.2 V) |
+| pfet_01v8 | sf | 3.84 to 21.73 (1.09 V) | 4.02 to 21.75 (1.11 V) | 4.20 to 22.14 (1.13 V) | 4.26 to 21.79 (1.13 V) |
+| pfet_01v8 | fs | 1.21 to 22.81 (0.2 V) | 1.37 to 22.99 (0.2 V) | 1.45 to 23.50 (0.2 V) | 1.52 to 23.01 (0.2 V) |
+| pfet_01v8_lvt | sf | 1.61 to 33.23 (0.2 V) | 1.81 to 33.26 (0.2 V) | 1.92 to 35.28 (0.2 V) | 2.03 to 35.28 (0.2 V) |
+| pfet_01v8_lvt | fs | 0.70 to 8.42 (0.2 V) | 0.65 to 10.89 (0.2 V) | 0.73 to 11.06 (0.2 V) | 0.76 to 11.39 (0.2 V) |
 
 ## DR-3 from the tables
 
@@ -168,7 +185,18 @@ tables by ID/W alone at another W can be off by about 20 to 30 mV in V_GS.
 - `pfet_01v8_lvt` at ff, 125 C is already past weak inversion at |VGS| =
   0.2 V: gm/ID there is 10.1 to 13.5 /V, the highest this table holds. An lvt
   input pair at 18 to 22 /V (architecture, section 3.3) can't be looked up at
-  ff from these tables; the sweep would have to start below 0.2 V.
+  ff from these tables; the sweep would have to start below 0.2 V. The fs
+  table has the same limit (8.4 to 11.4 /V at 0.2 V). At L = 1 um the ff table's
+  lowest ID/W is 136 nA/um and the fs table's 272 nA/um, while an lvt pair at
+  gm/ID 18 to 22 /V at tt runs at 2.2 to 26 nA/um: the op-amp sizing therefore
+  can't evaluate the PMOS-input op-amps at ff_hot or fs_hot from these tables
+  and rejects them (`docs/opamp_sizing.md`). A scratch rerun of the three ff
+  tables with the sweep starting at 0.01 V (the same deck with its start
+  changed, in `build/whatif_gmid/`, not committed) gives rows from 0.2 V up
+  identical to the committed ff tables (largest relative difference 0 in every
+  column) and covers the lvt device at L = 1 um down to 8.1 nA/um at ff and
+  21 nA/um at fs. The start is written in `gmid/sweep.sp` and in
+  `oratrim::gmid::vgs_sweep_V`; it is the same for every corner.
 - Tables are written with seven significant digits; the lookup on a grid
   point returns the row's value unchanged.
 - ngspice runs with `-n` (no `.spiceinit`), so neither a user's nor a
@@ -184,3 +212,5 @@ tables by ID/W alone at another W can be off by about 20 to 30 mV in V_GS.
   L 0.5 um 0.6 V; ss pfet_01v8_lvt L 2 um 0.63 V; ff nfet_01v8 L 4 um 0.5 V.
   gm/ID and ID/W agree within 0.004 % (the test's limit is 1 %); the same test
   run with W = 8 um in the direct deck fails all five ID/W comparisons.
+  The sf and fs tables have no direct operating point of their own yet
+  (`tests/gmid.test` case 5.1 covers the tt, ss and ff tables).
