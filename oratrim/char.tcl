@@ -435,19 +435,7 @@ proc oratrim::char::comments {chip config layout spec} {
 
 # Returns path after writing text to it through a temp file in the same folder and a rename.
 proc oratrim::char::write_atomic {path text} {
-    set fh [file tempfile tmp [file join [file dirname $path] .char_tmp]]
-    if {[catch {
-        puts -nonewline $fh $text
-        close $fh
-        oratrim::char::read $tmp
-        file attributes $tmp -permissions 0644
-        file rename -force $tmp $path
-    } msg opts]} {
-        catch {close $fh}
-        file delete -force $tmp
-        return -options $opts $msg
-    }
-    return $path
+    return [oratrim::spec::write_checked $path $text oratrim::char::read .char_tmp]
 }
 
 # Returns the path of CHIP's table after extracting, sweeping and writing it; on any failure

@@ -184,24 +184,15 @@ proc oratrim::equations::sizes_text {sizes generator source} {
 proc oratrim::equations::write_sizes {spec_file table_file out_file generator source} {
     set spec [oratrim::spec::load $spec_file]
     set sizes [sizes $spec [oratrim::char::read $table_file]]
-    set text [sizes_text $sizes $generator $source]
-    set dir [file dirname $out_file]
-    file mkdir $dir
-    set fh [file tempfile tmp [file join $dir .sizes_tmp]]
-    if {[catch {
-        puts -nonewline $fh $text
-        close $fh
-        if {[oratrim::spec::read_dict_file $tmp] ne $sizes} {
-            error "$tmp: the written sizes do not read back equal"
-        }
-        file attributes $tmp -permissions 0644
-        file rename -force $tmp $out_file
-    } msg opts]} {
-        catch {close $fh}
-        file delete -force $tmp
-        return -options $opts $msg
+    return [oratrim::spec::write_checked $out_file [sizes_text $sizes $generator $source] \
+        [list oratrim::equations::check_sizes $sizes]]
+}
+
+# Returns nothing; fails unless the sizes file PATH reads back as SIZES.
+proc oratrim::equations::check_sizes {sizes path} {
+    if {[oratrim::spec::read_dict_file $path] ne $sizes} {
+        error "$path: the written sizes do not read back equal"
     }
-    return $out_file
 }
 
 # Returns the paper's common-bias case (m_r = 1/12, A = 3) as a table: Eq. 10 beside Table 2's theory row.

@@ -208,19 +208,7 @@ proc oratrim::gmid::simulate {ngspice dir device corner} {
 
 # Returns path after writing text to it through a temp file in the same folder, a read-back and a rename.
 proc oratrim::gmid::write_atomic {path text} {
-    set fh [file tempfile tmp [file join [file dirname $path] .gmid_tmp]]
-    if {[catch {
-        puts -nonewline $fh $text
-        close $fh
-        oratrim::gmid::read $tmp
-        file attributes $tmp -permissions 0644
-        file rename -force $tmp $path
-    } msg opts]} {
-        catch {close $fh}
-        file delete -force $tmp
-        return -options $opts $msg
-    }
-    return $path
+    return [oratrim::spec::write_checked $path $text oratrim::gmid::read .gmid_tmp]
 }
 
 # Returns the path of the table DEVICE_CORNER after sweeping and writing it; on any failure

@@ -1,9 +1,13 @@
 # oratrim::netlist: SPICE views written from a chip's sizes dict
 # (build/CHIP/sizes.tcl): the PNP group, the resistor array and the sensing
-# core (build/CHIP/{pnp_group,res_array,core}.spice). The grids of the PNP
-# group and of the resistor array (which unit sits where, in which branch, and
-# the order of every series string) are defined once here, in pnp_grid and
-# res_plan; oratrim::tile places the layout from them.
+# core (build/CHIP/{pnp_group,res_array,core}.spice); and, from the op-amp
+# counts file (build/CHIP/opamps.tcl, written by bin/oratrim opamps CHIP only
+# when the sizing passes every role), the three op-amps
+# (build/CHIP/opamp_{la,a12,a3}.spice, plan in opamp_plan). The grids of the PNP
+# group, of the resistor array (which unit sits where, in which branch, and
+# the order of every series string) and of the op-amps' pair rows are defined
+# once here, in pnp_grid, res_plan and opamp_plan; oratrim::tile places the
+# layout from them.
 
 namespace eval oratrim::netlist {
     # Keys of the sizes dict that this stage reads.
@@ -484,4 +488,296 @@ proc oratrim::cli::netlist {root args} {
         error "usage: oratrim netlist CHIP"
     }
     puts [join [oratrim::netlist::write_all $root [lindex $args 0]] \n]
+}
+
+# ------------------------------------------------------------------ op-amps
+
+namespace eval oratrim::netlist {
+    # The op-amps of a chip: role -> {half leaf, input kind}: n (NMOS pair, opamp_half_n)
+    # or p (PMOS pair, opamp_half_p). Counts come from the counts file: ROLE_k halves a
+    # side, ROLE_m opamp_out units, ROLE_c mim_cap units; ROLE_ib_uA is the bias current.
+    variable opamp_roles {la {opamp_half_p p} a12 {opamp_half_n n} a3 {opamp_half_p p}}
+    # Allowed counts: suffix -> {least most why}.
+    variable opamp_limits {
+        k {2 32 "halves a side; one row holds a common centroid only from 2 a side"}
+        m {1 400 "opamp_out units"}
+        c {1 100 "mim_cap units"}
+    }
+    # Allowed bias current ROLE_ib_uA in uA: {least most why}, the ends of the sizing's grid
+    # (oratrim::opamp::ib_grid_uA).
+    variable opamp_ib_uA {0.001 8.2 "bias current in uA, the sizing's E12 grid"}
+}
+
+# Returns the half leaf and input kind {leaf n|p} of op-amp ROLE (la, a12 or a3).
+proc oratrim::netlist::opamp_role {role} {
+    variable opamp_roles
+    if {![dict exists $opamp_roles $role]} {
+        error "unknown op-amp role '$role': [join [dict keys $opamp_roles] {, }]"
+    }
+    return [dict get $opamp_roles $role]
+}
+
+# Returns the counts of op-amp ROLE in COUNTS (a counts dict) as a dict k m c (keys
+# ROLE_k, ROLE_m, ROLE_c). Fails, naming the key, on a missing key or a count that is not
+# a whole number within opamp_limits.
+proc oratrim::netlist::opamp_counts {counts role} {
+    variable opamp_limits
+    opamp_role $role
+    set out [dict create]
+    dict for {s lim} $opamp_limits {
+        lassign $lim lo hi why
+        set key ${role}_$s
+        if {![dict exists $counts $key]} {
+            error "counts have no key $key ($why)"
+        }
+        set v [dict get $counts $key]
+        if {![string is double -strict $v] || !($v >= $lo && $v <= $hi) || $v != round($v)} {
+            error "$key = '$v' is not a whole number from $lo to $hi ($why)"
+        }
+        dict set out $s [expr {int(round($v))}]
+    }
+    return $out
+}
+
+# Returns the bias current of op-amp ROLE in COUNTS (key ROLE_ib_uA), in uA. Fails,
+# naming the key, when it is missing or not a number within opamp_ib_uA.
+proc oratrim::netlist::opamp_ib_uA {counts role} {
+    variable opamp_ib_uA
+    opamp_role $role
+    lassign $opamp_ib_uA lo hi why
+    set key ${role}_ib_uA
+    if {![dict exists $counts $key]} {
+        error "counts have no key $key ($why)"
+    }
+    set v [dict get $counts $key]
+    if {![string is double -strict $v] || !($v >= $lo && $v <= $hi)} {
+        error "$key = '$v' is not a number from $lo to $hi ($why)"
+    }
+    return $v
+}
+
+# Returns the counts file of CHIP under ROOT: build/CHIP/opamps.tcl.
+proc oratrim::netlist::counts_path {root chip} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $chip]} {
+        error "chip name '$chip' is not a plain name (a-z, 0-9, _)"
+    }
+    return [file join $root build $chip opamps.tcl]
+}
+
+# Returns the counts dict read from the counts file PATH of CHIP in the spec loader's
+# safe child interpreter: ROLE_k, ROLE_m, ROLE_c and ROLE_ib_uA of every role, checked
+# (opamp_counts, opamp_ib_uA), and no other key. Every failure names PATH, and the key.
+proc oratrim::netlist::read_counts {path chip} {
+    variable opamp_roles
+    if {![file exists $path]} {
+        error "$path not found: bin/oratrim opamps $chip writes it only when the op-amp sizing passes every role"
+    }
+    set counts [oratrim::spec::read_dict_file $path]
+    set known {}
+    foreach role [dict keys $opamp_roles] {
+        lappend known ${role}_k ${role}_m ${role}_c ${role}_ib_uA
+    }
+    foreach key [dict keys $counts] {
+        if {$key ni $known} { error "$path: unknown key $key (a counts file holds [join $known {, }])" }
+    }
+    foreach role [dict keys $opamp_roles] {
+        if {[catch {opamp_counts $counts $role; opamp_ib_uA $counts $role} msg]} {
+            error "$path: $msg"
+        }
+    }
+    return $counts
+}
+
+# Returns the roles of the pair row's slots, left to right, for K halves a side: D
+# (dummy) at both ends; L (G = INN, D = X1) and R (G = INP, D = X2) on one common
+# centroid. Even K: L R R L repeated. Odd K: a dummy in the middle slot and, by signed
+# distance from it, L at +1, +2, -3 and R at -1, -2, +3, then L L at distance 4, R R at
+# 5, L L at 6, ... Fails for K < 2.
+proc oratrim::netlist::opamp_pair_slots {k} {
+    if {$k < 2} {
+        error "$k halves a side: a common centroid in one row needs at least 2"
+    }
+    set mid {}
+    if {$k % 2 == 0} {
+        for {set i 0} {$i < 2 * $k} {incr i} {
+            lappend mid [expr {($i % 4 == 0 || $i % 4 == 3) ? "L" : "R"}]
+        }
+    } else {
+        set at [dict create 0 D 1 L 2 L -3 L -1 R -2 R 3 R]
+        for {set d 4} {$d <= $k} {incr d} {
+            set r [expr {$d % 2 ? "R" : "L"}]
+            dict set at $d $r
+            dict set at -$d $r
+        }
+        for {set o [expr {-$k}]} {$o <= $k} {incr o} { lappend mid [dict get $at $o] }
+    }
+    return [list D {*}$mid D]
+}
+
+# Returns the plan of op-amp ROLE for COUNTS as a dict: role, leaf (the half), kind (n
+# or p), k, m, c, slots (the pair row left to right, each {role flip}: flip 1 for the
+# slots left of the row's centre, drawn mirrored left to right), cap_rows and cap_cols
+# (the mim_cap block, filled row by row from the bottom left).
+proc oratrim::netlist::opamp_plan {counts role} {
+    lassign [opamp_role $role] leaf kind
+    set n [opamp_counts $counts $role]
+    set roles [opamp_pair_slots [dict get $n k]]
+    set ns [llength $roles]
+    set slots {}
+    set s 0
+    foreach r $roles {
+        lappend slots [list $r [expr {2 * $s + 1 < $ns}]]
+        incr s
+    }
+    set c [dict get $n c]
+    set rows [expr {min($c, 2)}]
+    return [dict merge $n [dict create role $role leaf $leaf kind $kind slots $slots \
+        cap_rows $rows cap_cols [expr {($c + $rows - 1) / $rows}]]]
+}
+
+# Returns the instance names of op-amp PLAN's leaves in order: the pair row's slots
+# (xh_sS), the bias diode (xbias), the output units (xo_I) and the Miller units
+# (xc_rR_cC). The layout uses the same names.
+proc oratrim::netlist::opamp_names {plan} {
+    set names {}
+    for {set s 0} {$s < [llength [dict get $plan slots]]} {incr s} { lappend names xh_s$s }
+    lappend names xbias
+    for {set i 0} {$i < [dict get $plan m]} {incr i} { lappend names xo_$i }
+    foreach rc [opamp_cap_cells $plan] { lappend names xc_r[lindex $rc 0]_c[lindex $rc 1] }
+    return $names
+}
+
+# Returns the {row col} of every mim_cap unit of PLAN, row by row from the bottom left.
+proc oratrim::netlist::opamp_cap_cells {plan} {
+    set out {}
+    for {set i 0} {$i < [dict get $plan c]} {incr i} {
+        lappend out [list [expr {$i / [dict get $plan cap_cols]}] [expr {$i % [dict get $plan cap_cols]}]]
+    }
+    return $out
+}
+
+# Returns the pins {G D LG S TG VDD VSS} of a half of input KIND (n or p) in ROLE: L or
+# R (pair), D (dummy: every device off) or B (bias diode: M_tail diode-connected on IB,
+# M_in and M_load off).
+proc oratrim::netlist::opamp_half_pins {kind role} {
+    switch -- $kind,$role {
+        n,L - p,L { return {INN X1 X1 TAIL IB VDD VSS} }
+        n,R - p,R { return {INP X2 X1 TAIL IB VDD VSS} }
+        n,D { return {VSS VDD VDD VSS VSS VDD VSS} }
+        p,D { return {VDD VSS VSS VDD VDD VDD VSS} }
+        n,B { return {VSS VDD VDD IB IB VDD VSS} }
+        p,B { return {VDD VSS VSS IB IB VDD VSS} }
+    }
+    error "no op-amp half of kind '$kind' in role '$role'"
+}
+
+# Returns the pins {OUT GN GP VDD VSS} of an output unit for input KIND: n, MP the common
+# source (GP = X2) and MN the current source (GN = IB); p, the other way round.
+proc oratrim::netlist::opamp_out_pins {kind} {
+    switch -- $kind {
+        n { return {OUT IB X2 VDD VSS} }
+        p { return {OUT X2 IB VDD VSS} }
+    }
+    error "no op-amp input kind '$kind'"
+}
+
+# Returns the comment lines that head op-amp PLAN's schematic of CHIP, whose counts came
+# from SOURCE (the counts file as the command was given it).
+proc oratrim::netlist::opamp_head {plan chip source} {
+    set role [dict get $plan role]
+    set kind [dict get $plan kind]
+    set order [lmap s [dict get $plan slots] { lindex $s 0 }]
+    set nflip [llength [lsearch -all -index 1 [dict get $plan slots] 1]]
+    set dev [dict get {n {NMOS input pair, opamp_half_n} p {PMOS input pair, opamp_half_p}} $kind]
+    set lines [list \
+        "* opamp_$role of $chip: two-stage op-amp, $dev; k = [dict get $plan k] halves a side, m = [dict get $plan m] output units, c = [dict get $plan c] Miller units" \
+        "* generated by bin/oratrim netlist-opamps $chip (oratrim::netlist) from $source; edit oratrim/netlist.tcl, not this file" \
+        "* INP, INN: inputs; OUT: output; IB: bias current ([dict get {n {the bench pushes I_b into IB} p {the bench pulls I_b out of IB}} $kind]);" \
+        "* X1: the load mirror's diode side; X2: the first stage's output; TAIL: the pair's tail node" \
+        "* pair row, slots 0 ... [expr {[llength $order] - 1}] from the left (L: G = INN, D = X1; R: G = INP, D = X2; D: dummy): [join $order { }]" \
+        "* slots 0 ... [expr {$nflip - 1}] are drawn mirrored left to right; L and R share the row's centre as x centroid" \
+        "* second row, mirrored in y: the bias diode xbias at the left end, then the m output units"]
+    switch -- $kind {
+        n { lappend lines \
+            "* xbias: M_tail diode-connected (S = TG = IB), M_in off (G = VSS, D = VDD), M_load off (LG = VDD, D = VDD)" \
+            "* dummies: G, S and TG on VSS; D and LG on VDD" \
+            "* second stage: MP common source (GP = X2), MN current source (GN = IB); Miller: TOP on X2, BOT on OUT" }
+        p { lappend lines \
+            "* xbias: M_tail diode-connected (S = TG = IB), M_in off (G = VDD, D = VSS), M_load off (LG = VSS, D = VSS)" \
+            "* dummies: G, S and TG on VDD (M_in's n-well with S); D and LG on VSS" \
+            "* second stage: MN common source (GN = X2), MP current source (GP = IB); Miller: TOP on X2, BOT on OUT" }
+    }
+    return $lines
+}
+
+# Returns the text of build/CHIP/opamp_ROLE.spice of CHIP for COUNTS, read from SOURCE.
+proc oratrim::netlist::opamp_text {counts role chip source} {
+    set plan [opamp_plan $counts $role]
+    set kind [dict get $plan kind]
+    set leaf [dict get $plan leaf]
+    set lines [opamp_head $plan $chip $source]
+    lappend lines ".subckt opamp_$role INP INN OUT IB VDD VSS"
+    set s 0
+    foreach slot [dict get $plan slots] {
+        lappend lines [format "%-10s %s %s" xh_s$s [join [opamp_half_pins $kind [lindex $slot 0]] { }] $leaf]
+        incr s
+    }
+    lappend lines [format "%-10s %s %s" xbias [join [opamp_half_pins $kind B] { }] $leaf]
+    for {set i 0} {$i < [dict get $plan m]} {incr i} {
+        lappend lines [format "%-10s %s opamp_out" xo_$i [join [opamp_out_pins $kind] { }]]
+    }
+    foreach rc [opamp_cap_cells $plan] {
+        lappend lines [format "%-10s X2 OUT mim_cap" xc_r[lindex $rc 0]_c[lindex $rc 1]]
+    }
+    lappend lines ".ends opamp_$role"
+    return "[join $lines \n]\n"
+}
+
+# Returns the op-amp cells of a chip: opamp_la, opamp_a12, opamp_a3.
+proc oratrim::netlist::opamp_cells {} {
+    variable opamp_roles
+    return [lmap role [dict keys $opamp_roles] { set role opamp_$role }]
+}
+
+# Returns PATH as the commands name it: relative to ROOT when it lies under it.
+proc oratrim::netlist::shown_path {root path} {
+    set r [file split [file normalize $root]]
+    set p [file split [file normalize $path]]
+    if {[lrange $p 0 [llength $r]-1] eq $r && [llength $p] > [llength $r]} {
+        return [file join {*}[lrange $p [llength $r] end]]
+    }
+    return $path
+}
+
+# Writes build/CHIP/opamp_{la,a12,a3}.spice from the counts file PATH (default
+# build/CHIP/opamps.tcl); returns the three paths. The earlier run's op-amp schematics
+# go first, so a failed run (missing or garbled file, a bad key) leaves none behind.
+proc oratrim::netlist::write_opamps {root chip {path ""}} {
+    variable opamp_roles
+    if {$path eq ""} { set path [counts_path $root $chip] }
+    set dir [file dirname [counts_path $root $chip]]
+    file delete -force {*}[lmap cell [opamp_cells] { file join $dir $cell.spice }]
+    set counts [read_counts $path $chip]
+    set source [shown_path $root $path]
+    set texts {}
+    foreach role [dict keys $opamp_roles] {
+        lappend texts opamp_$role [opamp_text $counts $role $chip $source]
+    }
+    file mkdir $dir
+    set paths {}
+    foreach {cell text} $texts {
+        lappend paths [write_view $root $chip $cell $text]
+    }
+    return $paths
+}
+
+# Writes build/CHIP/opamp_{la,a12,a3}.spice from COUNTS_FILE (default
+# build/CHIP/opamps.tcl); returns nothing (prints the paths).
+proc oratrim::cli::netlist-opamps {root args} {
+    if {[llength $args] < 1 || [llength $args] > 2} {
+        error "usage: oratrim netlist-opamps CHIP ?COUNTS_FILE? (default build/CHIP/opamps.tcl)"
+    }
+    lassign $args chip path
+    if {$path ne ""} { set path [file normalize $path] }
+    puts [join [oratrim::netlist::write_opamps $root $chip $path] \n]
 }

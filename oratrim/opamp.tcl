@@ -5,7 +5,9 @@
 # windows are computed at the five corners of Oratrim architecture section 1.4; a role whose
 # common-bias windows fail at ss_cold, sf_cold or ff_hot, or that has no choice meeting the
 # gain, the gm ratio and the phase margin at every corner, is rejected with an error naming
-# the role, the chip and the corner. `bin/oratrim opamps CHIP` prints the choices.
+# the role, the chip and the corner. `bin/oratrim opamps CHIP` prints the choices and, only
+# when every role passes, writes their counts to build/CHIP/opamps.tcl (the counts file that
+# bin/oratrim netlist-opamps and tile-opamps read); a run that does not pass removes that file.
 # Units: A, V, F, Hz, deg, dB inside; uA, pF, mV, MHz where a name says so.
 
 namespace eval oratrim::opamp {}
@@ -73,7 +75,7 @@ proc oratrim::opamp::limits {} {
         gain_min_dB   80.0
         margin_V      0.05
         veb_margin_V  0.02
-        k_min         1
+        k_min         2
         k_max         8
         m_max         400
         c_max         40
@@ -622,8 +624,9 @@ proc oratrim::opamp::size_entries {choice} {
         ${role}_ib_uA [oratrim::equations::fmt [dict get $choice ib_uA]]]
 }
 
-# Returns {lines errors} of CHIP under root: every role's lines, and the rejection of each role
-# that has no choice (a role rejected prints its error as ROLE_rejected).
+# Returns {lines errors entries} of CHIP under root: every role's lines, the rejection of each
+# role that has no choice (a role rejected prints its error as ROLE_rejected), and the counts
+# file entries (size_entries) of the roles that pass.
 proc oratrim::opamp::chip_report {root chip} {
     lassign [oratrim::size::load_chip $root $chip] spec table sizes
     set tables [oratrim::gmid::load $root]
@@ -631,6 +634,7 @@ proc oratrim::opamp::chip_report {root chip} {
     set lines [list "$chip: op-amp sizing from the gm/ID tables (oratrim::opamp); corners [join [dict keys [corners]] {, }];\
         windows reject at [join [window_corners] {, }] in common bias"]
     set errors {}
+    set entries [dict create]
     foreach role [dict keys [roles]] {
         if {[catch {choose $tables $role $ctx} choice opts]} {
             lappend lines "${role}_rejected = $choice"
@@ -643,16 +647,81 @@ proc oratrim::opamp::chip_report {root chip} {
             continue
         }
         lappend lines {*}[choice_lines $choice $ctx]
+        set entries [dict merge $entries [size_entries $choice]]
     }
-    return [list $lines $errors]
+    return [list $lines $errors $entries]
 }
 
-# Returns nothing; prints each role's choice of CHIP, or fails (after printing) naming each rejected role.
+# --- the counts file ---------------------------------------------------------------------------
+
+# Returns the text of CHIP's counts file for ENTRIES (ROLE_k, ROLE_m, ROLE_c, ROLE_ib_uA of every
+# role): comment lines naming the generator, then one dict create command.
+proc oratrim::opamp::counts_text {chip entries} {
+    set lines [list \
+        "# Generated file, do not edit: written by `bin/oratrim opamps $chip` (oratrim::opamp) only when" \
+        "# every op-amp role passes the sizing, from chips/$chip.tcl, char/${chip}_pnp_excess.csv and gmid/*.csv." \
+        "# Counts of the op-amp leaves per role: ROLE_k opamp_half_n or opamp_half_p a side, ROLE_m opamp_out," \
+        "# ROLE_c mim_cap; ROLE_ib_uA the bias current in uA. Read by bin/oratrim netlist-opamps and tile-opamps." \
+        "dict create \\"]
+    set keys [dict keys $entries]
+    foreach key $keys {
+        set tail [expr {$key eq [lindex $keys end] ? "" : " \\"}]
+        lappend lines [format "    %-12s %s%s" $key [list [dict get $entries $key]] $tail]
+    }
+    return "[join $lines \n]\n"
+}
+
+# Returns PATH after writing ENTRIES to it as CHIP's counts file through a temp file in its folder
+# and a rename. The temp file must read back equal through oratrim::netlist::read_counts (the
+# reader of the op-amp cells); on any error nothing is written and the temp file goes.
+proc oratrim::opamp::write_counts {path chip entries} {
+    return [oratrim::spec::write_checked $path [counts_text $chip $entries] \
+        [list oratrim::opamp::check_counts $chip $entries]]
+}
+
+# Returns nothing; fails unless the counts file PATH of CHIP reads back (oratrim::netlist::read_counts) as ENTRIES.
+proc oratrim::opamp::check_counts {chip entries path} {
+    if {[oratrim::netlist::read_counts $path $chip] ne $entries} {
+        error "$path: the written counts do not read back equal"
+    }
+}
+
+# Returns the words that report the removal of an earlier counts file PATH (shown as SHOWN), or
+# that there was none; removes it.
+proc oratrim::opamp::drop_counts {path shown} {
+    if {![file exists $path]} { return "no earlier $shown to remove" }
+    file delete -force $path
+    return "the earlier $shown removed, so that no op-amp cell is built from it"
+}
+
+# Returns the line that reports CHIP's counts file after a run whose passing roles gave ENTRIES
+# and whose rejections are ERRORS: with none rejected, ENTRIES written (write_counts); otherwise
+# nothing written and an earlier file removed (drop_counts).
+proc oratrim::opamp::commit_counts {root chip entries errors} {
+    set path [oratrim::netlist::counts_path $root $chip]
+    set shown [oratrim::netlist::shown_path $root $path]
+    if {[llength $errors]} {
+        return "counts_file = not written ([llength $errors] role(s) rejected); [drop_counts $path $shown]"
+    }
+    if {[catch {write_counts $path $chip $entries} msg opts]} {
+        return -options $opts "$msg; [drop_counts $path $shown]"
+    }
+    return "counts_file = $shown written"
+}
+
+# Returns nothing; prints each role's choice of CHIP and writes build/CHIP/opamps.tcl when every
+# role passes, or fails (after printing) naming each rejected role, with that file removed.
 proc oratrim::cli::opamps {root args} {
     if {[llength $args] != 1 || ![regexp {^[a-z][a-z0-9_]*$} [lindex $args 0]]} {
         error "usage: oratrim opamps CHIP (CHIP names chips/CHIP.tcl, e.g. chip_a)"
     }
-    lassign [oratrim::opamp::chip_report $root [lindex $args 0]] lines errors
+    set chip [lindex $args 0]
+    if {[catch {oratrim::opamp::chip_report $root $chip} report]} {
+        set path [oratrim::netlist::counts_path $root $chip]
+        error "$report; [oratrim::opamp::drop_counts $path [oratrim::netlist::shown_path $root $path]]"
+    }
+    lassign $report lines errors entries
     puts [join $lines \n]
+    puts [oratrim::opamp::commit_counts $root $chip $entries $errors]
     if {[llength $errors]} { error "[llength $errors] op-amp role(s) rejected: [join $errors { | }]" }
 }

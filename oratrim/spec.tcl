@@ -146,6 +146,29 @@ proc oratrim::spec::read_dict_file {path} {
     return $value
 }
 
+# Returns PATH after writing TEXT to it through a temp file in its folder and a rename. The
+# temp file is first passed to the command prefix CHECK (it must return normally, e.g. a
+# reader that reads it back); on any error nothing is written and the temp file goes. The temp
+# file is named PREFIX (default .NAME_tmp, NAME the file's root name) and a random tail.
+proc oratrim::spec::write_checked {path text check {prefix ""}} {
+    set dir [file dirname $path]
+    file mkdir $dir
+    if {$prefix eq ""} { set prefix .[file rootname [file tail $path]]_tmp }
+    set fh [file tempfile tmp [file join $dir $prefix]]
+    if {[catch {
+        puts -nonewline $fh $text
+        close $fh
+        {*}$check $tmp
+        file attributes $tmp -permissions 0644
+        file rename -force $tmp $path
+    } msg opts]} {
+        catch {close $fh}
+        file delete -force $tmp
+        return -options $opts $msg
+    }
+    return $path
+}
+
 # Returns the checked spec dict read from a spec file.
 proc oratrim::spec::load {path} {
     set spec [read_dict_file $path]

@@ -1,11 +1,14 @@
 # oratrim::tile: Magic layouts tiled from the leaf cells in leaf/: the PNP
 # group, the resistor array and the sensing core that holds both,
-# build/CHIP/mag/{pnp_group,res_array,core}.mag and build/CHIP/gds/*.gds.
-# bin/oratrim tile CHIP (oratrim::cli::tile, plain Tcl) writes a short Magic
-# script and runs it in magic -dnull; inside Magic the same file is sourced
-# again and oratrim::tile::pnp_group, res_array and core place the cells. The
-# tiler places leaves and draws only met1/met2 straps, vias and labels; it
-# draws no device.
+# build/CHIP/mag/{pnp_group,res_array,core}.mag (bin/oratrim tile CHIP, from
+# build/CHIP/sizes.tcl), and the three two-stage op-amps,
+# build/CHIP/mag/opamp_{la,a12,a3}.mag (bin/oratrim tile-opamps CHIP, from the
+# op-amp counts file build/CHIP/opamps.tcl); the GDS of each in build/CHIP/gds.
+# Each command (plain Tcl) writes a short Magic script and runs it in
+# magic -dnull; inside Magic the same file is sourced again and
+# oratrim::tile::pnp_group, res_array and core, or opamps, place the cells. The
+# tiler places leaves and draws only straps, vias and labels (met1 and met2;
+# met3 and met4 to the MIM plates); it draws no device.
 
 namespace eval oratrim::tile {
     variable P
@@ -67,6 +70,66 @@ namespace eval oratrim::tile {
     # last port bar.
     set P(core_gap)    2.00
     variable core_port_order {E1 E2 B1 B2 X1 X2 VSS}
+    # Op-amps. Leaf outlines (abutment boxes) and met1 port pads, x0 y0 x1 y1 from
+    # each leaf's lower left corner (leaf/README.md, op-amp ports); vss and vdd are
+    # the full-width rails. Checked against the leaves' FIXED_BBOX and labels.
+    variable oa_leaf {
+        opamp_half_n {w 3.06 h 8.68 pads {
+            vss {0 0 3.06 0.50}  vdd {0 8.00 3.06 8.50}
+            G  {2.435 3.395 2.835 4.315}  D  {0.400 4.355 2.295 5.445}
+            LG {2.435 5.485 2.835 7.405}  S  {0.400 3.005 2.295 3.405}
+            TG {2.435 1.095 2.835 3.015}}}
+        opamp_half_p {w 3.63 h 11.35 pads {
+            vss {0 0 3.63 0.50}  vdd {0 10.67 3.63 11.17}
+            G  {2.850 4.185 3.250 5.105}  D  {0.815 3.055 2.710 4.145}
+            LG {2.850 1.095 3.250 3.015}  S  {0.815 5.145 2.710 8.120}
+            TG {2.850 8.155 3.250 10.075}}}
+        opamp_out {w 3.06 h 5.38 pads {
+            vss {0 0 3.06 0.50}  vdd {0 4.70 3.06 5.20}
+            OUT {0.400 2.050 2.295 3.150}  GN {2.435 1.095 2.835 2.015}
+            GP  {2.435 3.185 2.835 4.105}}}
+        mim_cap {w 11.48 h 12.14 pads {
+            TOP {0.74 1.40 10.74 11.40}  BOT {0.60 0.60 10.88 1.40}}}
+    }
+    # Met1 ties drawn over a half, each {pad pad} or {pad rail}: L, the diode side's D to
+    # its LG (both X1); D, a dummy's pins to the rails that turn every device off; B, the
+    # bias diode's S to its TG (IB) and the pins of M_in and M_load to their rails (G goes
+    # by met2, see oa_bias).
+    variable oa_ties {
+        opamp_half_n {
+            L {{D LG}}
+            D {{TG vss} {G TG} {S vss} {LG vdd} {D vdd}}
+            B {{S TG} {LG vdd} {D vdd}}}
+        opamp_half_p {
+            L {{D LG}}
+            D {{LG vss} {D vss} {G TG} {TG vdd} {S vdd}}
+            B {{S TG} {LG vss} {D vss}}}
+    }
+    # Op-amp straps (um):
+    set P(oa_track_w)  0.26 ;# met2 track: as wide as a via1 (0.15 cut, 0.055 around; m2.1 0.14)
+    set P(oa_end)      0.17 ;# met2 or met1 past the centre of an end via: 0.095 around the cut (>= 0.085, via.5a, m2.5)
+    set P(oa_g_in)     0.26 ;# the G pad's two tracks (INN below, INP above): centres this far inside the pad's
+                             # ends (via 0.13 + 0.13 to the pad's end); 0.14 between them (m2.2)
+    set P(oa_overlap)  0.15 ;# a met1 bridge between pads in two columns reaches this far into each
+    set P(oa_port)     0.60 ;# INP and INN run this far left of the rows, where they are labelled
+    set P(oa_ch_gap)   0.50 ;# the wider row's right edge to the first channel vertical (met1)
+    set P(oa_ch_w)     0.40 ;# channel verticals (met1): VSS, IB, X2 from the left
+    set P(oa_ch_pitch) 0.80 ;#   centre to centre: 0.40 of space
+    set P(oa_stack_dx) 1.20 ;# X2's channel vertical to the centre of its met2-met3-met4 stack
+    set P(oa_bot_dx)   1.30 ;# stack centre to the BOT vertical (met2, joins every row's BOT strap and OUT)
+    set P(oa_cap_dx)   0.80 ;# BOT vertical to the mim_cap block; the caps are then 2.29 from the
+                             # stack's met3 (>= 1.34, Magic's capm.11)
+    set P(oa_strap_w)  0.40 ;# met2 BOT straps and vertical; met2 pad of a via2
+    set P(oa_bot_y)    1.00 ;# via2 on each BOT strip: 0.30 below the cap (>= 0.10, capm.8)
+    set P(oa_m3_in)    0.05 ;# met3 around that via2's box (>= 0.025, met3.4), inside the strip
+    set P(oa_via2)     0.28 ;# via2 as Magic draws it: 0.20 cut, 0.04 around (via2.1a, via2.4)
+    set P(oa_via3)     0.32 ;# via3: 0.20 cut, 0.06 around (via3.1, via3.4)
+    set P(oa_m3_pad)   {1.10 0.50} ;# the stack's met3: via2 at its left end, via3 at its right (area >= 0.24, met3.6)
+    set P(oa_via_dx)   0.30 ;# via2 and via3 this far left and right of the stack's centre
+    set P(oa_m4_w)     0.60 ;# met4 vertical from the stack to each cap row
+    set P(oa_m4_stub)  1.00 ;# met4 stubs and bridges between TOP plates: height, and reach into a plate
+    set P(oa_jog_w)    0.50 ;# met1 from the bias half's VSS rail down to the output units' rail
+    variable oa_port_order {INP INN OUT IB VDD VSS}
     # Magic internal units per um (sky130A with lambda 1 2).
     variable per_um 200
 }
@@ -85,19 +148,17 @@ proc oratrim::tile::pdk_root {} {
     return $::env(PDK_ROOT)
 }
 
-# Returns the text of the Magic script that tiles CHIP's PNP group, resistor
-# array and core.
-proc oratrim::tile::magic_script {root chip} {
-    set template {# generated by bin/oratrim tile @CHIP@ (oratrim::tile); runs inside magic -dnull
+# Returns the text of a Magic script, run by bin/oratrim COMMAND CHIP, that sources the
+# stages and runs the Tcl commands CALLS (ROOT and CHIP set), printing ORATRIM-TILE-DONE.
+proc oratrim::tile::script_text {root chip command calls} {
+    set template {# generated by bin/oratrim @COMMAND@ @CHIP@ (oratrim::tile); runs inside magic -dnull
 set root @ROOT@
 set chip @CHIP@
 source [file join $root oratrim spec.tcl]
 source [file join $root oratrim netlist.tcl]
 source [file join $root oratrim tile.tcl]
 if {[catch {
-    oratrim::tile::pnp_group $root $chip
-    oratrim::tile::res_array $root $chip
-    oratrim::tile::core $root $chip
+@CALLS@
 } msg]} {
     puts "ORATRIM-TILE-ERROR: $msg"
     puts $::errorInfo
@@ -106,28 +167,43 @@ if {[catch {
 puts "ORATRIM-TILE-DONE"
 quit -noprompt
 }
-    return [string map [list @ROOT@ [list $root] @CHIP@ [list $chip]] $template]
+    return [string map [list @COMMAND@ $command @ROOT@ [list $root] @CHIP@ [list $chip] @CALLS@ $calls] $template]
 }
 
-# Runs Magic on CHIP's tiling script; returns the paths written, {mag gds}
-# of each of pnp_group, res_array and core.
-proc oratrim::tile::run_magic {root chip} {
-    set rc [file join [pdk_root] sky130A libs.tech magic sky130A.magicrc]
+# Returns the text of the Magic script that tiles CHIP's PNP group, resistor
+# array and core.
+proc oratrim::tile::magic_script {root chip} {
+    set calls "    oratrim::tile::pnp_group \$root \$chip\n    oratrim::tile::res_array \$root \$chip\n    oratrim::tile::core \$root \$chip"
+    return [script_text $root $chip tile $calls]
+}
+
+# Returns the text of the Magic script that tiles CHIP's three op-amps from the
+# counts file COUNTS.
+proc oratrim::tile::opamp_script {root chip counts} {
+    return [script_text $root $chip tile-opamps "    oratrim::tile::opamps \$root \$chip [list $counts]"]
+}
+
+# Returns the paths {mag gds ...} of CELLS of CHIP: build/CHIP/mag/CELL.mag and
+# build/CHIP/gds/CELL.gds of each.
+proc oratrim::tile::cell_paths {root chip cells} {
     if {![regexp {^[a-z][a-z0-9_]*$} $chip]} {
         error "chip name '$chip' is not a plain name (a-z, 0-9, _)"
     }
     set dir [file join $root build $chip]
     set paths {}
-    foreach cell {pnp_group res_array core} {
+    foreach cell $cells {
         lappend paths [file join $dir mag $cell.mag] [file join $dir gds $cell.gds]
     }
-    # The earlier run's layouts go first, so a failed run leaves none behind.
-    file delete -force {*}$paths
-    oratrim::netlist::read_sizes $root $chip
-    file mkdir [file join $dir mag] [file join $dir gds]
-    set script [file join $dir tile.tcl]
+    return $paths
+}
+
+# Writes TEXT to the Magic script SCRIPT and runs it in magic -dnull; returns
+# PATHS when the script printed ORATRIM-TILE-DONE and every path exists.
+# Otherwise deletes PATHS and fails with Magic's error lines.
+proc oratrim::tile::exec_magic {script text paths} {
+    set rc [file join [pdk_root] sky130A libs.tech magic sky130A.magicrc]
     set f [open $script w]
-    puts $f [magic_script $root $chip]
+    puts $f $text
     close $f
     set failed [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} out]
     set errs [lsearch -all -inline -regexp [split $out \n] {ORATRIM-TILE-ERROR|^Error}]
@@ -143,6 +219,35 @@ proc oratrim::tile::run_magic {root chip} {
     return $paths
 }
 
+# Runs Magic on CHIP's tiling script; returns the paths written, {mag gds}
+# of each of pnp_group, res_array and core.
+proc oratrim::tile::run_magic {root chip} {
+    pdk_root
+    set paths [cell_paths $root $chip {pnp_group res_array core}]
+    # The earlier run's layouts go first, so a failed run leaves none behind.
+    file delete -force {*}$paths
+    oratrim::netlist::read_sizes $root $chip
+    set dir [file join $root build $chip]
+    file mkdir [file join $dir mag] [file join $dir gds]
+    return [exec_magic [file join $dir tile.tcl] [magic_script $root $chip] $paths]
+}
+
+# Runs Magic once on CHIP's op-amp tiling script with the counts file COUNTS
+# (default build/CHIP/opamps.tcl); returns the paths written, {mag gds} of each
+# of opamp_la, opamp_a12 and opamp_a3.
+proc oratrim::tile::run_magic_opamps {root chip {counts ""}} {
+    pdk_root
+    set paths [cell_paths $root $chip [oratrim::netlist::opamp_cells]]
+    # The earlier run's op-amp layouts go first, so a failed run leaves none behind.
+    file delete -force {*}$paths
+    if {$counts eq ""} { set counts [oratrim::netlist::counts_path $root $chip] }
+    set counts [file normalize $counts]
+    oratrim::netlist::read_counts $counts $chip
+    set dir [file join $root build $chip]
+    file mkdir [file join $dir mag] [file join $dir gds]
+    return [exec_magic [file join $dir tile_opamps.tcl] [opamp_script $root $chip $counts] $paths]
+}
+
 namespace eval oratrim::cli {}
 
 # Writes build/CHIP/mag/{pnp_group,res_array,core}.mag and the GDS of each in
@@ -152,6 +257,16 @@ proc oratrim::cli::tile {root args} {
         error "usage: oratrim tile CHIP"
     }
     puts [join [oratrim::tile::run_magic $root [lindex $args 0]] \n]
+}
+
+# Writes build/CHIP/mag/opamp_{la,a12,a3}.mag and the GDS of each in build/CHIP/gds
+# from COUNTS_FILE (default build/CHIP/opamps.tcl), in one Magic run; returns
+# nothing (prints the paths).
+proc oratrim::cli::tile-opamps {root args} {
+    if {[llength $args] < 1 || [llength $args] > 2} {
+        error "usage: oratrim tile-opamps CHIP ?COUNTS_FILE? (default build/CHIP/opamps.tcl)"
+    }
+    puts [join [oratrim::tile::run_magic_opamps $root {*}$args] \n]
 }
 
 # ------------------------------------------------- inside Magic (-dnull)
@@ -780,4 +895,501 @@ proc oratrim::tile::core {root chip} {
     save core
     cd $here
     gds write [file join $root build $chip gds core.gds]
+}
+
+# ------------------------------------------------------ op-amps (plain Tcl)
+#
+# An op-amp cell: the pair row (opamp_half_n or opamp_half_p, slots from
+# oratrim::netlist::opamp_plan, the slots left of the centre mirrored left to right)
+# at y = 0; on it, mirrored in y (VDD rail against VDD rail), the second row: the bias
+# half at x = 0, then the opamp_out units; right of the wider row a channel of met1
+# verticals (VSS, IB, X2); then X2's met2-met3-met4 stack, the BOT vertical (met2,
+# OUT) and the mim_cap block. Met2 tracks run along the rows over the pads they
+# join (via1 on each pad of their net).
+
+# Returns the outline {w h} (um) of op-amp leaf LEAF from the pitch table.
+proc oratrim::tile::oa_size {leaf} {
+    variable oa_leaf
+    if {![dict exists $oa_leaf $leaf]} { error "no op-amp leaf $leaf in the pitch table" }
+    return [list [dict get $oa_leaf $leaf w] [dict get $oa_leaf $leaf h]]
+}
+
+# Returns pad or rail NAME {x0 y0 x1 y1} (um) of LEAF in the leaf's own coordinates.
+proc oratrim::tile::oa_pad {leaf name} {
+    variable oa_leaf
+    if {![dict exists $oa_leaf $leaf pads $name]} { error "leaf $leaf has no pad $name in the pitch table" }
+    return [dict get $oa_leaf $leaf pads $name]
+}
+
+# Returns V (um) on Magic's 0.005 um grid.
+proc oratrim::tile::oa_snap {v} {
+    return [expr {round($v * 200) / 200.0}]
+}
+
+# Returns the cell point {x y} (um) of leaf point PX PY of instance INST {name leaf x y
+# fx fy}: the leaf's outline has its lower left corner at x y, mirrored left to right
+# if fx and top to bottom if fy.
+proc oratrim::tile::oa_pt {inst px py} {
+    lassign $inst - leaf x y fx fy
+    lassign [oa_size $leaf] w h
+    return [list [oa_snap [expr {$fx ? $x + $w - $px : $x + $px}]] \
+                 [oa_snap [expr {$fy ? $y + $h - $py : $y + $py}]]]
+}
+
+# Returns leaf rectangle R {x0 y0 x1 y1} of instance INST in cell coordinates (um).
+proc oratrim::tile::oa_rect {inst r} {
+    lassign $r x0 y0 x1 y1
+    lassign [oa_pt $inst $x0 $y0] a b
+    lassign [oa_pt $inst $x1 $y1] c d
+    return [list [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]]
+}
+
+# Returns the centre x (um, leaf coordinates, on the grid) of pad NAME of LEAF.
+proc oratrim::tile::oa_pad_x {leaf name} {
+    lassign [oa_pad $leaf $name] x0 - x1
+    return [oa_snap [expr {($x0 + $x1) / 2.0}]]
+}
+
+# Returns the y (um, leaf coordinates) of the met2 track over pad NAME of LEAF: the
+# pad's centre (WHICH mid), or of the G pad's two tracks the lower (lo) or upper (hi).
+proc oratrim::tile::oa_track_y {leaf name {which mid}} {
+    variable P
+    lassign [oa_pad $leaf $name] - y0 - y1
+    switch -- $which {
+        mid { return [oa_snap [expr {($y0 + $y1) / 2.0}]] }
+        lo  { return [oa_snap [expr {$y0 + $P(oa_g_in)}]] }
+        hi  { return [oa_snap [expr {$y1 - $P(oa_g_in)}]] }
+    }
+    error "no track '$which' over a pad"
+}
+
+# Returns the met1 rectangle (um, leaf coordinates) of tie T of LEAF, {pad pad} or {pad
+# rail}: in one column, the gap between the two; across two columns, a bridge over both
+# that reaches oa_overlap into each pad.
+proc oratrim::tile::oa_tie_rect {leaf t} {
+    variable P
+    lassign $t a b
+    set pa [oa_pad $leaf $a]
+    set pb [oa_pad $leaf $b]
+    if {$b in {vss vdd}} { set pb [lreplace $pb 0 2 [lindex $pa 0] [lindex $pb 1] [lindex $pa 2]] }
+    if {[lindex $pa 1] + [lindex $pa 3] > [lindex $pb 1] + [lindex $pb 3]} {
+        lassign [list $pb $pa] pa pb
+    }
+    lassign $pa ax0 ay0 ax1 ay1
+    lassign $pb bx0 by0 bx1 by1
+    if {$ax0 == $bx0 && $ax1 == $bx1} {
+        return [list $ax0 $ay1 $ax1 $by0]
+    }
+    return [list [expr {min($ax0, $bx0)}] [expr {$ay1 - $P(oa_overlap)}] \
+                 [expr {max($ax1, $bx1)}] [expr {$by0 + $P(oa_overlap)}]]
+}
+
+# Returns GEO with a met2 track of width oa_track_w at Y (um) and a via1 at each x of
+# XS; the track runs oa_end past the outer vias, or from LO and to HI where given.
+proc oratrim::tile::oa_track {geo y xs {lo ""} {hi ""}} {
+    variable P
+    set h [expr {$P(oa_track_w) / 2.0}]
+    if {$lo eq ""} { set lo [expr {[tcl::mathfunc::min {*}$xs] - $P(oa_end)}] }
+    if {$hi eq ""} { set hi [expr {[tcl::mathfunc::max {*}$xs] + $P(oa_end)}] }
+    dict lappend geo shapes [list metal2 $lo [expr {$y - $h}] $hi [expr {$y + $h}]]
+    foreach x $xs { dict lappend geo vias [list via1 $x $y] }
+    return $geo
+}
+
+# Returns GEO with a met2 run of width oa_track_w through the points PTS {x y ...}
+# (each step along x or along y), with met2 oa_end around both ends and a via1 at
+# each end whose flag in ENDS {first last} is 1.
+proc oratrim::tile::oa_path {geo pts {ends {1 1}}} {
+    variable P
+    set h [expr {$P(oa_track_w) / 2.0}]
+    set e $P(oa_end)
+    foreach {x0 y0} [lrange $pts 0 end-2] {x1 y1} [lrange $pts 2 end] {
+        if {$x0 eq ""} { break }
+        dict lappend geo shapes [list metal2 [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
+                                             [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]]
+    }
+    foreach {x y} [list {*}[lrange $pts 0 1] {*}[lrange $pts end-1 end]] v $ends {
+        dict lappend geo shapes [list metal2 [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]]
+        if {$v} { dict lappend geo vias [list via1 $x $y] }
+    }
+    return $geo
+}
+
+# Returns the rows of op-amp PLAN as a dict: insts (each {name leaf x y fx fy}: the pair
+# row's slots, then xbias and the output units), w1 and w2 (the rows' widths), h1 (the
+# pair row's height, where the second row starts) and w (the wider row), all in um.
+proc oratrim::tile::oa_rows {plan} {
+    set leaf [dict get $plan leaf]
+    lassign [oa_size $leaf] wh hh
+    lassign [oa_size opamp_out] wo ho
+    set insts {}
+    set s 0
+    foreach slot [dict get $plan slots] {
+        lappend insts [list xh_s$s $leaf [expr {$s * $wh}] 0.0 [lindex $slot 1] 0]
+        incr s
+    }
+    lappend insts [list xbias $leaf 0.0 $hh 0 1]
+    for {set i 0} {$i < [dict get $plan m]} {incr i} {
+        lappend insts [list xo_$i opamp_out [expr {$wh + $i * $wo}] $hh 0 1]
+    }
+    set w1 [expr {$s * $wh}]
+    set w2 [expr {$wh + [dict get $plan m] * $wo}]
+    return [dict create insts $insts w1 $w1 w2 $w2 h1 $hh w [expr {max($w1, $w2)}]]
+}
+
+# Returns the x (um) of the channel verticals and the cap block of rows ROWS (oa_rows) as
+# a dict: vss, ib, x2 (met1 verticals), stack (X2's stack centre), bot (the BOT
+# vertical), cap (the mim_cap block's left edge).
+proc oratrim::tile::oa_columns {rows} {
+    variable P
+    set x [expr {[dict get $rows w] + $P(oa_ch_gap) + $P(oa_ch_w) / 2.0}]
+    set c [dict create vss $x ib [expr {$x + $P(oa_ch_pitch)}] x2 [expr {$x + 2 * $P(oa_ch_pitch)}]]
+    dict set c stack [expr {[dict get $c x2] + $P(oa_stack_dx)}]
+    dict set c bot [expr {[dict get $c stack] + $P(oa_bot_dx)}]
+    dict set c cap [expr {[dict get $c bot] + $P(oa_cap_dx)}]
+    return [dict map {k v} $c { oa_snap $v }]
+}
+
+# Returns GEO with the pair row's straps for PLAN: met1 ties on the L halves and the
+# dummies, via1 on every pad of an L or R half, and the met2 tracks IB (TG), TAIL (S), INN
+# and INP (G), X2 (D of R) and X1 (LG); IB and X2 run on to their channel verticals and
+# INN and INP oa_port left of the row. Sets key t1 (track y by net).
+proc oratrim::tile::oa_pair {geo plan} {
+    variable P
+    variable oa_ties
+    set leaf [dict get $plan leaf]
+    set pads {IB {TG mid} TAIL {S mid} INN {G lo} INP {G hi} X2 {D mid} X1 {LG mid}}
+    set xs [dict create]
+    set s 0
+    foreach slot [dict get $plan slots] {
+        set inst [lindex [dict get $geo insts] $s]
+        incr s
+        set role [lindex $slot 0]
+        if {$role eq "D" || $role eq "L"} {
+            foreach t [dict get $oa_ties $leaf $role] {
+                dict lappend geo shapes [list metal1 {*}[oa_rect $inst [oa_tie_rect $leaf $t]]]
+            }
+        }
+        if {$role eq "D"} { continue }
+        set nets [list IB TAIL X1 [expr {$role eq "L" ? "INN" : "INP"}]]
+        if {$role eq "R"} { lappend nets X2 }
+        foreach net $nets {
+            lassign [dict get $pads $net] pad which
+            dict lappend xs $net [lindex [oa_pt $inst [oa_pad_x $leaf $pad] 0] 0]
+        }
+    }
+    set col [dict get $geo cols]
+    foreach {net pw} $pads {
+        set y [oa_track_y $leaf {*}$pw]
+        dict set geo t1 $net $y
+        switch -- $net {
+            IB - X2 { set geo [oa_track $geo $y [list {*}[dict get $xs $net] [dict get $col [string tolower $net]]]] }
+            INN - INP { set geo [oa_track $geo $y [dict get $xs $net] [expr {-$P(oa_port)}]] }
+            default { set geo [oa_track $geo $y [dict get $xs $net]] }
+        }
+    }
+    return $geo
+}
+
+# Returns GEO with the second row's output-unit tracks for PLAN: OUT (on to the BOT
+# vertical), the common-source gate X2 (on to X2's channel vertical and stack) and the
+# current-source gate IB (on to IB's channel vertical; its left end is left to
+# oa_bias). Sets key t2 (track y by net).
+proc oratrim::tile::oa_stage2 {geo plan} {
+    variable P
+    set pins [dict get {n {GN IB GP X2} p {GN X2 GP IB}} [dict get $plan kind]]
+    dict set pins OUT OUT
+    set xs [dict create]
+    foreach inst [dict get $geo insts] {
+        if {[lindex $inst 1] ne "opamp_out"} { continue }
+        dict for {pad net} $pins {
+            lassign [oa_pt $inst [oa_pad_x opamp_out $pad] [oa_track_y opamp_out $pad]] x y
+            dict lappend xs $net $x
+            dict set geo t2 $net $y
+        }
+    }
+    set col [dict get $geo cols]
+    set h [expr {$P(oa_strap_w) / 2.0}]
+    set geo [oa_track $geo [dict get $geo t2 OUT] [dict get $xs OUT] "" [expr {[dict get $col bot] + $h}]]
+    set geo [oa_track $geo [dict get $geo t2 X2] [list {*}[dict get $xs X2] [dict get $col x2]] "" \
+        [expr {[dict get $col stack] - $P(oa_via_dx) + $h}]]
+    dict set geo ib2_xs [list {*}[dict get $xs IB] [dict get $col ib]]
+    return $geo
+}
+
+# Returns GEO with the bias half's ties for PLAN: its met1 ties (oa_ties B); IB from its
+# S (n: a met2 jog along the S pad's column, over the D pad with no via, to the IB
+# track) or its TG (p: the IB track ends on the TG pad) to the second row's IB track;
+# and M_in's gate G by met2 to VSS (n, straight along the G pad's column) or to VDD (p,
+# through the S pad's column, clear of the IB track).
+proc oratrim::tile::oa_bias {geo plan} {
+    variable P
+    variable oa_ties
+    set leaf [dict get $plan leaf]
+    set bias [lsearch -inline -index 0 [dict get $geo insts] xbias]
+    foreach t [dict get $oa_ties $leaf B] {
+        dict lappend geo shapes [list metal1 {*}[oa_rect $bias [oa_tie_rect $leaf $t]]]
+    }
+    set yib [dict get $geo t2 IB]
+    set gx [oa_pad_x $leaf G]
+    set gy [oa_track_y $leaf G]
+    set sx [oa_pad_x $leaf S]
+    if {[dict get $plan kind] eq "n"} {
+        lassign [oa_pt $bias $sx [oa_track_y $leaf S]] x y
+        set geo [oa_path $geo [list $x $y $x $yib] {1 0}]
+        set geo [oa_track $geo $yib [dict get $geo ib2_xs] [expr {$x - $P(oa_track_w) / 2.0}]]
+        set rail [oa_track_y $leaf vss]
+        set geo [oa_path $geo [concat [oa_pt $bias $gx $gy] [oa_pt $bias $gx $rail]]]
+    } else {
+        lassign [oa_rect $bias [oa_pad $leaf TG]] - t0 - t1
+        if {$yib - $P(oa_track_w) / 2.0 < $t0 || $yib + $P(oa_track_w) / 2.0 > $t1} {
+            error "the IB track (y $yib um) misses the bias half's TG pad ($t0 to $t1 um)"
+        }
+        set tx [lindex [oa_pt $bias [oa_pad_x $leaf TG] 0] 0]
+        set geo [oa_track $geo $yib [list $tx {*}[dict get $geo ib2_xs]]]
+        set rail [oa_track_y $leaf vdd]
+        set geo [oa_path $geo [concat [oa_pt $bias $gx $gy] [oa_pt $bias $sx $gy] [oa_pt $bias $sx $rail]]]
+    }
+    return $geo
+}
+
+# Returns GEO with the channel and the rails for PLAN: the VSS vertical (met1) with the
+# pair row's VSS rail and the output units' VSS rail run on to it, the met1 jog from the
+# bias half's VSS rail down to the units' rail, one met1 VDD rail over both rows' VDD
+# rails, and the IB and X2 verticals (met1) between their two tracks.
+proc oratrim::tile::oa_channel {geo plan} {
+    variable P
+    set leaf [dict get $plan leaf]
+    set insts [dict get $geo insts]
+    set row1 [lindex $insts 0]
+    set bias [lsearch -inline -index 0 $insts xbias]
+    set out0 [lsearch -inline -index 0 $insts xo_0]
+    set col [dict get $geo cols]
+    set h [expr {$P(oa_ch_w) / 2.0}]
+    set xv [dict get $col vss]
+    lassign [oa_rect $row1 [oa_pad $leaf vss]] - a0 - a1
+    lassign [oa_rect $out0 [oa_pad opamp_out vss]] - o0 - o1
+    lassign [oa_rect $bias [oa_pad $leaf vss]] - - - b1
+    set wh [lindex [oa_size $leaf] 0]
+    dict set geo port_rects VSS [list metal1 [expr {$xv - $h}] $a0 [expr {$xv + $h}] $o1]
+    dict lappend geo shapes [dict get $geo port_rects VSS] \
+        [list metal1 [dict get $geo w1] $a0 $xv $a1] \
+        [list metal1 [dict get $geo w2] $o0 $xv $o1] \
+        [list metal1 $wh $o0 [expr {$wh + $P(oa_jog_w)}] $b1]
+    lassign [oa_rect $row1 [oa_pad $leaf vdd]] - v0
+    lassign [oa_rect $bias [oa_pad $leaf vdd]] - - - v1
+    dict set geo port_rects VDD [list metal1 0.0 $v0 [expr {min([dict get $geo w1], [dict get $geo w2])}] $v1]
+    dict lappend geo shapes [dict get $geo port_rects VDD]
+    foreach net {IB X2} {
+        set x [dict get $col [string tolower $net]]
+        set y0 [dict get $geo t1 $net]
+        set y1 [dict get $geo t2 $net]
+        dict set geo port_rects $net [list metal1 [expr {$x - $h}] [expr {min($y0, $y1) - $P(oa_end)}] \
+                                             [expr {$x + $h}] [expr {max($y0, $y1) + $P(oa_end)}]]
+        dict lappend geo shapes [dict get $geo port_rects $net]
+    }
+    return $geo
+}
+
+# Returns GEO with the mim_cap units of PLAN (xc_rR_cC, unturned, from the block's lower
+# left corner), a via2 on every unit's BOT strip and met4 bridges between the TOP plates
+# of a cap row. Sets key bot_x (cap row -> x of its last via2, um).
+proc oratrim::tile::oa_caps {geo plan} {
+    variable P
+    lassign [oa_size mim_cap] wc hc
+    lassign [oa_pad mim_cap TOP] tx0 ty0 tx1 ty1
+    set bx [oa_pad_x mim_cap BOT]
+    set ty [expr {($ty0 + $ty1) / 2.0}]
+    set g [expr {$P(oa_m4_stub) / 2.0}]
+    foreach rc [oratrim::netlist::opamp_cap_cells $plan] {
+        lassign $rc r c
+        set x [expr {[dict get $geo cols cap] + $c * $wc}]
+        set y [expr {$r * $hc}]
+        dict lappend geo insts [list xc_r${r}_c$c mim_cap $x $y 0 0]
+        set vx [expr {$x + $bx}]
+        set vy [expr {$y + $P(oa_bot_y)}]
+        dict lappend geo vias [list via2 $vx $vy]
+        dict lappend geo shapes [list metal3 {*}[oa_square $vx $vy $P(oa_via2) $P(oa_m3_in)]]
+        if {$c > 0} {
+            dict lappend geo shapes [list metal4 [expr {$x - $wc + $tx1 - $P(oa_m4_stub)}] [expr {$y + $ty - $g}] \
+                                                [expr {$x + $tx0 + $P(oa_m4_stub)}] [expr {$y + $ty + $g}]]
+        }
+        dict set geo bot_x $r $vx
+    }
+    return $geo
+}
+
+# Returns GEO with the mim_cap block's straps: a met2 BOT strap along each cap row, the
+# BOT vertical (met2) that joins them and the OUT track; a met4 stub from each row's
+# first TOP plate to the met4 vertical over X2's stack (met2 pad, via2, met3, via3) at
+# the end of the second row's X2 track.
+proc oratrim::tile::oa_cap_straps {geo} {
+    variable P
+    set hc [lindex [oa_size mim_cap] 1]
+    lassign [oa_pad mim_cap TOP] tx0 ty0 - ty1
+    set col [dict get $geo cols]
+    set h [expr {$P(oa_strap_w) / 2.0}]
+    set g [expr {$P(oa_m4_stub) / 2.0}]
+    set xs [dict get $col stack]
+    set ysk [dict get $geo t2 X2]
+    set m4x [expr {$xs + $P(oa_via_dx)}]
+    set ys [list [dict get $geo t2 OUT]]
+    set tys [list $ysk]
+    dict for {r xl} [dict get $geo bot_x] {
+        set yb [expr {$r * $hc + $P(oa_bot_y)}]
+        set yt [expr {$r * $hc + ($ty0 + $ty1) / 2.0}]
+        dict lappend geo shapes \
+            [list metal2 [expr {[dict get $col bot] - $h}] [expr {$yb - $h}] [expr {$xl + $h}] [expr {$yb + $h}]] \
+            [list metal4 [expr {$m4x - $P(oa_m4_w) / 2.0}] [expr {$yt - $g}] \
+                         [expr {[dict get $col cap] + $tx0 + $P(oa_m4_stub)}] [expr {$yt + $g}]]
+        lappend ys $yb
+        lappend tys $yt
+    }
+    lassign $P(oa_m3_pad) mw mh
+    dict lappend geo shapes \
+        [list metal2 [expr {[dict get $col bot] - $h}] [expr {[tcl::mathfunc::min {*}$ys] - $h}] \
+                     [expr {[dict get $col bot] + $h}] [expr {[tcl::mathfunc::max {*}$ys] + $h}]] \
+        [list metal4 [expr {$m4x - $P(oa_m4_w) / 2.0}] [expr {[tcl::mathfunc::min {*}$tys] - $g}] \
+                     [expr {$m4x + $P(oa_m4_w) / 2.0}] [expr {[tcl::mathfunc::max {*}$tys] + $g}]] \
+        [list metal2 {*}[oa_square [expr {$xs - $P(oa_via_dx)}] $ysk $P(oa_strap_w) 0]] \
+        [list metal3 [expr {$xs - $mw / 2.0}] [expr {$ysk - $mh / 2.0}] [expr {$xs + $mw / 2.0}] [expr {$ysk + $mh / 2.0}]]
+    dict lappend geo vias [list via2 [expr {$xs - $P(oa_via_dx)}] $ysk] [list via3 $m4x $ysk]
+    return $geo
+}
+
+# Returns the square {x0 y0 x1 y1} (um) of side SIDE + 2 MORE centred on X Y.
+proc oratrim::tile::oa_square {x y side more} {
+    set h [expr {$side / 2.0 + $more}]
+    return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
+}
+
+# Returns GEO with the port labels of PLAN, each {net layer x0 y0 x1 y1}: INP and INN on
+# their met2 tracks left of the row, OUT on its met2 track, IB and VSS on their channel
+# verticals (met1), VDD on the met1 rail between the rows.
+proc oratrim::tile::oa_ports {geo plan} {
+    variable P
+    set h [expr {$P(oa_track_w) / 2.0}]
+    foreach net {INP INN} {
+        set y [dict get $geo t1 $net]
+        dict lappend geo labels [list $net metal2 [expr {-$P(oa_port)}] [expr {$y - $h}] 0.0 [expr {$y + $h}]]
+    }
+    set y [dict get $geo t2 OUT]
+    set col [dict get $geo cols]
+    dict lappend geo labels [list OUT metal2 [dict get $col vss] [expr {$y - $h}] [dict get $col x2] [expr {$y + $h}]]
+    foreach net {IB VDD VSS} {
+        dict lappend geo labels [list $net {*}[dict get $geo port_rects $net]]
+    }
+    return $geo
+}
+
+# Returns the whole geometry of op-amp PLAN as a dict: insts ({name leaf x y fx fy}),
+# shapes ({layer x0 y0 x1 y1}), vias ({via1|via2|via3 x y}), labels ({net layer x0 y0 x1
+# y1}), cols (oa_columns), t1 and t2 (track y by net in the two rows), port_rects (the
+# channel verticals and the VDD rail by net), bot_x (cap row -> last BOT via2 x), w1, w2,
+# h1, w (um).
+proc oratrim::tile::oa_geometry {plan} {
+    set geo [oa_rows $plan]
+    dict set geo cols [oa_columns $geo]
+    dict set geo shapes {}
+    dict set geo vias {}
+    dict set geo labels {}
+    set geo [oa_pair $geo $plan]
+    set geo [oa_stage2 $geo $plan]
+    set geo [oa_bias $geo $plan]
+    set geo [oa_channel $geo $plan]
+    set geo [oa_caps $geo $plan]
+    set geo [oa_cap_straps $geo]
+    return [oa_ports $geo $plan]
+}
+
+# ---------------------------------------------------- op-amps (in Magic)
+
+# Checks the op-amp leaves in LEAF_DIR against the pitch table: each abutment box and
+# the centre of each port pad's label. Returns nothing; fails on a mismatch.
+proc oratrim::tile::check_opamp_leaves {leaf_dir} {
+    variable oa_leaf
+    dict for {leaf d} $oa_leaf {
+        set want [list 0 0 [dict get $d w] [dict get $d h]]
+        set got [leaf_box $leaf $leaf_dir]
+        foreach g $got w $want {
+            if {abs($g - $w) > 0.001} { error "leaf $leaf is $got um, the pitch table says $want" }
+        }
+        dict for {port r} [dict get $d pads] {
+            if {$port in {vss vdd}} { set port [string toupper $port] }
+            lassign $r x0 y0 x1 y1
+            lassign [label_centre $leaf $port] gx gy
+            if {abs($gx - ($x0 + $x1) / 2.0) > 0.001 || abs($gy - ($y0 + $y1) / 2.0) > 0.001} {
+                error "$leaf port $port is centred at $gx $gy um, the pitch table's pad $r is not"
+            }
+        }
+    }
+}
+
+# Places op-amp leaf instance INST {name leaf x y fx fy} (um); returns nothing.
+proc oratrim::tile::oa_place {inst} {
+    lassign $inst id leaf x y fx fy
+    lassign [oa_size $leaf] w h
+    set orient [lindex {0 h v 180} [expr {$fx + 2 * $fy}]]
+    set px [iu [expr {$fx ? $x + $w : $x}]]
+    set py [iu [expr {$fy ? $y + $h : $y}]]
+    box values $px $py $px $py
+    if {$orient eq "0"} {
+        getcell $leaf child 0 0 parent $px $py
+    } else {
+        getcell $leaf $orient child 0 0 parent $px $py
+    }
+    identify $id
+}
+
+# Paints the geometry GEO (oa_geometry) into the edit cell: the leaves, the shapes, the
+# vias and the port labels; returns nothing.
+proc oratrim::tile::oa_paint {geo} {
+    variable P
+    variable oa_port_order
+    foreach inst [dict get $geo insts] { oa_place $inst }
+    foreach s [dict get $geo shapes] { rect {*}$s }
+    foreach v [dict get $geo vias] {
+        lassign $v type x y
+        switch -- $type {
+            via1 { via $x $y }
+            via2 { rect via2 {*}[oa_square $x $y $P(oa_via2) 0] }
+            via3 { rect via3 {*}[oa_square $x $y $P(oa_via3) 0] }
+        }
+    }
+    foreach l [dict get $geo labels] {
+        lassign $l net layer x0 y0 x1 y1
+        box_um $x0 $y0 $x1 $y1
+        label $net c $layer
+        port make [expr {[lsearch -exact $oa_port_order $net] + 1}]
+    }
+}
+
+# Tiles op-amp ROLE of CHIP with COUNTS (a counts dict) inside Magic and writes
+# build/CHIP/mag/opamp_ROLE.mag and build/CHIP/gds/opamp_ROLE.gds; returns nothing.
+proc oratrim::tile::opamp {root chip counts role} {
+    set plan [oratrim::netlist::opamp_plan $counts $role]
+    set geo [oa_geometry $plan]
+    set cell opamp_$role
+    set here [pwd]
+    cd [file join $root build $chip mag]
+    file delete -force $cell.mag
+    load $cell -silent
+    oa_paint $geo
+    select top cell
+    save $cell
+    cd $here
+    relative_use_paths [file join $root build $chip mag $cell.mag] [file join $root leaf]
+    gds write [file join $root build $chip gds $cell.gds]
+}
+
+# Tiles CHIP's three op-amps (la, a12, a3) inside Magic from the counts file COUNTS,
+# after checking their leaves; returns nothing.
+proc oratrim::tile::opamps {root chip counts} {
+    set n [oratrim::netlist::read_counts $counts $chip]
+    snap internal
+    addpath [file join $root leaf]
+    check_opamp_leaves [file join $root leaf]
+    foreach role [dict keys $oratrim::netlist::opamp_roles] {
+        opamp $root $chip $n $role
+    }
 }

@@ -1,7 +1,9 @@
 # Tests of oratrim::netlist (no Magic): the plan of the resistor array and the
 # written res_array schematic (strings, orientation, centroids, end dummies), the
-# PNP group's common centroid, refusal of bad counts and bad sizes files, and a row
-# count choice that does not depend on the order of calls.
+# PNP group's common centroid, refusal of bad counts and bad sizes files, a sizes file
+# with no op-amp key writing the three views and nothing else (the op-amps are
+# bin/oratrim netlist-opamps, tests/opamp_cells.test), and a row count choice that
+# does not depend on the order of calls.
 # Run from the repository root: tclsh tests/netlist.test (under 1 s).
 
 package require tcltest 2.5
@@ -286,6 +288,17 @@ test netlist-3.7 {a sizes file that runs a program is refused and the program do
 test netlist-3.8 {a missing sizes file is refused, naming the file} -body {
     oratrim::netlist::read_sizes [file join $scratch nosizes] chip_a
 } -returnCodes error -match glob -result {*build/chip_a/sizes.tcl not found: run bin/oratrim sizes chip_a first}
+
+test netlist-3.9 {a sizes file with chip A's counts and no op-amp key writes pnp_group, res_array and core, and nothing else} -body {
+    set dir [file join $scratch no_opamp]
+    file delete -force $dir
+    file mkdir [file join $dir build chip_a]
+    set fh [open [file join $dir build chip_a sizes.tcl] w]
+    puts $fh "dict create $sizes_a"
+    close $fh
+    list [llength [oratrim::netlist::write_all $dir chip_a]] \
+        [lsort [glob -nocomplain -tails -directory [file join $dir build chip_a] *.spice]]
+} -result {3 {core.spice pnp_group.spice res_array.spice}}
 
 # --- the row count choice does not depend on the order of calls ---------------------
 

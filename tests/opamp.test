@@ -2,9 +2,11 @@
 # just inside), the worst corner picked in both orders, the gain and phase-margin formulas at
 # a hand operating point, the MIM card against the kit's parameter sets, the leaf devices against
 # the drawn leaves' schematics, the required ranges,
-# a role that meets everything (tables with every gm/gds ten times the kit's), the rejections
-# on the committed tables, a garbled and a missing gm/ID table, a char table without V_EB, the
-# command, and one second source: the chosen chip A a12 op-amp as a plain schematic of kit
+# a role that meets everything (tables with every gm/gds ten times the kit's, 20 uA per op-amp),
+# the least k (2, one below it never chosen), the rejections on the committed tables, a garbled
+# and a missing gm/ID table, a char table without V_EB, the command, the counts file (written only
+# when every role passes, through a temp file read back by the op-amp cells' reader; removed on a
+# rejection), and one second source: chip A's a12 op-amp at k = 2 as a plain schematic of kit
 # devices, simulated open loop at tt in ngspice (about 5 s of the suite's time).
 # Run from the repository root: tclsh tests/opamp.test
 
@@ -13,7 +15,7 @@ namespace import tcltest::test
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach stage {spec equations char size gmid opamp} { source [file join $root oratrim $stage.tcl] }
+foreach stage {spec equations char size gmid opamp netlist} { source [file join $root oratrim $stage.tcl] }
 set cases [file join $here cases opamp]
 
 # Matches when the actual number is within tol of the expected one; expected is "value tol".
@@ -250,23 +252,73 @@ test opamp-6.1 {the I_b band: every I_b in it puts the pair at gm/ID 18 to 22 /V
     set out
 } -result {1 1 1 1 1 1}
 
-test opamp-6.2 {a role that meets everything: a12 of chip A with every gm/gds ten times the table's} -body {
+# Puts in place a stand-in of oratrim::opamp::limits with idd_max_uA set to IDD (uA), a wider
+# supply bound for the cases that need one; returns nothing. end_idd takes it away.
+proc with_idd {idd} {
+    rename oratrim::opamp::limits oratrim::opamp::limits_kept
+    proc oratrim::opamp::limits {} "dict replace \[oratrim::opamp::limits_kept\] idd_max_uA $idd"
+}
+
+# Puts the kept oratrim::opamp::limits back in place of with_idd's stand-in; returns nothing.
+proc end_idd {} {
+    rename oratrim::opamp::limits {}
+    rename oratrim::opamp::limits_kept oratrim::opamp::limits
+}
+
+test opamp-6.2 {a role that meets everything: a12 of chip A with every gm/gds ten times the table's and 20 uA per op-amp} -setup {
+    with_idd 20.0
+} -body {
     set ch [oratrim::opamp::choose [gds_times 10] a12 $ctx_a]
-    set lim [oratrim::opamp::limits]
     set ok 1
     foreach corner [dict keys [oratrim::opamp::corners]] {
         set f [oratrim::opamp::figures [dict get $ch ops $corner] a12 $corner [dict get $ch k] [dict get $ch m] [dict get $ch c]]
         if {[dict get $f gain_dB] < 80 || [dict get $f pm_deg] < 60 || [dict get $f gm_ratio] < 10} { set ok 0 }
     }
     list [dict get $ch ib_uA] [dict get $ch k] [dict get $ch m] [dict get $ch c] $ok \
-        [llength [oratrim::opamp::window_misses [dict get $ch ops] a12 $ctx_a]] [expr {[dict get $ch idd_uA] <= 15}]
-} -result {0.47 1 13 3 1 0 1}
+        [llength [oratrim::opamp::window_misses [dict get $ch ops] a12 $ctx_a]] [expr {[dict get $ch idd_uA] <= 20}]
+} -cleanup {
+    end_idd
+} -result {0.47 2 26 3 1 0 1}
 
-test opamp-6.3 {on the committed tables a12 of chip A is rejected with the best gain; the error code carries that choice} -body {
+test opamp-6.2a {k = 1, one below the least k, is never chosen: in case 6.2's stand-in k 1, m 13, c 3 meets every figure with less current, yet the choice is k 2} -setup {
+    with_idd 20.0
+} -body {
+    set g [gds_times 10]
+    lassign [oratrim::opamp::ops_at $g a12 0.47] - ops
+    set ok 1
+    dict for {corner op} $ops {
+        set f [oratrim::opamp::figures $op a12 $corner 1 13 3]
+        if {[dict get $f gain_dB] < 80 || [dict get $f pm_deg] < 60 || [dict get $f gm_ratio] < 10} { set ok 0 }
+    }
+    set idd1 [dict get [oratrim::opamp::candidate a12 0.47 $ops 1 13 3] idd_uA]
+    set ch [oratrim::opamp::choose $g a12 $ctx_a]
+    list [dict get [oratrim::opamp::limits] k_min] $ok [expr {$idd1 < [dict get $ch idd_uA]}] [dict get $ch k]
+} -cleanup {
+    end_idd
+} -result {2 1 1 2}
+
+test opamp-6.2b {at 15 uA the same stand-in is rejected: at k = 2 the most m that 15 uA allows (19) leaves gm2/gm1 under 10} -body {
+    catch {oratrim::opamp::choose [gds_times 10] a12 $ctx_a} msg opts
+    lassign [oratrim::opamp::ops_at $tables a12 0.47] - ops
+    set cap [oratrim::opamp::m_cap $ops a12 2]
+    set worst [tcl::mathfunc::min {*}[lmap {c op} $ops { dict get [oratrim::opamp::figures $op a12 $c 2 $cap 1] gm_ratio }]]
+    list $msg [dict get $opts -errorcode] $cap [format %.1f $worst]
+} -result {{a12 of chip_a: no m keeps gm2/gm1 >= 10.0 within 15.0 uA at tt (I_b = 0.47 uA)} {ORATRIM OPAMP_REJECTED {}} 19 7.4}
+
+test opamp-6.2c {every choice the sizing can make is one the op-amp cells take: k_min and k_max, m_max, c_max and the I_b grid within oratrim::netlist's limits} -body {
+    set lim [oratrim::opamp::limits]
+    set nl $oratrim::netlist::opamp_limits
+    set grid [oratrim::opamp::ib_grid_uA]
+    lassign $oratrim::netlist::opamp_ib_uA ib_lo ib_hi
+    list [expr {[dict get $lim k_min] == [lindex [dict get $nl k] 0]}] [expr {[dict get $lim k_max] <= [lindex [dict get $nl k] 1]}] \
+        [expr {[dict get $lim m_max] <= [lindex [dict get $nl m] 1]}] [expr {[dict get $lim c_max] <= [lindex [dict get $nl c] 1]}] \
+        [expr {[lindex $grid 0] == $ib_lo && [lindex $grid end] == $ib_hi}]
+} -result {1 1 1 1 1}
+
+test opamp-6.3 {on the committed tables a12 of chip A is rejected: at k = 2 no m within 15 uA meets the gm ratio, so the error code carries no choice} -body {
     set failed [catch {oratrim::opamp::choose $tables a12 $ctx_a} msg opts]
-    set best [lindex [dict get $opts -errorcode] 2]
-    list $failed [lrange [dict get $opts -errorcode] 0 1] [dict get $best k] [dict get $best m] [dict get $best c] $msg
-} -match glob -result {1 {ORATRIM OPAMP_REJECTED} 1 20 2 {a12 of chip_a: no choice meets 80 dB at every corner within 15.0 uA at tt; the best is 64.5 dB at fs_hot (I_b = 0.47 uA, k = 1, m = 20)*}}
+    list $failed [dict get $opts -errorcode] $msg
+} -result {1 {ORATRIM OPAMP_REJECTED {}} {a12 of chip_a: no m keeps gm2/gm1 >= 10.0 within 15.0 uA at tt (I_b = 0.47 uA)}}
 
 test opamp-6.4 {la of chip A can't be evaluated at ff_hot: the pfet_01v8_lvt ff table starts above the pair's density; that rejects it} -body {
     oratrim::opamp::choose $tables la $ctx_a
@@ -310,12 +362,96 @@ test opamp-7.3 {a char table without the V_EB columns: a12's input range can't b
     oratrim::opamp::required a12 [dict replace $ctx_a table $hand] tt common
 } -returnCodes error -match glob -result {*hand.csv: no veb1_mV, veb2_mV columns (a table from before them: run bin/oratrim char CHIP)}
 
-test opamp-7.4 {the command: usage, and a chip whose roles are rejected prints every role, then fails naming them} -body {
+test opamp-7.4 {the command: usage, and a chip whose roles are rejected prints every role and that no counts file is written, then fails naming them} -body {
     set a [catch {oratrim::cli::opamps $root ../chip_a} msg_a]
     set b [catch {exec tclsh [file join $root bin oratrim] opamps chip_a} out]
-    list $a [string match {usage: oratrim opamps CHIP*} $msg_a] $b [regexp -line {^a12_m = 20$} $out] \
-        [regexp -line {^la_rejected = la of chip_a: } $out] [regexp {oratrim opamps: 3 op-amp role\(s\) rejected} $out]
-} -result {1 1 1 1 1 1}
+    list $a [string match {usage: oratrim opamps CHIP*} $msg_a] $b [regexp -line {^a12_rejected = a12 of chip_a: no m keeps gm2/gm1} $out] \
+        [regexp -line {^la_rejected = la of chip_a: } $out] [regexp -line {^counts_file = not written \(3 role\(s\) rejected\); } $out] \
+        [regexp {oratrim opamps: 3 op-amp role\(s\) rejected} $out] [file exists [file join $root build chip_a opamps.tcl]]
+} -result {1 1 1 1 1 1 1 0}
+
+# --- the counts file --------------------------------------------------------------------------
+
+# A choice of every role as the sizing would hand them over (size_entries), the op-amp cells'
+# stand-ins: la 2/4/4, a12 4/6/6, a3 3/6/6.
+set entries [dict create]
+foreach {role k m c ib} {la 2 4 4 0.047 a12 4 6 6 0.47 a3 3 6 6 0.047} {
+    set entries [dict merge $entries [oratrim::opamp::size_entries [dict create role $role ib_uA $ib k $k m $m c $c]]]
+}
+
+# Returns the files left in folder DIR (dot files too), sorted.
+proc left_in {dir} {
+    lsort [glob -nocomplain -tails -directory $dir -types f * .*]
+}
+
+test opamp-9.1 {every role passing: build/CHIP/opamps.tcl written, comment lines naming its generator, the cells' reader reads it back equal, no temp file left} -setup {
+    file delete -force $work
+} -body {
+    set line [oratrim::opamp::commit_counts $work chip_a $entries {}]
+    set path [file join $work build chip_a opamps.tcl]
+    set fh [open $path]; set text [read $fh]; close $fh
+    list $line [string match "# Generated file, do not edit: written by `bin/oratrim opamps chip_a`*" $text] \
+        [expr {[oratrim::netlist::read_counts $path chip_a] eq $entries}] [dict keys $entries] [left_in [file dirname $path]]
+} -cleanup {
+    file delete -force $work
+} -result {{counts_file = build/chip_a/opamps.tcl written} 1 1 {la_k la_m la_c la_ib_uA a12_k a12_m a12_c a12_ib_uA a3_k a3_m a3_c a3_ib_uA} opamps.tcl}
+
+test opamp-9.2 {one role rejected: nothing written, the earlier counts file removed, and the line says so} -setup {
+    file delete -force $work
+    oratrim::opamp::commit_counts $work chip_a $entries {}
+} -body {
+    set line [oratrim::opamp::commit_counts $work chip_a [dict remove $entries a3_k a3_m a3_c a3_ib_uA] {{a3 of chip_a: rejected}}]
+    list $line [left_in [file join $work build chip_a]]
+} -cleanup {
+    file delete -force $work
+} -result {{counts_file = not written (1 role(s) rejected); the earlier build/chip_a/opamps.tcl removed, so that no op-amp cell is built from it} {}}
+
+test opamp-9.3 {every role rejected and no earlier file: nothing written, and the line says there was none} -setup {
+    file delete -force $work
+} -body {
+    list [oratrim::opamp::commit_counts $work chip_a {} {a b c}] [file exists [file join $work build chip_a opamps.tcl]]
+} -cleanup {
+    file delete -force $work
+} -result {{counts_file = not written (3 role(s) rejected); no earlier build/chip_a/opamps.tcl to remove} 0}
+
+test opamp-9.4 {a choice the cells can't take (a12_k 1) fails the read-back: nothing written, no temp file, the earlier file removed} -setup {
+    file delete -force $work
+    oratrim::opamp::commit_counts $work chip_a $entries {}
+} -body {
+    set code [catch {oratrim::opamp::commit_counts $work chip_a [dict replace $entries a12_k 1] {}} msg]
+    list $code $msg [left_in [file join $work build chip_a]]
+} -cleanup {
+    file delete -force $work
+} -match glob -result {1 {*.opamps_tmp*: a12_k = '1' is not a whole number from 2 to 32 (*); the earlier build/chip_a/opamps.tcl removed, so that no op-amp cell is built from it} {}}
+
+test opamp-9.5 {a role missing from a run with no rejection (a bug upstream) fails the read-back naming the key, and writes nothing} -setup {
+    file delete -force $work
+} -body {
+    set code [catch {oratrim::opamp::commit_counts $work chip_a [dict remove $entries la_ib_uA] {}} msg]
+    list $code $msg [left_in [file join $work build chip_a]]
+} -cleanup {
+    file delete -force $work
+} -match glob -result {1 {*: counts have no key la_ib_uA (*); no earlier build/chip_a/opamps.tcl to remove} {}}
+
+test opamp-9.6 {the command on a work root whose gm/ID table is garbled fails and removes an earlier counts file, saying so} -setup {
+    work_root
+    file copy -force [file join $cases garbled_table.csv] [file join $work gmid nfet_01v8_sf.csv]
+    oratrim::opamp::commit_counts $work chip_a $entries {}
+} -body {
+    list [catch {oratrim::cli::opamps $work chip_a} msg] $msg [file exists [file join $work build chip_a opamps.tcl]]
+} -cleanup {
+    file delete -force $work
+} -match glob -result {1 {*nfet_01v8_sf.csv line 9: gm_id "2O.5" is not a number; the earlier build/chip_a/opamps.tcl removed, so that no op-amp cell is built from it} 0}
+
+test opamp-9.7 {the command on a work root where every role is rejected removes an earlier counts file and prints that line} -setup {
+    work_root
+    oratrim::opamp::commit_counts $work chip_a $entries {}
+} -body {
+    list [catch {oratrim::cli::opamps $work chip_a} msg] [string match {3 op-amp role(s) rejected: *} $msg] \
+        [file exists [file join $work build chip_a opamps.tcl]]
+} -cleanup {
+    file delete -force $work
+} -match glob -output {*counts_file = not written (3 role(s) rejected); the earlier build/chip_a/opamps.tcl removed, so that no op-amp cell is built from it*} -result {1 1 0}
 
 # --- second source: the chosen chip A a12 op-amp in ngspice, open loop at tt ------------------------
 
@@ -333,11 +469,13 @@ proc a12_deck {choice vcm_V} {
         @W_HALF@ [expr {2 * $k}] @W_OUT@ [expr {2 * $m}] @CC_LINES@ [join $cc \n]] $tpl]
 }
 
-test opamp-8.1 {predicted loaded gain of chip A's a12 at tt within 3 dB of ngspice (.ac at 0.1 Hz, servo for the bias point)} -setup {
+test opamp-8.1 {predicted loaded gain of chip A's a12 at tt within 3 dB of ngspice (.ac at 0.1 Hz, servo for the bias point): I_b the band's first evaluable value, k 2, the most m that 15 uA allows, the least c for 60 deg} -setup {
     file mkdir $work
 } -body {
-    catch {oratrim::opamp::choose $tables a12 $ctx_a} msg opts
-    set choice [lindex [dict get $opts -errorcode] 2]
+    lassign [oratrim::opamp::covered_ibs $tables a12 chip_a] ib ops
+    set k [dict get [oratrim::opamp::limits] k_min]
+    set m [oratrim::opamp::m_cap $ops a12 $k]
+    set choice [oratrim::opamp::candidate a12 $ib $ops $k $m [oratrim::opamp::least_c $ops a12 $k $m]]
     set req [oratrim::opamp::required a12 $ctx_a tt common]
     set vcm [expr {([dict get $req in_lo] + [dict get $req in_hi]) / 2}]
     set deck [file join $work a12_open_loop.sp]
@@ -346,7 +484,7 @@ test opamp-8.1 {predicted loaded gain of chip A's a12 at tt within 3 dB of ngspi
     if {![regexp -line {^gain_lf_dB = (\S+)} $text -> sim]} { error "ngspice printed no gain_lf_dB: $text" }
     regexp -line {^vout_V = (\S+)} $text -> vout
     set pred [dict get [oratrim::opamp::figures [dict get $choice ops tt] a12 tt [dict get $choice k] [dict get $choice m] [dict get $choice c]] gain_dB]
-    puts "opamp-8.1: predicted [format %.2f $pred] dB, simulated [format %.2f $sim] dB, V(out) $vout V at V_cm [format %.4f $vcm] V"
+    puts "opamp-8.1: I_b $ib uA, k $k, m $m, c [dict get $choice c]: predicted [format %.2f $pred] dB, simulated [format %.2f $sim] dB, V(out) $vout V at V_cm [format %.4f $vcm] V"
     list [expr {abs($pred - $sim) <= 3.0}] [expr {abs($vout - $vcm) < 0.01}] [regexp -nocase {\merror\M} $text]
 } -cleanup {
     file delete -force $work

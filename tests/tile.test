@@ -1,9 +1,12 @@
 # Tests of oratrim::tile: tiling refuses a missing or bad sizes file, naming the file
-# or the key, and leaves no layout behind; chip A's built res_array.mag, core.mag and
-# pnp_group.mag (from `bin/oratrim tile chip_a`, run by make) have the bounding boxes
-# of the pitch table's arithmetic, and every leaf instance sits where its name says.
-# Run from the repository root after make: tclsh tests/tile.test (about 2 s: three
-# Magic runs that fail on purpose). Scratch chips go to build/tiletest_*.
+# or the key, and leaves no layout behind; a sizes file with no op-amp key tiles the
+# PNP group, the resistor array and the core and nothing else (the op-amps are
+# bin/oratrim tile-opamps, tests/opamp_cells.test); chip A's built res_array.mag,
+# core.mag and pnp_group.mag (from `bin/oratrim tile chip_a`, run by make) have the
+# bounding boxes of the pitch table's arithmetic, and every leaf instance sits where its
+# name says.
+# Run from the repository root after make: tclsh tests/tile.test (about 3 s: four
+# Magic runs, three of which fail on purpose). Scratch chips go to build/tiletest_*.
 
 package require tcltest 2.5
 namespace import tcltest::test
@@ -19,7 +22,8 @@ namespace eval tt {}
 
 # Returns a scratch chip folder build/NAME, emptied; with CASE (a file of
 # tests/cases/netlist, chip_a renamed NAME) as its sizes.tcl unless CASE is "", and
-# with chip A's built .mag files copied in as an earlier run's if STALE is 1.
+# with chip A's built pnp_group.mag, res_array.mag and core.mag copied in as an
+# earlier run's if STALE is 1.
 proc tt::scratch {name case stale} {
     set dir [file join $::root build $name]
     file delete -force $dir
@@ -33,8 +37,8 @@ proc tt::scratch {name case stale} {
         close $fh
     }
     if {$stale} {
-        foreach f [glob [file join $::root build chip_a mag *.mag]] {
-            file copy $f [file join $dir mag]
+        foreach cell {pnp_group res_array core} {
+            file copy [file join $::root build chip_a mag $cell.mag] [file join $dir mag]
         }
     }
     return $dir
@@ -136,6 +140,14 @@ test tile-1.7 {the .mag reader of this suite refuses a garbled line} -setup {
 } -body {
     tt::read_mag [file join $dir mag bad.mag]
 } -returnCodes error -match glob -result {*bad.mag line 5: not a line this test reads: rekt 0 0 1}
+
+test tile-1.8 {a sizes file with chip A's counts and no op-amp key tiles pnp_group, res_array and core, and nothing else} -body {
+    set dir [tt::scratch tiletest_no_opamp "" 0]
+    set fh [open [file join $dir sizes.tcl] w]
+    puts $fh "dict create chip tiletest_no_opamp pnp_units_per_branch 4 r1_series 16 r1_parallel 1 r2_series 11 r2_parallel 8"
+    close $fh
+    tt::tile tiletest_no_opamp
+} -match glob -result {0 */build/tiletest_no_opamp/gds/core.gds {gds/core.gds gds/pnp_group.gds gds/res_array.gds mag/core.mag mag/pnp_group.mag mag/res_array.mag}}
 
 # --- chip A's built layouts ----------------------------------------------------------
 
