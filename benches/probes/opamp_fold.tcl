@@ -1,6 +1,7 @@
 # Runs the folded-cascode probe decks (opamp_fold_n.sp, opamp_fold_p.sp) of each op-amp role
 # at the five corners of Oratrim architecture section 1.4 and prints one table row per role
-# and corner: loaded gain (dB), phase margin (deg), supply current (uA).
+# and corner: loaded gain (dB), phase margin (deg), supply current (uA), and the bias leaf's
+# cascode margins V(SCN) and VDD - V(SCP) (V).
 # Usage, from the repository root: tclsh benches/probes/opamp_fold.tcl
 # A study of the topology (docs: "Op-amp topology"), not a sign-off bench.
 
@@ -52,14 +53,14 @@ proc probe::deck {dir role corner} {
     return [join $out \n]
 }
 
-# Returns the figures gain_dB pm_deg idd_uA of one run as a dict; fails on a missing one.
+# Returns the figures gain_dB pm_deg idd_uA vscn_V vscp_drop_V of one run as a dict; fails on a missing one.
 proc probe::run {dir role corner} {
     set tmp [file join /tmp oratrim_probe_[pid]_${role}_$corner.sp]
     set fh [open $tmp w]; puts $fh [deck $dir $role $corner]; close $fh
     set text [exec ngspice -n -b $tmp 2>@1]
     file delete $tmp
     set out [dict create]
-    foreach name {gain_dB pm_deg idd_uA} {
+    foreach name {gain_dB pm_deg idd_uA vscn_V vscp_drop_V} {
         if {![regexp -line "^$name = (\\S+)\$" $text -> v] || ![string is double -strict $v]} {
             error "$role at $corner: ngspice printed no $name"
         }
@@ -69,12 +70,13 @@ proc probe::run {dir role corner} {
 }
 
 set dir [file dirname [file normalize [info script]]]
-puts "| role | corner | gain, dB | PM, deg | supply, uA |"
-puts "|---|---|---|---|---|"
+puts "| role | corner | gain, dB | PM, deg | supply, uA | V(SCN), V | VDD - V(SCP), V |"
+puts "|---|---|---|---|---|---|---|"
 foreach role [dict keys $probe::roles] {
     foreach corner [dict keys $probe::corners] {
         set f [probe::run $dir $role $corner]
-        puts [format "| %s | %s | %.1f | %.1f | %.1f |" $role $corner \
-            [dict get $f gain_dB] [dict get $f pm_deg] [dict get $f idd_uA]]
+        puts [format "| %s | %s | %.1f | %.1f | %.1f | %.3f | %.3f |" $role $corner \
+            [dict get $f gain_dB] [dict get $f pm_deg] [dict get $f idd_uA] \
+            [dict get $f vscn_V] [dict get $f vscp_drop_V]]
     }
 }

@@ -54,12 +54,16 @@ cservo inn 0 1
 set num_threads=1
 op
 let idd_uA = -i(vdd_src) * 1e6
+let vscn_V = v(scn)
+let vscp_drop_V = v(vdd) - v(scp)
 let vx2_V = v(x2)
 let vsink_V = v(sink1)
 let vfold_V = v(fold1)
 let vtail_V = v(tail)
 let offset_mV = (v(out) - v(inp)) * 1e3
 echo "idd_uA = $&idd_uA"
+echo "vscn_V = $&vscn_V"
+echo "vscp_drop_V = $&vscp_drop_V"
 echo "offset_mV = $&offset_mV"
 echo "vx2_V = $&vx2_V"
 echo "vsink_V = $&vsink_V"

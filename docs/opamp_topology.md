@@ -50,12 +50,13 @@ the diode side's cascode leaves saturation (study below).
 | M_pb2 | `pfet_01v8_lvt` | 2 | PB PB VDD VDD | V(PB) for the tops, tails (p) and the second stage |
 | M_cn1 | `pfet_01v8_lvt` | 2 | CN PB VDD VDD | I_b into the CN stack |
 | M_cn2 | `nfet_01v8` | 2 | CN CN SCN VSS | diode |
-| M_cn3 | `nfet_01v8` | 16 | SCN CN VSS VSS | weak device: V(SCN) 0.10 to 0.16 V |
+| M_cn3 | `nfet_01v8` | 16 | SCN CN VSS VSS | weak device: V(SCN) 0.096 to 0.158 V |
 | M_cp1 | `nfet_01v8` | 2 | CP NB VSS VSS | I_b out of the CP stack |
 | M_cp2 | `pfet_01v8_lvt` | 2 | CP CP SCP VDD | diode |
-| M_cp3 | `pfet_01v8_lvt` | 16 | SCP CP VDD VDD | weak device: VDD - V(SCP) 0.15 to 0.35 V |
+| M_cp3 | `pfet_01v8_lvt` | 16 | SCP CP VDD VDD | weak device: VDD - V(SCP) 0.219 to 0.347 V |
 
-Ports: `opamp_bias NB PB CN CP VDD VSS`. V(CN) keeps every NMOS sink under a
+Ports: `opamp_bias NB PB CN CP VDD VSS`. V(SCN) and VDD - V(SCP) above: the
+last two columns of the study table below (I_b = 0.5 uA). V(CN) keeps every NMOS sink under a
 cascode at V(SCN) of V_DS; V(CP) keeps every PMOS source under a cascode at
 VDD - V(SCP).
 
@@ -96,23 +97,23 @@ c 3; a3 m 6, c 5. Loads: a12 200 kohm to its input common mode and 2 pF; la
 1 pF; a3 200 kohm to 0.2 V and 2 pF. Input common mode: a12 0.933 V (tt),
 1.078 V (cold), 0.688 V (hot); la 0.30, 0.27, 0.33 V; a3 0.475 V.
 
-| role | corner | gain, dB | PM, deg | supply, uA |
-|---|---|---|---|---|
-| a12 | tt | 95.5 | 71.5 | 19.5 |
-| a12 | ss_cold | 94.1 | 69.3 | 16.7 |
-| a12 | sf_cold | 94.2 | 68.7 | 16.2 |
-| a12 | ff_hot | 94.0 | 73.9 | 21.5 |
-| a12 | fs_hot | 93.3 | 75.0 | 22.1 |
-| la | tt | 101.1 | 61.7 | 11.5 |
-| la | ss_cold | 98.6 | 60.7 | 10.6 |
-| la | sf_cold | 98.1 | 60.4 | 10.4 |
-| la | ff_hot | 100.6 | 61.1 | 12.2 |
-| la | fs_hot | 100.1 | 61.9 | 12.3 |
-| a3 | tt | 91.9 | 68.9 | 14.2 |
-| a3 | ss_cold | 89.1 | 67.7 | 12.8 |
-| a3 | sf_cold | 88.3 | 67.3 | 12.6 |
-| a3 | ff_hot | 92.1 | 68.6 | 15.1 |
-| a3 | fs_hot | 92.8 | 69.0 | 15.4 |
+| role | corner | gain, dB | PM, deg | supply, uA | V(SCN), V | VDD - V(SCP), V |
+|---|---|---|---|---|---|---|
+| a12 | tt | 95.5 | 71.5 | 19.5 | 0.120 | 0.273 |
+| a12 | ss_cold | 94.1 | 69.3 | 16.7 | 0.096 | 0.225 |
+| a12 | sf_cold | 94.2 | 68.7 | 16.2 | 0.096 | 0.219 |
+| a12 | ff_hot | 94.0 | 73.9 | 21.5 | 0.155 | 0.335 |
+| a12 | fs_hot | 93.3 | 75.0 | 22.1 | 0.158 | 0.347 |
+| la | tt | 101.1 | 61.7 | 11.5 | 0.120 | 0.273 |
+| la | ss_cold | 98.6 | 60.7 | 10.6 | 0.096 | 0.225 |
+| la | sf_cold | 98.1 | 60.4 | 10.4 | 0.096 | 0.219 |
+| la | ff_hot | 100.6 | 61.1 | 12.2 | 0.155 | 0.335 |
+| la | fs_hot | 100.1 | 61.9 | 12.3 | 0.158 | 0.347 |
+| a3 | tt | 91.9 | 68.9 | 14.2 | 0.120 | 0.273 |
+| a3 | ss_cold | 89.1 | 67.7 | 12.8 | 0.096 | 0.225 |
+| a3 | sf_cold | 88.3 | 67.3 | 12.6 | 0.096 | 0.219 |
+| a3 | ff_hot | 92.1 | 68.6 | 15.1 | 0.155 | 0.335 |
+| a3 | fs_hot | 92.8 | 69.0 | 15.4 | 0.158 | 0.347 |
 
 These are study points, not the sizing's choice: a12 here draws 19.5 uA at
 tt, over the 15 uA of each op-amp in architecture section 2.6, with m = 10.
