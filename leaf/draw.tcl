@@ -173,3 +173,97 @@ proc leafdraw::gate_port {x0 span pc_x0 in_um head_um pad_um name index} {
     label_port $name $index {*}$pad
     return $pad
 }
+
+# Paints a diffusion column of LAYER (ndiffusion or pdiffusion) over x0..x1
+# (um) from y0 up, through ITEMS, each {row NAME H} (a source/drain row H high
+# with a CONT contact row, sd_row, cuts inset CUT_IN from x0 and x1), {bare
+# NAME H} (diffusion between two gates, no contact) or {gate NAME L} (a
+# channel L long; the caller paints the poly). Returns a dict: NAME -> the cut
+# strip {x0 y0 x1 y1} of a row, the span {y0 y1} of a gate or bare row; top ->
+# the column's top y (all um), so no item may be named top.
+proc leafdraw::column {layer cont x0 x1 y0 items cut_in} {
+    set y $y0
+    foreach item $items {
+        lassign $item kind name h
+        if {$name eq "top"} { error "leafdraw::column: an item may not be named top" }
+        set y1 [expr {$y + $h}]
+        switch -- $kind {
+            row  { dict set out $name [sd_row $cont $x0 $y $x1 $y1 $cut_in] }
+            bare - gate { dict set out $name [list $y $y1] }
+            default { error "leafdraw::column: unknown item kind '$kind'" }
+        }
+        set y $y1
+    }
+    rect $layer $x0 $y0 $x1 $y
+    dict set out top $y
+    return $out
+}
+
+# Paints one straight gate finger along x over y0..y1 (um): poly from x0 to
+# x1, a poly contact column pc_x0..pc_x0+cut inside that poly, inset IN_UM
+# from y0 and y1, li over the column from y0 to y1 and an mcon column over
+# the contact (the contact at either end, or one poly for two diffusions).
+# Returns the mcon column {x0 y0 x1 y1} (um).
+proc leafdraw::gate_poly {x0 x1 y0 y1 pc_x0 in_um} {
+    variable cut_um
+    set pc_x1 [expr {$pc_x0 + $cut_um}]
+    rect polysilicon $x0 $y0 $x1 $y1
+    rect locali $pc_x0 $y0 $pc_x1 $y1
+    set col [list $pc_x0 [expr {$y0 + $in_um}] $pc_x1 [expr {$y1 - $in_um}]]
+    rect polycont {*}$col
+    rect viali {*}$col
+    return $col
+}
+
+# Paints the met1 pad of a gate whose mcon column COL {x0 y0 x1 y1} (um) sits
+# at the SIDE (left or right) end of its finger: m1_side_um past the column
+# toward that side, m1_end_um past its ends, WIDTH_UM wide in all (reaching
+# over the gate). Returns the pad {x0 y0 x1 y1} (um).
+proc leafdraw::gate_pad_side {col width_um side} {
+    variable m1_side_um
+    variable m1_end_um
+    lassign $col x0 y0 x1 y1
+    if {$side eq "right"} {
+        set px1 [expr {$x1 + $m1_side_um}]
+        set px0 [expr {$px1 - $width_um}]
+    } elseif {$side eq "left"} {
+        set px0 [expr {$x0 - $m1_side_um}]
+        set px1 [expr {$px0 + $width_um}]
+    } else {
+        error "leafdraw::gate_pad_side: side must be left or right, not '$side'"
+    }
+    set pad [list $px0 [expr {$y0 - $m1_end_um}] $px1 [expr {$y1 + $m1_end_um}]]
+    rect metal1 {*}$pad
+    return $pad
+}
+
+# Returns the pad PAD {x0 y0 x1 y1} (um) grown in y so that a via1 centred on
+# each track in TRACKS (y, um) has REACH_UM of met1 above and below its
+# centre, and paints the met1 it adds; fails naming NAME if a track lies more
+# than MAX_UM outside the pad as drawn (the pitch table and the drawing
+# disagree).
+proc leafdraw::pad_to_tracks {name pad tracks reach_um max_um} {
+    lassign $pad x0 y0 x1 y1
+    foreach t $tracks {
+        if {$t < $y0 - $max_um || $t > $y1 + $max_um} {
+            error [format "leafdraw: track %.3f of %s is more than %.2f um outside its pad %.3f..%.3f" $t $name $max_um $y0 $y1]
+        }
+        set y0 [expr {min($y0, $t - $reach_um)}]
+        set y1 [expr {max($y1, $t + $reach_um)}]
+    }
+    set out [list $x0 $y0 $x1 $y1]
+    rect metal1 {*}$out
+    return $out
+}
+
+# Returns nothing; fails naming the two tracks if any two of the TRACKS
+# (dict NAME -> y, um) are closer than MIN_UM, centre to centre (two met2
+# straps must keep m2.2 between them).
+proc leafdraw::check_tracks {tracks min_um} {
+    set byy [lsort -real -stride 2 -index 1 $tracks]
+    foreach {a ya} [lrange $byy 0 end-2] {b yb} [lrange $byy 2 end] {
+        if {$yb - $ya < $min_um - 1e-9} {
+            error "leafdraw: tracks $a ($ya) and $b ($yb) are closer than $min_um um"
+        }
+    }
+}

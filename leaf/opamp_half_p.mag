@@ -1,190 +1,269 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798090420
+timestamp 1798094145
 << checkpaint >>
-rect -1260 -1260 1986 3530
+rect -1260 -1260 2459 4017
 << nwell >>
-rect 0 1530 726 2270
-rect 127 736 599 1276
+rect 0 1533 1199 2757
+rect 127 739 599 1279
 << nmos >>
+rect 667 671 1067 1071
 rect 163 211 563 611
+rect 667 211 1067 611
+<< pmos >>
+rect 667 2110 1067 2510
 << pmoslvt >>
-rect 163 1623 563 2023
-rect 163 829 563 1029
+rect 163 2110 563 2510
+rect 667 1626 1067 2026
+rect 163 832 563 1032
 << ndiff >>
-rect 163 657 563 668
-rect 163 623 179 657
-rect 547 623 563 657
-rect 163 611 563 623
+rect 667 1117 1067 1128
+rect 667 1083 683 1117
+rect 1051 1083 1067 1117
+rect 667 1071 1067 1083
+rect 163 658 563 671
+rect 163 624 179 658
+rect 547 624 563 658
+rect 163 611 563 624
+rect 667 658 1067 671
+rect 667 624 683 658
+rect 1051 624 1067 658
+rect 667 611 1067 624
 rect 163 200 563 211
 rect 163 166 179 200
 rect 547 166 563 200
 rect 163 154 563 166
+rect 667 200 1067 211
+rect 667 166 683 200
+rect 1051 166 1067 200
+rect 667 154 1067 166
 << pdiff >>
-rect 163 2069 563 2080
-rect 163 2034 179 2069
-rect 547 2034 563 2069
-rect 163 2023 563 2034
-rect 163 1611 563 1623
-rect 163 1577 179 1611
-rect 547 1577 563 1611
-rect 163 1566 563 1577
-rect 163 1075 563 1086
-rect 163 1041 179 1075
-rect 547 1041 563 1075
-rect 163 1029 563 1041
-rect 163 817 563 829
-rect 163 783 179 817
-rect 547 783 563 817
-rect 163 772 563 783
+rect 163 2556 563 2567
+rect 163 2521 179 2556
+rect 547 2521 563 2556
+rect 163 2510 563 2521
+rect 667 2556 1067 2567
+rect 667 2521 683 2556
+rect 1051 2521 1067 2556
+rect 667 2510 1067 2521
+rect 163 2099 563 2110
+rect 163 2064 179 2099
+rect 547 2064 563 2099
+rect 163 2053 563 2064
+rect 667 2026 1067 2110
+rect 667 1615 1067 1626
+rect 667 1580 683 1615
+rect 1051 1580 1067 1615
+rect 667 1569 1067 1580
+rect 163 1078 563 1089
+rect 163 1044 179 1078
+rect 547 1044 563 1078
+rect 163 1032 563 1044
+rect 163 821 563 832
+rect 163 787 179 821
+rect 547 787 563 821
+rect 163 775 563 787
 << ndiffc >>
-rect 179 623 547 657
+rect 683 1083 1051 1117
+rect 179 624 547 658
+rect 683 624 1051 658
 rect 179 166 547 200
+rect 683 166 1051 200
 << pdiffc >>
-rect 179 2034 547 2069
-rect 179 1577 547 1611
-rect 179 1041 547 1075
-rect 179 783 547 817
+rect 179 2521 547 2556
+rect 683 2521 1051 2556
+rect 179 2064 547 2099
+rect 683 1580 1051 1615
+rect 179 1044 547 1078
+rect 179 787 547 821
 << psubdiff >>
-rect 0 67 726 100
+rect 0 67 1199 100
 rect 0 33 50 67
-rect 676 33 726 67
-rect 0 0 726 33
+rect 1149 33 1199 67
+rect 0 0 1199 33
 << nsubdiff >>
-rect 64 2201 662 2234
-rect 64 2167 97 2201
-rect 629 2167 662 2201
-rect 64 2134 662 2167
-rect 163 1207 563 1240
-rect 163 1173 196 1207
-rect 530 1173 563 1207
-rect 163 1140 563 1173
+rect 64 2688 1135 2721
+rect 64 2654 97 2688
+rect 1102 2654 1135 2688
+rect 64 2621 1135 2654
+rect 163 1210 533 1243
+rect 163 1176 196 1210
+rect 500 1176 533 1210
+rect 163 1143 533 1176
 << psubdiffcont >>
-rect 50 33 676 67
+rect 50 33 1149 67
 << nsubdiffcont >>
-rect 97 2167 629 2201
-rect 196 1173 530 1207
+rect 97 2654 1102 2688
+rect 196 1176 500 1210
 << poly >>
-rect 137 1623 163 2023
-rect 563 2003 660 2023
-rect 563 1643 610 2003
-rect 644 1643 660 2003
-rect 563 1623 660 1643
-rect 137 829 163 1029
-rect 563 1009 660 1029
-rect 563 849 610 1009
-rect 644 849 660 1009
-rect 563 829 660 849
-rect 137 211 163 611
-rect 563 591 660 611
-rect 563 231 610 591
-rect 644 231 660 591
-rect 563 211 660 231
+rect 66 2490 163 2510
+rect 66 2130 82 2490
+rect 116 2130 163 2490
+rect 66 2110 163 2130
+rect 563 2110 589 2510
+rect 641 2110 667 2510
+rect 1067 2490 1164 2510
+rect 1067 2130 1114 2490
+rect 1148 2130 1164 2490
+rect 1067 2110 1164 2130
+rect 641 1626 667 2026
+rect 1067 2006 1164 2026
+rect 1067 1646 1114 2006
+rect 1148 1646 1164 2006
+rect 1067 1626 1164 1646
+rect 66 1012 163 1032
+rect 66 852 82 1012
+rect 116 852 163 1012
+rect 66 832 163 852
+rect 563 832 589 1032
+rect 641 671 667 1071
+rect 1067 1051 1164 1071
+rect 1067 691 1114 1051
+rect 1148 691 1164 1051
+rect 1067 671 1164 691
+rect 66 591 163 611
+rect 66 231 82 591
+rect 116 231 163 591
+rect 66 211 163 231
+rect 563 211 667 611
+rect 1067 211 1093 611
 << polycont >>
-rect 610 1643 644 2003
-rect 610 849 644 1009
-rect 610 231 644 591
+rect 82 2130 116 2490
+rect 1114 2130 1148 2490
+rect 1114 1646 1148 2006
+rect 82 852 116 1012
+rect 1114 691 1148 1051
+rect 82 231 116 591
 << locali >>
-rect 0 2201 726 2234
-rect 0 2167 50 2201
-rect 676 2167 726 2201
-rect 0 2134 726 2167
-rect 163 2069 563 2134
-rect 163 2034 179 2069
-rect 547 2034 563 2069
-rect 610 2003 644 2023
-rect 610 1623 644 1643
-rect 163 1577 175 1611
-rect 547 1577 563 1611
-rect 163 1207 563 1577
-rect 163 1173 196 1207
-rect 530 1173 563 1207
-rect 163 1075 563 1173
-rect 163 1041 175 1075
-rect 547 1041 563 1075
-rect 610 1009 644 1029
-rect 610 829 644 849
-rect 163 783 175 817
-rect 547 783 563 817
-rect 163 657 563 783
-rect 163 623 175 657
-rect 547 623 563 657
-rect 610 591 644 611
-rect 610 211 644 231
+rect 0 2688 1199 2721
+rect 0 2654 50 2688
+rect 1149 2654 1199 2688
+rect 0 2621 1199 2654
+rect 163 2556 563 2621
+rect 163 2521 179 2556
+rect 547 2521 563 2556
+rect 667 2556 1067 2621
+rect 667 2521 683 2556
+rect 1051 2521 1067 2556
+rect 82 2490 116 2510
+rect 82 2110 116 2130
+rect 1114 2490 1148 2510
+rect 1114 2110 1148 2130
+rect 163 2064 179 2099
+rect 547 2064 563 2099
+rect 163 1210 563 2064
+rect 1114 2006 1148 2026
+rect 1114 1626 1148 1646
+rect 163 1176 196 1210
+rect 500 1176 563 1210
+rect 163 1078 563 1176
+rect 667 1580 683 1615
+rect 1051 1580 1067 1615
+rect 667 1117 1067 1580
+rect 667 1083 679 1117
+rect 1051 1083 1067 1117
+rect 163 1044 179 1078
+rect 551 1044 563 1078
+rect 1114 1051 1148 1071
+rect 82 1012 116 1032
+rect 82 832 116 852
+rect 163 787 179 821
+rect 547 787 563 821
+rect 163 658 563 787
+rect 1114 671 1148 691
+rect 163 624 179 658
+rect 547 624 683 658
+rect 1051 624 1067 658
+rect 82 591 116 611
+rect 82 211 116 231
 rect 163 166 179 200
 rect 547 166 563 200
 rect 163 100 563 166
-rect 0 67 726 100
+rect 667 166 683 200
+rect 1051 166 1067 200
+rect 667 100 1067 166
+rect 0 67 1199 100
 rect 0 33 50 67
-rect 676 33 726 67
-rect 0 0 726 33
+rect 1149 33 1199 67
+rect 0 0 1199 33
 << viali >>
-rect 50 2167 97 2201
-rect 97 2167 629 2201
-rect 629 2167 676 2201
-rect 610 1643 644 2003
-rect 175 1577 179 1611
-rect 179 1577 530 1611
-rect 175 1041 179 1075
-rect 179 1041 530 1075
-rect 610 849 644 1009
-rect 175 783 179 817
-rect 179 783 530 817
-rect 175 623 179 657
-rect 179 623 530 657
-rect 610 231 644 591
-rect 50 33 676 67
+rect 50 2654 97 2688
+rect 97 2654 1102 2688
+rect 1102 2654 1149 2688
+rect 82 2130 116 2490
+rect 1114 2130 1148 2490
+rect 1114 1646 1148 2006
+rect 679 1083 683 1117
+rect 683 1083 1034 1117
+rect 196 1044 547 1078
+rect 547 1044 551 1078
+rect 82 852 116 1012
+rect 1114 691 1148 1051
+rect 82 231 116 591
+rect 50 33 1149 67
 << metal1 >>
-rect 0 2201 726 2234
-rect 0 2167 50 2201
-rect 676 2167 726 2201
-rect 0 2134 726 2167
-rect 570 2003 650 2015
-rect 570 1643 610 2003
-rect 644 1643 650 2003
-rect 570 1631 650 1643
-rect 163 1611 542 1624
-rect 163 1577 175 1611
-rect 530 1577 542 1611
-rect 163 1075 542 1577
-rect 163 1041 175 1075
-rect 530 1041 542 1075
-rect 163 1029 542 1041
-rect 570 1009 650 1021
-rect 570 849 610 1009
-rect 644 849 650 1009
-rect 570 837 650 849
-rect 163 817 542 829
-rect 163 783 175 817
-rect 530 783 542 817
-rect 163 657 542 783
-rect 163 623 175 657
-rect 530 623 542 657
-rect 163 611 542 623
-rect 570 591 650 603
-rect 570 231 610 591
-rect 644 231 650 591
-rect 570 219 650 231
-rect 0 67 726 100
+rect 0 2688 1199 2721
+rect 0 2654 50 2688
+rect 1149 2654 1199 2688
+rect 0 2621 1199 2654
+rect 76 2490 156 2502
+rect 76 2130 82 2490
+rect 116 2130 156 2490
+rect 76 2118 156 2130
+rect 1074 2490 1154 2502
+rect 1074 2130 1114 2490
+rect 1148 2130 1154 2490
+rect 1074 2118 1154 2130
+rect 1074 2006 1154 2018
+rect 1074 1646 1114 2006
+rect 1148 1646 1154 2006
+rect 1074 1634 1154 1646
+rect 667 1117 1046 1302
+rect 184 1078 563 1102
+rect 184 1044 196 1078
+rect 551 1044 563 1078
+rect 667 1083 679 1117
+rect 1034 1083 1046 1117
+rect 667 1060 1046 1083
+rect 76 1012 156 1024
+rect 184 1021 563 1044
+rect 1074 1051 1154 1063
+rect 76 852 82 1012
+rect 116 852 156 1012
+rect 76 840 156 852
+rect 1074 691 1114 1051
+rect 1148 691 1154 1051
+rect 1074 679 1154 691
+rect 76 591 156 603
+rect 76 231 82 591
+rect 116 231 156 591
+rect 76 219 156 231
+rect 0 67 1199 100
 rect 0 33 50 67
-rect 676 33 726 67
-rect 0 0 726 33
+rect 1149 33 1199 67
+rect 0 0 1199 33
 << labels >>
-rlabel metal1 0 0 726 100 0 VSS
-port 7 nsew
-rlabel metal1 570 219 650 603 0 LG
-port 3 nsew
-rlabel metal1 570 837 650 1021 0 G
-port 1 nsew
-rlabel metal1 0 2134 726 2234 0 VDD
+rlabel metal1 0 0 1199 100 0 VSS
+port 10 nsew
+rlabel metal1 0 2621 1199 2721 0 VDD
+port 9 nsew
+rlabel metal1 76 219 156 603 0 NB
 port 6 nsew
-rlabel metal1 570 1631 650 2015 0 TG
+rlabel metal1 76 840 156 1024 0 G
+port 1 nsew
+rlabel metal1 76 2118 156 2502 0 TG
 port 5 nsew
-rlabel metal1 163 611 542 829 0 D
+rlabel metal1 1074 679 1154 1063 0 CN
+port 8 nsew
+rlabel metal1 1074 1634 1154 2018 0 CP
+port 7 nsew
+rlabel metal1 1074 2118 1154 2502 0 XM
+port 3 nsew
+rlabel metal1 667 1060 1046 1302 0 X
 port 2 nsew
-rlabel metal1 163 1029 542 1624 0 S
+rlabel metal1 184 1021 563 1102 0 S
 port 4 nsew
 << properties >>
-string FIXED_BBOX 0 0 726 2270
+string FIXED_BBOX 0 0 1199 2757
 << end >>

@@ -1,31 +1,48 @@
-# Generator of leaf opamp_half_p: one side of a PMOS-input first stage, drawn
-# from layers as one column: the p+ VSS rail at the bottom, the load M_load
-# (nfet_01v8 W 2 L 2), then the input device M_in (pfet_01v8_lvt W 2 L 1) in
-# an n-well of its own that an n+ tap ties to S (its source: no body effect),
-# then in the VDD n-well the tail half M_tail (pfet_01v8_lvt W 2 L 2), and
-# the n+ VDD rail at the top. Every gate is one straight finger along x with
-# its poly contact at the right end.
+# Generator of leaf opamp_half_p: one side of a PMOS-input folded-cascode
+# first stage (Op-amp topology, section "Devices per leaf"), drawn from
+# layers in two columns of W 2 um devices, every gate one straight finger
+# along x with its poly contact at the leaf's outer edge (left column: left
+# edge, right column: right edge):
+#   left column:  VSS | M_bot1 | F                 (n+), then in an n-well
+#                 of its own (the S-well, tied to S by an n+ tap)
+#                 F | M_in | S                     (p+, lvt), then in the
+#                 VDD well  S | M_tail | VDD       (p+, lvt)
+#   right column: VSS | M_bot2 | F | M_nc | X      (n+), then in the VDD well
+#                 X | M_pc | H | M_ld | VDD        (p+; M_pc lvt, M_ld not)
+# M_bot1 and M_bot2 share one poly finger (NB). li joins F (left n+ F row, up
+# to M_in's F row, across to the right n+ F row), S (M_in's S row, the
+# S-well tap, up the left column to M_tail's S row) and X (right column).
+# M_in pfet_01v8_lvt W 2 L 1; M_tail, M_pc pfet_01v8_lvt W 2 L 2; M_ld
+# pfet_01v8 W 2 L 2; M_bot1, M_bot2, M_nc nfet_01v8 W 2 L 2.
 # Run from the repository root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_half_p.tcl
 # Writes leaf/opamp_half_p.mag.
 
 # Pitch table (um). Rule names as in the kit's DRC decks (Magic sky130A.tech
-# and the KLayout deck).
+# and the KLayout deck). The t_* rows are the met2 track heights (centres)
+# of the ports, from the leaf's bottom edge.
 array set P {
     w           2.00
     l_in        1.00
-    l_load      2.00
     l_tail      2.00
+    l_bot       2.00
+    l_nc        2.00
+    l_pc        2.00
+    l_ld        2.00
     tap         0.50
     tap_diff    0.27
     sd_end      0.285
+    sd_mid      0.30
+    h_row       0.42
     ndiff_well  0.34
     well_diff   0.18
     well_tap    0.18
     well_gap    1.27
     well_edge   0.635
-    pc_diff     0.235
+    stap_in     0.15
     pc_edge     0.255
+    pc_diff     0.235
+    col_gap     0.50
     pc_in       0.10
     poly_head   0.08
     gate_ext    0.13
@@ -35,6 +52,20 @@ array set P {
     end_inset   0.25
     m1_gap      0.14
     gate_pad    0.40
+    row_pad     0.40
+    via_reach   0.16
+    pad_grow    1.00
+    track_pitch 0.45
+    t_NB        1.50
+    t_CN        3.75
+    t_G1        4.40
+    t_G2        4.90
+    t_S         5.35
+    t_X1        5.85
+    t_X2        6.35
+    t_CP        9.10
+    t_TG        11.05
+    t_XM        11.95
 }
 # w, l_*     : the unit devices; the sizing tool counts leaves of exactly these
 # tap        : height of the rails and of the S-well's tap; one 0.17 cut row
@@ -42,29 +73,41 @@ array set P {
 # tap_diff   : tap to transistor diffusion, >= 0.27 (difftap.3)
 # sd_end     : source/drain row at a diffusion's end: 0.06 (licon.5c) + cut
 #              0.17 + 0.055 to the gate (licon.11); >= 0.25 (poly.7)
-# ndiff_well : n+ diffusion to n-well, >= 0.34 (difftap.9)
+# sd_mid     : source/drain row between two gates: 0.055 + 0.17 + 0.055 = 0.28
+#              (licon.11), 0.30 drawn; the left n+ F row (at its column's
+#              end, kept level with the right one) too
+# h_row      : H, between M_pc (lvt) and M_ld (not lvt), no contact: an lvt
+#              gate at least 0.415 from the other gate along the diffusion
+#              (Magic's lvtn.3b)
+# ndiff_well : n+ diffusion to n-well, >= 0.34 (difftap.9), below the S-well
+#              and beside it (the right n+ column)
 # well_diff  : n-well over p+ diffusion, >= 0.18 (difftap.8)
 # well_tap   : n-well over an n+ tap, >= 0.18 (difftap.10)
 # well_gap   : the S-well to the VDD well, >= 1.27 (nwell.2a)
-# well_edge  : the S-well to the leaf's left and right edges, half of 1.27
-#              (nwell.2a), so the S-wells of any two abutted leaves stay apart;
-#              every diffusion sits well_diff inside it, so the LVTN (gate +
-#              0.18) and NSDM/PSDM (+ 0.125) of two leaves back to back stay
-#              >= 0.38 apart (lvtn.2, nsdm.1, psdm.1)
-# pc_diff    : poly contact to p+ diffusion, >= 0.235 (licon.9 + psdm.5a);
-#              used for both kinds (n+ needs 0.19, licon.14)
-# pc_edge    : poly contact to the leaf's right edge, >= 0.235 so the NPC
-#              (contact + 0.10) of two leaves face to face stays >= 0.27 apart
-#              (npc.2); the S-well sets the width here, so it is larger
-# pc_in      : poly contact column inset from the gate's edges, >= 0.08 (licon.8a)
+# well_edge  : the S-well to the leaf's left edge, half of 1.27 (nwell.2a), so
+#              the S-wells of two leaves back to back stay apart
+# stap_in    : the S-well's n+ tap stops this far short of the diffusion's
+#              right side, so its NSDM (tap + 0.125) and the right n+
+#              column's stay >= 0.38 apart (nsdm.1) and Magic bridges no
+#              sliver between them (nsdm.2 width 0.38; 0.11 is the least)
+# pc_edge    : poly contact to the leaf's side edge, at least: the NPC
+#              (contact + 0.10) of two abutted leaves stays >= 0.27 apart
+#              (npc.2); on the left the S-well sets it
+# pc_diff    : poly contact to diffusion, >= 0.235 (licon.9 + psdm.5a; n+
+#              needs 0.19, licon.14)
+# col_gap    : left diffusion to right diffusion, at least: two gate ends
+#              (gate_ext) and poly to poly 0.24 (>= 0.21, poly.2); the S-well
+#              beside the right n+ column sets it (well_diff + ndiff_well)
+# pc_in      : poly contact column inset from the gate's edges, >= 0.08
+#              (licon.8a)
 # poly_head  : poly beyond the contact column, >= 0.08 (licon.8a)
-# gate_ext   : poly past the diffusion on the left, >= 0.13 (poly.8)
-# cut_in     : source/drain cuts inset from the diffusion's ends; li spans the
-#              diffusion, so li over the cuts is 0.08 (li.5), diffusion 0.08
-#              (licon.5c 0.06)
-# ntap_in    : the VDD rail's n+ tap inset from the left and right edges: n-well
-#              over it >= 0.18 (difftap.10) in a leaf alone, and the NSDM (tap +
-#              0.125) of two abutted leaves >= 0.38 apart (nsdm.1)
+# gate_ext   : poly past the diffusion at the finger's far end, >= 0.13
+#              (poly.8)
+# cut_in     : source/drain cuts inset from the diffusion's sides; li spans
+#              the diffusion, so li over the cuts is 0.08 (li.5)
+# ntap_in    : the VDD rail's n+ tap inset from the side edges: n-well over it
+#              >= 0.18 (difftap.10) in a leaf alone, and the NSDM (tap + 0.125)
+#              of two abutted leaves >= 0.38 apart (nsdm.1)
 # ntap_cut_in: an n+ tap's cut row inset from the tap's ends (licon.7 0.12)
 # end_inset  : rail cut rows stop this far from the leaf's side edges, so
 #              abutted rails keep their cuts >= 0.19 apart (ct.2)
@@ -72,156 +115,248 @@ array set P {
 # gate_pad   : width of a gate's met1 pad; room for a via1: a 0.15 cut
 #              (via.1a) with met1 0.055 around it (via.4a) and 0.085 on two
 #              adjacent sides (via.5a), 0.32 across
+# row_pad    : height of a source/drain met1 pad before it grows to its tracks
+# via_reach  : met1 of a pad above and below a track's centre: half a via1
+#              cut (0.075) + 0.085 (via.5a)
+# pad_grow   : the most a pad may grow in y to reach its tracks; past that
+#              the generator stops (the table and the drawing disagree)
+# track_pitch: least distance between two track centres: a met2 strap 0.26
+#              high (a via1 with 0.055 around, via.4a; m2.1 0.14) and 0.19 of
+#              space (m2.2 0.14)
+# t_*        : track centres. Row-wide ports S, TG, NB, CP, CN, XM one each;
+#              G two (G1 for one side's halves, G2 for the other's) and X two
+#              (X1, X2), so both sides' nets cross a row on met2
 
 source [file join [file dirname [info script]] draw.tcl]
 
-# Returns the leaf's x positions {diff_x0 diff_x1 pc_x0 width} (um).
-proc opamp_half_p_x {} {
+namespace eval opamp_half_p {}
+
+# Returns the leaf's x positions (um) as a dict: pcL, pcR (poly contact
+# columns' left edges), dL, dR ({x0 x1} of the left and right diffusions),
+# padL, padR ({x0 x1} of the source/drain pads over each column), width.
+proc opamp_half_p::xs {} {
     global P
-    set dx0 [expr {$P(well_edge) + $P(well_diff)}]
-    set dx1 [expr {$dx0 + $P(w)}]
-    set pc0 [expr {$dx1 + $P(pc_diff)}]
-    set wid [expr {max($pc0 + $leafdraw::cut_um + $P(pc_edge), $dx1 + $P(well_diff) + $P(well_edge))}]
-    return [list $dx0 $dx1 $pc0 $wid]
+    set cut $leafdraw::cut_um
+    set dL0 [expr {max($P(pc_edge) + $cut + $P(pc_diff), $P(well_edge) + $P(well_diff))}]
+    set pcL [expr {$dL0 - $P(pc_diff) - $cut}]
+    set dL1 [expr {$dL0 + $P(w)}]
+    set dR0 [expr {$dL1 + max($P(col_gap), $P(well_diff) + $P(ndiff_well))}]
+    set dR1 [expr {$dR0 + $P(w)}]
+    set pcR [expr {$dR1 + $P(pc_diff)}]
+    set wid [expr {$pcR + $cut + $P(pc_edge)}]
+    set gL1 [expr {$pcL - $leafdraw::m1_side_um + $P(gate_pad)}]
+    set gR0 [expr {$pcR + $cut + $leafdraw::m1_side_um - $P(gate_pad)}]
+    return [dict create pcL $pcL pcR $pcR dL [list $dL0 $dL1] dR [list $dR0 $dR1] \
+        padL [list [expr {$gL1 + $P(m1_gap)}] $dL1] padR [list $dR0 [expr {$gR0 - $P(m1_gap)}]] \
+        width $wid]
 }
 
-# Returns the leaf's y positions (um) as a dict: load, in, tail (gate spans),
-# ndiff, pin, ptail (diffusion spans), swell (S-well span), stap (its tap),
-# vwell (VDD well bottom), vtap (VDD tap span), height.
-proc opamp_half_p_y {} {
+# Returns the items of the five diffusion columns for leafdraw::column, as a
+# dict nL, nR (n+), sL (M_in in the S-well), pL, pR (p+ in the VDD well),
+# bottom to top.
+proc opamp_half_p::stacks {} {
     global P
+    return [dict create \
+        nL [list [list row VSS $P(sd_end)] [list gate bot $P(l_bot)] [list row F $P(sd_mid)]] \
+        nR [list [list row VSS $P(sd_end)] [list gate bot $P(l_bot)] [list row F $P(sd_mid)] \
+                 [list gate nc $P(l_nc)] [list row X $P(sd_end)]] \
+        sL [list [list row F $P(sd_end)] [list gate in $P(l_in)] [list row S $P(sd_end)]] \
+        pR [list [list row X $P(sd_end)] [list gate pc $P(l_pc)] [list bare H $P(h_row)] \
+                 [list gate ld $P(l_ld)] [list row VDD $P(sd_end)]] \
+        pL [list [list row S $P(sd_end)] [list gate tail $P(l_tail)] [list row VDD $P(sd_end)]]]
+}
+
+# Returns the leaf's y positions (um) as a dict: nL, nR, sL, pL, pR (bottom
+# of each diffusion column), swell ({y0 y1} of the S-well), stap ({y0 y1} of
+# its n+ tap), vwell (VDD well bottom), ntap (VDD rail span), height.
+proc opamp_half_p::ys {} {
+    global P
+    set st [stacks]
     set n0 [expr {$P(tap) + $P(tap_diff)}]
-    set y [expr {$n0 + $P(sd_end)}]
-    dict set s load [list $y [expr {$y + $P(l_load)}]]
-    set y [expr {$y + $P(l_load) + $P(sd_end)}]
-    dict set s ndiff [list $n0 $y]
-    set w0 [expr {$y + $P(ndiff_well)}]
-    set p0 [expr {$w0 + $P(well_diff)}]
-    set y [expr {$p0 + $P(sd_end)}]
-    dict set s in [list $y [expr {$y + $P(l_in)}]]
-    set y [expr {$y + $P(l_in) + $P(sd_end)}]
-    dict set s pin [list $p0 $y]
-    set y [expr {$y + $P(tap_diff)}]
-    dict set s stap [list $y [expr {$y + $P(tap)}]]
-    set y [expr {$y + $P(tap) + $P(well_tap)}]
-    dict set s swell [list $w0 $y]
-    set y [expr {$y + $P(well_gap)}]
-    dict set s vwell $y
-    set p0 [expr {$y + $P(well_diff)}]
-    set y [expr {$p0 + $P(sd_end)}]
-    dict set s tail [list $y [expr {$y + $P(l_tail)}]]
-    set y [expr {$y + $P(l_tail) + $P(sd_end)}]
-    dict set s ptail [list $p0 $y]
-    set y [expr {$y + $P(tap_diff)}]
-    dict set s vtap [list $y [expr {$y + $P(tap)}]]
-    dict set s height [expr {$y + $P(tap) + $P(well_tap)}]
-    return $s
+    set nLtop [expr {$n0 + [stack_h [dict get $st nL]]}]
+    set nRtop [expr {$n0 + [stack_h [dict get $st nR]]}]
+    set w0 [expr {$nLtop + $P(ndiff_well)}]
+    set s0 [expr {$w0 + $P(well_diff)}]
+    set t0 [expr {$s0 + [stack_h [dict get $st sL]] + $P(tap_diff)}]
+    set t1 [expr {$t0 + $P(tap)}]
+    set w1 [expr {$t1 + $P(well_tap)}]
+    set vw [expr {max($w1 + $P(well_gap), $nRtop + $P(ndiff_well))}]
+    set pR0 [expr {$vw + $P(well_diff)}]
+    set ptop [expr {$pR0 + [stack_h [dict get $st pR]]}]
+    set pL0 [expr {$ptop - [stack_h [dict get $st pL]]}]
+    set v0 [expr {$ptop + $P(tap_diff)}]
+    set v1 [expr {$v0 + $P(tap)}]
+    return [dict create nL $n0 nR $n0 sL $s0 pL $pL0 pR $pR0 swell [list $w0 $w1] \
+        stap [list $t0 $t1] vwell $vw ntap [list $v0 $v1] height [expr {$v1 + $P(well_tap)}]]
 }
 
-# Draws a gate finger over the span {y0 y1} and its met1 pad, labelled as
-# port NAME with index INDEX; returns nothing.
-proc opamp_half_p_gate {span name index} {
+# Returns the sum (um) of the heights of a column's ITEMS.
+proc opamp_half_p::stack_h {items} {
+    set h 0.0
+    foreach it $items { set h [expr {$h + [lindex $it 2]}] }
+    return $h
+}
+
+# Returns the track heights (um) as a dict NAME -> y, from the pitch table.
+proc opamp_half_p::tracks {} {
     global P
-    lassign [opamp_half_p_x] dx0 dx1 pc0 wid
-    leafdraw::gate_port [expr {$dx0 - $P(gate_ext)}] $span $pc0 $P(pc_in) $P(poly_head) $P(gate_pad) $name $index
+    set out {}
+    foreach k [lsort [array names P t_*]] { dict set out [string range $k 2 end] $P($k) }
+    return $out
 }
 
-# Returns the right end (um) of every source/drain met1 pad: m1_gap short of
-# the gate pads.
-proc opamp_half_p_row_x1 {} {
+# Paints the five diffusion columns with their contact rows; returns a dict
+# nL, nR, sL, pL, pR of leafdraw::column results (cut strips and spans, um).
+proc opamp_half_p::columns {} {
     global P
-    lassign [opamp_half_p_x] dx0 dx1 pc0 wid
-    return [expr {$pc0 + $leafdraw::cut_um + $leafdraw::m1_side_um - $P(gate_pad) - $P(m1_gap)}]
+    set x [xs]
+    set y [ys]
+    set st [stacks]
+    foreach c {nL nR sL pL pR} {
+        set layer [expr {[string index $c 0] eq "n" ? "ndiffusion" : "pdiffusion"}]
+        set cont [expr {[string index $c 0] eq "n" ? "ndcontact" : "pdcontact"}]
+        lassign [dict get $x d[string index $c 1]] d0 d1
+        dict set out $c [leafdraw::column $layer $cont $d0 $d1 [dict get $y $c] [dict get $st $c] $P(cut_in)]
+    }
+    return $out
 }
 
-# Draws the VSS rail and M_load's n+ diffusion (VSS row, gate, D row);
-# returns the D row's cut strip {x0 y0 x1 y1}.
-proc opamp_half_p_nmos {} {
+# Paints one gate finger over SPAN {y0 y1} with its contact at SIDE (left or
+# right edge), its poly reaching over the column(s) in COLS (L, R or both),
+# and its met1 pad grown to the port's TRACKS and labelled NAME (port
+# INDEX); returns the pad {x0 y0 x1 y1} (um).
+proc opamp_half_p::gate {span side cols name index tracks} {
     global P
-    lassign [opamp_half_p_x] dx0 dx1 pc0 wid
-    set s [opamp_half_p_y]
-    lassign [dict get $s ndiff] n0 n1
-    lassign [dict get $s load] l0 l1
-    leafdraw::tap_bar psubdiff psubdiffcont 0 0 $wid $P(tap) $P(end_inset)
-    leafdraw::label_port VSS 7 0 0 $wid $P(tap)
-    leafdraw::rect ndiffusion $dx0 $n0 $dx1 $n1
-    set vss [leafdraw::sd_row ndcontact $dx0 $n0 $dx1 $l0 $P(cut_in)]
-    leafdraw::rect locali $dx0 0 $dx1 [lindex $vss 3]
-    opamp_half_p_gate [dict get $s load] LG 3
-    return [leafdraw::sd_row ndcontact $dx0 $l1 $dx1 $n1 $P(cut_in)]
+    set x [xs]
+    set cut $leafdraw::cut_um
+    lassign $span y0 y1
+    lassign [dict get $x dL] dL0 dL1
+    lassign [dict get $x dR] dR0 dR1
+    set px0 [expr {"L" in $cols ? $dL0 : $dR0}]
+    set px1 [expr {"R" in $cols ? $dR1 : $dL1}]
+    if {$side eq "left"} {
+        set pc [dict get $x pcL]
+        set px0 [expr {$pc - $P(poly_head)}]
+        set px1 [expr {$px1 + $P(gate_ext)}]
+    } else {
+        set pc [dict get $x pcR]
+        set px0 [expr {$px0 - $P(gate_ext)}]
+        set px1 [expr {$pc + $cut + $P(poly_head)}]
+    }
+    set col [leafdraw::gate_poly $px0 $px1 $y0 $y1 $pc $P(pc_in)]
+    set pad [leafdraw::gate_pad_side $col $P(gate_pad) $side]
+    return [port_pad $name $index $pad $tracks]
 }
 
-# Draws the S-well with M_in (lvt; D row, gate, S row) and the well's n+ tap,
-# li from the S row over the tap; returns the cut strips of the D and S rows.
-proc opamp_half_p_input {} {
+# Grows PAD {x0 y0 x1 y1} to the tracks TRACKS (names in the pitch table)
+# and labels it as port NAME with index INDEX; returns the pad (um).
+proc opamp_half_p::port_pad {name index pad tracks} {
     global P
-    lassign [opamp_half_p_x] dx0 dx1 pc0 wid
-    set s [opamp_half_p_y]
-    lassign [dict get $s swell] w0 w1
-    lassign [dict get $s pin] p0 p1
-    lassign [dict get $s in] i0 i1
-    lassign [dict get $s stap] t0 t1
-    leafdraw::rect nwell [expr {$dx0 - $P(well_diff)}] $w0 [expr {$dx1 + $P(well_diff)}] $w1
-    leafdraw::rect pdiffusion $dx0 $p0 $dx1 $p1
-    set d [leafdraw::sd_row pdcontact $dx0 $p0 $dx1 $i0 $P(cut_in)]
-    set srow [leafdraw::sd_row pdcontact $dx0 $i1 $dx1 $p1 $P(cut_in)]
-    leafdraw::rect nsubdiff $dx0 $t0 $dx1 $t1
-    leafdraw::rect locali $dx0 [lindex $srow 1] $dx1 $t1
-    leafdraw::rect nsubdiffcont {*}[leafdraw::cut_strip $dx0 $t0 $dx1 $t1 $P(ntap_cut_in)]
-    opamp_half_p_gate [dict get $s in] G 1
-    leafdraw::rect pfetlvt $dx0 $i0 $dx1 $i1
-    return [list $d $srow]
-}
-
-# Draws the VDD well with M_tail (lvt; S row, gate, VDD row) and the VDD
-# rail; returns the S row's cut strip {x0 y0 x1 y1}.
-proc opamp_half_p_tail {} {
-    global P
-    lassign [opamp_half_p_x] dx0 dx1 pc0 wid
-    set s [opamp_half_p_y]
-    lassign [dict get $s ptail] p0 p1
-    lassign [dict get $s tail] t0 t1
-    lassign [dict get $s vtap] v0 v1
-    leafdraw::rect nwell 0 [dict get $s vwell] $wid [dict get $s height]
-    leafdraw::rect pdiffusion $dx0 $p0 $dx1 $p1
-    set srow [leafdraw::sd_row pdcontact $dx0 $p0 $dx1 $t0 $P(cut_in)]
-    set vdd [leafdraw::sd_row pdcontact $dx0 $t1 $dx1 $p1 $P(cut_in)]
-    leafdraw::rect locali $dx0 [lindex $vdd 1] $dx1 $v1
-    leafdraw::ntap_rail $wid $v0 $v1 $P(ntap_in) $P(ntap_cut_in) $P(end_inset)
-    leafdraw::label_port VDD 6 0 $v0 $wid $v1
-    opamp_half_p_gate [dict get $s tail] TG 5
-    leafdraw::rect pfetlvt $dx0 $t0 $dx1 $t1
-    return $srow
-}
-
-# Joins the rows LOW (lower cut strip) and HIGH (upper) with li over the
-# diffusion's width and one met1 pad over both, labelled as port NAME with
-# index INDEX; returns nothing.
-proc opamp_half_p_join {low high name index} {
-    lassign [opamp_half_p_x] dx0 dx1
-    set rx1 [opamp_half_p_row_x1]
-    set m $leafdraw::m1_end_um
-    leafdraw::rect locali $dx0 [lindex $low 1] $dx1 [lindex $high 3]
-    set pad [list $dx0 [expr {[lindex $low 1] - $m}] $rx1 [expr {[lindex $high 3] + $m}]]
-    leafdraw::rect metal1 {*}$pad
-    leafdraw::mcon_strip $low $dx0 $rx1
-    leafdraw::mcon_strip $high $dx0 $rx1
+    set ys {}
+    foreach t $tracks { lappend ys $P(t_$t) }
+    set pad [leafdraw::pad_to_tracks $name $pad $ys $P(via_reach) $P(pad_grow)]
     leafdraw::label_port $name $index {*}$pad
+    return $pad
+}
+
+# Paints the met1 pad over the cut strips ROWS of one column (X0..X1 in x,
+# m1_end_um past the lowest and highest strip) with an mcon strip on each,
+# grown to TRACKS and labelled NAME (port INDEX); returns the pad (um).
+proc opamp_half_p::row_pad {rows x0 x1 name index tracks} {
+    global P
+    set m $leafdraw::m1_end_um
+    set lo [lindex [lsort -real [lmap r $rows {lindex $r 1}]] 0]
+    set hi [lindex [lsort -real [lmap r $rows {lindex $r 3}]] end]
+    set yc [expr {($lo + $hi) / 2.0}]
+    set half [expr {max($P(row_pad), $hi - $lo + 2 * $m) / 2.0}]
+    set pad [list $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]]
+    leafdraw::rect metal1 {*}$pad
+    foreach r $rows { leafdraw::mcon_strip $r $x0 $x1 }
+    return [port_pad $name $index $pad $tracks]
+}
+
+# Paints the VSS rail (p+ tap), the VDD well with the VDD rail (n+ tap), the
+# S-well with its n+ tap, and li from every VSS and VDD row to its rail; C
+# is the columns() dict. Returns nothing.
+proc opamp_half_p::rails {c} {
+    global P
+    set x [xs]
+    set y [ys]
+    set wid [dict get $x width]
+    lassign [dict get $y ntap] v0 v1
+    lassign [dict get $y swell] w0 w1
+    lassign [dict get $y stap] t0 t1
+    lassign [dict get $x dL] dL0 dL1
+    leafdraw::tap_bar psubdiff psubdiffcont 0 0 $wid $P(tap) $P(end_inset)
+    leafdraw::label_port VSS 10 0 0 $wid $P(tap)
+    leafdraw::rect nwell 0 [dict get $y vwell] $wid [dict get $y height]
+    leafdraw::ntap_rail $wid $v0 $v1 $P(ntap_in) $P(ntap_cut_in) $P(end_inset)
+    leafdraw::label_port VDD 9 0 $v0 $wid $v1
+    leafdraw::rect nwell [expr {$dL0 - $P(well_diff)}] $w0 [expr {$dL1 + $P(well_diff)}] $w1
+    set tx1 [expr {$dL1 - $P(stap_in)}]
+    leafdraw::rect nsubdiff $dL0 $t0 $tx1 $t1
+    leafdraw::rect nsubdiffcont {*}[leafdraw::cut_strip $dL0 $t0 $tx1 $t1 $P(ntap_cut_in)]
+    foreach s {L R} {
+        lassign [dict get $x d$s] d0 d1
+        leafdraw::rect locali $d0 0 $d1 [lindex [dict get $c n$s VSS] 3]
+        leafdraw::rect locali $d0 [lindex [dict get $c p$s VDD] 1] $d1 $v1
+    }
+}
+
+# Paints the gates with their pads (NB, G, TG on the left edge; CN, CP, XM
+# on the right) and marks M_in, M_tail and M_pc lvt; C is the columns()
+# dict. Returns nothing.
+proc opamp_half_p::gates {c} {
+    set x [xs]
+    gate [dict get $c nL bot]  left  {L R} NB 6 {NB}
+    gate [dict get $c sL in]   left  L     G  1 {G1 G2}
+    gate [dict get $c pL tail] left  L     TG 5 {TG}
+    gate [dict get $c nR nc]   right R     CN 8 {CN}
+    gate [dict get $c pR pc]   right R     CP 7 {CP}
+    gate [dict get $c pR ld]   right R     XM 3 {XM}
+    foreach {col g} {sL in pL tail pR pc} {
+        lassign [dict get $x d[string index $col 1]] d0 d1
+        lassign [dict get $c $col $g] g0 g1
+        leafdraw::rect pfetlvt $d0 $g0 $d1 $g1
+    }
+}
+
+# Paints the internal nets and the source/drain ports: F (li from the left
+# n+ F row up to M_in's F row and across the gap to the right n+ F row), S
+# (li from M_in's S row over the S-well tap up the left column to M_tail's
+# S row, met1 pad), X (li up the right column, met1 pad); C is the
+# columns() dict. Returns nothing.
+proc opamp_half_p::wiring {c} {
+    set x [xs]
+    lassign [dict get $x dL] dL0 dL1
+    lassign [dict get $x dR] dR0 dR1
+    set fl [dict get $c nL F]
+    set fr [dict get $c nR F]
+    leafdraw::rect locali $dL0 [lindex $fl 1] $dL1 [lindex [dict get $c sL F] 3]
+    leafdraw::rect locali $dL1 [expr {min([lindex $fl 1], [lindex $fr 1])}] \
+        $dR0 [expr {max([lindex $fl 3], [lindex $fr 3])}]
+    set sin [dict get $c sL S]
+    leafdraw::rect locali $dL0 [lindex $sin 1] $dL1 [lindex [dict get $c pL S] 3]
+    set xn [dict get $c nR X]
+    leafdraw::rect locali $dR0 [lindex $xn 1] $dR1 [lindex [dict get $c pR X] 3]
+    row_pad [list $xn] {*}[dict get $x padR] X 2 {X1 X2}
+    row_pad [list $sin] {*}[dict get $x padL] S 4 {S}
 }
 
 # Draws the leaf into the current cell; returns nothing.
-proc opamp_half_p_draw {} {
-    set dn [opamp_half_p_nmos]
-    lassign [opamp_half_p_input] dp sin
-    set stail [opamp_half_p_tail]
-    opamp_half_p_join $dn $dp D 2
-    opamp_half_p_join $sin $stail S 4
-    leafdraw::abutment_box 0 0 [lindex [opamp_half_p_x] 3] [dict get [opamp_half_p_y] height]
+proc opamp_half_p::draw {} {
+    global P
+    leafdraw::check_tracks [tracks] $P(track_pitch)
+    set c [columns]
+    rails $c
+    gates $c
+    wiring $c
+    leafdraw::abutment_box 0 0 [dict get [xs] width] [dict get [ys] height]
 }
 
 leafdraw::fresh_cell opamp_half_p
-opamp_half_p_draw
+opamp_half_p::draw
 select top cell
 save [file join [file dirname [info script]] opamp_half_p.mag]
-puts [format "opamp_half_p: %.3f x %.3f um" [lindex [opamp_half_p_x] 3] [dict get [opamp_half_p_y] height]]
+puts [format "opamp_half_p: %.3f x %.3f um" [dict get [opamp_half_p::xs] width] [dict get [opamp_half_p::ys] height]]
 quit -noprompt

@@ -1,50 +1,71 @@
 # Oratrim op-amp stage: the two-stage op-amps of the sensor (log-amp op-amp la, A1/A2 a12,
-# A3 a3) sized from the gm/ID tables (oratrim::gmid) in counts of the leaves opamp_half_n or
-# opamp_half_p (k per side), opamp_out (m) and mim_cap (c), with the bias current I_b of one
-# tail-type diode. Each role's loaded open-loop gain, phase margin and input and output
-# windows are computed at the five corners of Oratrim architecture section 1.4; a role whose
-# common-bias windows fail at ss_cold, sf_cold or ff_hot, or that has no choice meeting the
-# gain, the gm ratio and the phase margin at every corner, is rejected with an error naming
-# the role, the chip and the corner. `bin/oratrim opamps CHIP` prints the choices and, only
-# when every role passes, writes their counts to build/CHIP/opamps.tcl (the counts file that
-# bin/oratrim netlist-opamps and tile-opamps read); a run that does not pass removes that file.
-# Units: A, V, F, Hz, deg, dB inside; uA, pF, mV, MHz where a name says so.
+# A3 a3), each a folded-cascode first stage with a low-voltage cascode mirror and an NMOS
+# common-source second stage with a MIM Miller capacitor ("Op-amp topology"), sized from
+# the gm/ID tables (oratrim::gmid) in counts of the leaves opamp_half_n or opamp_half_p (k per
+# side), opamp_out (m) and mim_cap (c), with one opamp_bias leaf and the bias current I_b that
+# every first-stage and bias unit carries. Each role's loaded open-loop gain, phase margin,
+# input and output windows and the folded stage's internal headroom are computed at the five
+# corners of Oratrim architecture section 1.4; a role whose windows or headroom fail at any
+# corner, or that has no choice meeting the gain and the phase margin at every corner within
+# the supply current, is rejected with an error naming the role, the chip and the corner.
+# `bin/oratrim opamps CHIP` prints the choices and, only when every role passes, writes their
+# counts to build/CHIP/opamps.tcl (the counts file that bin/oratrim netlist-opamps and
+# tile-opamps read); a run that does not pass removes that file.
+# Units: A, V, F, Hz, deg, dB inside; uA, pF, mV, nS, MHz where a name says so.
 
 namespace eval oratrim::opamp {}
 namespace eval oratrim::cli {}
 
-# Returns the devices of the op-amp leaves: leaf -> device role -> {kit device, W um, L um}.
-# A half holds the input device, the load and half of the tail; opamp_out the NMOS (mn) and
-# the lvt PMOS (mp) of the second stage, drains joined.
+# Returns the devices of the op-amp leaves (op-amp topology, section "Devices per leaf"): leaf ->
+# device -> {kit device, W um, L um}. Every device is one unit of W = 2 um; the first-stage and
+# bias units carry I_b each, the opamp_out units I_unit.
 proc oratrim::opamp::leaf_devices {} {
     return {
-        opamp_half_n {in {nfet_01v8 2 1} load {pfet_01v8_lvt 2 2} tail {nfet_01v8 2 2}}
-        opamp_half_p {in {pfet_01v8_lvt 2 1} load {nfet_01v8 2 2} tail {pfet_01v8_lvt 2 2}}
-        opamp_out    {mn {nfet_01v8 2 1} mp {pfet_01v8_lvt 2 1}}
+        opamp_half_n {in {nfet_01v8 2 1} tail {nfet_01v8 2 2} top1 {pfet_01v8_lvt 2 2}
+            top2 {pfet_01v8_lvt 2 2} pc {pfet_01v8_lvt 2 2} nc {nfet_01v8 2 2} sk {nfet_01v8 2 2}}
+        opamp_half_p {in {pfet_01v8_lvt 2 1} tail {pfet_01v8_lvt 2 2} bot1 {nfet_01v8 2 2}
+            bot2 {nfet_01v8 2 2} nc {nfet_01v8 2 2} pc {pfet_01v8_lvt 2 2} ld {pfet_01v8 2 2}}
+        opamp_out {mn {nfet_01v8 2 1} mp {pfet_01v8_lvt 2 1}}
+        opamp_bias {nb {nfet_01v8 2 2} pb1 {nfet_01v8 2 2} pb2 {pfet_01v8_lvt 2 2}
+            cn1 {pfet_01v8_lvt 2 2} cn2 {nfet_01v8 2 2} cn3 {nfet_01v8 2 16}
+            cp1 {nfet_01v8 2 2} cp2 {pfet_01v8_lvt 2 2} cp3 {pfet_01v8_lvt 2 16}}
     }
 }
 
-# Returns the roles: role -> half leaf, which opamp_out device is the common source (cs) and
-# which its current source (cur), the stated load capacitance in pF and resistance in ohm
-# (0: none), and a name for messages.
+# Returns the parts of a half leaf's folded stage, as its device names: fold (each of the two
+# devices at the fold node F beside the pair's drain), fcas (the cascode from F to X), mir (the
+# mirror device) and mcas (the cascode from the mirror's node to X).
+proc oratrim::opamp::fold_parts {half} {
+    return [dict get {
+        opamp_half_n {fold top1 fcas pc mir sk mcas nc}
+        opamp_half_p {fold bot1 fcas nc mir ld mcas pc}
+    } $half]
+}
+
+# Returns the roles: role -> half leaf, the stated load capacitance in pF and resistance in ohm
+# (0: none), and a name for messages. Every role's second stage is opamp_out: MN the common
+# source (gate on X2), MP its lvt current source (gate on PB).
 proc oratrim::opamp::roles {} {
     return {
-        la  {half opamp_half_p cs mn cur mp load_pF 1.0 rl_ohm 0 name "log-amp op-amp"}
-        a12 {half opamp_half_n cs mp cur mn load_pF 2.0 rl_ohm 200e3 name "A1/A2"}
-        a3  {half opamp_half_p cs mn cur mp load_pF 2.0 rl_ohm 200e3 name "A3"}
+        la  {half opamp_half_p load_pF 1.0 rl_ohm 0 name "log-amp op-amp"}
+        a12 {half opamp_half_n load_pF 2.0 rl_ohm 200e3 name "A1/A2"}
+        a3  {half opamp_half_p load_pF 2.0 rl_ohm 200e3 name "A3"}
     }
 }
 
-# Returns {device w_um l_um} of a device of a role: in, load, tail, bias (a tail unit), cs or cur.
+# Returns {device w_um l_um} of a device of a role: in, tail, fold, fcas, mir, mcas (the half),
+# pb (the bias leaf's PB diode), cs (MN) or cur (MP).
 proc oratrim::opamp::device_of {role name} {
-    set r [dict get [roles] $role]
+    set half [dict get [roles] $role half]
     set leaves [leaf_devices]
     switch -- $name {
-        in - load - tail { return [dict get $leaves [dict get $r half] $name] }
-        bias             { return [dict get $leaves [dict get $r half] tail] }
-        cs - cur         { return [dict get $leaves opamp_out [dict get $r $name]] }
+        in - tail                 { return [dict get $leaves $half $name] }
+        fold - fcas - mir - mcas  { return [dict get $leaves $half [dict get [fold_parts $half] $name]] }
+        pb                        { return [dict get $leaves opamp_bias pb2] }
+        cs                        { return [dict get $leaves opamp_out mn] }
+        cur                       { return [dict get $leaves opamp_out mp] }
     }
-    error "no device \"$name\" in an op-amp: in, load, tail, bias, cs, cur"
+    error "no device \"$name\" in an op-amp: in, tail, fold, fcas, mir, mcas, pb, cs, cur"
 }
 
 # Returns the corners (architecture table 1.4): corner -> gm/ID table corner, temperature in C,
@@ -59,13 +80,15 @@ proc oratrim::opamp::corners {} {
     }
 }
 
-# Returns the corners at which a common-bias window that fails rejects an op-amp.
+# Returns the corners at which a common-bias window or the internal headroom that fails rejects
+# an op-amp: all five.
 proc oratrim::opamp::window_corners {} {
-    return {ss_cold sf_cold ff_hot}
+    return [dict keys [corners]]
 }
 
 # Returns the limits of the choice as a dict (1/V, ratio, deg, dB, V, counts, uA). idd_max_uA is
-# the top of the power budget of each of the five op-amps (architecture section 2.6).
+# the top of the power budget of each of the five op-amps (architecture section 2.6); margin_V
+# is every window edge's margin, headroom_V the internal headroom's.
 proc oratrim::opamp::limits {} {
     return {
         gm_id_min     18.0
@@ -74,6 +97,7 @@ proc oratrim::opamp::limits {} {
         pm_min_deg    60.0
         gain_min_dB   80.0
         margin_V      0.05
+        headroom_V    0.0
         veb_margin_V  0.02
         k_min         2
         k_max         8
@@ -116,6 +140,133 @@ proc oratrim::opamp::mim_unit_F {cap} {
     return [expr {1e-15 * [dict get $p ca_fF_per_um2] * $side * $side}]
 }
 
+# --- the bias leaf's cascode nodes and the knee conductances (stated from ngspice) -------
+
+# Returns the stated figures of the opamp_bias leaf, of each half's folded stage at rest and of one
+# opamp_out unit: table corner -> flat list of rows {I_b uA, V(SCN) mV, VDD - V(SCP) mV, gds/ID in
+# 1/V of top, sk, bot and ld, C_gg in fF of MN, sk and ld}. V(SCN) and V(SCP) hang on the weak
+# L 16 um devices, which the gm/ID tables do not hold; the four units sit at the V_DS that the
+# cascodes leave them (V(SCN), VDD - V(SCP)), near V_DSAT, where their gds is several times the
+# tables' (those are at |V_DS| = VDD/2); the tables hold no capacitance. From ngspice operating
+# points of tests/cases/opamp/bias_leaf_op.sp (kit devices; 25, -40, -40, 125, 125 C) over the
+# I_b grid from 0.0033 to 1.5 uA; tests/opamp.test case 8.3 reruns it at two corners.
+proc oratrim::opamp::bias_leaf_nodes {} {
+    return {
+        tt {0.0033 50.7 104.5 1.59 2.75 1.78 0.326 6.41 14.8 10.4   0.0039 51.2 105.7 1.56 2.71 1.77 0.317 6.51 15 10.7
+            0.0047 51.8 107.0 1.53 2.67 1.75 0.309 6.63 15.3 10.9   0.0056 52.3 108.3 1.51 2.64 1.74 0.301 6.74 15.6 11.1
+            0.0068 52.9 109.9 1.48 2.59 1.73 0.292 6.86 16 11.4   0.0082 53.6 111.5 1.45 2.56 1.72 0.284 6.98 16.3 11.7
+            0.01 54.3 113.5 1.42 2.52 1.7 0.275 7.1 16.6 12   0.012 55.0 115.4 1.4 2.48 1.69 0.267 7.22 17 12.3
+            0.015 56.0 118.1 1.36 2.44 1.67 0.256 7.36 17.4 12.7   0.018 56.8 120.6 1.33 2.4 1.66 0.247 7.48 17.7 13.1
+            0.022 57.9 123.7 1.29 2.35 1.64 0.237 7.61 18 13.4   0.027 59.2 127.3 1.25 2.3 1.62 0.227 7.74 18.4 13.8
+            0.033 60.5 131.4 1.2 2.24 1.59 0.216 7.87 18.8 14.2   0.039 61.9 135.2 1.16 2.19 1.56 0.206 7.97 19 14.5
+            0.047 63.5 140.0 1.11 2.13 1.53 0.195 8.09 19.4 14.8   0.056 65.3 145.0 1.06 2.06 1.5 0.185 8.2 19.7 15.2
+            0.068 67.5 151.3 1 1.98 1.45 0.173 8.32 20 15.5   0.082 69.9 158.0 0.944 1.89 1.4 0.162 8.44 20.3 15.9
+            0.1 72.9 166.1 0.88 1.79 1.34 0.15 8.56 20.5 16.2   0.12 76.0 174.3 0.821 1.68 1.28 0.14 8.68 20.8 16.6
+            0.15 80.4 185.5 0.749 1.55 1.19 0.127 8.81 21.1 16.9   0.18 84.5 195.7 0.691 1.43 1.12 0.118 8.92 21.3 17.3
+            0.22 89.7 208.1 0.628 1.3 1.03 0.108 9.04 21.5 17.6   0.27 95.7 222.1 0.567 1.17 0.942 0.0981 9.17 21.7 17.9
+            0.33 102.5 237.2 0.511 1.04 0.852 0.0896 9.28 21.8 18.3   0.39 108.9 250.9 0.466 0.934 0.777 0.0831 9.38 21.9 18.6
+            0.47 117.0 267.5 0.42 0.822 0.695 0.0765 9.49 22 18.9   0.56 125.5 284.3 0.38 0.723 0.621 0.0708 9.6 22.1 19.2
+            0.68 136.1 304.5 0.339 0.623 0.545 0.065 9.71 22.1 19.5   0.82 147.6 325.7 0.303 0.536 0.476 0.0601 9.82 22.2 19.8
+            1 161.5 350.1 0.269 0.454 0.411 0.0553 9.93 22.2 20.1   1.2 175.8 374.4 0.24 0.389 0.358 0.0514 10 22.2 20.4
+            1.5 195.7 407.0 0.208 0.322 0.301 0.047 10.2 22.2 20.7}
+        ss {0.0033 36.7 98.1 1.71 4.92 3.83 0.326 6.58 15.9 11.1   0.0039 37.2 98.7 1.7 4.82 3.78 0.322 6.69 16.2 11.4
+            0.0047 37.7 99.4 1.68 4.7 3.73 0.318 6.82 16.5 11.7   0.0056 38.3 100.0 1.67 4.59 3.67 0.315 6.94 16.8 12
+            0.0068 38.9 100.7 1.66 4.48 3.61 0.312 7.08 17.1 12.4   0.0082 39.6 101.5 1.65 4.37 3.55 0.31 7.21 17.5 12.7
+            0.01 40.3 102.4 1.63 4.25 3.49 0.307 7.35 17.8 13.1   0.012 41.0 103.4 1.62 4.14 3.43 0.305 7.48 18.2 13.5
+            0.015 42.0 104.8 1.6 4.01 3.35 0.301 7.64 18.6 14   0.018 42.8 106.3 1.58 3.9 3.28 0.297 7.76 18.9 14.3
+            0.022 43.9 108.2 1.56 3.78 3.2 0.293 7.9 19.3 14.8   0.027 45.0 110.5 1.53 3.65 3.12 0.286 8.04 19.6 15.2
+            0.033 46.3 113.1 1.49 3.52 3.02 0.279 8.18 20 15.6   0.039 47.5 115.8 1.45 3.41 2.94 0.272 8.29 20.3 15.9
+            0.047 49.0 119.1 1.41 3.27 2.84 0.263 8.42 20.6 16.3   0.056 50.6 122.7 1.36 3.14 2.75 0.254 8.54 20.9 16.6
+            0.068 52.6 127.3 1.3 2.98 2.63 0.242 8.66 21.2 17   0.082 54.7 132.4 1.23 2.82 2.5 0.23 8.79 21.5 17.3
+            0.1 57.3 138.5 1.16 2.65 2.36 0.216 8.91 21.7 17.7   0.12 59.9 144.9 1.09 2.48 2.23 0.203 9.03 22 18
+            0.15 63.6 153.7 1 2.27 2.05 0.187 9.17 22.3 18.4   0.18 67.1 161.8 0.929 2.09 1.9 0.174 9.28 22.5 18.7
+            0.22 71.5 171.7 0.849 1.89 1.73 0.16 9.4 22.7 19   0.27 76.5 183.1 0.769 1.69 1.56 0.146 9.53 22.9 19.3
+            0.33 82.1 195.5 0.693 1.5 1.4 0.133 9.64 23 19.6   0.39 87.4 206.8 0.633 1.34 1.27 0.123 9.74 23.1 19.8
+            0.47 94.0 220.6 0.569 1.18 1.12 0.113 9.85 23.2 20.1   0.56 100.9 234.8 0.514 1.04 0.997 0.104 9.95 23.3 20.3
+            0.68 109.5 252.0 0.456 0.897 0.867 0.0943 10.1 23.3 20.6   0.82 118.9 270.3 0.405 0.773 0.753 0.0861 10.2 23.4 20.8
+            1 130.0 291.5 0.356 0.656 0.646 0.0782 10.3 23.4 21.1   1.2 141.5 312.9 0.315 0.562 0.559 0.0717 10.4 23.4 21.3
+            1.5 157.3 342.0 0.269 0.465 0.468 0.0644 10.5 23.3 21.5}
+        sf {0.0033 37.5 97.7 1.72 4.59 3.73 0.338 6.56 15.8 11.1   0.0039 38.0 98.3 1.71 4.5 3.68 0.333 6.67 16.1 11.3
+            0.0047 38.5 99.0 1.69 4.39 3.63 0.329 6.8 16.4 11.7   0.0056 39.1 99.6 1.68 4.29 3.57 0.326 6.92 16.7 12
+            0.0068 39.7 100.3 1.66 4.19 3.51 0.323 7.06 17 12.4   0.0082 40.3 101.0 1.65 4.08 3.46 0.32 7.19 17.4 12.7
+            0.01 41.0 101.9 1.64 3.98 3.4 0.318 7.33 17.7 13.1   0.012 41.7 102.8 1.63 3.88 3.34 0.315 7.46 18.1 13.5
+            0.015 42.7 104.1 1.61 3.76 3.26 0.312 7.62 18.5 13.9   0.018 43.5 105.4 1.59 3.66 3.2 0.309 7.75 18.8 14.3
+            0.022 44.5 107.1 1.57 3.55 3.13 0.305 7.89 19.1 14.7   0.027 45.7 109.1 1.54 3.43 3.05 0.3 8.03 19.5 15.2
+            0.033 47.0 111.6 1.51 3.32 2.96 0.294 8.17 19.9 15.6   0.039 48.1 114.0 1.48 3.21 2.89 0.288 8.28 20.2 15.9
+            0.047 49.6 117.0 1.43 3.09 2.79 0.28 8.41 20.5 16.3   0.056 51.1 120.4 1.39 2.97 2.7 0.271 8.52 20.8 16.6
+            0.068 53.0 124.7 1.33 2.83 2.59 0.26 8.65 21.1 17   0.082 55.1 129.4 1.27 2.69 2.47 0.248 8.77 21.4 17.3
+            0.1 57.6 135.1 1.2 2.53 2.34 0.234 8.9 21.6 17.7   0.12 60.2 141.1 1.13 2.38 2.21 0.221 9.01 21.9 18
+            0.15 63.9 149.4 1.04 2.18 2.04 0.204 9.15 22.2 18.4   0.18 67.2 157.2 0.964 2.02 1.89 0.19 9.27 22.4 18.7
+            0.22 71.5 166.7 0.882 1.83 1.73 0.175 9.39 22.6 19   0.27 76.4 177.7 0.799 1.65 1.57 0.16 9.51 22.8 19.3
+            0.33 81.9 189.7 0.72 1.47 1.41 0.146 9.63 23 19.6   0.39 87.1 200.7 0.657 1.32 1.28 0.135 9.72 23.1 19.8
+            0.47 93.5 214.3 0.59 1.17 1.13 0.123 9.83 23.2 20.1   0.56 100.3 228.3 0.531 1.03 1.01 0.112 9.93 23.3 20.3
+            0.68 108.7 245.4 0.469 0.895 0.881 0.102 10 23.3 20.6   0.82 117.8 263.6 0.415 0.774 0.768 0.0924 10.1 23.3 20.8
+            1 128.7 285.0 0.362 0.66 0.66 0.0833 10.2 23.4 21   1.2 139.9 306.7 0.318 0.568 0.573 0.0757 10.3 23.4 21.3
+            1.5 155.4 336.4 0.269 0.471 0.483 0.0672 10.4 23.3 21.5}
+        ff {0.0033 76.4 96.0 2.58 1.23 0.45 0.306 6.69 14.7 10.5   0.0039 76.7 100.3 2.35 1.24 0.475 0.3 6.73 14.9 10.6
+            0.0047 77.0 104.8 2.14 1.25 0.503 0.292 6.78 15 10.8   0.0056 77.4 108.7 1.97 1.25 0.53 0.284 6.84 15.2 11
+            0.0068 77.9 112.8 1.82 1.26 0.559 0.274 6.9 15.4 11.2   0.0082 78.4 116.7 1.69 1.26 0.586 0.264 6.97 15.6 11.4
+            0.01 79.0 120.7 1.58 1.26 0.612 0.254 7.06 15.9 11.6   0.012 79.7 124.4 1.48 1.26 0.634 0.243 7.14 16.1 11.8
+            0.015 80.6 129.2 1.39 1.25 0.657 0.23 7.24 16.4 12.1   0.018 81.4 133.4 1.31 1.25 0.673 0.218 7.33 16.7 12.4
+            0.022 82.5 138.4 1.24 1.24 0.687 0.206 7.43 17 12.6   0.027 83.8 143.9 1.16 1.23 0.698 0.192 7.54 17.3 12.9
+            0.033 85.3 150.0 1.09 1.22 0.706 0.179 7.65 17.7 13.2   0.039 86.7 155.5 1.03 1.2 0.709 0.169 7.74 17.9 13.5
+            0.047 88.5 162.3 0.969 1.18 0.71 0.157 7.84 18.2 13.8   0.056 90.5 169.3 0.909 1.16 0.707 0.146 7.94 18.5 14.1
+            0.068 92.9 177.9 0.844 1.13 0.701 0.134 8.05 18.8 14.4   0.082 95.7 187.1 0.781 1.1 0.691 0.123 8.15 19.1 14.7
+            0.1 99.1 197.8 0.716 1.05 0.676 0.112 8.27 19.4 15   0.12 102.8 208.7 0.658 1.01 0.658 0.103 8.37 19.6 15.3
+            0.15 107.9 223.5 0.591 0.943 0.631 0.0928 8.5 19.9 15.7   0.18 112.7 236.8 0.538 0.885 0.604 0.085 8.61 20.1 16
+            0.22 118.9 252.8 0.483 0.818 0.571 0.0772 8.72 20.4 16.3   0.27 126.1 270.7 0.432 0.745 0.534 0.0701 8.84 20.5 16.7
+            0.33 134.3 289.9 0.385 0.672 0.494 0.0639 8.96 20.7 17   0.39 142.1 307.1 0.35 0.612 0.459 0.0593 9.05 20.8 17.3
+            0.47 151.9 327.8 0.314 0.545 0.419 0.0546 9.16 20.9 17.6   0.56 162.4 348.6 0.283 0.485 0.382 0.0507 9.26 21 17.9
+            0.68 175.5 373.5 0.252 0.423 0.342 0.0468 9.38 21.1 18.3   0.82 190.0 399.2 0.226 0.368 0.305 0.0435 9.49 21.1 18.6
+            1 207.5 428.5 0.2 0.315 0.268 0.0404 9.6 21.1 19   1.2 225.7 457.5 0.18 0.272 0.237 0.0379 9.71 21.2 19.3
+            1.5 251.2 495.7 0.158 0.228 0.203 0.0351 9.84 21.2 19.7}
+        fs {0.0033 78.7 68.7 5.07 1.06 0.315 0.26 7.12 15.7 10.5   0.0039 78.9 75.0 4.51 1.09 0.33 0.26 7.14 15.9 10.7
+            0.0047 79.1 82.0 3.96 1.12 0.348 0.258 7.16 16 10.8   0.0056 79.3 88.5 3.5 1.14 0.367 0.255 7.19 16.1 11
+            0.0068 79.7 95.6 3.06 1.17 0.389 0.249 7.23 16.3 11.2   0.0082 80.1 102.2 2.71 1.19 0.413 0.242 7.27 16.4 11.4
+            0.01 80.5 109.0 2.38 1.2 0.439 0.233 7.32 16.6 11.6   0.012 81.1 115.1 2.13 1.22 0.465 0.225 7.37 16.8 11.9
+            0.015 81.8 122.5 1.88 1.23 0.497 0.213 7.44 17 12.2   0.018 82.6 128.5 1.7 1.23 0.522 0.202 7.5 17.2 12.4
+            0.022 83.6 135.2 1.53 1.24 0.549 0.19 7.58 17.5 12.7   0.027 84.8 142.2 1.38 1.23 0.574 0.178 7.66 17.7 13
+            0.033 86.2 149.6 1.25 1.22 0.595 0.165 7.75 18 13.3   0.039 87.6 156.1 1.16 1.21 0.609 0.155 7.83 18.2 13.5
+            0.047 89.4 163.8 1.06 1.19 0.621 0.144 7.92 18.5 13.8   0.056 91.4 171.7 0.974 1.17 0.629 0.133 8 18.7 14.1
+            0.068 93.9 181.2 0.887 1.14 0.632 0.122 8.1 19 14.4   0.082 96.7 191.3 0.809 1.11 0.63 0.112 8.2 19.3 14.7
+            0.1 100.2 202.9 0.731 1.06 0.623 0.102 8.31 19.5 15   0.12 103.8 214.6 0.665 1.01 0.612 0.0938 8.41 19.8 15.3
+            0.15 109.1 230.3 0.589 0.947 0.591 0.0843 8.53 20 15.7   0.18 114.0 244.4 0.533 0.887 0.569 0.0773 8.63 20.2 16
+            0.22 120.3 261.3 0.475 0.817 0.54 0.0703 8.75 20.4 16.3   0.27 127.7 280.1 0.422 0.743 0.507 0.0639 8.86 20.6 16.7
+            0.33 136.1 300.1 0.375 0.668 0.47 0.0584 8.98 20.8 17   0.39 144.0 318.0 0.34 0.606 0.438 0.0542 9.07 20.9 17.3
+            0.47 154.1 339.4 0.304 0.539 0.401 0.0501 9.18 21 17.6   0.56 164.8 361.0 0.274 0.478 0.366 0.0466 9.28 21 17.9
+            0.68 178.3 386.5 0.244 0.415 0.328 0.0432 9.39 21.1 18.3   0.82 193.1 412.8 0.219 0.36 0.292 0.0403 9.5 21.1 18.6
+            1 211.0 442.7 0.195 0.308 0.257 0.0375 9.61 21.2 19   1.2 229.6 472.0 0.176 0.266 0.228 0.0353 9.72 21.2 19.3
+            1.5 255.7 510.6 0.155 0.222 0.196 0.0329 9.85 21.2 19.7}
+    }
+}
+
+# Returns the names of bias_leaf_nodes' columns after I_b.
+proc oratrim::opamp::bias_leaf_columns {} {
+    return {scn_mV drop_mV top sk bot ld mn_cgg_fF sk_cgg_fF ld_cgg_fF}
+}
+
+# Returns the stated figures at ib_uA and table corner tc as a dict: scn_V (V(SCN), the V_DS of every
+# NMOS sink under the NMOS cascode), drop_V (VDD - V(SCP), the V_SD of every PMOS source under the
+# PMOS cascode), per unit top, sk, bot, ld its gds/ID in 1/V there, and mn_cgg_fF, sk_cgg_fF,
+# ld_cgg_fF (C_gg of one unit). An I_b that the stated figures do not hold is an error naming
+# their range.
+proc oratrim::opamp::bias_nodes {ib_uA tc} {
+    set rows [dict get [bias_leaf_nodes] $tc]
+    set n [expr {1 + [llength [bias_leaf_columns]]}]
+    for {set i 0} {$i < [llength $rows]} {incr i $n} {
+        set row [lrange $rows $i [expr {$i + $n - 1}]]
+        lassign $row ib scn drop
+        if {abs($ib - $ib_uA) <= 1e-9 * $ib} {
+            set out [dict create scn_V [expr {1e-3 * $scn}] drop_V [expr {1e-3 * $drop}]]
+            foreach name [lrange [bias_leaf_columns] 2 end] v [lrange $row 3 end] { dict set out $name $v }
+            return $out
+        }
+    }
+    error "the bias leaf's figures (V(SCN), V(SCP), the knee gds) are stated at the I_b grid's values\
+        [lindex $rows 0] to [lindex $rows end-[expr {$n - 1}]] uA only, not at $ib_uA uA\
+        (tests/cases/opamp/bias_leaf_op.sp gives others)"
+}
+
 # --- operating points from the tables -------------------------------------------------
 
 # Returns a device's operating point at density id_w (A/um): a dict id_w vgs gm_id gm_gds vdsat
@@ -128,80 +279,140 @@ proc oratrim::opamp::device_op {tables device tc l_um id_w} {
     return $op
 }
 
-# Returns the operating point of role at bias current ib_uA and corner: per device (in, load,
-# tail, cs, cur) its device_op, ib_A, and i_unit_A, the current of one opamp_out leaf. The
-# bias diode is one tail unit: every tail unit, and per side each input and load unit, carries
-# I_b; the current source sits at the diode's V_GS at its own L. A density outside a table is an error.
+# Returns the operating point of role at bias current ib_uA and corner: per device (in, tail,
+# fold, fcas, mir, mcas, pb, cs, cur) its device_op, the fold and mirror units with their stated
+# knee gds/ID (gds_id, bias_nodes), ib_A, i_unit_A (the current of one opamp_out unit) and nodes
+# (scn_V, drop_V of bias_nodes). Every first-stage and bias unit carries I_b; MP sits at V_SG of
+# the PB diode (L 2 um, from its table) at its own L (1 um), its current from its table there,
+# and MN carries MP's current. A density or V_SG outside a table, or an I_b without stated
+# bias-leaf figures, is an error.
 proc oratrim::opamp::op_point {tables role ib_uA corner} {
     set tc [dict get [corners] $corner table]
     set ib [expr {1e-6 * $ib_uA}]
-    set op [dict create ib_A $ib]
-    foreach name {in load tail} {
+    set nodes [bias_nodes $ib_uA $tc]
+    set op [dict create ib_A $ib nodes [dict filter $nodes key scn_V drop_V]]
+    foreach name {in tail fold fcas mir mcas pb} {
         lassign [device_of $role $name] dev w l
         dict set op $name [device_op $tables $dev $tc $l [expr {$ib / $w}]]
     }
-    lassign [device_of $role tail] tdev
+    set parts [fold_parts [dict get [roles] $role half]]
+    dict set op fold gds_id [dict get $nodes [string trimright [dict get $parts fold] 12]]
+    dict set op mir gds_id [dict get $nodes [dict get $parts mir]]
+    dict set op mir cgg_F [expr {1e-15 * [dict get $nodes [dict get $parts mir]_cgg_fF]}]
+    lassign [device_of $role pb] pdev
     lassign [device_of $role cur] cdev cw cl
-    if {$cdev ne $tdev} { error "$role: the current source ($cdev) is not of the bias diode's type ($tdev)" }
-    set id_w [oratrim::gmid::lookup $tables $cdev $tc $cl vgs [dict get $op tail vgs] id_w]
+    if {$cdev ne $pdev} { error "$role: the current source ($cdev) is not of the PB diode's type ($pdev)" }
+    set id_w [oratrim::gmid::lookup $tables $cdev $tc $cl vgs [dict get $op pb vgs] id_w]
     dict set op cur [device_op $tables $cdev $tc $cl $id_w]
     lassign [device_of $role cs] sdev sw sl
     set i_unit [expr {$id_w * $cw}]
     dict set op cs [device_op $tables $sdev $tc $sl [expr {$i_unit / $sw}]]
+    dict set op cs cgg_F [expr {1e-15 * [dict get $nodes mn_cgg_fF]}]
     dict set op i_unit_A $i_unit
     return $op
 }
 
-# --- gain, phase margin, windows ------------------------------------------------------------
+# --- gain, phase margin, windows, headroom ----------------------------------------------------
+
+# Returns the conductance in S of device d of op carrying i (A): (gds/ID) i where the op holds the
+# stated knee gds/ID (gds_id: the fold and mirror units), else (gm/ID) i / (gm/gds) of the tables.
+proc oratrim::opamp::gds {op d i} {
+    if {[dict exists $op $d gds_id]} { return [expr {[dict get $op $d gds_id] * $i}] }
+    return [expr {[dict get $op $d gm_id] * $i / [dict get $op $d gm_gds]}]
+}
+
+# Returns the conductance in S looking into the drain of cascode d of op at current i (A) over a
+# source conductance g_s (S): gds g_s / (gm + gds + g_s), that is 1 / (r_o + R_s + gm r_o R_s).
+proc oratrim::opamp::cascode_G {op d i g_s} {
+    set gm [expr {[dict get $op $d gm_id] * $i}]
+    set g [gds $op $d $i]
+    return [expr {$g * $g_s / ($gm + $g + $g_s)}]
+}
 
 # Returns the figures of role with counts k, m, c at an operating point of corner: gain_dB,
-# stage1_dB, stage2_dB, pm_deg, gm_ratio (gm2/gm1), gbw_MHz, cc_pF, idd_uA (bias diode, tail,
-# second stage). Gain (gm1/(gds_in + gds_load)) (gm2/(gds_cs + gds_cur + 1/R_L)); gds = gm/(gm/gds);
-# PM = 90 - atan(GBW/p2) - atan(GBW/z), GBW = gm1/Cc, p2 = gm2/C_L, z = gm2/Cc.
+# stage1_dB, stage2_dB, g_fold_nS and g_mir_nS (X2's conductance through the fold's cascode and
+# through the mirror's), pm_deg, gm_ratio (gm2/gm1), gbw_MHz, p2_MHz, cc_pF, cx2_fF (X2's
+# capacitance, MN's gates), idd_uA. A1 = gm_in / G_out,
+# G_out = cascode_G(fcas over 2 fold units + the pair's drain) + cascode_G(mcas over the mirror),
+# each device of a side at k I_b (the fold's two at 2 k I_b), the fold and mirror units with their
+# knee gds; A2 = gm_cs / (gds_cs + gds_cur + 1/R_L); PM = 90 - atan(GBW/p2) - atan(GBW/z),
+# GBW = gm1/Cc, p2 = gm2 Cc / (C_X2 C_L + Cc (C_X2 + C_L)) with C_X2 = m C_gg of MN, z = gm2/Cc;
+# supply I_b (4 + 4k) + m I_unit.
 proc oratrim::opamp::figures {op role corner k m c} {
     set r [dict get [roles] $role]
     set ib [dict get $op ib_A]
     set i1 [expr {$k * $ib}]
     set gm1 [expr {[dict get $op in gm_id] * $i1}]
-    set gds1 [expr {$gm1 / [dict get $op in gm_gds] + [dict get $op load gm_id] * $i1 / [dict get $op load gm_gds]}]
+    set g_f [expr {2 * [gds $op fold $i1] + [gds $op in $i1]}]
+    set g_fold [cascode_G $op fcas $i1 $g_f]
+    set g_mir [cascode_G $op mcas $i1 [gds $op mir $i1]]
     set i2 [expr {$m * [dict get $op i_unit_A]}]
     set gm2 [expr {[dict get $op cs gm_id] * $i2}]
     set gl [expr {[dict get $r rl_ohm] > 0 ? 1.0 / [dict get $r rl_ohm] : 0.0}]
-    set gds2 [expr {$gm2 / [dict get $op cs gm_gds] + [dict get $op cur gm_id] * $i2 / [dict get $op cur gm_gds] + $gl}]
-    set a1 [expr {$gm1 / $gds1}]
-    set a2 [expr {$gm2 / $gds2}]
+    set a1 [expr {$gm1 / ($g_fold + $g_mir)}]
+    set a2 [expr {$gm2 / ([gds $op cs $i2] + [gds $op cur $i2] + $gl)}]
     set cc [expr {$c * [mim_unit_F [dict get [corners] $corner cap]]}]
     set cl [expr {1e-12 * [dict get $r load_pF]}]
+    set c1 [expr {$m * [dict get $op cs cgg_F]}]
     set gbw [expr {$gm1 / $cc}]
+    set p2 [expr {$gm2 * $cc / ($c1 * $cl + $cc * ($c1 + $cl))}]
     set deg [expr {180.0 / acos(-1)}]
-    set pm [expr {90.0 - $deg * atan($gbw / ($gm2 / $cl)) - $deg * atan($gbw / ($gm2 / $cc))}]
+    set pm [expr {90.0 - $deg * atan($gbw / $p2) - $deg * atan($gbw / ($gm2 / $cc))}]
     return [dict create gain_dB [expr {20 * log10($a1 * $a2)}] stage1_dB [expr {20 * log10($a1)}] \
-        stage2_dB [expr {20 * log10($a2)}] pm_deg $pm gm_ratio [expr {$gm2 / $gm1}] \
-        gbw_MHz [expr {$gbw / (2 * acos(-1)) / 1e6}] cc_pF [expr {1e12 * $cc}] \
-        idd_uA [expr {1e6 * ($ib * (1 + 2 * $k) + $i2)}]]
+        stage2_dB [expr {20 * log10($a2)}] g_fold_nS [expr {1e9 * $g_fold}] g_mir_nS [expr {1e9 * $g_mir}] \
+        pm_deg $pm gm_ratio [expr {$gm2 / $gm1}] gbw_MHz [expr {$gbw / (2 * acos(-1)) / 1e6}] \
+        p2_MHz [expr {$p2 / (2 * acos(-1)) / 1e6}] cc_pF [expr {1e12 * $cc}] cx2_fF [expr {1e15 * $c1}] \
+        idd_uA [expr {1e6 * ($ib * (4 + 4 * $k) + $i2)}]]
 }
 
-# Returns the windows of role at an operating point and supply vdd (V), each edge with the margin
-# of limits: in_lo, in_hi (input common mode keeping the pair, its load and the tail saturated;
-# the pair's drains sit at the higher of the load's and the common source's V_GS) and out_lo,
-# out_hi (the common source and its current source saturated).
+# Returns the windows of role at an operating point and supply vdd (V), each edge with margin_V:
+# in_lo, in_hi (the input common mode keeping the pair, the tail and the fold node saturated;
+# the fold node F sits at V(SCN) (PMOS pair) or VDD - (VDD - V(SCP)) (NMOS pair), held by its
+# cascode) and out_lo, out_hi (MN and MP saturated).
 proc oratrim::opamp::windows {op role vdd} {
     set mg [dict get [limits] margin_V]
-    foreach d {in load tail cs cur} {
+    foreach d {in tail cs cur} {
         set vgs($d) [dict get $op $d vgs]
         set vdsat($d) [dict get $op $d vdsat]
     }
-    set node [expr {max($vgs(load), $vgs(cs))}]
+    set out [dict create out_lo [expr {$vdsat(cs) + $mg}] out_hi [expr {$vdd - $vdsat(cur) - $mg}]]
     if {[dict get [roles] $role half] eq "opamp_half_p"} {
-        return [dict create \
-            in_lo [expr {$node + $vdsat(in) + $mg - $vgs(in)}] \
-            in_hi [expr {$vdd - $vdsat(tail) - $mg - $vgs(in)}] \
-            out_lo [expr {$vdsat(cs) + $mg}] out_hi [expr {$vdd - $vdsat(cur) - $mg}]]
+        set v_f [dict get $op nodes scn_V]
+        return [dict merge [dict create \
+            in_lo [expr {$v_f + $vdsat(in) + $mg - $vgs(in)}] \
+            in_hi [expr {$vdd - $vdsat(tail) - $mg - $vgs(in)}]] $out]
     }
-    return [dict create \
+    set v_f [expr {$vdd - [dict get $op nodes drop_V]}]
+    return [dict merge [dict create \
         in_lo [expr {$vgs(in) + $vdsat(tail) + $mg}] \
-        in_hi [expr {$vdd - $node + $vgs(in) - $vdsat(in) - $mg}] \
-        out_lo [expr {$vdsat(cur) + $mg}] out_hi [expr {$vdd - $vdsat(cs) - $mg}]]
+        in_hi [expr {$v_f + $vgs(in) - $vdsat(in) - $mg}]] $out]
+}
+
+# Returns the internal headroom of role's folded stage at an operating point and supply vdd, in mV
+# past V_DSAT + headroom_V (negative: a miss): sink (V(SCN) against the NMOS sink under the NMOS
+# cascode), source (VDD - V(SCP) against the PMOS source under the PMOS cascode), nc_x1, nc_x2,
+# pc_x1, pc_x2 (each cascode's V_DS from its source node to X1 or X2). X1 is the mirror's gate
+# (V_GS of sk, or VDD - V_SG of ld), X2 the common source's gate (V_GS of MN).
+proc oratrim::opamp::headroom {op role vdd} {
+    set hm [dict get [limits] headroom_V]
+    set half [dict get [roles] $role half]
+    set scn [dict get $op nodes scn_V]
+    set scp [expr {$vdd - [dict get $op nodes drop_V]}]
+    set x2 [dict get $op cs vgs]
+    if {$half eq "opamp_half_n"} {
+        lassign {mir fold mcas fcas} sink source nc pc
+        set x1 [dict get $op mir vgs]
+    } else {
+        lassign {fold mir fcas mcas} sink source nc pc
+        set x1 [expr {$vdd - [dict get $op mir vgs]}]
+    }
+    set out [dict create sink [expr {$scn - [dict get $op $sink vdsat]}] \
+        source [expr {$vdd - $scp - [dict get $op $source vdsat]}]]
+    foreach x {x1 x2} v [list $x1 $x2] {
+        dict set out nc_$x [expr {$v - $scn - [dict get $op $nc vdsat]}]
+        dict set out pc_$x [expr {$scp - $v - [dict get $op $pc vdsat]}]
+    }
+    return [dict map {key v} $out { expr {1e3 * ($v - $hm)} }]
 }
 
 # Returns the margin in mV of each edge of a window against a required range (dicts in_lo in_hi
@@ -214,10 +425,13 @@ proc oratrim::opamp::edge_margins {win req} {
         out_high [expr {1e3 * ([dict get $win out_hi] - [dict get $req out_hi])}]]
 }
 
-# Returns the words of an edge as messages print it.
+# Returns the words of an edge (a window's or the internal headroom's) as messages print it.
 proc oratrim::opamp::edge_words {edge} {
     return [dict get {in_low "input low edge" in_high "input high edge" out_low "output low edge"
-        out_high "output high edge"} $edge]
+        out_high "output high edge" sink "headroom of the NMOS sink (V(SCN) against its V_DSAT)"
+        source "headroom of the PMOS source (VDD - V(SCP) against its V_DSAT)"
+        nc_x1 "headroom of the NMOS cascode on X1" nc_x2 "headroom of the NMOS cascode on X2"
+        pc_x1 "headroom of the PMOS cascode on X1" pc_x2 "headroom of the PMOS cascode on X2"} $edge]
 }
 
 # Returns {key value} of the least value of a dict (key -> number); on a tie, the first key.
@@ -344,15 +558,16 @@ proc oratrim::opamp::required_a3 {ctx c vb mbs mode} {
 
 # --- the choice -------------------------------------------------------------------------------
 
-# Returns the I_b values of the grid (with their tt operating points, {ib_uA op} pairs) that put
-# the input pair at gm/ID gm_id_min to gm_id_max at tt; none is an error naming the role.
+# Returns the I_b values of the grid (with the input pair's gm/ID at tt, {ib_uA gm_id} pairs) that
+# put the input pair (one unit at I_b) at gm/ID gm_id_min to gm_id_max at tt; none is an error
+# naming the role.
 proc oratrim::opamp::ib_band {tables role chip} {
     set lim [limits]
     set out {}
+    lassign [device_of $role in] dev w l
     foreach ib [ib_grid_uA] {
-        if {[catch {op_point $tables $role $ib tt} op]} continue
-        set g [dict get $op in gm_id]
-        if {$g >= [dict get $lim gm_id_min] && $g <= [dict get $lim gm_id_max]} { lappend out $ib $op }
+        if {[catch {oratrim::gmid::lookup $tables $dev tt $l id_w [expr {1e-6 * $ib / $w}] gm_id} g]} continue
+        if {$g >= [dict get $lim gm_id_min] && $g <= [dict get $lim gm_id_max]} { lappend out $ib $g }
     }
     if {![llength $out]} {
         error "$role of $chip: no I_b of the grid ([lindex [ib_grid_uA] 0] to [lindex [ib_grid_uA] end] uA)\
@@ -362,7 +577,7 @@ proc oratrim::opamp::ib_band {tables role chip} {
 }
 
 # Returns {ok ops} for role at ib_uA: ok 1 and a dict corner -> op_point when every corner's tables
-# cover its densities, else ok 0 and the first corner's failure as text.
+# and the bias leaf's stated figures cover it, else ok 0 and the first corner's failure as text.
 proc oratrim::opamp::ops_at {tables role ib_uA} {
     set ops [dict create]
     foreach corner [dict keys [corners]] {
@@ -374,12 +589,14 @@ proc oratrim::opamp::ops_at {tables role ib_uA} {
     return [list 1 $ops]
 }
 
-# Returns the common-bias misses of role at the window corners: a list of {corner edge margin_mV
-# window_V required_V}, worst first; empty when every edge is met.
+# Returns the common-bias misses of role at the window corners, windows and internal headroom: a
+# list of {corner edge margin_mV window_V required_V} (window_V and required_V empty for the
+# headroom), worst first; empty when every edge is met.
 proc oratrim::opamp::window_misses {ops role ctx} {
     set out {}
     foreach corner [window_corners] {
-        set win [windows [dict get $ops $corner] $role [dict get [corners] $corner vdd_V]]
+        set vdd [dict get [corners] $corner vdd_V]
+        set win [windows [dict get $ops $corner] $role $vdd]
         set req [required $role $ctx $corner common]
         dict for {edge mg} [edge_margins $win $req] {
             if {$mg < 0} {
@@ -387,25 +604,31 @@ proc oratrim::opamp::window_misses {ops role ctx} {
                 lappend out [list $corner $edge $mg [dict get $win $key] [dict get $req $key]]
             }
         }
+        dict for {edge mg} [headroom [dict get $ops $corner] $role $vdd] {
+            if {$mg < 0} { lappend out [list $corner $edge $mg {} {}] }
+        }
     }
     return [lsort -real -index 2 $out]
 }
 
-# Returns the text of a window miss {corner edge margin_mV window_V required_V} for role of chip.
+# Returns the text of a window or headroom miss {corner edge margin_mV window_V required_V} for role of chip.
 proc oratrim::opamp::miss_text {role chip miss} {
     lassign $miss corner edge mg win req
+    if {$win eq ""} {
+        return [format "%s of %s at %s: %s missed by %.1f mV" $role $chip $corner [edge_words $edge] [expr {-$mg}]]
+    }
     set side [expr {[string match *_low $edge] ? "from" : "up to"}]
     return [format "%s of %s at %s: %s missed by %.1f mV (the window reaches %s %.3f V, the required range %s %.3f V)" \
         $role $chip $corner [edge_words $edge] [expr {-$mg}] [expr {$side eq "from" ? "down to" : "up to"}] $win \
         [expr {$side eq "from" ? "starts at" : "ends at"}] $req]
 }
 
-# Returns the largest m that keeps role's supply current at tt (I_b (1 + 2k) + m I_unit) within
+# Returns the largest m that keeps role's supply current at tt (I_b (4 + 4k) + m I_unit) within
 # idd_max_uA, and within m_max.
 proc oratrim::opamp::m_cap {ops role k} {
     set lim [limits]
     set op [dict get $ops tt]
-    set room [expr {1e-6 * [dict get $lim idd_max_uA] - [dict get $op ib_A] * (1 + 2 * $k)}]
+    set room [expr {1e-6 * [dict get $lim idd_max_uA] - [dict get $op ib_A] * (4 + 4 * $k)}]
     return [expr {max(0, min([dict get $lim m_max], int(floor($room / [dict get $op i_unit_A] + 1e-9))))}]
 }
 
@@ -453,9 +676,10 @@ proc oratrim::opamp::better {p q} {
     return 0
 }
 
-# Returns a candidate dict (role ib_uA k m c ops leaves idd_uA) of role at ib_uA with those counts.
+# Returns a candidate dict (role ib_uA k m c ops leaves idd_uA) of role at ib_uA with those counts;
+# leaves counts the halves, opamp_out and mim_cap units and the one opamp_bias.
 proc oratrim::opamp::candidate {role ib_uA ops k m c} {
-    return [dict create role $role ib_uA $ib_uA k $k m $m c $c ops $ops leaves [expr {2 * $k + $m + $c}] \
+    return [dict create role $role ib_uA $ib_uA k $k m $m c $c ops $ops leaves [expr {2 * $k + $m + $c + 1}] \
         idd_uA [dict get [figures [dict get $ops tt] $role tt $k $m $c] idd_uA]]
 }
 
@@ -557,26 +781,44 @@ proc oratrim::opamp::window_text {lo hi req_lo req_hi m_lo m_hi} {
         $lo $hi $req_lo $req_hi $verdict $m_lo $m_hi]
 }
 
-# Returns the lines of one corner of a choice: gm/ID of each device, gain, phase margin, windows.
+# Returns the lines of one corner of a choice: gm/ID of each device, gain, phase margin, windows,
+# the internal headroom.
 proc oratrim::opamp::corner_lines {choice ctx corner} {
     set role [dict get $choice role]
     set op [dict get $choice ops $corner]
+    set vdd [dict get [corners] $corner vdd_V]
     set f [figures $op $role $corner [dict get $choice k] [dict get $choice m] [dict get $choice c]]
-    set win [windows $op $role [dict get [corners] $corner vdd_V]]
+    set win [windows $op $role $vdd]
     set req [required $role $ctx $corner common]
     set mg [edge_margins $win $req]
     set tag [expr {$corner in [window_corners] ? "" : " (windows not rejecting at this corner)"}]
+    set parts [fold_parts [dict get [roles] $role half]]
+    set names [lmap d {in tail fold fcas mir mcas} { string trimright [dict get [dict merge {in in tail tail} $parts] $d] 12 }]
     return [list \
-        [format "%s_gm_id_per_V_%s = in %.2f, load %.2f, tail %.2f, cs %.2f, cur %.2f" $role $corner \
-            {*}[lmap d {in load tail cs cur} { dict get $op $d gm_id }]] \
-        [format "%s_gain_dB_%s = %.1f (first stage %.1f dB, second %.1f dB)" $role $corner \
-            [dict get $f gain_dB] [dict get $f stage1_dB] [dict get $f stage2_dB]] \
-        [format "%s_pm_deg_%s = %.1f (GBW %.3f MHz, gm2/gm1 %.1f, Cc %.3f pF)" $role $corner \
-            [dict get $f pm_deg] [dict get $f gbw_MHz] [dict get $f gm_ratio] [dict get $f cc_pF]] \
+        [format "%s_gm_id_per_V_%s = %s, cs %.2f, cur %.2f" $role $corner [join [lmap d {in tail fold fcas mir mcas} n $names {
+            format "%s %.2f" $n [dict get $op $d gm_id] }] {, }] [dict get $op cs gm_id] [dict get $op cur gm_id]] \
+        [format "%s_gain_dB_%s = %.1f (first stage %.1f dB: X2 sees %.2f nS through %s and %.2f nS through %s;\
+            second %.1f dB)" $role $corner [dict get $f gain_dB] [dict get $f stage1_dB] [dict get $f g_fold_nS] \
+            [dict get $parts fcas] [dict get $f g_mir_nS] [dict get $parts mcas] [dict get $f stage2_dB]] \
+        [format "%s_pm_deg_%s = %.1f (GBW %.3f MHz, p2 %.2f MHz, gm2/gm1 %.1f, Cc %.3f pF, C_X2 %.0f fF)" $role $corner \
+            [dict get $f pm_deg] [dict get $f gbw_MHz] [dict get $f p2_MHz] [dict get $f gm_ratio] [dict get $f cc_pF] \
+            [dict get $f cx2_fF]] \
         "${role}_in_window_${corner}_V = [window_text [dict get $win in_lo] [dict get $win in_hi] \
             [dict get $req in_lo] [dict get $req in_hi] [dict get $mg in_low] [dict get $mg in_high]]$tag" \
         "${role}_out_window_${corner}_V = [window_text [dict get $win out_lo] [dict get $win out_hi] \
-            [dict get $req out_lo] [dict get $req out_hi] [dict get $mg out_low] [dict get $mg out_high]]$tag"]
+            [dict get $req out_lo] [dict get $req out_hi] [dict get $mg out_low] [dict get $mg out_high]]$tag" \
+        [headroom_text $op $role $corner $vdd]]
+}
+
+# Returns the line of the internal headroom of role's folded stage at an operating point of corner:
+# the bias leaf's V(SCN) and VDD - V(SCP), and each margin past V_DSAT + headroom_V in mV.
+proc oratrim::opamp::headroom_text {op role corner vdd} {
+    set hr [headroom $op $role $vdd]
+    set verdict [expr {[tcl::mathfunc::min {*}[dict values $hr]] < 0 ? "missed" : "met"}]
+    return [format "%s_headroom_mV_%s = %s: V(SCN) %.1f mV, VDD - V(SCP) %.1f mV; margins sink %.1f, source %.1f,\
+        nc on X1 %.1f, nc on X2 %.1f, pc on X1 %.1f, pc on X2 %.1f" $role $corner $verdict \
+        [expr {1e3 * [dict get $op nodes scn_V]}] [expr {1e3 * [dict get $op nodes drop_V]}] \
+        {*}[lmap e {sink source nc_x1 nc_x2 pc_x1 pc_x2} { dict get $hr $e }]]
 }
 
 # Returns the stretch window lines of a choice: per stretch mode and window corner, met or
@@ -608,11 +850,12 @@ proc oratrim::opamp::choice_lines {choice ctx} {
     set r [dict get [roles] $role]
     set rl [expr {[dict get $r rl_ohm] > 0 ? [format "%.0f kohm || " [expr {[dict get $r rl_ohm] / 1e3}]] : ""}]
     set lines [list \
-        "${role}_role = [dict get $r name]: [dict get $r half] x k per side, opamp_out x m, mim_cap x c;\
-            load ${rl}[dict get $r load_pF] pF (stated)" \
+        "${role}_role = [dict get $r name]: [dict get $r half] x k per side, opamp_out x m, mim_cap x c,\
+            opamp_bias x 1; load ${rl}[dict get $r load_pF] pF (stated)" \
         [format "%s_ib_uA = %g" $role [dict get $choice ib_uA]] \
         "${role}_k = [dict get $choice k]" "${role}_m = [dict get $choice m]" "${role}_c = [dict get $choice c]" \
-        [format "%s_idd_tt_uA = %.3f (I_b (1 + 2k) + second stage)" $role [dict get $choice idd_uA]]]
+        [format "%s_idd_tt_uA = %.3f (I_b (4 + 4k) + m I_unit, I_unit %.3f uA)" $role [dict get $choice idd_uA] \
+            [expr {1e6 * [dict get $choice ops tt i_unit_A]}]]]
     foreach corner [dict keys [corners]] { lappend lines {*}[corner_lines $choice $ctx $corner] }
     return [concat $lines [stretch_lines $choice $ctx]]
 }

@@ -70,20 +70,36 @@ namespace eval oratrim::tile {
     # last port bar.
     set P(core_gap)    2.00
     variable core_port_order {E1 E2 B1 B2 X1 X2 VSS}
-    # Op-amps. Leaf outlines (abutment boxes) and met1 port pads, x0 y0 x1 y1 from
-    # each leaf's lower left corner (leaf/README.md, op-amp ports); vss and vdd are
-    # the full-width rails. Checked against the leaves' FIXED_BBOX and labels.
+    # Op-amps. Leaf outlines (abutment boxes) and met1 port pads, x0 y0 x1 y1 from each
+    # leaf's lower left corner (leaf/README.md, half ports and tracks, op-amp ports;
+    # leaf/opamp_bias.tcl); vss and vdd are the full-width rails. Checked against the
+    # leaves' FIXED_BBOX and port labels. For the halves, tracks: the met2 track centres
+    # (y) by track name, each with the net it carries in an op-amp (G1 and X1 for side
+    # 1, G2 and X2 for side 2; the row-wide tracks for both sides); via_x: the x of the
+    # via1 that lands a pad on its track. The bias leaf's via1 sits on each pad's centre.
     variable oa_leaf {
-        opamp_half_n {w 3.06 h 8.68 pads {
-            vss {0 0 3.06 0.50}  vdd {0 8.00 3.06 8.50}
-            G  {2.435 3.395 2.835 4.315}  D  {0.400 4.355 2.295 5.445}
-            LG {2.435 5.485 2.835 7.405}  S  {0.400 3.005 2.295 3.405}
-            TG {2.435 1.095 2.835 3.015}}}
-        opamp_half_p {w 3.63 h 11.35 pads {
-            vss {0 0 3.63 0.50}  vdd {0 10.67 3.63 11.17}
-            G  {2.850 4.185 3.250 5.105}  D  {0.815 3.055 2.710 4.145}
-            LG {2.850 1.095 3.250 3.015}  S  {0.815 5.145 2.710 8.120}
-            TG {2.850 8.155 3.250 10.075}}}
+        opamp_half_n {w 5.82 h 11.98 pads {
+            vss {0 0 5.82 0.50}  vdd {0 11.30 5.82 11.80}
+            G  {0.225 3.395 0.625 4.410}  X  {3.160 5.355 5.055 6.450}
+            XM {5.195 1.095 5.595 3.015}  S  {0.765 3.005 2.660 3.405}
+            TG {0.225 1.095 0.625 3.015}  PB {0.225 8.785 0.625 10.705}
+            CP {5.195 6.485 5.595 8.405}  CN {5.195 3.395 5.595 5.315}}
+          tracks {TG {1.50 IB} XM {2.50 X1} S {3.205 TAIL} G1 {3.75 INN} G2 {4.25 INP}
+                  CN {4.75 CN} X1 {5.55 X1} X2 {6.05 X2} CP {7.45 CP} PB {9.75 PB}}
+          via_x {G 0.425 X 4.11 XM 5.395 S 1.71 TG 0.425 PB 0.425 CP 5.395 CN 5.395}}
+        opamp_half_p {w 5.995 h 13.785 pads {
+            vss {0 0 5.995 0.50}  vdd {0 13.105 5.995 13.605}
+            G  {0.380 4.200 0.780 5.120}  X  {3.335 5.300 5.230 6.510}
+            XM {5.370 10.590 5.770 12.510}  S  {0.920 5.105 2.815 5.510}
+            TG {0.380 10.590 0.780 12.510}  NB {0.380 1.095 0.780 3.015}
+            CP {5.370 8.170 5.770 10.090}  CN {5.370 3.395 5.770 5.315}}
+          tracks {NB {1.50 IB} CN {3.75 CN} G1 {4.40 INN} G2 {4.90 INP} S {5.35 TAIL}
+                  X1 {5.85 X1} X2 {6.35 X2} CP {9.10 CP} TG {11.05 PB} XM {11.95 X1}}
+          via_x {G 0.58 X 4.28 XM 5.57 S 1.87 TG 0.58 NB 0.58 CP 5.57 CN 5.57}}
+        opamp_bias {w 19.67 h 9.32 pads {
+            vss {0 0 19.67 0.50}  vdd {0 8.64 19.67 9.14}
+            NB {4.840 3.870 5.240 4.270}  PB {11.055 4.870 11.455 5.270}
+            CN {18.840 1.570 19.240 1.970}  CP {0.430 7.170 0.830 7.570}}}
         opamp_out {w 3.06 h 5.38 pads {
             vss {0 0 3.06 0.50}  vdd {0 4.70 3.06 5.20}
             OUT {0.400 2.050 2.295 3.150}  GN {2.435 1.095 2.835 2.015}
@@ -91,29 +107,29 @@ namespace eval oratrim::tile {
         mim_cap {w 11.48 h 12.14 pads {
             TOP {0.74 1.40 10.74 11.40}  BOT {0.60 0.60 10.88 1.40}}}
     }
-    # Met1 ties drawn over a half, each {pad pad} or {pad rail}: L, the diode side's D to
-    # its LG (both X1); D, a dummy's pins to the rails that turn every device off; B, the
-    # bias diode's S to its TG (IB) and the pins of M_in and M_load to their rails (G goes
-    # by met2, see oa_bias).
+    # Nets on the pads of the bias leaf and of the output units (oratrim::netlist,
+    # opamp_bias_pins and opamp_out_pins).
+    variable oa_bias_nets {NB IB PB PB CN CN CP CP}
+    variable oa_out_nets {GN X2 GP PB OUT OUT}
+    # Met1 ties drawn over a dummy half, each {pad pad} or {pad rail}, that put every pin
+    # on a rail and turn every device off (oratrim::netlist::opamp_half_pins, D): n, G S
+    # TG XM CN and X on VSS, PB and CP on VDD; p, NB CN and X on VSS, G S TG XM and CP on
+    # VDD. See oa_tie_rect for the rectangle of a tie.
     variable oa_ties {
-        opamp_half_n {
-            L {{D LG}}
-            D {{TG vss} {G TG} {S vss} {LG vdd} {D vdd}}
-            B {{S TG} {LG vdd} {D vdd}}}
-        opamp_half_p {
-            L {{D LG}}
-            D {{LG vss} {D vss} {G TG} {TG vdd} {S vdd}}
-            B {{S TG} {LG vss} {D vss}}}
+        opamp_half_n {{TG vss} {G TG} {S G} {XM vss} {CN XM} {X CN} {PB vdd} {CP vdd}}
+        opamp_half_p {{NB vss} {CN vss} {X CN} {TG vdd} {G TG} {S G} {XM vdd} {CP XM}}
     }
+    # Channel right of the rows: met1 verticals from the left, each joining its net's
+    # met2 tracks of the three rows (VSS: the rails).
+    variable oa_channel {VSS IB PB CN CP X1 X2}
     # Op-amp straps (um):
     set P(oa_track_w)  0.26 ;# met2 track: as wide as a via1 (0.15 cut, 0.055 around; m2.1 0.14)
     set P(oa_end)      0.17 ;# met2 or met1 past the centre of an end via: 0.095 around the cut (>= 0.085, via.5a, m2.5)
-    set P(oa_g_in)     0.26 ;# the G pad's two tracks (INN below, INP above): centres this far inside the pad's
-                             # ends (via 0.13 + 0.13 to the pad's end); 0.14 between them (m2.2)
-    set P(oa_overlap)  0.15 ;# a met1 bridge between pads in two columns reaches this far into each
+    set P(oa_tie)      0.14 ;# a dummy's met1 tie reaches this far into each pad it joins (m1.1 0.14)
     set P(oa_port)     0.60 ;# INP and INN run this far left of the rows, where they are labelled
-    set P(oa_ch_gap)   0.50 ;# the wider row's right edge to the first channel vertical (met1)
-    set P(oa_ch_w)     0.40 ;# channel verticals (met1): VSS, IB, X2 from the left
+    set P(oa_vdd_dx)   1.20 ;# the VDD vertical (met1, left of the rows) this far left of x = 0
+    set P(oa_ch_gap)   0.50 ;# the widest row's right edge to the first channel vertical (met1)
+    set P(oa_ch_w)     0.40 ;# channel verticals (met1), oa_channel from the left
     set P(oa_ch_pitch) 0.80 ;#   centre to centre: 0.40 of space
     set P(oa_stack_dx) 1.20 ;# X2's channel vertical to the centre of its met2-met3-met4 stack
     set P(oa_bot_dx)   1.30 ;# stack centre to the BOT vertical (met2, joins every row's BOT strap and OUT)
@@ -128,7 +144,6 @@ namespace eval oratrim::tile {
     set P(oa_via_dx)   0.30 ;# via2 and via3 this far left and right of the stack's centre
     set P(oa_m4_w)     0.60 ;# met4 vertical from the stack to each cap row
     set P(oa_m4_stub)  1.00 ;# met4 stubs and bridges between TOP plates: height, and reach into a plate
-    set P(oa_jog_w)    0.50 ;# met1 from the bias half's VSS rail down to the output units' rail
     variable oa_port_order {INP INN OUT IB VDD VSS}
     # Magic internal units per um (sky130A with lambda 1 2).
     variable per_um 200
@@ -899,13 +914,16 @@ proc oratrim::tile::core {root chip} {
 
 # ------------------------------------------------------ op-amps (plain Tcl)
 #
-# An op-amp cell: the pair row (opamp_half_n or opamp_half_p, slots from
-# oratrim::netlist::opamp_plan, the slots left of the centre mirrored left to right)
-# at y = 0; on it, mirrored in y (VDD rail against VDD rail), the second row: the bias
-# half at x = 0, then the opamp_out units; right of the wider row a channel of met1
-# verticals (VSS, IB, X2); then X2's met2-met3-met4 stack, the BOT vertical (met2,
-# OUT) and the mim_cap block. Met2 tracks run along the rows over the pads they
-# join (via1 on each pad of their net).
+# An op-amp cell, three rows stacked in y with rails against rails: the pair row
+# (opamp_half_n or opamp_half_p, slots from oratrim::netlist::opamp_plan, the slots left
+# of the centre mirrored left to right) at y = 0; below it, mirrored in y (VSS rail
+# against VSS rail), the bias leaf opamp_bias at x = 0; above it, mirrored in y (VDD
+# against VDD), the m opamp_out units from x = 0. Halves and output units have n-wells
+# of different heights, so they sit in different rows. Met2 tracks run along the rows
+# over the pads they join (via1 on each pad of their net) and on to a channel of met1
+# verticals right of the widest row (oa_channel), then X2's met2-met3-met4 stack, the BOT
+# vertical (met2, OUT) and the mim_cap block. The VSS rails join on the channel's first
+# vertical, the VDD rails on a met1 vertical left of the rows.
 
 # Returns the outline {w h} (um) of op-amp leaf LEAF from the pitch table.
 proc oratrim::tile::oa_size {leaf} {
@@ -944,48 +962,71 @@ proc oratrim::tile::oa_rect {inst r} {
     return [list [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]]
 }
 
-# Returns the centre x (um, leaf coordinates, on the grid) of pad NAME of LEAF.
-proc oratrim::tile::oa_pad_x {leaf name} {
-    lassign [oa_pad $leaf $name] x0 - x1
-    return [oa_snap [expr {($x0 + $x1) / 2.0}]]
+# Returns the centre {x y} (um, leaf coordinates, on the grid) of pad NAME of LEAF.
+proc oratrim::tile::oa_pad_centre {leaf name} {
+    lassign [oa_pad $leaf $name] x0 y0 x1 y1
+    return [list [oa_snap [expr {($x0 + $x1) / 2.0}]] [oa_snap [expr {($y0 + $y1) / 2.0}]]]
 }
 
-# Returns the y (um, leaf coordinates) of the met2 track over pad NAME of LEAF: the
-# pad's centre (WHICH mid), or of the G pad's two tracks the lower (lo) or upper (hi).
-proc oratrim::tile::oa_track_y {leaf name {which mid}} {
-    variable P
-    lassign [oa_pad $leaf $name] - y0 - y1
-    switch -- $which {
-        mid { return [oa_snap [expr {($y0 + $y1) / 2.0}]] }
-        lo  { return [oa_snap [expr {$y0 + $P(oa_g_in)}]] }
-        hi  { return [oa_snap [expr {$y1 - $P(oa_g_in)}]] }
+# Returns the {track y net} (y in um, leaf coordinates) of every via1 that lands the pads
+# of half LEAF in pair role SIDE (L or R): G on G1 or G2, X on X1 or X2, every other pad
+# on its own track.
+proc oratrim::tile::oa_half_lands {leaf side} {
+    variable oa_leaf
+    set out {}
+    dict for {pad x} [dict get $oa_leaf $leaf via_x] {
+        set t [expr {$pad in {G X} ? "$pad[dict get {L 1 R 2} $side]" : $pad}]
+        lassign [dict get $oa_leaf $leaf tracks $t] y net
+        lappend out [list $pad $t $x $y $net]
     }
-    error "no track '$which' over a pad"
+    return $out
 }
 
-# Returns the met1 rectangle (um, leaf coordinates) of tie T of LEAF, {pad pad} or {pad
-# rail}: in one column, the gap between the two; across two columns, a bridge over both
-# that reaches oa_overlap into each pad.
+# Returns nothing; fails naming the pad when a half's via1 (via_x, track y; 0.26 square)
+# does not lie inside its pad in the pitch table, or a track names no net.
+proc oratrim::tile::oa_check_table {} {
+    variable P
+    foreach leaf {opamp_half_n opamp_half_p} {
+        foreach side {L R} {
+            foreach land [oa_half_lands $leaf $side] {
+                lassign $land pad t x y net
+                lassign [oa_pad $leaf $pad] x0 y0 x1 y1
+                set h [expr {$P(via) / 2.0}]
+                if {$x - $h < $x0 - 1e-9 || $x + $h > $x1 + 1e-9 || $y - $h < $y0 - 1e-9 || $y + $h > $y1 + 1e-9} {
+                    error "$leaf: the via1 at $x $y um (track $t) is not inside pad $pad {$x0 $y0 $x1 $y1}"
+                }
+                if {$net eq ""} { error "$leaf: track $t carries no net" }
+            }
+        }
+    }
+}
+
+# Returns the met1 rectangle (um, leaf coordinates) of tie T {a b} of LEAF (pads or
+# rails a and b): across x, the two pads' common span if they share one, else from oa_tie
+# inside the left one to oa_tie inside the right one; across y the same, a span shared
+# by less than oa_tie counting as none.
 proc oratrim::tile::oa_tie_rect {leaf t} {
     variable P
-    lassign $t a b
-    set pa [oa_pad $leaf $a]
-    set pb [oa_pad $leaf $b]
-    if {$b in {vss vdd}} { set pb [lreplace $pb 0 2 [lindex $pa 0] [lindex $pb 1] [lindex $pa 2]] }
-    if {[lindex $pa 1] + [lindex $pa 3] > [lindex $pb 1] + [lindex $pb 3]} {
-        lassign [list $pb $pa] pa pb
+    set r {}
+    foreach {lo hi} {0 2 1 3} {
+        set a [lmap i [list $lo $hi] { lindex [oa_pad $leaf [lindex $t 0]] $i }]
+        set b [lmap i [list $lo $hi] { lindex [oa_pad $leaf [lindex $t 1]] $i }]
+        if {[lindex $a 0] > [lindex $b 0]} { lassign [list $b $a] a b }
+        set s0 [expr {max([lindex $a 0], [lindex $b 0])}]
+        set s1 [expr {min([lindex $a 1], [lindex $b 1])}]
+        if {$s1 - $s0 >= $P(oa_tie) - 1e-9} {
+            lappend r $s0 $s1
+        } else {
+            lappend r [expr {[lindex $a 1] - $P(oa_tie)}] [expr {[lindex $b 0] + $P(oa_tie)}]
+        }
     }
-    lassign $pa ax0 ay0 ax1 ay1
-    lassign $pb bx0 by0 bx1 by1
-    if {$ax0 == $bx0 && $ax1 == $bx1} {
-        return [list $ax0 $ay1 $ax1 $by0]
-    }
-    return [list [expr {min($ax0, $bx0)}] [expr {$ay1 - $P(oa_overlap)}] \
-                 [expr {max($ax1, $bx1)}] [expr {$by0 + $P(oa_overlap)}]]
+    lassign $r x0 x1 y0 y1
+    return [list $x0 $y0 $x1 $y1]
 }
 
 # Returns GEO with a met2 track of width oa_track_w at Y (um) and a via1 at each x of
-# XS; the track runs oa_end past the outer vias, or from LO and to HI where given.
+# XS; the track runs oa_end past the outer vias, or from LO and to HI where given. Adds
+# Y to the channel vertical of NET (key vy) when XS holds that vertical's x.
 proc oratrim::tile::oa_track {geo y xs {lo ""} {hi ""}} {
     variable P
     set h [expr {$P(oa_track_w) / 2.0}]
@@ -996,169 +1037,146 @@ proc oratrim::tile::oa_track {geo y xs {lo ""} {hi ""}} {
     return $geo
 }
 
-# Returns GEO with a met2 run of width oa_track_w through the points PTS {x y ...}
-# (each step along x or along y), with met2 oa_end around both ends and a via1 at
-# each end whose flag in ENDS {first last} is 1.
-proc oratrim::tile::oa_path {geo pts {ends {1 1}}} {
-    variable P
-    set h [expr {$P(oa_track_w) / 2.0}]
-    set e $P(oa_end)
-    foreach {x0 y0} [lrange $pts 0 end-2] {x1 y1} [lrange $pts 2 end] {
-        if {$x0 eq ""} { break }
-        dict lappend geo shapes [list metal2 [expr {min($x0, $x1) - $h}] [expr {min($y0, $y1) - $h}] \
-                                             [expr {max($x0, $x1) + $h}] [expr {max($y0, $y1) + $h}]]
-    }
-    foreach {x y} [list {*}[lrange $pts 0 1] {*}[lrange $pts end-1 end]] v $ends {
-        dict lappend geo shapes [list metal2 [expr {$x - $e}] [expr {$y - $e}] [expr {$x + $e}] [expr {$y + $e}]]
-        if {$v} { dict lappend geo vias [list via1 $x $y] }
-    }
-    return $geo
+# Returns GEO with the met2 track of NET at Y (um) over the via1 x's XS and on to NET's
+# channel vertical (a via1 there too, and Y noted under key vy for the vertical), running
+# on to HI where given.
+proc oratrim::tile::oa_to_channel {geo net y xs {hi ""}} {
+    set xv [dict get $geo cols $net]
+    set ys [expr {[dict exists $geo vy $net] ? [dict get $geo vy $net] : {}}]
+    dict set geo vy $net [lappend ys $y]
+    return [oa_track $geo $y [list {*}$xs $xv] "" $hi]
 }
 
 # Returns the rows of op-amp PLAN as a dict: insts (each {name leaf x y fx fy}: the pair
-# row's slots, then xbias and the output units), w1 and w2 (the rows' widths), h1 (the
-# pair row's height, where the second row starts) and w (the wider row), all in um.
+# row's slots, xbias and the output units), w1, wb and w2 (the widths of the pair row,
+# the bias row and the output row), h1 (the pair row's height), hb (the bias leaf's) and
+# w (the widest row), all in um.
 proc oratrim::tile::oa_rows {plan} {
     set leaf [dict get $plan leaf]
     lassign [oa_size $leaf] wh hh
+    lassign [oa_size opamp_bias] wb hb
     lassign [oa_size opamp_out] wo ho
     set insts {}
     set s 0
     foreach slot [dict get $plan slots] {
-        lappend insts [list xh_s$s $leaf [expr {$s * $wh}] 0.0 [lindex $slot 1] 0]
+        lappend insts [list xh_s$s $leaf [oa_snap [expr {$s * $wh}]] 0.0 [lindex $slot 1] 0]
         incr s
     }
-    lappend insts [list xbias $leaf 0.0 $hh 0 1]
+    lappend insts [list xbias opamp_bias 0.0 [expr {-$hb}] 0 1]
     for {set i 0} {$i < [dict get $plan m]} {incr i} {
-        lappend insts [list xo_$i opamp_out [expr {$wh + $i * $wo}] $hh 0 1]
+        lappend insts [list xo_$i opamp_out [oa_snap [expr {$i * $wo}]] $hh 0 1]
     }
-    set w1 [expr {$s * $wh}]
-    set w2 [expr {$wh + [dict get $plan m] * $wo}]
-    return [dict create insts $insts w1 $w1 w2 $w2 h1 $hh w [expr {max($w1, $w2)}]]
+    set w1 [oa_snap [expr {$s * $wh}]]
+    set w2 [oa_snap [expr {[dict get $plan m] * $wo}]]
+    return [dict create insts $insts w1 $w1 wb $wb w2 $w2 h1 $hh hb $hb w [expr {max($w1, $wb, $w2)}]]
 }
 
-# Returns the x (um) of the channel verticals and the cap block of rows ROWS (oa_rows) as
-# a dict: vss, ib, x2 (met1 verticals), stack (X2's stack centre), bot (the BOT
-# vertical), cap (the mim_cap block's left edge).
+# Returns the x (um) of the verticals and the cap block of rows ROWS (oa_rows) as a dict:
+# one key per net of oa_channel (met1 verticals right of the rows), vdd (the met1
+# vertical left of the rows), stack (X2's stack centre), bot (the BOT vertical), cap (the
+# mim_cap block's left edge).
 proc oratrim::tile::oa_columns {rows} {
     variable P
+    variable oa_channel
     set x [expr {[dict get $rows w] + $P(oa_ch_gap) + $P(oa_ch_w) / 2.0}]
-    set c [dict create vss $x ib [expr {$x + $P(oa_ch_pitch)}] x2 [expr {$x + 2 * $P(oa_ch_pitch)}]]
-    dict set c stack [expr {[dict get $c x2] + $P(oa_stack_dx)}]
+    set c [dict create vdd [expr {-$P(oa_vdd_dx)}]]
+    foreach net $oa_channel {
+        dict set c $net $x
+        set x [expr {$x + $P(oa_ch_pitch)}]
+    }
+    dict set c stack [expr {[dict get $c X2] + $P(oa_stack_dx)}]
     dict set c bot [expr {[dict get $c stack] + $P(oa_bot_dx)}]
     dict set c cap [expr {[dict get $c bot] + $P(oa_cap_dx)}]
     return [dict map {k v} $c { oa_snap $v }]
 }
 
-# Returns GEO with the pair row's straps for PLAN: met1 ties on the L halves and the
-# dummies, via1 on every pad of an L or R half, and the met2 tracks IB (TG), TAIL (S), INN
-# and INP (G), X2 (D of R) and X1 (LG); IB and X2 run on to their channel verticals and
-# INN and INP oa_port left of the row. Sets key t1 (track y by net).
+# Returns GEO with the pair row's straps for PLAN: met1 ties on the dummies, a via1 on
+# every pad of an L or R half at its track, and the met2 tracks: INN and INP (G1, G2)
+# from oa_port left of the row (their y under key ty), TAIL (S) over the halves, every
+# other track on to its net's channel vertical.
 proc oratrim::tile::oa_pair {geo plan} {
     variable P
+    variable oa_leaf
     variable oa_ties
     set leaf [dict get $plan leaf]
-    set pads {IB {TG mid} TAIL {S mid} INN {G lo} INP {G hi} X2 {D mid} X1 {LG mid}}
     set xs [dict create]
     set s 0
     foreach slot [dict get $plan slots] {
         set inst [lindex [dict get $geo insts] $s]
         incr s
         set role [lindex $slot 0]
-        if {$role eq "D" || $role eq "L"} {
-            foreach t [dict get $oa_ties $leaf $role] {
+        if {$role eq "D"} {
+            foreach t [dict get $oa_ties $leaf] {
                 dict lappend geo shapes [list metal1 {*}[oa_rect $inst [oa_tie_rect $leaf $t]]]
             }
+            continue
         }
-        if {$role eq "D"} { continue }
-        set nets [list IB TAIL X1 [expr {$role eq "L" ? "INN" : "INP"}]]
-        if {$role eq "R"} { lappend nets X2 }
-        foreach net $nets {
-            lassign [dict get $pads $net] pad which
-            dict lappend xs $net [lindex [oa_pt $inst [oa_pad_x $leaf $pad] 0] 0]
+        foreach land [oa_half_lands $leaf $role] {
+            lassign $land pad t x
+            dict lappend xs $t [lindex [oa_pt $inst $x 0] 0]
         }
     }
-    set col [dict get $geo cols]
-    foreach {net pw} $pads {
-        set y [oa_track_y $leaf {*}$pw]
-        dict set geo t1 $net $y
+    dict for {t yn} [dict get $oa_leaf $leaf tracks] {
+        lassign $yn y net
+        set txs [dict get $xs $t]
         switch -- $net {
-            IB - X2 { set geo [oa_track $geo $y [list {*}[dict get $xs $net] [dict get $col [string tolower $net]]]] }
-            INN - INP { set geo [oa_track $geo $y [dict get $xs $net] [expr {-$P(oa_port)}]] }
-            default { set geo [oa_track $geo $y [dict get $xs $net]] }
+            INN - INP {
+                dict set geo ty $net $y
+                set geo [oa_track $geo $y $txs [expr {-$P(oa_port)}]]
+            }
+            TAIL { set geo [oa_track $geo $y $txs] }
+            default { set geo [oa_to_channel $geo $net $y $txs] }
         }
     }
     return $geo
 }
 
-# Returns GEO with the second row's output-unit tracks for PLAN: OUT (on to the BOT
-# vertical), the common-source gate X2 (on to X2's channel vertical and stack) and the
-# current-source gate IB (on to IB's channel vertical; its left end is left to
-# oa_bias). Sets key t2 (track y by net).
+# Returns GEO with the bias leaf's tracks: from a via1 on each of its pads (NB, PB, CN,
+# CP) on to the channel vertical of the pad's net.
+proc oratrim::tile::oa_bias {geo} {
+    variable oa_bias_nets
+    set bias [lsearch -inline -index 0 [dict get $geo insts] xbias]
+    dict for {pad net} $oa_bias_nets {
+        lassign [oa_pt $bias {*}[oa_pad_centre opamp_bias $pad]] x y
+        set geo [oa_to_channel $geo $net $y [list $x]]
+    }
+    return $geo
+}
+
+# Returns GEO with the output row's tracks: GP (PB) on to PB's channel vertical, GN (X2)
+# on to X2's vertical and its stack, OUT on to the BOT vertical (its y under key ty).
 proc oratrim::tile::oa_stage2 {geo plan} {
     variable P
-    set pins [dict get {n {GN IB GP X2} p {GN X2 GP IB}} [dict get $plan kind]]
-    dict set pins OUT OUT
+    variable oa_out_nets
     set xs [dict create]
+    set ys [dict create]
     foreach inst [dict get $geo insts] {
         if {[lindex $inst 1] ne "opamp_out"} { continue }
-        dict for {pad net} $pins {
-            lassign [oa_pt $inst [oa_pad_x opamp_out $pad] [oa_track_y opamp_out $pad]] x y
+        dict for {pad net} $oa_out_nets {
+            lassign [oa_pt $inst {*}[oa_pad_centre opamp_out $pad]] x y
             dict lappend xs $net $x
-            dict set geo t2 $net $y
+            dict set ys $net $y
         }
     }
     set col [dict get $geo cols]
     set h [expr {$P(oa_strap_w) / 2.0}]
-    set geo [oa_track $geo [dict get $geo t2 OUT] [dict get $xs OUT] "" [expr {[dict get $col bot] + $h}]]
-    set geo [oa_track $geo [dict get $geo t2 X2] [list {*}[dict get $xs X2] [dict get $col x2]] "" \
+    set geo [oa_to_channel $geo PB [dict get $ys PB] [dict get $xs PB]]
+    set geo [oa_to_channel $geo X2 [dict get $ys X2] [dict get $xs X2] \
         [expr {[dict get $col stack] - $P(oa_via_dx) + $h}]]
-    dict set geo ib2_xs [list {*}[dict get $xs IB] [dict get $col ib]]
-    return $geo
+    dict set geo ty X2 [dict get $ys X2]
+    dict set geo ty OUT [dict get $ys OUT]
+    return [oa_track $geo [dict get $ys OUT] [dict get $xs OUT] "" [expr {[dict get $col bot] + $h}]]
 }
 
-# Returns GEO with the bias half's ties for PLAN: its met1 ties (oa_ties B); IB from its
-# S (n: a met2 jog along the S pad's column, over the D pad with no via, to the IB
-# track) or its TG (p: the IB track ends on the TG pad) to the second row's IB track;
-# and M_in's gate G by met2 to VSS (n, straight along the G pad's column) or to VDD (p,
-# through the S pad's column, clear of the IB track).
-proc oratrim::tile::oa_bias {geo plan} {
-    variable P
-    variable oa_ties
-    set leaf [dict get $plan leaf]
-    set bias [lsearch -inline -index 0 [dict get $geo insts] xbias]
-    foreach t [dict get $oa_ties $leaf B] {
-        dict lappend geo shapes [list metal1 {*}[oa_rect $bias [oa_tie_rect $leaf $t]]]
-    }
-    set yib [dict get $geo t2 IB]
-    set gx [oa_pad_x $leaf G]
-    set gy [oa_track_y $leaf G]
-    set sx [oa_pad_x $leaf S]
-    if {[dict get $plan kind] eq "n"} {
-        lassign [oa_pt $bias $sx [oa_track_y $leaf S]] x y
-        set geo [oa_path $geo [list $x $y $x $yib] {1 0}]
-        set geo [oa_track $geo $yib [dict get $geo ib2_xs] [expr {$x - $P(oa_track_w) / 2.0}]]
-        set rail [oa_track_y $leaf vss]
-        set geo [oa_path $geo [concat [oa_pt $bias $gx $gy] [oa_pt $bias $gx $rail]]]
-    } else {
-        lassign [oa_rect $bias [oa_pad $leaf TG]] - t0 - t1
-        if {$yib - $P(oa_track_w) / 2.0 < $t0 || $yib + $P(oa_track_w) / 2.0 > $t1} {
-            error "the IB track (y $yib um) misses the bias half's TG pad ($t0 to $t1 um)"
-        }
-        set tx [lindex [oa_pt $bias [oa_pad_x $leaf TG] 0] 0]
-        set geo [oa_track $geo $yib [list $tx {*}[dict get $geo ib2_xs]]]
-        set rail [oa_track_y $leaf vdd]
-        set geo [oa_path $geo [concat [oa_pt $bias $gx $gy] [oa_pt $bias $sx $gy] [oa_pt $bias $sx $rail]]]
-    }
-    return $geo
-}
-
-# Returns GEO with the channel and the rails for PLAN: the VSS vertical (met1) with the
-# pair row's VSS rail and the output units' VSS rail run on to it, the met1 jog from the
-# bias half's VSS rail down to the units' rail, one met1 VDD rail over both rows' VDD
-# rails, and the IB and X2 verticals (met1) between their two tracks.
+# Returns GEO with the channel and the rails: a met1 vertical per net of oa_channel but
+# VSS over the y's of its tracks (key vy); the VSS vertical from the pair row's VSS rail
+# to the output row's, both rails run on to it (the bias leaf's VSS rail lies against the
+# pair row's); the VDD vertical left of the rows from the bias leaf's VDD rail to the
+# output row's, with the bias rail run on to it and one met1 strap over the VDD rails of
+# the pair and output rows. Sets key port_rects (IB, VDD, VSS).
 proc oratrim::tile::oa_channel {geo plan} {
     variable P
+    variable oa_channel
     set leaf [dict get $plan leaf]
     set insts [dict get $geo insts]
     set row1 [lindex $insts 0]
@@ -1166,39 +1184,38 @@ proc oratrim::tile::oa_channel {geo plan} {
     set out0 [lsearch -inline -index 0 $insts xo_0]
     set col [dict get $geo cols]
     set h [expr {$P(oa_ch_w) / 2.0}]
-    set xv [dict get $col vss]
+    set xv [dict get $col VSS]
     lassign [oa_rect $row1 [oa_pad $leaf vss]] - a0 - a1
     lassign [oa_rect $out0 [oa_pad opamp_out vss]] - o0 - o1
-    lassign [oa_rect $bias [oa_pad $leaf vss]] - - - b1
-    set wh [lindex [oa_size $leaf] 0]
     dict set geo port_rects VSS [list metal1 [expr {$xv - $h}] $a0 [expr {$xv + $h}] $o1]
     dict lappend geo shapes [dict get $geo port_rects VSS] \
-        [list metal1 [dict get $geo w1] $a0 $xv $a1] \
-        [list metal1 [dict get $geo w2] $o0 $xv $o1] \
-        [list metal1 $wh $o0 [expr {$wh + $P(oa_jog_w)}] $b1]
+        [list metal1 [dict get $geo w1] $a0 $xv $a1] [list metal1 [dict get $geo w2] $o0 $xv $o1]
+    set xd [dict get $col vdd]
+    lassign [oa_rect $bias [oa_pad opamp_bias vdd]] - b0 - b1
     lassign [oa_rect $row1 [oa_pad $leaf vdd]] - v0
-    lassign [oa_rect $bias [oa_pad $leaf vdd]] - - - v1
-    dict set geo port_rects VDD [list metal1 0.0 $v0 [expr {min([dict get $geo w1], [dict get $geo w2])}] $v1]
-    dict lappend geo shapes [dict get $geo port_rects VDD]
-    foreach net {IB X2} {
-        set x [dict get $col [string tolower $net]]
-        set y0 [dict get $geo t1 $net]
-        set y1 [dict get $geo t2 $net]
-        dict set geo port_rects $net [list metal1 [expr {$x - $h}] [expr {min($y0, $y1) - $P(oa_end)}] \
-                                             [expr {$x + $h}] [expr {max($y0, $y1) + $P(oa_end)}]]
-        dict lappend geo shapes [dict get $geo port_rects $net]
+    lassign [oa_rect $out0 [oa_pad opamp_out vdd]] - - - v1
+    dict set geo port_rects VDD [list metal1 [expr {$xd - $h}] $b0 [expr {$xd + $h}] $v1]
+    dict lappend geo shapes [dict get $geo port_rects VDD] [list metal1 $xd $b0 0.0 $b1] \
+        [list metal1 $xd $v0 [expr {min([dict get $geo w1], [dict get $geo w2])}] $v1]
+    foreach net [lrange $oa_channel 1 end] {
+        set x [dict get $col $net]
+        set ys [dict get $geo vy $net]
+        set r [list metal1 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - $P(oa_end)}] \
+                           [expr {$x + $h}] [expr {[tcl::mathfunc::max {*}$ys] + $P(oa_end)}]]
+        dict lappend geo shapes $r
+        if {$net eq "IB"} { dict set geo port_rects IB $r }
     }
     return $geo
 }
 
 # Returns GEO with the mim_cap units of PLAN (xc_rR_cC, unturned, from the block's lower
-# left corner), a via2 on every unit's BOT strip and met4 bridges between the TOP plates
-# of a cap row. Sets key bot_x (cap row -> x of its last via2, um).
+# left corner at y = 0), a via2 on every unit's BOT strip and met4 bridges between the
+# TOP plates of a cap row. Sets key bot_x (cap row -> x of its last via2, um).
 proc oratrim::tile::oa_caps {geo plan} {
     variable P
     lassign [oa_size mim_cap] wc hc
     lassign [oa_pad mim_cap TOP] tx0 ty0 tx1 ty1
-    set bx [oa_pad_x mim_cap BOT]
+    set bx [lindex [oa_pad_centre mim_cap BOT] 0]
     set ty [expr {($ty0 + $ty1) / 2.0}]
     set g [expr {$P(oa_m4_stub) / 2.0}]
     foreach rc [oratrim::netlist::opamp_cap_cells $plan] {
@@ -1222,7 +1239,7 @@ proc oratrim::tile::oa_caps {geo plan} {
 # Returns GEO with the mim_cap block's straps: a met2 BOT strap along each cap row, the
 # BOT vertical (met2) that joins them and the OUT track; a met4 stub from each row's
 # first TOP plate to the met4 vertical over X2's stack (met2 pad, via2, met3, via3) at
-# the end of the second row's X2 track.
+# the end of the output row's X2 track.
 proc oratrim::tile::oa_cap_straps {geo} {
     variable P
     set hc [lindex [oa_size mim_cap] 1]
@@ -1231,9 +1248,9 @@ proc oratrim::tile::oa_cap_straps {geo} {
     set h [expr {$P(oa_strap_w) / 2.0}]
     set g [expr {$P(oa_m4_stub) / 2.0}]
     set xs [dict get $col stack]
-    set ysk [dict get $geo t2 X2]
+    set ysk [dict get $geo ty X2]
     set m4x [expr {$xs + $P(oa_via_dx)}]
-    set ys [list [dict get $geo t2 OUT]]
+    set ys [list [dict get $geo ty OUT]]
     set tys [list $ysk]
     dict for {r xl} [dict get $geo bot_x] {
         set yb [expr {$r * $hc + $P(oa_bot_y)}]
@@ -1263,19 +1280,21 @@ proc oratrim::tile::oa_square {x y side more} {
     return [list [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]]
 }
 
-# Returns GEO with the port labels of PLAN, each {net layer x0 y0 x1 y1}: INP and INN on
-# their met2 tracks left of the row, OUT on its met2 track, IB and VSS on their channel
-# verticals (met1), VDD on the met1 rail between the rows.
-proc oratrim::tile::oa_ports {geo plan} {
+# Returns GEO with the port labels, each {net layer x0 y0 x1 y1}: INP and INN on their
+# met2 tracks left of the row, OUT on its met2 track over the channel, IB and VSS on their
+# channel verticals and VDD on its vertical left of the rows (met1).
+proc oratrim::tile::oa_ports {geo} {
     variable P
+    variable oa_channel
     set h [expr {$P(oa_track_w) / 2.0}]
     foreach net {INP INN} {
-        set y [dict get $geo t1 $net]
+        set y [dict get $geo ty $net]
         dict lappend geo labels [list $net metal2 [expr {-$P(oa_port)}] [expr {$y - $h}] 0.0 [expr {$y + $h}]]
     }
-    set y [dict get $geo t2 OUT]
+    set y [dict get $geo ty OUT]
     set col [dict get $geo cols]
-    dict lappend geo labels [list OUT metal2 [dict get $col vss] [expr {$y - $h}] [dict get $col x2] [expr {$y + $h}]]
+    dict lappend geo labels [list OUT metal2 [dict get $col VSS] [expr {$y - $h}] \
+        [dict get $col [lindex $oa_channel end]] [expr {$y + $h}]]
     foreach net {IB VDD VSS} {
         dict lappend geo labels [list $net {*}[dict get $geo port_rects $net]]
     }
@@ -1284,30 +1303,42 @@ proc oratrim::tile::oa_ports {geo plan} {
 
 # Returns the whole geometry of op-amp PLAN as a dict: insts ({name leaf x y fx fy}),
 # shapes ({layer x0 y0 x1 y1}), vias ({via1|via2|via3 x y}), labels ({net layer x0 y0 x1
-# y1}), cols (oa_columns), t1 and t2 (track y by net in the two rows), port_rects (the
-# channel verticals and the VDD rail by net), bot_x (cap row -> last BOT via2 x), w1, w2,
-# h1, w (um).
+# y1}), cols (oa_columns), vy (net -> the y's of its tracks at its channel vertical), ty
+# (y of the INN, INP, X2 and OUT tracks by net), port_rects, bot_x, and oa_rows' keys (um).
 proc oratrim::tile::oa_geometry {plan} {
+    oa_check_table
     set geo [oa_rows $plan]
     dict set geo cols [oa_columns $geo]
-    dict set geo shapes {}
-    dict set geo vias {}
-    dict set geo labels {}
+    foreach k {shapes vias labels} { dict set geo $k {} }
+    dict set geo vy [dict create]
+    dict set geo ty [dict create]
     set geo [oa_pair $geo $plan]
+    set geo [oa_bias $geo]
     set geo [oa_stage2 $geo $plan]
-    set geo [oa_bias $geo $plan]
     set geo [oa_channel $geo $plan]
     set geo [oa_caps $geo $plan]
     set geo [oa_cap_straps $geo]
-    return [oa_ports $geo $plan]
+    return [oa_ports $geo]
 }
-
 # ---------------------------------------------------- op-amps (in Magic)
 
-# Checks the op-amp leaves in LEAF_DIR against the pitch table: each abutment box and
-# the centre of each port pad's label. Returns nothing; fails on a mismatch.
+# Returns the box {x0 y0 x1 y1} (um) of port label NAME in leaf CELL.
+proc oratrim::tile::label_box {cell name} {
+    variable per_um
+    load $cell -silent
+    select top cell
+    set before [box values]
+    if {[catch {findlabel $name}] || [box values] eq $before} {
+        error "leaf $cell has no label $name"
+    }
+    return [lmap v [box values] { expr {double($v) / $per_um} }]
+}
+
+# Checks the op-amp leaves in LEAF_DIR against the pitch table: each abutment box, and
+# each port label's box against its pad (or rail). Returns nothing; fails on a mismatch.
 proc oratrim::tile::check_opamp_leaves {leaf_dir} {
     variable oa_leaf
+    oa_check_table
     dict for {leaf d} $oa_leaf {
         set want [list 0 0 [dict get $d w] [dict get $d h]]
         set got [leaf_box $leaf $leaf_dir]
@@ -1316,10 +1347,11 @@ proc oratrim::tile::check_opamp_leaves {leaf_dir} {
         }
         dict for {port r} [dict get $d pads] {
             if {$port in {vss vdd}} { set port [string toupper $port] }
-            lassign $r x0 y0 x1 y1
-            lassign [label_centre $leaf $port] gx gy
-            if {abs($gx - ($x0 + $x1) / 2.0) > 0.001 || abs($gy - ($y0 + $y1) / 2.0) > 0.001} {
-                error "$leaf port $port is centred at $gx $gy um, the pitch table's pad $r is not"
+            set got [label_box $leaf $port]
+            foreach g $got w $r {
+                if {abs($g - $w) > 0.001} {
+                    error "$leaf port $port is labelled over {$got} um, the pitch table's pad is {$r}"
+                }
             }
         }
     }

@@ -1,19 +1,20 @@
 # Tests of the op-amp cells opamp_la, opamp_a12 and opamp_a3 (oratrim::netlist opamp_* and
 # read_counts, oratrim::tile oa_* and opamps, bin/oratrim netlist-opamps and tile-opamps):
 # the pair row's halves on one common centroid, in the schematics and layouts built with
-# both chips' stand-in counts and for k = 2 to 8; the bias diode where the plan puts it, in
-# the schematic and in the layout; a missing counts file, a garbled one and a missing,
+# both chips' stand-in counts and for k = 2 to 8; the bias leaf (opamp_bias) where the plan
+# puts it, in the schematic and in the layout; a missing counts file, a garbled one and a missing,
 # garbled or out-of-range key (ROLE_k, ROLE_m, ROLE_c, ROLE_ib_uA) refused with an error
 # naming the file or the key, through both commands, leaving no op-amp view behind; every
 # leaf instance of the built layouts wired as the schematic's of its name (hierarchical
 # extraction); and two count sets tiled in both orders, each cell's bounding box equal to
-# the pitch arithmetic written out below.
+# the pitch arithmetic written out below; and the tiler's own checks of its pitch table (a
+# via1 off its pad, a pad that is not the leaf's label) refused.
 # The sizing writes no counts file while it rejects (docs: "Op-amp sizing from the gm/ID
 # tables", the counts file), so every case writes its own counts file under
 # build/tests/opamp_cells/ and builds its own scratch chip build/oatest_* with the commands;
 # nothing here reads build/CHIP/sizes.tcl or build/CHIP/opamps.tcl.
 # Run from the repository root: tclsh tests/opamp_cells.test (about 15 s: twelve Magic
-# tiling runs and seven extractions).
+# tiling runs, seven extractions and three leaf checks).
 
 package require tcltest 2.5
 namespace import tcltest::test
@@ -43,16 +44,24 @@ proc oc::slurp {path} {
 }
 
 # Returns the half lines of op-amp schematic TEXT as a dict name -> {slot pins}: every
-# xh_sSLOT line (pins G D LG S TG VDD VSS) and xbias (slot "bias"). Fails if there is none.
+# xh_sSLOT line (pins G X XM S TG PB|NB CP CN VDD VSS). Fails if there is none.
 proc oc::halves {text} {
     set out [dict create]
     foreach line [split $text \n] {
-        if {[regexp {^(xh_s(\d+)|xbias)\s+((?:\S+\s+){6}\S+)\s+opamp_half_[np]$} $line -> name slot pins]} {
-            dict set out $name [list [expr {$slot eq "" ? "bias" : $slot}] [regexp -all -inline {\S+} $pins]]
+        if {[regexp {^xh_s(\d+)\s+((?:\S+\s+){9}\S+)\s+opamp_half_[np]$} $line -> slot pins]} {
+            dict set out xh_s$slot [list $slot [regexp -all -inline {\S+} $pins]]
         }
     }
     if {![dict size $out]} { error "no opamp_half line in the schematic" }
     return $out
+}
+
+# Returns the pins {NB PB CN CP VDD VSS} of the bias leaf's line (xbias ... opamp_bias) in
+# op-amp schematic TEXT. Fails if there is no such line, or more than one.
+proc oc::bias {text} {
+    set lines [regexp -all -inline -line {^xbias\s+((?:\S+\s+){5}\S+)\s+opamp_bias$} $text]
+    if {[llength $lines] != 2} { error "[expr {[llength $lines] / 2}] xbias opamp_bias lines in the schematic, not 1" }
+    return [regexp -all -inline {\S+} [lindex $lines 1]]
 }
 
 # Returns {L R centre nL nR} of the pair row in schematic TEXT: the mean slot of the
@@ -64,7 +73,6 @@ proc oc::centroids {text} {
     set last 0
     dict for {name h} [halves $text] {
         lassign $h slot pins
-        if {$slot eq "bias"} { continue }
         set last [expr {max($last, $slot)}]
         if {[lindex $pins 0] ni {INN INP}} { continue }
         set role [dict get {INN L INP R} [lindex $pins 0]]
@@ -114,42 +122,54 @@ proc oc::read_mag {path} {
     if {![llength $boxes]} { error "$path holds no paint and no subcell" }
     set bb [list [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 0 }]] [tcl::mathfunc::min {*}[lmap b $boxes { lindex $b 1 }]] \
                  [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 2 }]] [tcl::mathfunc::max {*}[lmap b $boxes { lindex $b 3 }]]]
-    return [dict create box [lmap v $bb { format %.2f [expr {$v / $per_um}] }] uses $uses labels $labels]
+    return [dict create box [lmap v $bb { format %.3f [expr {$v / $per_um}] }] uses $uses labels $labels]
 }
 
 # --- the pitch arithmetic of an op-amp cell (um), written out ------------------------
 #
-# Leaves: opamp_half_n 3.06 x 8.68, opamp_half_p 3.63 x 11.35, opamp_out 3.06 x 5.38,
-# mim_cap 11.48 x 12.14 (its met3 plate, the outermost paint, ends 10.88 right of and
-# 11.54 above the unit's lower left corner).
-# Pair row: 2k halves, a dummy half at each end and, for odd k, one in the middle.
-# Second row: the bias half, then m opamp_out units. Both rows start at x = 0.
-# Cap block: 5.60 right of the wider row (0.50 to the VSS vertical, its half width 0.20,
-# two steps of 0.80 to the X2 vertical, 1.20 to X2's stack, 1.30 to the BOT vertical,
-# 0.80 on to the block); min(c, 2) rows of ceil(c / rows) units.
-# x: from -0.60 (INP and INN run 0.60 left of the rows) to the last cap column's plate.
-# y: from 0 (the pair row's VSS rail) to the higher of the second row's top (twice the
-# half's height: the bias half is the taller leaf of that row) and the top cap row's plate.
+# Leaves: opamp_half_n 5.82 x 11.98, opamp_half_p 5.995 x 13.785, opamp_bias 19.67 x 9.32,
+# opamp_out 3.06 x 5.38, mim_cap 11.48 x 12.14 (its met3 plate, the outermost paint, ends
+# 10.88 right of and 11.54 above the unit's lower left corner).
+# Pair row at y = 0: 2k halves, a dummy half at each end and, for odd k, one in the
+# middle. Bias row below it, mirrored in y: opamp_bias from y = -9.32. Output row above
+# it, mirrored in y: m opamp_out units. All three rows start at x = 0.
+# Cap block: 8.80 right of the widest row (0.50 to the VSS vertical, its half width 0.20,
+# six steps of 0.80 to the X2 vertical, 1.20 to X2's stack, 1.30 to the BOT vertical,
+# 0.80 on to the block); min(c, 2) rows of ceil(c / rows) units from y = 0.
+# x: from -1.40 (the VDD vertical, 0.40 wide, centred 1.20 left of the rows) to the last
+# cap column's plate.
+# y: from -9.32 (the bias leaf's bottom) to the higher of the output row's top (the
+# half's height + 5.38) and the top cap row's plate.
 
-# Returns the expected bounding box {x0 y0 x1 y1} (um, %.2f) of an op-amp of input KIND
+# Returns {half width, half height} (um) of op-amp input KIND (n or p).
+proc oc::half_size {kind} {
+    return [dict get {n {5.82 11.98} p {5.995 13.785}} $kind]
+}
+
+# Returns the x (um) of the cap block's left edge for input KIND with counts K and M.
+proc oc::cap_x {kind k m} {
+    set wh [lindex [half_size $kind] 0]
+    return [expr {max((2 * $k + 2 + $k % 2) * $wh, $m * 3.06, 19.67) + 8.80}]
+}
+
+# Returns the expected bounding box {x0 y0 x1 y1} (um, %.3f) of an op-amp of input KIND
 # (n or p) with counts K M C.
 proc oc::bbox {kind k m c} {
-    lassign [dict get {n {3.06 8.68} p {3.63 11.35}} $kind] wh hh
-    set w1 [expr {(2 * $k + 2 + $k % 2) * $wh}]
-    set w2 [expr {$wh + $m * 3.06}]
+    set hh [lindex [half_size $kind] 1]
     set rows [expr {min($c, 2)}]
     set cols [expr {($c + $rows - 1) / $rows}]
-    set x1 [expr {max($w1, $w2) + 5.60 + ($cols - 1) * 11.48 + 10.88}]
-    set y1 [expr {max(2 * $hh, ($rows - 1) * 12.14 + 11.54)}]
-    return [lmap v [list -0.60 0 $x1 $y1] { format %.2f $v }]
+    set x1 [expr {[cap_x $kind $k $m] + ($cols - 1) * 11.48 + 10.88}]
+    set y1 [expr {max($hh + 5.38, ($rows - 1) * 12.14 + 11.54)}]
+    return [lmap v [list -1.40 -9.32 $x1 $y1] { format %.3f $v }]
 }
 
 # The two count sets (role -> {k m c}): set one, the stand-ins of both chips (pair row
-# wider than the second row, k even and odd, c even); set two (k odd with c = 1 in la,
-# the second row wider than the pair row in a12, k = 5 with m = 1 and c = 5 in a3).
+# wider than the output row, k even and odd, c even); set two (k odd with c = 1 in la,
+# the output row wider than the pair row in a12 (13 units, 39.78 um, against 34.92), k = 5
+# with m = 1 and c = 5 in a3).
 set sets {
     one {la {2 4 4} a12 {4 6 6} a3 {3 6 6}}
-    two {la {3 2 1} a12 {2 9 3} a3 {5 1 5}}
+    two {la {3 2 1} a12 {2 13 3} a3 {5 1 5}}
 }
 # The set each chip's cases build: both chips' stand-ins are set one.
 set standin {chip_a one chip_b one}
@@ -232,20 +252,20 @@ proc oc::build {name set {layout 1}} {
 
 # Returns, for the built cells of chip NAME tiled with SET, the list of mismatches: a
 # cell's bounding box against oc::bbox, or an instance that is not where its name says
-# (xh_sS at S half widths, mirrored left to right left of the row's centre; xbias at x 0
-# on the pair row, mirrored in y; xo_I after it; xc_rR_cC in the cap block). Empty when
-# everything holds.
+# (xh_sS at S half widths, mirrored left to right left of the row's centre; xbias, the
+# opamp_bias, at x 0 below the pair row, mirrored in y; xo_I at I unit widths on the pair
+# row, mirrored in y; xc_rR_cC in the cap block). Empty when everything holds.
 proc oc::layout_misses {name set} {
     set miss {}
     dict for {role kmc} $set {
         lassign $kmc k m c
         lassign [oratrim::netlist::opamp_role $role] leaf kind
-        lassign [dict get {n {3.06 8.68} p {3.63 11.35}} $kind] wh hh
+        lassign [half_size $kind] wh hh
         set mag [read_mag [file join $::root build $name mag opamp_$role.mag]]
         set want [bbox $kind $k $m $c]
         if {[dict get $mag box] ne $want} { lappend miss "$role box [dict get $mag box], not $want" }
         set ns [expr {2 * $k + 2 + $k % 2}]
-        set xc [expr {max($ns * $wh, $wh + $m * 3.06) + 5.60}]
+        set xc [cap_x $kind $k $m]
         dict for {id u} [dict get $mag uses] {
             lassign $u cell x y turn
             if {[regexp {^xh_s(\d+)$} $id -> s]} {
@@ -253,9 +273,9 @@ proc oc::layout_misses {name set} {
                 set ok [expr {$cell eq $leaf && abs($x - ($s + $flip) * $wh) < 0.001 && abs($y) < 0.001
                               && $turn eq [expr {$flip ? {-1 0 0 1} : {1 0 0 1}}]}]
             } elseif {$id eq "xbias"} {
-                set ok [expr {$cell eq $leaf && abs($x) < 0.001 && abs($y - 2 * $hh) < 0.001 && $turn eq {1 0 0 -1}}]
+                set ok [expr {$cell eq "opamp_bias" && abs($x) < 0.001 && abs($y) < 0.001 && $turn eq {1 0 0 -1}}]
             } elseif {[regexp {^xo_(\d+)$} $id -> i]} {
-                set ok [expr {$cell eq "opamp_out" && abs($x - $wh - $i * 3.06) < 0.001
+                set ok [expr {$cell eq "opamp_out" && abs($x - $i * 3.06) < 0.001
                               && abs($y - $hh - 5.38) < 0.001 && $turn eq {1 0 0 -1}}]
             } elseif {[regexp {^xc_r(\d+)_c(\d+)$} $id -> r cc]} {
                 set ok [expr {$cell eq "mim_cap" && abs($x - $xc - $cc * 11.48) < 0.001
@@ -272,14 +292,14 @@ proc oc::layout_misses {name set} {
 }
 
 # Returns {mismatch lines, instances, inner nets matched} of the built cell opamp_ROLE of
-# chip NAME: Magic's hierarchical extraction of its layout, each half, opamp_out and
-# mim_cap instance's pins against the schematic TEXT (default: the built schematic), with
+# chip NAME: Magic's hierarchical extraction of its layout, each half, opamp_bias,
+# opamp_out and mim_cap instance's pins against the schematic TEXT (default: the built schematic), with
 # the extraction and comparison of the string check (checks/res_strings.tcl) as they are.
 # LVS compares the flattened netlist, where two halves trading places match too.
 proc oc::wiring {name role {text ""}} {
     set cell opamp_$role
     set half [lindex [oratrim::netlist::opamp_role $role] 0]
-    set leaves [list $half opamp_out mim_cap]
+    set leaves [list $half opamp_bias opamp_out mim_cap]
     set sch_path [file join $::root build $name $cell.spice]
     if {$text eq ""} { set text [slurp $sch_path] }
     set sch_sub [strings::subckt [strings::parse $text $sch_path] $cell $sch_path]
@@ -351,7 +371,7 @@ dict for {chip set} $standin {
         foreach role {la a12 a3} {
             set h [oc::halves [oc::slurp [file join $root build $name opamp_$role.spice]]]
             set uses [dict get [oc::read_mag [file join $root build $name mag opamp_$role.mag]] uses]
-            set wh [dict get {la 3.63 a12 3.06 a3 3.63} $role]
+            set wh [dict get {la 5.995 a12 5.82 a3 5.995} $role]
             set sx [dict create L 0.0 R 0.0]
             set nf [dict create L 0 R 0]
             set n [dict create L 0 R 0]
@@ -378,14 +398,14 @@ test oc-1.5 {la_k = 1 is refused by netlist-opamps, naming the key: one half a s
 } -match glob -result {1 {*oatest_c15.tcl: la_k = '1' is not a whole number from 2 to 32 (*common centroid*)} {}}
 
 dict for {chip set} $standin {
-    test oc-1.6-$chip "$chip's stand-in layouts, extracted hierarchically: every leaf instance is wired as the schematic's of its name; X1, X2 and TAIL map one to one" -body {
+    test oc-1.6-$chip "$chip's stand-in layouts, extracted hierarchically: every leaf instance is wired as the schematic's of its name; X1, X2, TAIL, PB, CN and CP map one to one" -body {
         set name oatest_c16_$chip
         oc::build $name [dict get $sets $set]
         lmap role {la a12 a3} {
             lassign [oc::wiring $name $role] lines n inner
             list $role [llength $lines] $inner
         }
-    } -result {{la 0 3} {a12 0 3} {a3 0 3}}
+    } -result {{la 0 6} {a12 0 6} {a3 0 6}}
 }
 
 test oc-1.7 {the instance comparison finds chip A's a12 layout unlike a schematic with slots 1 (L) and 2 (R) swapped} -body {
@@ -395,21 +415,21 @@ test oc-1.7 {the instance comparison finds chip A's a12 layout unlike a schemati
     expr {[llength $lines] > 0 && [string match "leaf xh_s1 pin G: schematic INP, layout INN: *" [lindex $lines 0]]}
 } -result 1
 
-# --- 2. the bias diode ------------------------------------------------------------------
+# --- 2. the bias leaf ------------------------------------------------------------------
 
 dict for {chip set} $standin {
-    test oc-2.1-$chip "$chip's stand-in schematics: xbias has M_tail diode-connected on IB (S = TG = IB) and M_in and M_load off" -body {
+    test oc-2.1-$chip "$chip's stand-in schematics: xbias is one opamp_bias with NB on IB and PB, CN and CP on the nets of the same names" -body {
         set name oatest_c21_$chip
         oc::build $name [dict get $sets $set] 0
         lmap role {la a12 a3} {
-            lindex [dict get [oc::halves [oc::slurp [file join $root build $name opamp_$role.spice]]] xbias] 1
+            oc::bias [oc::slurp [file join $root build $name opamp_$role.spice]]
         }
-    } -result {{VDD VSS VSS IB IB VDD VSS} {VSS VDD VDD IB IB VDD VSS} {VDD VSS VSS IB IB VDD VSS}}
+    } -result {{IB PB CN CP VDD VSS} {IB PB CN CP VDD VSS} {IB PB CN CP VDD VSS}}
 
-    # The plan (oratrim::tile::oa_rows): the bias half at x = 0 on top of the pair row,
-    # mirrored in y, so its outline spans the half's height h to 2h; the .mag holds the
-    # origin after the turn, at y = 2h.
-    test oc-2.2-$chip "$chip's stand-in layouts: xbias is the role's half at x 0, mirrored in y on the pair row, as the plan says" -body {
+    # The plan (oratrim::tile::oa_rows): opamp_bias at x = 0 below the pair row, mirrored in
+    # y (VSS rail against the pair row's VSS rail), so its outline spans -h to 0; the .mag
+    # holds the origin after the turn, at y = 0.
+    test oc-2.2-$chip "$chip's stand-in layouts: xbias is opamp_bias at x 0, mirrored in y below the pair row, as the plan says" -body {
         set name oatest_c22_$chip
         set counts [oratrim::netlist::read_counts [oc::build $name [dict get $sets $set]] $name]
         set out {}
@@ -419,11 +439,16 @@ dict for {chip set} $standin {
             set u [dict get [oc::read_mag [file join $root build $name mag opamp_$role.mag]] uses xbias]
             lassign [oratrim::tile::oa_size [lindex $inst 1]] - h
             lappend out [list $inst [expr {[lindex $u 0] eq [lindex $inst 1] && abs([lindex $u 1]) < 0.001
-                && abs([lindex $u 2] - 2 * $h) < 0.001 && [lindex $u 3] eq {1 0 0 -1}}]]
+                && abs([lindex $u 2]) < 0.001 && abs([lindex $inst 3] + $h) < 0.001 && [lindex $u 3] eq {1 0 0 -1}}]]
         }
         set out
-    } -result {{{xbias opamp_half_p 0.0 11.35 0 1} 1} {{xbias opamp_half_n 0.0 8.68 0 1} 1} {{xbias opamp_half_p 0.0 11.35 0 1} 1}}
+    } -result {{{xbias opamp_bias 0.0 -9.32 0 1} 1} {{xbias opamp_bias 0.0 -9.32 0 1} 1} {{xbias opamp_bias 0.0 -9.32 0 1} 1}}
 }
+
+test oc-2.3 {the bias line reader of this suite refuses a schematic without xbias and one with two} -body {
+    set one "xbias IB PB CN CP VDD VSS opamp_bias\n"
+    list [catch {oc::bias "* none\n"} m1] $m1 [catch {oc::bias "$one$one"} m2] $m2
+} -result {1 {0 xbias opamp_bias lines in the schematic, not 1} 1 {2 xbias opamp_bias lines in the schematic, not 1}}
 
 # --- 3. counts files: missing, garbled, a key missing, garbled or just past a limit --------
 
@@ -539,19 +564,20 @@ test oc-3.13 {usage: no chip, or a third argument, is refused by both commands} 
 
 # --- 4. two count sets, both orders -----------------------------------------------------
 
-# Both sets' expected boxes, as oc::bbox works them out:
-#   one: la  p k 2: 6 x 3.63 = 21.78 > 3.63 + 4 x 3.06 = 15.87; 2 x 2 caps:
-#            x1 = 21.78 + 5.60 + 11.48 + 10.88 = 49.74; y1 = max(22.70, 12.14 + 11.54) = 23.68
-#        a12 n k 4: 10 x 3.06 = 30.60 > 3.06 + 6 x 3.06 = 21.42; 2 x 3 caps:
-#            x1 = 30.60 + 5.60 + 2 x 11.48 + 10.88 = 70.04; y1 = max(17.36, 23.68) = 23.68
-#        a3  p k 3: 9 x 3.63 = 32.67 > 3.63 + 6 x 3.06 = 21.99; 2 x 3 caps:
-#            x1 = 32.67 + 5.60 + 22.96 + 10.88 = 72.11; y1 = 23.68
-#   two: la  p k 3: 32.67 > 3.63 + 2 x 3.06 = 9.75; 1 cap: x1 = 32.67 + 5.60 + 10.88 = 49.15;
-#            y1 = max(22.70, 11.54) = 22.70
-#        a12 n k 2: 6 x 3.06 = 18.36 < 3.06 + 9 x 3.06 = 30.60; 2 x 2 caps (3 units):
-#            x1 = 30.60 + 5.60 + 11.48 + 10.88 = 58.56; y1 = 23.68
-#        a3  p k 5: 13 x 3.63 = 47.19 > 3.63 + 3.06 = 6.69; 2 x 3 caps (5 units):
-#            x1 = 47.19 + 5.60 + 22.96 + 10.88 = 86.63; y1 = 23.68
+# Both sets' expected boxes, as oc::bbox works them out (every box from x0 = -1.40 and
+# y0 = -9.32; the bias row, 19.67 wide, is never the widest):
+#   one: la  p k 2: 6 x 5.995 = 35.97 > 4 x 3.06 = 12.24; 2 x 2 caps:
+#            x1 = 35.97 + 8.80 + 11.48 + 10.88 = 67.13; y1 = max(13.785 + 5.38, 12.14 + 11.54) = 23.68
+#        a12 n k 4: 10 x 5.82 = 58.20 > 6 x 3.06 = 18.36; 2 x 3 caps:
+#            x1 = 58.20 + 8.80 + 2 x 11.48 + 10.88 = 100.84; y1 = max(17.36, 23.68) = 23.68
+#        a3  p k 3: 9 x 5.995 = 53.955 > 18.36; 2 x 3 caps:
+#            x1 = 53.955 + 8.80 + 22.96 + 10.88 = 96.595; y1 = 23.68
+#   two: la  p k 3: 53.955 > 2 x 3.06 = 6.12; 1 cap: x1 = 53.955 + 8.80 + 10.88 = 73.635;
+#            y1 = max(19.165, 11.54) = 19.165
+#        a12 n k 2: 6 x 5.82 = 34.92 < 13 x 3.06 = 39.78; 2 x 2 caps (3 units):
+#            x1 = 39.78 + 8.80 + 11.48 + 10.88 = 70.94; y1 = 23.68
+#        a3  p k 5: 13 x 5.995 = 77.935 > 3.06; 2 x 3 caps (5 units):
+#            x1 = 77.935 + 8.80 + 22.96 + 10.88 = 120.575; y1 = 23.68
 test oc-4.0 {oc::bbox gives the boxes worked out above} -body {
     set out {}
     dict for {name set} $sets {
@@ -560,7 +586,7 @@ test oc-4.0 {oc::bbox gives the boxes worked out above} -body {
         }
     }
     set out
-} -result {{-0.60 0.00 49.74 23.68} {-0.60 0.00 70.04 23.68} {-0.60 0.00 72.11 23.68} {-0.60 0.00 49.15 22.70} {-0.60 0.00 58.56 23.68} {-0.60 0.00 86.63 23.68}}
+} -result {{-1.400 -9.320 67.130 23.680} {-1.400 -9.320 100.840 23.680} {-1.400 -9.320 96.595 23.680} {-1.400 -9.320 73.635 19.165} {-1.400 -9.320 70.940 23.680} {-1.400 -9.320 120.575 23.680}}
 
 foreach {id first second} {4.1 one two 4.2 two one} {
     test oc-$id "tiling set $first then set $second: each of the six cells has its own set's box and placement" -body {
@@ -594,6 +620,53 @@ test oc-4.4 {the .mag reader of this suite refuses a garbled line and a missing 
     close $fh
     list [catch {oc::read_mag [file join $dir mag bad.mag]} m1] $m1 [catch {oc::read_mag [file join $dir mag none.mag]} m2] $m2
 } -match glob -result {1 {*bad.mag line 5: not a line this test reads: rekt 0 0 1} 1 {*none.mag not found}}
+
+# --- 5. the tiler's checks of its pitch table ------------------------------------------
+
+# Returns what oratrim::tile::oa_check_table says (ok, or its error) with the pitch
+# table's entry KEYS (a path into oa_leaf) set to VALUE; the table is restored after.
+proc oc::table_check {keys value} {
+    set saved $oratrim::tile::oa_leaf
+    dict set oratrim::tile::oa_leaf {*}$keys $value
+    set code [catch {oratrim::tile::oa_check_table} msg]
+    set oratrim::tile::oa_leaf $saved
+    return [expr {$code ? $msg : "ok"}]
+}
+
+test oc-5.1 {the pitch table check: a via1 on its pad's edge passes, 0.005 um past it fails (x and y)} -body {
+    list [oc::table_check {opamp_half_n via_x X} 4.925] [oc::table_check {opamp_half_n via_x X} 4.93] \
+         [oc::table_check {opamp_half_p tracks X2} {6.38 X2}] [oc::table_check {opamp_half_p tracks X2} {6.385 X2}] \
+         [oc::table_check {opamp_half_n tracks CP} {7.45 {}}]
+} -result {ok {opamp_half_n: the via1 at 4.93 5.55 um (track X1) is not inside pad X {3.160 5.355 5.055 6.450}} ok {opamp_half_p: the via1 at 4.28 6.385 um (track X2) is not inside pad X {3.335 5.300 5.230 6.510}} {opamp_half_n: track CP carries no net}}
+
+# Returns the last line that Magic printed after checking the leaves against the pitch
+# table with the entry KEYS of oa_leaf set to VALUE (none when KEYS is empty).
+proc oc::leaf_check {keys value} {
+    set dir [file join $oc::counts_dir leafcheck]
+    file mkdir $dir
+    set script [file join $dir check.tcl]
+    set edit [expr {[llength $keys] ? "dict set oratrim::tile::oa_leaf $keys [list $value]" : ""}]
+    set fh [open $script w]
+    puts $fh [string map [list @ROOT@ [list $::root] @EDIT@ $edit] {
+set root @ROOT@
+foreach f {spec netlist tile} { source [file join $root oratrim $f.tcl] }
+snap internal
+addpath [file join $root leaf]
+@EDIT@
+if {[catch {oratrim::tile::check_opamp_leaves [file join $root leaf]} msg]} { puts "LEAFCHECK $msg" } else { puts "LEAFCHECK ok" }
+quit -noprompt}]
+    close $fh
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} out
+    set lines [lsearch -all -inline [split $out \n] {LEAFCHECK *}]
+    if {![llength $lines]} { return "no verdict: [lrange [split $out \n] end-3 end]" }
+    return [string range [lindex $lines end] 10 end]
+}
+
+test oc-5.2 {the leaves against the pitch table in Magic: the table passes; opamp_bias 0.005 um wider, or its NB pad 0.005 um higher, fails} -body {
+    list [oc::leaf_check {} {}] [oc::leaf_check {opamp_bias w} 19.675] \
+         [oc::leaf_check {opamp_bias pads NB} {4.840 3.875 5.240 4.275}]
+} -result {ok {leaf opamp_bias is 0.0 0.0 19.67 9.32 um, the pitch table says 0 0 19.675 9.32} {opamp_bias port NB is labelled over {4.84 3.87 5.24 4.27} um, the pitch table's pad is {4.840 3.875 5.240 4.275}}}
 
 foreach name $oc::made { file delete -force [file join $root build $name] }
 tcltest::cleanupTests

@@ -1,35 +1,55 @@
-* a12 open loop: a sized A1/A2 op-amp as a plain schematic of kit devices, tt, loaded, .ac gain
+* a12 open loop: a sized A1/A2 op-amp (folded-cascode first stage) as a plain schematic of kit devices, loaded, .ac gain
 * Template of tests/opamp.test (second source of the loaded open-loop gain that oratrim::opamp
-* predicts). The test fills each name between at signs: the kit's model library, the counts
-* (W = 2 um x count: input pair and loads K units per side, tail 2 K units, second stage M units,
-* Miller capacitor C mim_cap units written as C lines), the bias current and the input common mode.
+* predicts). The test fills each name between at signs: the kit's model library and its corner,
+* the temperature, the supply, the bias current, the input common mode and the counts. Every
+* device is a unit of W = 2 um, as the leaves draw it; a count of units is an m= multiplier,
+* never a wider device: k opamp_half_n a side (K units of each device, 2 K tops a side, the tail
+* 2 K units in all), M opamp_out units, C mim_cap units written as C lines, and one opamp_bias
+* (Op-amp topology, sections "Devices per leaf" and "The op-amp cell").
 * Ideal elements are bench parts only: the bias current source, the supply, the input common-mode
 * source, and the servo (a large inductor from the output to the inverting input and a large
 * capacitor from that input to ground) that sets the DC operating point with the loop closed and
 * opens it for the .ac sweep. The stated load is 200 kohm, returned to the common-mode voltage so
 * that it draws no DC current, in parallel with 2 pF to ground.
-.lib @LIB@ tt
-.temp 27
+.lib @LIB@ @CORNER@
+.temp @TEMP_C@
 .option gmin=1e-15
 
-vdd_src vdd 0 dc 1.8
-ibias_src vdd bias dc @IB_A@
+vdd_src vdd 0 dc @VDD_V@
+ibias_src vdd nb dc @IB_A@
 vcm_src inp 0 dc @VCM_V@ ac 1
 vref_src load_ref 0 dc @VCM_V@
 
-* bias diode (one tail unit) and tail (2 K units)
-xbias bias bias 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
-xtail tail bias 0 0 sky130_fd_pr__nfet_01v8 w=@W_TAIL@ l=2
-* input pair: the diode side takes the inverting input
-xin_neg stage1_diode inn tail 0 sky130_fd_pr__nfet_01v8 w=@W_HALF@ l=1
-xin_pos stage1_out inp tail 0 sky130_fd_pr__nfet_01v8 w=@W_HALF@ l=1
-* mirror load
-xload_diode stage1_diode stage1_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=@W_HALF@ l=2
-xload_out stage1_out stage1_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=@W_HALF@ l=2
-* second stage: lvt PMOS common source and its NMOS current source
-xcs out stage1_out vdd vdd sky130_fd_pr__pfet_01v8_lvt w=@W_OUT@ l=1
-xcur out bias 0 0 sky130_fd_pr__nfet_01v8 w=@W_OUT@ l=1
-* Miller capacitor
+* opamp_bias: NB diode, PB diode, CN and CP stacks over the weak L 16 um devices
+xnb nb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+xpb1 pb nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+xpb2 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xcn1 cn pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xcn2 cn cn scn 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+xcn3 scn cn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=16
+xcp1 cp nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2
+xcp2 cp cp scp vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xcp3 scp cp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+* tail: one unit per half, gate on IB
+xtail tail nb 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=@K2@
+* input pair: the diode side (side 1) takes the inverting input
+xin_1 fold_1 inn tail 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=@K@
+xin_2 fold_2 inp tail 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=@K@
+* tops: two units per half on PB
+xtop_1 fold_1 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=@K2@
+xtop_2 fold_2 pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=@K2@
+* PMOS cascodes from the fold nodes to X1 and X2
+xpc_1 x1 cp fold_1 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=@K@
+xpc_2 x2 cp fold_2 vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=@K@
+* low-voltage cascode mirror: NMOS cascodes on CN over the sinks, the sinks' gates on X1
+xnc_1 x1 cn sink_1 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=@K@
+xnc_2 x2 cn sink_2 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=@K@
+xsk_1 sink_1 x1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=@K@
+xsk_2 sink_2 x1 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 m=@K@
+* second stage: MN common source on X2, MP lvt current source on PB
+xmn out x2 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 m=@M@
+xmp out pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=@M@
+* Miller capacitor from X2 to the output
 @CC_LINES@
 * stated load
 rload out load_ref 200k
@@ -42,13 +62,17 @@ cservo inn 0 1
 set num_threads=1
 op
 let vout_V = v(out)
-let vstage1_V = v(stage1_out)
-let vgs_in_V = v(inp) - v(tail)
-let vgs_bias_V = v(bias)
+let tail_V = v(tail)
+let scn_mV = 1e3 * v(scn)
+let drop_mV = 1e3 * (@VDD_V@ - v(scp))
+let idd_uA = -1e6 * i(vdd_src)
+let imp_uA = -1e6 * @m.xmp.msky130_fd_pr__pfet_01v8_lvt[id]
 echo "vout_V = $&vout_V"
-echo "vgs_in_V = $&vgs_in_V"
-echo "vgs_bias_V = $&vgs_bias_V"
-echo "vstage1_V = $&vstage1_V"
+echo "tail_V = $&tail_V"
+echo "scn_mV = $&scn_mV"
+echo "drop_mV = $&drop_mV"
+echo "idd_uA = $&idd_uA"
+echo "imp_uA = $&imp_uA"
 ac dec 20 0.01 1e9
 let gain_dB = vdb(out)
 meas ac gain_lf_dB find gain_dB at=0.1

@@ -11,8 +11,9 @@ between them.
 | `guard_ring` | 7.50 x 0.50 | 7.50 x 0.50 | `VSS` (1): the whole segment | `leaf/guard_ring.tcl` |
 | `guard_ring_corner` | 0.50 x 0.50 | 0.50 x 0.50 | `VSS` (1): the whole square | `leaf/guard_ring.tcl` |
 | `res_finger` | 1.20 x 40.34 | 1.20 x 40.34 | `R0` (1): top head, x 0.255 to 0.945, y 38.18 to 40.34; `R1` (2): bottom head, x 0.255 to 0.945, y 1.02 to 3.18; `SUB` (3): p+ tap strip, full width, y 0 to 0.50 | `leaf/res_finger.tcl` |
-| `opamp_half_n` | 3.06 x 8.68 | 3.06 x 8.68 | `G` (1), `D` (2), `LG` (3), `S` (4), `TG` (5): pads, see [op-amp ports](#op-amp-ports); `VDD` (6): rail, full width, y 8.00 to 8.50; `VSS` (7): rail, full width, y 0 to 0.50 | `leaf/opamp_half_n.tcl` |
-| `opamp_half_p` | 3.63 x 11.35 | 3.63 x 11.35 | `G` (1), `D` (2), `LG` (3), `S` (4), `TG` (5): pads, see [op-amp ports](#op-amp-ports); `VDD` (6): rail, full width, y 10.67 to 11.17; `VSS` (7): rail, full width, y 0 to 0.50 | `leaf/opamp_half_p.tcl` |
+| `opamp_half_n` | 5.82 x 11.98 | 5.82 x 11.98 | `G` (1), `X` (2), `XM` (3), `S` (4), `TG` (5), `PB` (6), `CP` (7), `CN` (8): pads, each under its own met2 track heights, see [half ports and tracks](#half-ports-and-tracks); `VDD` (9): rail, full width, y 11.30 to 11.80; `VSS` (10): rail, full width, y 0 to 0.50 | `leaf/opamp_half_n.tcl` |
+| `opamp_half_p` | 5.995 x 13.785 | 5.995 x 13.785 | `G` (1), `X` (2), `XM` (3), `S` (4), `TG` (5), `NB` (6), `CP` (7), `CN` (8): pads, each under its own met2 track heights, see [half ports and tracks](#half-ports-and-tracks); `VDD` (9): rail, full width, y 13.105 to 13.605; `VSS` (10): rail, full width, y 0 to 0.50 | `leaf/opamp_half_p.tcl` |
+| `opamp_bias` | 19.67 x 9.32 | 19.67 x 9.32 | `NB` (1), `PB` (2), `CN` (3), `CP` (4): pads, see [opamp_bias](#opamp_bias); `VDD` (5): rail, full width, y 8.64 to 9.14; `VSS` (6): rail, full width, y 0 to 0.50 | `leaf/opamp_bias.tcl` |
 | `opamp_out` | 3.06 x 5.38 | 3.06 x 5.38 | `OUT` (1), `GN` (2), `GP` (3): pads, see [op-amp ports](#op-amp-ports); `VDD` (4): rail, full width, y 4.70 to 5.20; `VSS` (5): rail, full width, y 0 to 0.50 | `leaf/opamp_out.tcl` |
 | `mim_cap` | 11.48 x 12.14 | 10.28 x 10.94 | `TOP` (1), met4: the top plate, x 0.74 to 10.74, y 1.40 to 11.40; `BOT` (2), met3: the bottom plate's strip below the cap, x 0.60 to 10.88, y 0.60 to 1.40 | `leaf/mim_cap.tcl` |
 
@@ -27,8 +28,9 @@ places anything.
 | `guard_ring.spice` | `.subckt guard_ring VSS` | none |
 | `guard_ring_corner.spice` | `.subckt guard_ring_corner VSS` | none |
 | `res_finger.spice` | `.subckt res_finger R0 R1 SUB` | one `sky130_fd_pr__res_xhigh_po_0p69` (pins r0 r1 b), `l=35.16` |
-| `opamp_half_n.spice` | `.subckt opamp_half_n G D LG S TG VDD VSS` | M_in `sky130_fd_pr__nfet_01v8` `w=2 l=1` (D G S VSS); M_load `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (D LG VDD VDD); M_tail `sky130_fd_pr__nfet_01v8` `w=2 l=2` (S TG VSS VSS) |
-| `opamp_half_p.spice` | `.subckt opamp_half_p G D LG S TG VDD VSS` | M_in `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=1` (D G S S); M_load `sky130_fd_pr__nfet_01v8` `w=2 l=2` (D LG VSS VSS); M_tail `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (S TG VDD VDD) |
+| `opamp_half_n.spice` | `.subckt opamp_half_n G X XM S TG PB CP CN VDD VSS` | M_in `sky130_fd_pr__nfet_01v8` `w=2 l=1` (F G S VSS); M_tail `sky130_fd_pr__nfet_01v8` `w=2 l=2` (S TG VSS VSS); M_top1, M_top2 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (F PB VDD VDD); M_pc `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (X CP F VDD); M_nc `sky130_fd_pr__nfet_01v8` `w=2 l=2` (X CN K VSS); M_sk `sky130_fd_pr__nfet_01v8` `w=2 l=2` (K XM VSS VSS); F and K inside |
+| `opamp_half_p.spice` | `.subckt opamp_half_p G X XM S TG NB CP CN VDD VSS` | M_in `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=1` (F G S S); M_tail `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (S TG VDD VDD); M_bot1, M_bot2 `sky130_fd_pr__nfet_01v8` `w=2 l=2` (F NB VSS VSS); M_nc `sky130_fd_pr__nfet_01v8` `w=2 l=2` (X CN F VSS); M_pc `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (X CP H VDD); M_ld `sky130_fd_pr__pfet_01v8` `w=2 l=2` (H XM VDD VDD); F and H inside |
+| `opamp_bias.spice` | `.subckt opamp_bias NB PB CN CP VDD VSS` | M_nb `sky130_fd_pr__nfet_01v8` `w=2 l=2` (NB NB VSS VSS); M_pb1 `sky130_fd_pr__nfet_01v8` `w=2 l=2` (PB NB VSS VSS); M_pb2 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (PB PB VDD VDD); M_cn1 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (CN PB VDD VDD); M_cn2 `sky130_fd_pr__nfet_01v8` `w=2 l=2` (CN CN SCN VSS); M_cn3 `sky130_fd_pr__nfet_01v8` `w=2 l=16` (SCN CN VSS VSS); M_cp1 `sky130_fd_pr__nfet_01v8` `w=2 l=2` (CP NB VSS VSS); M_cp2 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (CP CP SCP VDD); M_cp3 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=16` (SCP CP VDD VDD) |
 | `opamp_out.spice` | `.subckt opamp_out OUT GN GP VDD VSS` | MN `sky130_fd_pr__nfet_01v8` `w=2 l=1` (OUT GN VSS VSS); MP `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=1` (OUT GP VDD VDD) |
 | `mim_cap.spice` | `.subckt mim_cap TOP BOT` | one `sky130_fd_pr__cap_mim_m3_1` (pins c0 c1: top plate first) `w=10 l=10` |
 
@@ -44,14 +46,19 @@ file cannot hold a comment). From the repository root:
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/res_finger.tcl
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_half_n.tcl
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_half_p.tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_bias.tcl
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_out.tcl
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/mim_cap.tcl
 
 `leaf/draw.tcl` holds the painting helpers the generators source (box in
 um, contacted tap bar, port label on met1 or any metal, abutment box, and
 for the transistor leaves: a source/drain contact row, a gate finger with
-its poly contact column and met1 pad, an mcon strip, an n+ tap rail); each
-generator has its pitch table at the top, with the rule behind every number.
+its poly contact column and met1 pad, an mcon strip, an n+ tap rail; for
+the two-column halves: a diffusion column of rows and gates, a gate finger
+with its contact at either end, a gate pad on either side, a pad grown to
+its met2 tracks, and a check that no two tracks are closer than their
+pitch); each generator has its pitch table at the top, with the rule behind
+every number.
 
 ## pnp_unit
 
@@ -97,7 +104,192 @@ Spacings (um): head to head across 0.51 (the kit's own generator leaves
 +0.215), which the tiler uses to reach the heads from the channels between
 rows.
 
-## opamp_half_n, opamp_half_p and opamp_out
+## opamp_half_n and opamp_half_p
+
+The folded-cascode halves of the op-amp topology (Op-amp topology, section
+"Devices per leaf"): seven W 2 um devices each, F and K (or F and H) wired
+inside the leaf, every other net a port.
+
+### Half ports and tracks
+
+The tiler joins the halves of a row with met2 straps, each running
+horizontally across the whole row on one track height; the leaves hold no
+met2 and no via1, so a strap crosses every leaf and meets a pad only where
+the tiler puts a via1. Track centres, from the leaf's bottom edge (um;
+`t_*` rows of each generator's pitch table):
+
+| leaf | tracks, bottom up: port y |
+|---|---|
+| `opamp_half_n` | TG 1.50, XM 2.50, S 3.205, G1 3.75, G2 4.25, CN 4.75, X1 5.55, X2 6.05, CP 7.45, PB 9.75 |
+| `opamp_half_p` | NB 1.50, CN 3.75, G1 4.40, G2 4.90, S 5.35, X1 5.85, X2 6.35, CP 9.10, TG 11.05, XM 11.95 |
+
+Pads on met1, from the cell's lower left corner (um), and the via1 that
+lands a track on each: a via1 is Magic's `via1` square 0.26 x 0.26 (0.15
+cut) centred at (via1 x, track y). In the mirrored leaf (flipped left to
+right) x becomes pitch - x, via1 x too; y never changes.
+
+| leaf | port (index) | pad: what it covers | x | y | tracks | via1 x |
+|---|---|---|---|---|---|---|
+| `opamp_half_n` | `G` (1) | M_in's gate contact (left edge) | 0.225 to 0.625 | 3.395 to 4.410 | G1, G2 | 0.425 |
+| `opamp_half_n` | `X` (2) | M_nc's and M_pc's drain rows and the li between them | 3.160 to 5.055 | 5.355 to 6.450 | X1, X2 | 4.11 |
+| `opamp_half_n` | `XM` (3) | M_sk's gate contact (right edge) | 5.195 to 5.595 | 1.095 to 3.015 | XM | 5.395 |
+| `opamp_half_n` | `S` (4) | the S row between M_tail and M_in | 0.765 to 2.660 | 3.005 to 3.405 | S | 1.71 |
+| `opamp_half_n` | `TG` (5) | M_tail's gate contact (left edge) | 0.225 to 0.625 | 1.095 to 3.015 | TG | 0.425 |
+| `opamp_half_n` | `PB` (6) | the gate contact of M_top1 and M_top2, one finger (left edge) | 0.225 to 0.625 | 8.785 to 10.705 | PB | 0.425 |
+| `opamp_half_n` | `CP` (7) | M_pc's gate contact (right edge) | 5.195 to 5.595 | 6.485 to 8.405 | CP | 5.395 |
+| `opamp_half_n` | `CN` (8) | M_nc's gate contact (right edge) | 5.195 to 5.595 | 3.395 to 5.315 | CN | 5.395 |
+| `opamp_half_p` | `G` (1) | M_in's gate contact (left edge) | 0.380 to 0.780 | 4.200 to 5.120 | G1, G2 | 0.58 |
+| `opamp_half_p` | `X` (2) | M_nc's drain row (li on up to M_pc's drain row) | 3.335 to 5.230 | 5.300 to 6.510 | X1, X2 | 4.28 |
+| `opamp_half_p` | `XM` (3) | M_ld's gate contact (right edge) | 5.370 to 5.770 | 10.590 to 12.510 | XM | 5.57 |
+| `opamp_half_p` | `S` (4) | M_in's S row (li on to the S-well tap and M_tail's drain row) | 0.920 to 2.815 | 5.105 to 5.510 | S | 1.87 |
+| `opamp_half_p` | `TG` (5) | M_tail's gate contact (left edge) | 0.380 to 0.780 | 10.590 to 12.510 | TG | 0.58 |
+| `opamp_half_p` | `NB` (6) | the gate contact of M_bot1 and M_bot2, one finger (left edge) | 0.380 to 0.780 | 1.095 to 3.015 | NB | 0.58 |
+| `opamp_half_p` | `CP` (7) | M_pc's gate contact (right edge) | 5.370 to 5.770 | 8.170 to 10.090 | CP | 5.57 |
+| `opamp_half_p` | `CN` (8) | M_nc's gate contact (right edge) | 5.370 to 5.770 | 3.395 to 5.315 | CN | 5.57 |
+
+The row-wide ports (S, TG, PB or NB, CP, CN, XM) take one via1 on every half
+of the row. G and X have two tracks each: the halves of one side land G on
+G1 and X on X1, the other side's halves on G2 and X2, so both sides' inputs
+and outputs cross a common-centroid row on met2 and each strap meets only
+its own side's pads (the pad of a half on the other side lies under it with
+no via). A strap is at least 0.26 high (the via1 cut with 0.055 around it,
+via.4a; m2.1 0.14); track centres are at least 0.45 apart (the generator
+stops otherwise), so straps up to 0.31 high keep m2.2 (0.14). Every pad has
+at least 0.16 of met1 above and below each of its tracks' centres (the cut's
+half, 0.075, and 0.085, via.5a) and 0.125 or more beside the cut; the
+generator grows a pad in y to its tracks and stops if a track lies more than
+0.60 (n) or 1.00 (p) outside the pad as drawn. Pads stop at least 0.225 from
+the side edges. VDD and VSS are rails of met1 over li across the full width,
+and join into one rail in a row.
+
+### Drawing
+
+| leaf | x (um) | left column, bottom up (y in um) | right column, bottom up |
+|---|---|---|---|
+| `opamp_half_n` | poly contacts 0.255 to 0.425 and 5.395 to 5.565; diffusions 0.66 to 2.66 and 3.16 to 5.16 | n+ 0.77 to 4.64: VSS row, M_tail (gate 1.055 to 3.055), S row, M_in (gate 3.355 to 4.355), F row; p+ 8.445 to 11.03: F row, M_top1 (lvt gate 8.745 to 10.745), VDD row | n+ 0.77 to 5.64: VSS row, M_sk (gate 1.055 to 3.055), K (no contact), M_nc (gate 3.355 to 5.355), X row; p+ 6.16 to 11.03: X row, M_pc (lvt gate 6.445 to 8.445), F row, M_top2 (lvt gate 8.745 to 10.745), VDD row |
+| `opamp_half_p` | poly contacts 0.41 to 0.58 and 5.57 to 5.74; diffusions 0.815 to 2.815 and 3.335 to 5.335 | n+ 0.77 to 3.355: VSS row, M_bot1 (gate 1.055 to 3.055), F row; S-well 3.695 to 6.395 (x 0.635 to 2.995) with M_in's p+ 3.875 to 5.445 (F row, lvt gate 4.16 to 5.16, S row) and its n+ tap 5.715 to 6.215 (x 0.815 to 2.665); p+ 10.265 to 12.835: S row, M_tail (lvt gate 10.55 to 12.55), VDD row | n+ 0.77 to 5.64: VSS row, M_bot2 (gate 1.055 to 3.055), F row, M_nc (gate 3.355 to 5.355), X row; p+ 7.845 to 12.835: X row, M_pc (lvt gate 8.13 to 10.13), H (0.42, no contact), M_ld (regular Vt, gate 10.55 to 12.55), VDD row |
+
+Both leaves: VSS rail (p+ tap) 0 to 0.50; n-well (the VDD well) full width
+from 5.98 (n) or 7.665 (p) to the top edge; VDD rail (n+ tap) 11.30 to
+11.80 (n) or 13.105 to 13.605 (p).
+
+Drawn from layers; no kit layout or device generator is copied or
+instanced. Two columns of W 2 um devices: every gate is one straight poly
+finger along x (the channel length along y) with its poly contact column at
+the leaf's outer edge, left for the left column's gates and right for the
+right column's, under an li column, an mcon column and the gate's met1 pad;
+M_top1 and M_top2 (n), and M_bot1 and M_bot2 (p), sit side by side at one
+height and share one finger across both columns, contacted on the left.
+The middle between the columns holds no met1, so every source/drain pad can
+grow over its column to its tracks. Poly across n+ or p+ diffusion is
+Magic's `nmos` or `pmos`; the lvt gates are repainted as `pmoslvt`
+(`pfetlvt`), whose device line extracts `sky130_fd_pr__pfet_01v8_lvt`;
+M_ld stays `pmos` (`sky130_fd_pr__pfet_01v8`). Every contacted
+source/drain row has one row of contacts with li over the diffusion's
+width; K and H are bare diffusion between two gates. li carries the
+internal nets: in `opamp_half_n` F runs from M_in's drain up the left
+column (over no diffusion from 4.64 to 8.445) and across the gap to the
+right column's F row; in `opamp_half_p` F runs from the left n+ F row up to
+M_in's drain and across to the right n+ F row, S from M_in's source over
+the S-well tap up the left column to M_tail's drain, and X up the right
+column from M_nc's drain to M_pc's. The VSS and VDD rows at the columns'
+ends join their rails with li.
+
+Spacings (um; rule names as in the pitch tables): S/D row at a diffusion's
+end 0.285, between two gates 0.30; H 0.42 (an lvt gate 0.415 from a
+regular-Vt one along the diffusion, Magic's lvtn.3b); n+ diffusion to
+n-well 0.34 (difftap.9), also beside the S-well, which sets the p leaf's
+column gap at 0.52 (0.50 in the n leaf: two gate ends 0.13 and poly.2
+0.21); S-well to VDD well 1.27 (nwell.2a) and 0.635 from the left edge;
+the S-well's tap ends 0.15 short of the diffusion's right side, so its NSDM
+and the right n+ column's stay 0.42 apart and Magic bridges no sliver
+between them (with a full-width tap the KLayout deck found an NSDM piece
+narrower than 0.38 there, nsdm.2); poly contact 0.255
+(n) or 0.41 (p) from the side edges (the NPC of two abutted leaves 0.27
+apart or more, npc.2). Inside a leaf Magic bridges the implants (LVTN,
+NSDM, PSDM) of the two columns; toward the side edges every implant stays
+at least 0.19 inside, so abutted leaves need no bridge.
+
+Magic extracts (`extract all` and `ext2spice lvs` on the leaf, the kit's
+magicrc):
+
+| leaf | device | model | w, um | l, um |
+|---|---|---|---|---|
+| `opamp_half_n` | M_in | `sky130_fd_pr__nfet_01v8` | 2 | 1 |
+| `opamp_half_n` | M_tail, M_sk, M_nc | `sky130_fd_pr__nfet_01v8` | 2 | 2 |
+| `opamp_half_n` | M_top1, M_top2, M_pc | `sky130_fd_pr__pfet_01v8_lvt` | 2 | 2 |
+| `opamp_half_p` | M_in | `sky130_fd_pr__pfet_01v8_lvt` (body on S) | 2 | 1 |
+| `opamp_half_p` | M_tail, M_pc | `sky130_fd_pr__pfet_01v8_lvt` | 2 | 2 |
+| `opamp_half_p` | M_ld | `sky130_fd_pr__pfet_01v8` | 2 | 2 |
+| `opamp_half_p` | M_bot1, M_bot2, M_nc | `sky130_fd_pr__nfet_01v8` | 2 | 2 |
+
+### Checks of the halves
+
+| check | `opamp_half_n` | `opamp_half_p` |
+|---|---|---|
+| Magic DRC alone, drc(full): `drc check; drc count` | 0 | 0 |
+| Netgen LVS alone, extracted netlist against the `.spice`, `sky130A_setup.tcl` | match uniquely, pins equivalent | match uniquely, pins equivalent |
+| `signoff run signoff/tsense_a.toml --only drc,lvs,pex -v`: drc | pass: no violation | pass: no violation |
+| the same run: lvs | pass: 7 devices and 10 ports match | pass: 7 devices and 10 ports match |
+| the same run: pex | pass: 11.07 fF and 0 resistors of wiring | pass: 12.2 fF and 0 resistors of wiring |
+| the same run: area (GDS bounding box, implants included) | 73.477 um2 | 86.868 um2 |
+
+Abutment (scratch cells, not kept, of the pairs named under Abutment below,
+and `row8`: eight halves side by side, mirrored every other one, the second
+four in the opposite phase): Magic DRC, drc(full), on each cell placed and
+flattened, and the kit's KLayout deck (`sky130A_mr.drc` with the options
+signoff's drc passes: feol, beol, offgrid, one thread) on its GDS as Magic
+writes it.
+
+| leaf | same | face | back | row8 | vdd | vss | plain |
+|---|---|---|---|---|---|---|---|
+| `opamp_half_n` | pass | pass | pass | pass | pass | pass | fail |
+| `opamp_half_p` | pass | pass | pass | pass | pass | pass | fail |
+
+"pass" is 0 errors in Magic (placed and flat) and 0 items in the KLayout
+report. `plain` fails as for the other op-amp leaves (Magic: diff/tap.3,
+diff/tap.11; KLayout: difftap.3). Controls, same run: a face pair
+overlapping by 0.37 um (Magic 34 errors flat, both leaves) and a back pair
+0.50 um closer than the pitch (Magic 19 (n) and 5 (p) errors flat; KLayout
+31 and 5 items).
+
+Tracks (scratch cells, not kept): four halves A B B A side by side, in both
+mirror phases (A plain and B mirrored, and the reverse), a met2 strap 0.26
+high on every track across the row, and a via1 on every pad as the tables
+above say (A on G1 and X1, B on G2 and X2). Magic drc(full) 0 errors and
+KLayout deck 0 items in all four cells; Magic's hierarchical extraction
+gives every instance the pins G1 X1 (A) or G2 X2 (B) and XM S TG PB CP CN
+(or NB) VDD VSS, each strap its own net.
+
+## opamp_bias
+
+The bias of one op-amp (docs: "Op-amp topology"): nine devices, every one W
+2 um along y with its channel length along x, so that the two L = 16 um weak
+devices lie as rows.
+
+| port (index) | pad: what it covers | x | y |
+|---|---|---|---|
+| `NB` (1) | the NB column (M_nb's drain), li down to the NB gate contact row under the band | 4.840 to 5.240 | 3.870 to 4.270 |
+| `PB` (2) | the li strip across the band from M_pb1's drain column to M_pb2's | 11.055 to 11.455 | 4.870 to 5.270 |
+| `CN` (3) | the CN column at the right end of row A, li up to M_cn1's drain | 18.840 to 19.240 | 1.570 to 1.970 |
+| `CP` (4) | the CP column at the left end of row D, li down to M_cp1's drain | 0.430 to 0.830 | 7.170 to 7.570 |
+
+| rows, bottom up | what they hold |
+|---|---|
+| VSS rail | y 0 to 0.50 |
+| row A | n+ y 0.77 to 2.77: M_cn3 (gate x 0.685 to 16.685) and M_cn2 (x 16.985 to 18.985) in series, SCN the diffusion between |
+| band | y 3.57 to 5.57: n+ x 0.40 to 5.27 (M_cp1, M_nb) and 5.54 to 8.11 (M_pb1), gates on NB; p+ x 14.40 to 19.27 (M_pb2, M_cn1) in an n-well from x 14.22, y 3.39, gates on PB |
+| row D | n-well from y 6.19 to the top edge, full width; p+ y 6.37 to 8.37: M_cp2 (x 0.685 to 2.685) and M_cp3 (x 2.985 to 18.985) in series, SCP the diffusion between |
+| VDD rail | y 8.64 to 9.14 |
+
+Internal wiring is li and met1; met2 stays free for the tiler. Checks on the
+leaf alone: Magic drc(full) 0 errors with the kit's magicrc; Magic
+extraction against `opamp_bias.spice` in Netgen with the kit's setup:
+"Circuits match uniquely" (5 `nfet_01v8`, 4 `pfet_01v8_lvt`, l = 16 on
+M_cn3 and M_cp3); in `signoff run signoff/tsense_a.toml --only drc,lvs,pex`:
+drc no violation, lvs 9 devices and 6 ports match, pex 24.33 fF of wiring.
+
+## opamp_out
 
 ### Op-amp ports
 
@@ -106,16 +298,6 @@ Pads on met1, from the cell's lower left corner (um). In the mirrored leaf
 
 | leaf | port (index) | pad: what it covers | x | y |
 |---|---|---|---|---|
-| `opamp_half_n` | `G` (1) | M_in's gate contact | 2.435 to 2.835 | 3.395 to 4.315 |
-| `opamp_half_n` | `D` (2) | both D rows and the li between them | 0.400 to 2.295 | 4.355 to 5.445 |
-| `opamp_half_n` | `LG` (3) | M_load's gate contact | 2.435 to 2.835 | 5.485 to 7.405 |
-| `opamp_half_n` | `S` (4) | the S row between M_tail and M_in | 0.400 to 2.295 | 3.005 to 3.405 |
-| `opamp_half_n` | `TG` (5) | M_tail's gate contact | 2.435 to 2.835 | 1.095 to 3.015 |
-| `opamp_half_p` | `G` (1) | M_in's gate contact | 2.850 to 3.250 | 4.185 to 5.105 |
-| `opamp_half_p` | `D` (2) | both D rows and the li between them | 0.815 to 2.710 | 3.055 to 4.145 |
-| `opamp_half_p` | `LG` (3) | M_load's gate contact | 2.850 to 3.250 | 1.095 to 3.015 |
-| `opamp_half_p` | `S` (4) | M_in's source row, the S-well tap, M_tail's drain row | 0.815 to 2.710 | 5.145 to 8.120 |
-| `opamp_half_p` | `TG` (5) | M_tail's gate contact | 2.850 to 3.250 | 8.155 to 10.075 |
 | `opamp_out` | `OUT` (1) | both drain rows and the li between them | 0.400 to 2.295 | 2.050 to 3.150 |
 | `opamp_out` | `GN` (2) | MN's gate contact | 2.435 to 2.835 | 1.095 to 2.015 |
 | `opamp_out` | `GP` (3) | MP's gate contact | 2.435 to 2.835 | 3.185 to 4.105 |
@@ -123,8 +305,8 @@ Pads on met1, from the cell's lower left corner (um). In the mirrored leaf
 `VDD` and `VSS` are rails of met1 over li across the full width (see the
 first table); they join into one rail in a row. Every other port is a pad
 that stops short of the side edges (at least 0.225 from them), so a row
-joins nothing but its rails: the tiler ties `G`, `D`, `S`, `TG` and `LG`
-(or `OUT`, `GN`, `GP`) with its own straps. Every pad is at least 0.40
+joins nothing but its rails: the tiler ties `OUT`, `GN` and `GP` with its
+own straps. Every pad is at least 0.40
 across, room for a via1 (0.15 cut; met1 0.055 around it and 0.085 on two
 adjacent sides, via.4a and via.5a).
 
@@ -132,51 +314,37 @@ adjacent sides, via.4a and via.5a).
 
 | leaf | column, from the bottom edge up (y in um) |
 |---|---|
-| `opamp_half_n` | VSS rail 0 to 0.50; n+ diffusion 0.77 to 4.64 with M_tail (gate 1.055 to 3.055), the S row, M_in (gate 3.355 to 4.355); n-well from 4.98 to the top edge, full width; p+ diffusion 5.16 to 7.73 with M_load (lvt gate 5.445 to 7.445); VDD rail 8.00 to 8.50 |
-| `opamp_half_p` | VSS rail 0 to 0.50; n+ diffusion 0.77 to 3.34 with M_load (gate 1.055 to 3.055); S-well 3.68 to 6.38, x 0.635 to 2.995, with M_in's p+ diffusion 3.86 to 5.43 (lvt gate 4.145 to 5.145) and its n+ tap 5.70 to 6.20; VDD well from 7.65 to the top edge, full width; p+ diffusion 7.83 to 10.40 with M_tail (lvt gate 8.115 to 10.115); VDD rail 10.67 to 11.17 |
 | `opamp_out` | VSS rail 0 to 0.50; n+ diffusion 0.77 to 2.34 with MN (gate 1.055 to 2.055); n-well from 2.68 to the top edge, full width; p+ diffusion 2.86 to 4.43 with MP (lvt gate 3.145 to 4.145); VDD rail 4.70 to 5.20 |
 
 Drawn from layers; no kit layout or device generator is copied or
-instanced. Each leaf is one column one device wide: every transistor is W
-2 um along x (diffusion x 0.40 to 2.40, or 0.815 to 2.815 in
-`opamp_half_p`) and one straight poly finger along x, the channel length
+instanced. The leaf is one column one device wide: every transistor is W
+2 um along x (diffusion x 0.40 to 2.40) and one straight poly finger along
+x, the channel length
 along y, with a poly contact column at its right end under an li column,
 an mcon column and the gate's met1 pad. Poly across n+ or p+ diffusion is
 Magic's `nmos` or `pmos`; the lvt gates are repainted as `pmoslvt`
 (`pfetlvt`), whose device line extracts `sky130_fd_pr__pfet_01v8_lvt`.
 Source and drain rows carry one row of contacts with li over the
 diffusion's width. Every NMOS sits 0.27 above the p+ VSS rail, every PMOS
-0.27 below the n+ VDD rail, so each device has its tap beside it. In
-`opamp_half_n` M_tail and M_in share one diffusion (the S row between them).
-In `opamp_half_p` M_in has an n-well of its own (the S-well) with an n+ tap
-that li ties to the S row, so its body is its source; M_tail sits in the
-VDD well, 1.27 above.
+0.27 below the n+ VDD rail, so each device has its tap beside it.
 
 Spacings (um; rule names as in the pitch tables): S/D row at a diffusion's
 end 0.285 (0.06 + cut 0.17 + 0.055; poly.7 0.25), between two gates 0.30
 (0.28); n+ diffusion to n-well 0.34 (difftap.9); n-well over p+ diffusion
-and over n+ tap 0.18 (difftap.8, 10); S-well to VDD well 1.27 (nwell.2a);
-poly contact to diffusion 0.235 (licon.9 + psdm.5a), inset 0.10 in its
+and over n+ tap 0.18 (difftap.8, 10); poly contact to diffusion 0.235 (licon.9 + psdm.5a), inset 0.10 in its
 gate (licon.8a 0.08). Toward the side edges: diffusion 0.40 from the left
 edge (the LVTN, gate + 0.18, and the NSDM/PSDM, diffusion + 0.125, of two
 leaves back to back then stay 0.38 apart, lvtn.2, nsdm.1, psdm.1); poly
 contact 0.255 from the right edge (the NPC, contact + 0.10, of two leaves
 face to face then stays 0.27 apart, npc.2); the VDD rail's n+ tap 0.32 from
 both side edges (n-well over it 0.18 in a leaf alone, and the NSDM of two
-abutted taps 0.38 apart); the S-well 0.635 from both side edges (half of
-nwell.2a), which sets the width of `opamp_half_p`.
+abutted taps 0.38 apart).
 
 Magic extracts (`signoff extract signoff/scratch_opamp.toml CELL`, a scratch
 configuration described under Checks run):
 
 | leaf | device | model | w, um | l, um |
 |---|---|---|---|---|
-| `opamp_half_n` | M_in | `sky130_fd_pr__nfet_01v8` | 2 | 1 |
-| `opamp_half_n` | M_tail | `sky130_fd_pr__nfet_01v8` | 2 | 2 |
-| `opamp_half_n` | M_load | `sky130_fd_pr__pfet_01v8_lvt` | 2 | 2 |
-| `opamp_half_p` | M_in | `sky130_fd_pr__pfet_01v8_lvt` (body on S) | 2 | 1 |
-| `opamp_half_p` | M_tail | `sky130_fd_pr__pfet_01v8_lvt` | 2 | 2 |
-| `opamp_half_p` | M_load | `sky130_fd_pr__nfet_01v8` | 2 | 2 |
 | `opamp_out` | MN | `sky130_fd_pr__nfet_01v8` | 2 | 1 |
 | `opamp_out` | MP | `sky130_fd_pr__pfet_01v8_lvt` | 2 | 1 |
 
@@ -214,8 +382,6 @@ configurations, deleted afterwards.
 
 | leaf | same | face | back | vdd | vss | plain |
 |---|---|---|---|---|---|---|
-| `opamp_half_n` | pass | pass | pass | pass | pass | fail |
-| `opamp_half_p` | pass | pass | pass | pass | pass | fail |
 | `opamp_out` | pass | pass | pass | pass | pass | fail |
 | `mim_cap` | pass | pass | pass | pass | pass | pass |
 
@@ -225,9 +391,11 @@ as the drawing says they must: the lower leaf's n-well and n+ tap reach its
 top edge, where the upper leaf's p+ VSS rail begins (Magic: diff/tap.11,
 diff/tap.3, diff/tap.10; KLayout: difftap.3). Rows of op-amp leaves stack
 only mirrored in y, VDD to VDD or VSS to VSS. As a control of the method,
-two wrong pairs went through the same Magic run once: an `opamp_half_n` face
-pair overlapping by 0.37 um, and two `mim_cap` 0.48 um closer than the
-pitch; Magic found 34 and 2 errors in them (flat).
+two wrong pairs went through the same Magic run once: a face pair of the
+earlier one-column `opamp_half_n` overlapping by 0.37 um, and two `mim_cap`
+0.48 um closer than the pitch; Magic found 34 and 2 errors in them (flat).
+The folded-cascode halves' pairs, with the same names, are under
+[checks of the halves](#checks-of-the-halves).
 
 ## Checks run
 
@@ -255,17 +423,18 @@ file and listed `res_finger`, `pnp_unit` and chip A's `pnp_group`,
 |---|---|---|---|
 | `res_finger` | pass: no violation | pass: 1 devices and 3 ports match | pass: 1.379 fF and 0 resistors of wiring |
 
-The four op-amp and MIM leaves were run with `signoff run
+The op-amp and MIM leaves were run with `signoff run
 signoff/scratch_opamp.toml --only drc,lvs,pex -v` (a scratch configuration
-that included the chip A limits file and listed `opamp_half_n`,
-`opamp_half_p`, `opamp_out` and `mim_cap` from `leaf/`; deleted afterwards):
+that included the chip A limits file and listed the earlier one-column
+`opamp_half_n` and `opamp_half_p`, `opamp_out` and `mim_cap` from `leaf/`;
+deleted afterwards; the halves' rows of that run are gone with those
+leaves, the folded-cascode halves' are under
+[checks of the halves](#checks-of-the-halves)):
 
 | cell | drc | lvs | pex |
 |---|---|---|---|
-| `opamp_half_n` | pass: no violation | pass: 3 devices and 7 ports match | pass: 4.65 fF and 0 resistors of wiring |
-| `opamp_half_p` | pass: no violation | pass: 3 devices and 7 ports match | pass: 6.189 fF and 0 resistors of wiring |
 | `opamp_out` | pass: no violation | pass: 2 devices and 5 ports match | pass: 2.933 fF and 0 resistors of wiring |
 | `mim_cap` | pass: no violation | pass: 1 devices and 2 ports match | pass: 13.68 fF and 0 resistors of wiring |
 
 Areas reported by the same run (bounding box of the GDS, implants
-included): 29.145, 44.523, 18.222 and 139.37 um2.
+included): 18.222 um2 (`opamp_out`) and 139.37 um2 (`mim_cap`).

@@ -1,0 +1,765 @@
+# Op-amp benches: loaded gain, phase margin, offset sigma and windows
+
+The sub-block benches of the three op-amp roles (Oratrim architecture, section 5.1: loaded
+open-loop gain, phase margin, input-referred offset sigma, input and output windows at every
+corner), one deck per role and chip, and the project-own rows that judge them. The op-amp cells
+(`opamp_la`, `opamp_a12`, `opamp_a3`, "Op-amp topology: folded-cascode first stage,
+common-source second stage") are not yet in the sign-off configurations, so the rows are not in
+`signoff/tsense_a.toml` and `tsense_b.toml` either: their exact text is below, to go in with
+the cells. Every figure on this page is from hand-written stand-in schematics of the cells
+(k = 2, m = 6, c = 5, I_b = 0.5 uA; text at the end), simulated by the sign-off from a scratch
+configuration, not from the laid-out cells.
+
+## Benches
+
+| bench | decks | copies of the cell (each with its own ideal I_b source) | prints |
+|---|---|---|---|
+| `opamp_la` | `benches/tsense_a/opamp_la.sp`, `benches/tsense_b/opamp_la.sp` | `xdut` open loop with a servo; `xfol` unity-gain follower; `xcl` closed loop of bench resistors | gain_dB, pm_deg, offset_mV, in_err_mV, out_err_mV; also temp_C, in_lo_V, in_hi_V, in_mid_V, out_lo_V, out_hi_V, idd_uA, ugf_Hz, out_reached_lo_V, out_reached_hi_V |
+| `opamp_a12` | `benches/tsense_a/opamp_a12.sp`, `benches/tsense_b/opamp_a12.sp` | the same, plus a bench-only PNP pair for the input range | the same |
+| `opamp_a3` | `benches/tsense_a/opamp_a3.sp`, `benches/tsense_b/opamp_a3.sp` | the same | the same |
+
+## Figures
+
+| figure | what it is |
+|---|---|
+| gain_dB | loaded open-loop gain at 0.1 Hz: INP at the middle of the required input range with 1 V AC; a servo (1e9 H from OUT to INN, 1 F from INN to ground) sets the operating point with the loop closed and opens it for `.ac` |
+| pm_deg | 180 deg plus the phase of the same response where its magnitude crosses 0 dB (the unity-gain loop) |
+| offset_mV | V(OUT) - V(INP) of the follower with INP at the middle of the required input range; the mismatch row takes its sigma over 40 samples |
+| in_err_mV | input window: the largest change (max - min) of the follower's offset as INP sweeps the required input range in 21 points |
+| out_err_mV | output window: the largest change (max - min) of the input error V(INP) - V(INN) as a closed loop of bench elements (10 Mohm OUT to INN, 10 Mohm INN to a drive source, INP at the middle of the input range) sets OUT across the required output range in 21 points |
+
+| role | load (stated) | required input at the corner | required output at the corner | chip constants in the deck |
+|---|---|---|---|---|
+| la | 1 pF | V_bias = VDD/6, swept V_bias -+ 50 mV | VDD - 0.9 V to VDD - 0.35 V | ib_uA |
+| a12 | 200 kohm to the middle of the input range, 2 pF | V(E_1) - 20 mV to V(E_2) + 20 mV, V(E_k) = V_bias + V_EB(I_k) of a bench-only PNP pair at the corner's temperature | 0.45 to 1.45 V | ib_uA, i1_uA, i2_uA (build/CHIP/sizes.tcl) |
+| a3 | 200 kohm to the middle of the input range, 2 pF | 0.35 to 0.60 V | Eq. 10 at the chip's gain, -40 to 125 C | ib_uA, gain, inv_mr (locked limits file) |
+
+## Rows
+
+| row | figure | chip A limit | chip B limit | reason | binding or stretch |
+|---|---|---|---|---|---|
+| opamp_ROLE_gain (la, a12, a3) | opamp_ROLE.gain_dB | at least 80 dB | at least 80 dB | architecture section 2.3 (DR-1) | binding: met at every corner by the stand-in |
+| opamp_ROLE_pm | opamp_ROLE.pm_deg | at least 60 deg | at least 60 deg | architecture sections 2.1 and 5.1 (DR-2) | binding: met at every corner |
+| opamp_la_offset_sigma | opamp_la.offset_mV, 40 samples, sigma | at most 0.825 mV | at most 0.495 mV | 0.3 mV line of table 2.6 /(sqrt 2 x gain x V_T/V_bias) | stretch: 9.60 mV |
+| opamp_a12_offset_sigma | opamp_a12.offset_mV, 40 samples, sigma | at most 0.306 mV | at most 0.183 mV | 1.3 mV line of table 2.6 /(gain sqrt 2) | stretch: 4.53 mV |
+| opamp_a3_offset_sigma | opamp_a3.offset_mV, 40 samples, sigma | at most 0.353 mV | at most 0.353 mV | 1.0 mV line of table 2.6 /(2 sqrt 2) | stretch: 9.63 mV |
+| opamp_la_in_window | opamp_la.in_err_mV | at most 0.1 mV | at most 0.1 mV | 1/1000 of the 100 mV span | binding: met |
+| opamp_a12_in_window | opamp_a12.in_err_mV | at most 0.089 mV | at most 0.095 mV | 1/1000 of the narrowest span (89.9 mV, 95.6 mV at sf_cold) | binding: met |
+| opamp_a3_in_window | opamp_a3.in_err_mV | at most 0.25 mV | at most 0.25 mV | 1/1000 of the 250 mV span | binding: met |
+| opamp_la_out_window | opamp_la.out_err_mV | at most 0.55 mV | at most 0.55 mV | 1/1000 of the 550 mV span | binding: met |
+| opamp_a12_out_window | opamp_a12.out_err_mV | at most 1.0 mV | at most 1.0 mV | 1/1000 of the 1000 mV span | binding: met |
+| opamp_a3_out_window | opamp_a3.out_err_mV | at most 0.10 mV | at most 0.19 mV | 1/1000 of the span, 106.0 mV (gain 3) and 197.1 mV (gain 5) | binding: met |
+
+Every row names its cell (`cell = "opamp_ROLE"`) and runs at the five corners of the locked
+limits file; the offset rows run at tt with 40 fixed-seed mismatch samples. The benches carry
+`as_printed = ["in_err_mV", "out_err_mV"]`: where the loop holds, the window figures are a few
+uV printed in mV, which the sign-off would otherwise take for a missing unit prefix (it refused
+them so on the first run).
+
+## Results on the stand-in schematics
+
+Made by (one chip after the other, 2 cores; about 3 minutes a chip):
+
+    taskset -c 0,1 signoff sim build/h5/tsense_a.toml opamp_la opamp_a12 opamp_a3 -j 2 --schematic --out build/h5/run_a
+    taskset -c 0,1 signoff sim build/h5/tsense_b.toml opamp_la opamp_a12 opamp_a3 -j 2 --schematic --out build/h5/run_b
+
+`build/h5/tsense_CHIP.toml` (scratch, not committed) is the locked limits file included, the
+three cells listed with `layout = ""` and the stand-in schematics, and the [[bench]] and
+[[spec]] text of the last section. A single corner: `signoff sim build/h5/tsense_a.toml
+opamp_a12 --schematic --corner tt`.
+
+Chip A:
+
+| role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | offset, mV | in_err, mV | out_err, mV | idd, uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| la | tt | 0.250 to 0.350 | 0.900 to 1.450 | 101.0 | 74.6 | 2.04 | -0.037 | 0.0006 | 0.0042 | 14.4 |
+| la | ss_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.6 | 75.4 | 1.94 | 0.174 | 0.0020 | 0.0055 | 13.1 |
+| la | sf_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.0 | 73.9 | 2.21 | 0.170 | 0.0023 | 0.0060 | 12.8 |
+| la | ff_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.6 | 72.7 | 2.11 | -0.198 | 0.0295 | 0.0047 | 15.2 |
+| la | fs_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.1 | 74.7 | 1.78 | -0.210 | 0.0640 | 0.0050 | 15.5 |
+| a12 | tt | 0.881 to 0.985 | 0.450 to 1.450 | 92.5 | 64.2 | 2.72 | 0.011 | 0.0025 | 0.0264 | 14.1 |
+| a12 | ss_cold | 0.991 to 1.081 | 0.450 to 1.450 | 91.4 | 63.7 | 2.67 | 0.008 | 0.0024 | 0.0313 | 12.4 |
+| a12 | sf_cold | 0.986 to 1.075 | 0.450 to 1.450 | 91.4 | 60.5 | 3.04 | 0.006 | 0.0023 | 0.0311 | 12.1 |
+| a12 | ff_hot | 0.682 to 0.807 | 0.450 to 1.450 | 91.3 | 64.6 | 2.55 | 0.018 | 0.0039 | 0.0329 | 15.5 |
+| a12 | fs_hot | 0.688 to 0.814 | 0.450 to 1.450 | 91.0 | 67.6 | 2.20 | 0.019 | 0.0044 | 0.0333 | 15.9 |
+| a3 | tt | 0.350 to 0.600 | 0.150 to 0.256 | 93.0 | 70.8 | 1.94 | -0.038 | 0.0055 | 0.0030 | 14.2 |
+| a3 | ss_cold | 0.350 to 0.600 | 0.150 to 0.256 | 90.4 | 72.0 | 1.83 | 0.179 | 0.0048 | 0.0036 | 12.8 |
+| a3 | sf_cold | 0.350 to 0.600 | 0.150 to 0.256 | 89.7 | 69.9 | 2.07 | 0.177 | 0.0076 | 0.0038 | 12.6 |
+| a3 | ff_hot | 0.350 to 0.600 | 0.150 to 0.256 | 93.2 | 68.2 | 2.02 | -0.177 | 0.0168 | 0.0035 | 15.1 |
+| a3 | fs_hot | 0.350 to 0.600 | 0.150 to 0.256 | 93.8 | 70.6 | 1.75 | -0.168 | 0.0375 | 0.0034 | 15.4 |
+
+Chip B (the same stand-ins; la is the same run, a12 and a3 differ only in their ranges):
+
+| role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | offset, mV | in_err, mV | out_err, mV | idd, uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| la | every corner | as chip A | as chip A | as chip A | as chip A | as chip A | as chip A | as chip A | as chip A | as chip A |
+| a12 | tt | 0.880 to 0.991 | 0.450 to 1.450 | 92.5 | 64.2 | 2.72 | 0.011 | 0.0027 | 0.0263 | 14.1 |
+| a12 | ss_cold | 0.990 to 1.085 | 0.450 to 1.450 | 91.4 | 63.7 | 2.67 | 0.008 | 0.0025 | 0.0312 | 12.4 |
+| a12 | sf_cold | 0.984 to 1.080 | 0.450 to 1.450 | 91.4 | 60.5 | 3.04 | 0.006 | 0.0025 | 0.0311 | 12.1 |
+| a12 | ff_hot | 0.680 to 0.815 | 0.450 to 1.450 | 91.3 | 64.5 | 2.55 | 0.018 | 0.0042 | 0.0328 | 15.5 |
+| a12 | fs_hot | 0.686 to 0.822 | 0.450 to 1.450 | 91.1 | 67.6 | 2.20 | 0.019 | 0.0047 | 0.0332 | 15.9 |
+| a3 | tt | 0.350 to 0.600 | 0.279 to 0.476 | 93.0 | 70.8 | 1.94 | -0.038 | 0.0055 | 0.0045 | 14.2 |
+| a3 | ss_cold | 0.350 to 0.600 | 0.279 to 0.476 | 90.4 | 72.0 | 1.83 | 0.179 | 0.0048 | 0.0059 | 12.8 |
+| a3 | sf_cold | 0.350 to 0.600 | 0.279 to 0.476 | 89.7 | 69.9 | 2.07 | 0.177 | 0.0076 | 0.0064 | 12.6 |
+| a3 | ff_hot | 0.350 to 0.600 | 0.279 to 0.476 | 93.2 | 68.2 | 2.02 | -0.177 | 0.0168 | 0.0044 | 15.1 |
+| a3 | fs_hot | 0.350 to 0.600 | 0.279 to 0.476 | 93.8 | 70.6 | 1.75 | -0.168 | 0.0375 | 0.0042 | 15.4 |
+
+Mismatch at tt, 40 fixed-seed samples (same runs):
+
+| role | offset sigma, mV | offset range, mV | gain range, dB | PM range, deg | in_err range, mV | out_err range, mV |
+|---|---|---|---|---|---|---|
+| la (A and B) | 9.60 | -15.78 to 22.37 | 96.0 to 104.1 | 72.9 to 76.3 | 0.0004 to 0.112 | 0.003 to 0.007 |
+| a12, chip A | 4.53 | -9.22 to 9.78 | 89.6 to 94.1 | 62.2 to 67.1 | 0.0005 to 0.190 | 0.019 to 0.035 |
+| a12, chip B | 4.53 | -9.22 to 9.78 | 89.6 to 94.1 | 62.2 to 67.1 | 0.0005 to 0.203 | 0.019 to 0.034 |
+| a3 (A and B) | 9.63 | -15.82 to 22.42 | 86.7 to 96.6 | 68.9 to 72.7 | 0.001 to 0.324 | 0.002 to 0.008 |
+
+The la and a3 stand-ins are the same circuit (the same PMOS-input cell under two names), so
+their samples draw the same mismatch and their offsets nearly agree.
+
+Verdict of the rows (the sign-off's own lines, `met` or `missed on the schematic`):
+
+| row | chip A | chip B |
+|---|---|---|
+| gain, every role | met: lowest 98.05 (la, sf_cold), 91.03 (a12, fs_hot), 89.69 dB (a3, sf_cold) | met: 98.05, 91.05, 89.69 dB |
+| pm, every role | met: lowest 72.68 (la, ff_hot), 60.52 (a12, sf_cold), 68.20 deg (a3, ff_hot) | met: 72.68, 60.51, 68.20 deg |
+| offset_sigma | missed: 9.60 (la), 4.53 (a12), 9.63 mV (a3) | missed: 9.60, 4.53, 9.63 mV |
+| in_window | met: highest 0.064 (la, fs_hot), 0.0044 (a12, fs_hot), 0.038 mV (a3, fs_hot) | met: 0.064, 0.0047, 0.038 mV |
+| out_window | met: highest 0.0060 (la, sf_cold), 0.033 (a12, fs_hot), 0.0038 mV (a3, sf_cold) | met: 0.0060, 0.033, 0.0064 mV |
+
+So gain, phase margin and both windows are binding for every role and chip; the three offset
+rows are stretch, each 12 to 27 times over its line.
+
+## Hand check of one gain
+
+a12, chip A, tt, from the operating point of `xdut` (the sign-off's run deck of
+`build/h5/run_a/spec/opamp_a12/tt/` with its `.control` replaced by `op` and
+`@m.xdut.xm_NAME.msky130_fd_pr__DEVICE[gm]`, `[gds]`, `[gmbs]`, `[id]` prints; `ngspice -b`,
+scratch deck `/tmp/h5/hand/a12_tt_op.sp`; totals over the m units):
+
+| device (side 2) | gm, uS | gmbs, uS | gds, nS | I_D, uA |
+|---|---|---|---|---|
+| M_in (2 units) | 20.28 | 4.07 | 117.0 | 0.960 |
+| M_top (4 units) | 21.20 | 5.16 | 855.7 | 2.027 |
+| M_pc (2 units) | 11.93 | 2.52 | 80.1 | 1.067 |
+| M_nc (2 units) | 20.98 | 4.74 | 128.1 | 1.067 |
+| M_sk (2 units) | 20.43 | 4.93 | 906.1 | 1.067 |
+| MN, common source (6 units) | 144.36 | 33.32 | 874.8 | 7.98 |
+| MP, current source (6 units) | 82.50 | 20.03 | 1061.9 | 7.98 |
+
+| step | formula | value |
+|---|---|---|
+| fold node F | R_F = 1/(gds_top + gds_in) | 1.028 Mohm |
+| share of M_in's signal current that folds | R_F/(R_F + 1/(gm + gmbs)_pc) | 0.937 |
+| up, into M_pc's drain | r_pc + R_F + (gm + gmbs)_pc r_pc R_F | 198.8 Mohm |
+| down, into M_nc's drain | r_nc + r_sk + (gm + gmbs)_nc r_nc r_sk | 230.5 Mohm |
+| first stage (mirror: the full gm_in) | gm_in x 0.937 x (198.8 parallel 230.5 Mohm) | 2028 (66.1 dB) |
+| second stage | gm_MN /(gds_MN + gds_MP + 1/200 kohm) | 20.8 (26.4 dB) |
+| loaded open-loop gain | product | 42 200, 92.51 dB |
+| bench | gain_dB at 0.1 Hz | 92.51 dB |
+
+The hand figure and the bench agree within 0.01 dB, far inside the factor of 2 (6 dB) the
+check is meant to catch: the bench measures the open loop of the drawn stages with their load,
+and the servo neither loads the output nor closes the loop at 0.1 Hz.
+
+## The window figures past an edge
+
+Scratch runs of the committed decks with one range constant moved (`--at`), chip A, stand-ins
+(`taskset -c 0,1 signoff sim build/h5/tsense_a.toml BENCH --corner CORNER --at NAME=VALUE -j 2
+--schematic --samples 0 --out build/h5/past`):
+
+| bench, corner | constant | range swept | figure | row's limit | verdict |
+|---|---|---|---|---|---|
+| opamp_a12, tt | out_hi_stated = 1.65 | output 0.45 to 1.65 V | out_err 0.045 mV | 1.0 mV | met |
+| opamp_a12, tt | out_hi_stated = 1.75 | output 0.45 to 1.75 V | out_err 13.88 mV | 1.0 mV | missed |
+| opamp_a12, tt | vbe_margin = 0.35 | input 0.551 to 1.315 V | in_err 0.040 mV | 0.089 mV | met |
+| opamp_a12, tt | vbe_margin = 0.42 | input 0.461 to 1.405 V | in_err 0.110 mV | 0.089 mV | missed |
+| opamp_la, fs_hot | in_margin = 0.03 | input 0.300 to 0.360 V | in_err 0.037 mV | 0.1 mV | met |
+| opamp_la, fs_hot | in_margin = 0.07 | input 0.260 to 0.400 V | in_err 0.096 mV | 0.1 mV | met |
+| opamp_la, fs_hot | in_margin = 0.085 | input 0.245 to 0.415 V | in_err 0.124 mV | 0.1 mV | missed |
+
+The stand-in's own windows, where the incremental loop gain (the slope of the follower's
+offset, or of the input error, against the level) stays at 60 dB or better, from widened sweeps
+of the sign-off's run decks (a scratch probe, `/tmp/h5/probe.py`, input -0.2 V to VDD, output
+0 to VDD in 5 mV steps; chip A):
+
+| role | tt | ss_cold | sf_cold | ff_hot | fs_hot |
+|---|---|---|---|---|---|
+| la, input / output, V | 0.035-1.380 / 0.036-1.777 | 0.032-0.810 / 0.033-1.595 | 0.032-0.755 / 0.033-1.595 | 0.220-1.642 / 0.044-1.945 | 0.290-1.708 / 0.049-1.945 |
+| a12, input / output, V | 0.510-1.705 / 0.045-1.701 | 0.555-1.556 / 0.041-1.555 | 0.492-1.556 / 0.037-1.555 | 0.432-1.822 / 0.054-1.812 | 0.481-1.827 / 0.059-1.817 |
+| a3, input / output, V | 0.040-1.310 / 0.041-1.625 | 0.037-0.815 / 0.037-1.458 | 0.037-0.760 / 0.037-1.442 | 0.220-1.615 / 0.044-1.753 | 0.285-1.675 / 0.044-1.768 |
+
+The a12 output edge at tt (1.70 V) is a hard one: 50 mV past it the figure is 14 times its
+limit. The PMOS pair's low input edge at hot is soft: the follower's offset drifts from
+-0.21 mV at V_bias (0.33 V) to -0.25 mV at 0.28 V and -0.66 mV at 0.15 V (la, fs_hot), so the
+la row at fs_hot (0.064 mV against 0.1 mV) is its closest window: the row fails once the
+range's low edge is 20 to 35 mV below V_bias - 50 mV (between in_margin 0.07 and 0.085).
+
+## Reasoning
+
+The decks. Each is a plain ngspice deck with a title line that instantiates its cell by name
+three times (`xdut`, `xfol`, `xcl`, each `... opamp_ROLE`), each copy fed into IB from its own
+ideal current source of `ib_uA`, and supplies from `{vdd}`. The deck holds `.param vdd = 1.8`
+as a default for a run by hand; the sign-off's later `.param vdd` wins. The ranges are
+computed in the circuit by B sources from `{vdd}`, the temperature and the deck's constants,
+so that one `op` gives them at the corner, and one `dc` of a 0-to-1 fraction source sweeps the
+follower's input and the loop's output target together. Tolerances are tightened
+(`reltol=1e-7`): the window figures are differences of a few uV.
+
+The temperature. The sign-off writes `.temp T` of the corner into the run deck's header (the
+run deck `build/h5/run_a/spec/opamp_a12/ff_hot/run.sp` has `.temp 125` and `.param
+vdd=1.98`), and refuses a deck that sets its own. Every device, the bench-only PNPs included,
+runs at it; a B source `v=temper` prints it as temp_C (25, -40, 125 in the runs above).
+
+The a12 input range. V(E_k) = V_bias + V_EB(I_k) comes from a bench-only pair of
+`sky130_fd_pr__pnp_05v5_W3p40L3p40`, 4 units a branch as drawn in the PNP group, bases on
+V_bias = VDD/6 and collectors on ground, with I_k from ideal sources: the sizes dict's
+`i1_uA` and `i2_uA` (V_bias/R_k at 1.8 V) times VDD/1.8, so that I_k = V_bias/R_k at the
+corner's VDD as the sizing takes it (`oratrim::opamp::required`). The PNPs run at the corner's
+process and temperature, so no V_EB table is needed; the sizing's 20 mV margin on each edge
+stays for what the fixed currents leave out (the resistors' corner and temperature
+coefficient). At tt the range is 0.881 to 0.985 V, the sizing's 0.881 to 0.985 V ("Op-amp
+sizing from the gm/ID tables", the a12 table).
+
+The la input range is the single point V_bias = VDD/6. A window across one point measures
+nothing, so the deck sweeps V_bias -+ 50 mV, the sizing's window margin.
+
+The load returns to the middle of the input range, as the stated 200 kohm returns to the
+output's own level: in the open-loop and follower copies at the middle it draws no current; in
+the output-window loop the output must drive it across its whole range (up to 3.5 uA for a12, at
+1.45 V at ff_hot), which is the test the output stage needs (A3 sinks current at its low edge,
+architecture section 2.3).
+
+The window limits. A window is covered when the loop still has high gain across it. Across a
+span S an average gain A moves the input error by S/A (output window); the follower's offset
+moves by S(1/A + 1/CMRR) (input window). The rows allow S/1000, an average 60 dB: 20 dB under
+the gain row, so the gain may fall toward an edge, but a device out of saturation at an edge
+(gain there 20 to 40 dB) puts the figure over the limit, as the runs past an edge show. The
+limit is a number per row, from the span of the chip's range: fixed for la, a3 and the a12
+output, and for the a12 input the narrowest span over the five corners (sf_cold).
+
+The offset lines of architecture table 2.6 (output-referred sigma targets):
+- A1/A2: the 1.3 mV line is both op-amps' offsets times the gain; in RSS each gets
+  1.3/sqrt 2 at the output, 1.3 mV /(gain sqrt 2) at its input: 0.3064 mV (A), 0.1838 mV (B),
+  rounded down to 0.306 and 0.183 mV.
+- log-amp op-amps: an offset V_os moves the branch current by V_os/V_bias and V(E_k) by
+  V_T V_os/V_bias (architecture section 2.1), which the instrumentation amplifier multiplies by
+  the gain. With the 0.3 mV line shared by the two op-amps in RSS, at tt (V_T 25.69 mV, V_bias
+  0.3 V): 0.3 mV /(sqrt 2 x gain x 0.08564) = 0.8257 mV (A), 0.4954 mV (B), rounded down to
+  0.825 and 0.495 mV.
+- A3: the 1.0 mV line holds A3's offset times its noise gain of 2 and the R2/R3 mismatch
+  times V_cm; split equally in RSS, A3's share is 1.0 mV /(2 sqrt 2) = 0.3536 mV, rounded down
+  to 0.353 mV (both chips).
+
+With k = 2 halves a side the input devices are 4 um2 a side; the `pfet_01v8_lvt` mismatch
+coefficient of the kit (sw_mm_vth0 10.89 mV um) alone gives about 7.7 mV for the PMOS pair,
+and the folded stage's load and sink devices add to it. Meeting 0.3 to 0.8 mV needs input and
+mirror areas of hundreds of um2 (architecture section 2.6 gives about 800 um2 a device for
+chip B's A1/A2); that is the sizing's to choose (`oratrim::opamp` does not size offsets yet).
+
+## Known limits and open items
+
+- The figures are of the stand-ins, not of the laid-out cells; the rows are to be rerun on
+  the extracted cells when they are listed.
+- `ib_uA` is 0.5 uA in every deck, a stand-in: the sizing writes no counts file while it
+  rejects every role. `tests/benches.test` holds the three decks of each chip to one ib_uA and
+  has the comparison with a counts file (`benchconst::opamp_ib`, tried on counts files it
+  writes: against 0.47 uA a deck at 0.47 uA passes and the 0.5 uA deck is caught; a missing
+  file fails naming the command that writes it); the test against `build/CHIP/opamps.tcl` is
+  to be added when that file exists (a test on a missing file would fail `make test`, and the
+  runner refuses skipped tests).
+- The window rows are judged without mismatch. In the 40 samples at tt the input window figure
+  reaches 0.19 to 0.20 mV for a12 (limit 0.089 and 0.095 mV), 0.11 mV for la (0.1 mV) and
+  0.32 mV for a3 (0.25 mV): in the worst samples the mismatch lowers 1/(1/A + 1/CMRR) to
+  55 to 59 dB over the span. Rows with
+  `samples = 40` on in_err_mV would judge that; they are not proposed here, since the offset
+  sizing will change it.
+- a12's phase margin at sf_cold is 60.5 deg (chip A) and 60.5 deg (chip B): met by 0.5 deg.
+- The stand-ins use `m=` with `mult=` of the same count; the kit uses `mult` only in its
+  mismatch term, so a multiplied device matches as its units in parallel.
+
+## TOML for signoff/tsense_a.toml
+
+The cells' own [[cell]] entries come with the cells.
+
+```toml
+[[bench]]
+name = "opamp_la"
+deck = "benches/tsense_a/opamp_la.sp"
+# the window figures are a few uV where the loop holds: printed in mV as they are
+as_printed = ["in_err_mV", "out_err_mV"]
+
+[[bench]]
+name = "opamp_a12"
+deck = "benches/tsense_a/opamp_a12.sp"
+# the window figures are a few uV where the loop holds: printed in mV as they are
+as_printed = ["in_err_mV", "out_err_mV"]
+
+[[bench]]
+name = "opamp_a3"
+deck = "benches/tsense_a/opamp_a3.sp"
+# the window figures are a few uV where the loop holds: printed in mV as they are
+as_printed = ["in_err_mV", "out_err_mV"]
+
+# log-amp op-amp of chip A: loaded open-loop gain at 0.1 Hz, at least 80 dB (Oratrim
+# architecture section 2.3, DR-1), at the middle of its required input range, with its stated load.
+[[spec]]
+name = "opamp_la_gain"
+figure = "opamp_la.gain_dB"
+min = 80.0
+unit = "dB"
+cell = "opamp_la"
+about = "log-amp op-amp: loaded open-loop gain at 0.1 Hz, at every corner"
+
+# Phase margin of the same loop (unity-gain servo), at least 60 deg (Oratrim architecture
+# sections 2.1 and 5.1, DR-2).
+[[spec]]
+name = "opamp_la_pm"
+figure = "opamp_la.pm_deg"
+min = 60.0
+unit = "deg"
+cell = "opamp_la"
+about = "log-amp op-amp: phase margin with its stated load, at every corner"
+
+# Offset sigma of a log-amp op-amp: the 0.3 mV line "log-amp op-amp offsets (log-compressed)"
+# of Oratrim architecture table 2.6, shared by the two op-amps in RSS (0.3/sqrt 2), referred back
+# through the gain 3 and the log compression V_T/V_bias (25.69 mV / 0.3 V at tt):
+# 0.3 mV /(sqrt 2 x 3 x 0.08564) = 0.8257 mV.
+# Stretch: the stand-in (k 2) gives 9.60 mV at tt ("Op-amp benches", results); the input
+# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+[[spec]]
+name = "opamp_la_offset_sigma"
+figure = "opamp_la.offset_mV"
+max = 0.825
+samples = 40
+statistic = "sigma"
+unit = "mV"
+cell = "opamp_la"
+stretch = true
+about = "log-amp op-amp: mismatch sigma of the follower offset, 40 fixed-seed samples"
+
+# Input window: the follower's offset moves by at most 1/1000 of the required input range
+# (V_bias -+ 50 mV, 100 mV) across it,
+# an average 1/A + 1/CMRR of 60 dB or better:
+# the range is covered with the loop's gain, no device out of saturation at an edge.
+[[spec]]
+name = "opamp_la_in_window"
+figure = "opamp_la.in_err_mV"
+max = 0.1
+unit = "mV"
+cell = "opamp_la"
+about = "log-amp op-amp: largest change of the follower offset across the required input range"
+
+# Output window: the input error moves by at most 1/1000 of the required output range
+# (VDD - 0.9 V to VDD - 0.35 V, 550 mV) across it,
+# an average open-loop gain of 60 dB or more with the stated load.
+[[spec]]
+name = "opamp_la_out_window"
+figure = "opamp_la.out_err_mV"
+max = 0.55
+unit = "mV"
+cell = "opamp_la"
+about = "log-amp op-amp: largest change of the input error across the required output range"
+
+# A1/A2 of chip A: loaded open-loop gain at 0.1 Hz, at least 80 dB (Oratrim
+# architecture section 2.3, DR-1), at the middle of its required input range, with its stated load.
+[[spec]]
+name = "opamp_a12_gain"
+figure = "opamp_a12.gain_dB"
+min = 80.0
+unit = "dB"
+cell = "opamp_a12"
+about = "A1/A2: loaded open-loop gain at 0.1 Hz, at every corner"
+
+# Phase margin of the same loop (unity-gain servo), at least 60 deg (Oratrim architecture
+# sections 2.1 and 5.1, DR-2).
+[[spec]]
+name = "opamp_a12_pm"
+figure = "opamp_a12.pm_deg"
+min = 60.0
+unit = "deg"
+cell = "opamp_a12"
+about = "A1/A2: phase margin with its stated load, at every corner"
+
+# Offset sigma of A1 or A2: the 1.3 mV line "A1, A2 offsets (x A)" of Oratrim architecture
+# table 2.6, shared by the two op-amps in RSS, over the gain 3: 1.3 mV /(3 sqrt 2) = 0.3064 mV.
+# Stretch: the stand-in (k 2) gives 4.53 mV at tt ("Op-amp benches", results); the input
+# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+[[spec]]
+name = "opamp_a12_offset_sigma"
+figure = "opamp_a12.offset_mV"
+max = 0.306
+samples = 40
+statistic = "sigma"
+unit = "mV"
+cell = "opamp_a12"
+stretch = true
+about = "A1/A2: mismatch sigma of the follower offset, 40 fixed-seed samples"
+
+# Input window: the follower's offset moves by at most 1/1000 of the required input range
+# (V(E_1) - 20 mV to V(E_2) + 20 mV, 89.9 mV at its narrowest (sf_cold)) across it,
+# an average 1/A + 1/CMRR of 60 dB or better:
+# the range is covered with the loop's gain, no device out of saturation at an edge.
+[[spec]]
+name = "opamp_a12_in_window"
+figure = "opamp_a12.in_err_mV"
+max = 0.089
+unit = "mV"
+cell = "opamp_a12"
+about = "A1/A2: largest change of the follower offset across the required input range"
+
+# Output window: the input error moves by at most 1/1000 of the required output range
+# (0.45 to 1.45 V, 1000 mV) across it,
+# an average open-loop gain of 60 dB or more with the stated load.
+[[spec]]
+name = "opamp_a12_out_window"
+figure = "opamp_a12.out_err_mV"
+max = 1.0
+unit = "mV"
+cell = "opamp_a12"
+about = "A1/A2: largest change of the input error across the required output range"
+
+# A3 of chip A: loaded open-loop gain at 0.1 Hz, at least 80 dB (Oratrim
+# architecture section 2.3, DR-1), at the middle of its required input range, with its stated load.
+[[spec]]
+name = "opamp_a3_gain"
+figure = "opamp_a3.gain_dB"
+min = 80.0
+unit = "dB"
+cell = "opamp_a3"
+about = "A3: loaded open-loop gain at 0.1 Hz, at every corner"
+
+# Phase margin of the same loop (unity-gain servo), at least 60 deg (Oratrim architecture
+# sections 2.1 and 5.1, DR-2).
+[[spec]]
+name = "opamp_a3_pm"
+figure = "opamp_a3.pm_deg"
+min = 60.0
+unit = "deg"
+cell = "opamp_a3"
+about = "A3: phase margin with its stated load, at every corner"
+
+# Offset sigma of A3: the 1.0 mV line "A3 offset (x 2) and R2/R3 mismatch x V_cm" of
+# Oratrim architecture table 2.6, split in RSS between its two terms, over A3's noise gain of 2:
+# 1.0 mV /(2 sqrt 2) = 0.3536 mV.
+# Stretch: the stand-in (k 2) gives 9.63 mV at tt ("Op-amp benches", results); the input
+# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+[[spec]]
+name = "opamp_a3_offset_sigma"
+figure = "opamp_a3.offset_mV"
+max = 0.353
+samples = 40
+statistic = "sigma"
+unit = "mV"
+cell = "opamp_a3"
+stretch = true
+about = "A3: mismatch sigma of the follower offset, 40 fixed-seed samples"
+
+# Input window: the follower's offset moves by at most 1/1000 of the required input range
+# (0.35 to 0.60 V, 250 mV) across it,
+# an average 1/A + 1/CMRR of 60 dB or better:
+# the range is covered with the loop's gain, no device out of saturation at an edge.
+[[spec]]
+name = "opamp_a3_in_window"
+figure = "opamp_a3.in_err_mV"
+max = 0.25
+unit = "mV"
+cell = "opamp_a3"
+about = "A3: largest change of the follower offset across the required input range"
+
+# Output window: the input error moves by at most 1/1000 of the required output range
+# (Eq. 10 at gain 3, 149.8 to 255.8 mV, 106.0 mV) across it,
+# an average open-loop gain of 60 dB or more with the stated load.
+[[spec]]
+name = "opamp_a3_out_window"
+figure = "opamp_a3.out_err_mV"
+max = 0.1
+unit = "mV"
+cell = "opamp_a3"
+about = "A3: largest change of the input error across the required output range"
+```
+
+## TOML for signoff/tsense_b.toml
+
+```toml
+[[bench]]
+name = "opamp_la"
+deck = "benches/tsense_b/opamp_la.sp"
+# the window figures are a few uV where the loop holds: printed in mV as they are
+as_printed = ["in_err_mV", "out_err_mV"]
+
+[[bench]]
+name = "opamp_a12"
+deck = "benches/tsense_b/opamp_a12.sp"
+# the window figures are a few uV where the loop holds: printed in mV as they are
+as_printed = ["in_err_mV", "out_err_mV"]
+
+[[bench]]
+name = "opamp_a3"
+deck = "benches/tsense_b/opamp_a3.sp"
+# the window figures are a few uV where the loop holds: printed in mV as they are
+as_printed = ["in_err_mV", "out_err_mV"]
+
+# log-amp op-amp of chip B: loaded open-loop gain at 0.1 Hz, at least 80 dB (Oratrim
+# architecture section 2.3, DR-1), at the middle of its required input range, with its stated load.
+[[spec]]
+name = "opamp_la_gain"
+figure = "opamp_la.gain_dB"
+min = 80.0
+unit = "dB"
+cell = "opamp_la"
+about = "log-amp op-amp: loaded open-loop gain at 0.1 Hz, at every corner"
+
+# Phase margin of the same loop (unity-gain servo), at least 60 deg (Oratrim architecture
+# sections 2.1 and 5.1, DR-2).
+[[spec]]
+name = "opamp_la_pm"
+figure = "opamp_la.pm_deg"
+min = 60.0
+unit = "deg"
+cell = "opamp_la"
+about = "log-amp op-amp: phase margin with its stated load, at every corner"
+
+# Offset sigma of a log-amp op-amp: the 0.3 mV line "log-amp op-amp offsets (log-compressed)"
+# of Oratrim architecture table 2.6, shared by the two op-amps in RSS (0.3/sqrt 2), referred back
+# through the gain 5 and the log compression V_T/V_bias (25.69 mV / 0.3 V at tt):
+# 0.3 mV /(sqrt 2 x 5 x 0.08564) = 0.4954 mV.
+# Stretch: the stand-in (k 2) gives 9.60 mV at tt ("Op-amp benches", results); the input
+# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+[[spec]]
+name = "opamp_la_offset_sigma"
+figure = "opamp_la.offset_mV"
+max = 0.495
+samples = 40
+statistic = "sigma"
+unit = "mV"
+cell = "opamp_la"
+stretch = true
+about = "log-amp op-amp: mismatch sigma of the follower offset, 40 fixed-seed samples"
+
+# Input window: the follower's offset moves by at most 1/1000 of the required input range
+# (V_bias -+ 50 mV, 100 mV) across it,
+# an average 1/A + 1/CMRR of 60 dB or better:
+# the range is covered with the loop's gain, no device out of saturation at an edge.
+[[spec]]
+name = "opamp_la_in_window"
+figure = "opamp_la.in_err_mV"
+max = 0.1
+unit = "mV"
+cell = "opamp_la"
+about = "log-amp op-amp: largest change of the follower offset across the required input range"
+
+# Output window: the input error moves by at most 1/1000 of the required output range
+# (VDD - 0.9 V to VDD - 0.35 V, 550 mV) across it,
+# an average open-loop gain of 60 dB or more with the stated load.
+[[spec]]
+name = "opamp_la_out_window"
+figure = "opamp_la.out_err_mV"
+max = 0.55
+unit = "mV"
+cell = "opamp_la"
+about = "log-amp op-amp: largest change of the input error across the required output range"
+
+# A1/A2 of chip B: loaded open-loop gain at 0.1 Hz, at least 80 dB (Oratrim
+# architecture section 2.3, DR-1), at the middle of its required input range, with its stated load.
+[[spec]]
+name = "opamp_a12_gain"
+figure = "opamp_a12.gain_dB"
+min = 80.0
+unit = "dB"
+cell = "opamp_a12"
+about = "A1/A2: loaded open-loop gain at 0.1 Hz, at every corner"
+
+# Phase margin of the same loop (unity-gain servo), at least 60 deg (Oratrim architecture
+# sections 2.1 and 5.1, DR-2).
+[[spec]]
+name = "opamp_a12_pm"
+figure = "opamp_a12.pm_deg"
+min = 60.0
+unit = "deg"
+cell = "opamp_a12"
+about = "A1/A2: phase margin with its stated load, at every corner"
+
+# Offset sigma of A1 or A2: the 1.3 mV line "A1, A2 offsets (x A)" of Oratrim architecture
+# table 2.6, shared by the two op-amps in RSS, over the gain 5: 1.3 mV /(5 sqrt 2) = 0.1838 mV.
+# Stretch: the stand-in (k 2) gives 4.53 mV at tt ("Op-amp benches", results); the input
+# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+[[spec]]
+name = "opamp_a12_offset_sigma"
+figure = "opamp_a12.offset_mV"
+max = 0.183
+samples = 40
+statistic = "sigma"
+unit = "mV"
+cell = "opamp_a12"
+stretch = true
+about = "A1/A2: mismatch sigma of the follower offset, 40 fixed-seed samples"
+
+# Input window: the follower's offset moves by at most 1/1000 of the required input range
+# (V(E_1) - 20 mV to V(E_2) + 20 mV, 95.6 mV at its narrowest (sf_cold)) across it,
+# an average 1/A + 1/CMRR of 60 dB or better:
+# the range is covered with the loop's gain, no device out of saturation at an edge.
+[[spec]]
+name = "opamp_a12_in_window"
+figure = "opamp_a12.in_err_mV"
+max = 0.095
+unit = "mV"
+cell = "opamp_a12"
+about = "A1/A2: largest change of the follower offset across the required input range"
+
+# Output window: the input error moves by at most 1/1000 of the required output range
+# (0.45 to 1.45 V, 1000 mV) across it,
+# an average open-loop gain of 60 dB or more with the stated load.
+[[spec]]
+name = "opamp_a12_out_window"
+figure = "opamp_a12.out_err_mV"
+max = 1.0
+unit = "mV"
+cell = "opamp_a12"
+about = "A1/A2: largest change of the input error across the required output range"
+
+# A3 of chip B: loaded open-loop gain at 0.1 Hz, at least 80 dB (Oratrim
+# architecture section 2.3, DR-1), at the middle of its required input range, with its stated load.
+[[spec]]
+name = "opamp_a3_gain"
+figure = "opamp_a3.gain_dB"
+min = 80.0
+unit = "dB"
+cell = "opamp_a3"
+about = "A3: loaded open-loop gain at 0.1 Hz, at every corner"
+
+# Phase margin of the same loop (unity-gain servo), at least 60 deg (Oratrim architecture
+# sections 2.1 and 5.1, DR-2).
+[[spec]]
+name = "opamp_a3_pm"
+figure = "opamp_a3.pm_deg"
+min = 60.0
+unit = "deg"
+cell = "opamp_a3"
+about = "A3: phase margin with its stated load, at every corner"
+
+# Offset sigma of A3: the 1.0 mV line "A3 offset (x 2) and R2/R3 mismatch x V_cm" of
+# Oratrim architecture table 2.6, split in RSS between its two terms, over A3's noise gain of 2:
+# 1.0 mV /(2 sqrt 2) = 0.3536 mV.
+# Stretch: the stand-in (k 2) gives 9.63 mV at tt ("Op-amp benches", results); the input
+# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+[[spec]]
+name = "opamp_a3_offset_sigma"
+figure = "opamp_a3.offset_mV"
+max = 0.353
+samples = 40
+statistic = "sigma"
+unit = "mV"
+cell = "opamp_a3"
+stretch = true
+about = "A3: mismatch sigma of the follower offset, 40 fixed-seed samples"
+
+# Input window: the follower's offset moves by at most 1/1000 of the required input range
+# (0.35 to 0.60 V, 250 mV) across it,
+# an average 1/A + 1/CMRR of 60 dB or better:
+# the range is covered with the loop's gain, no device out of saturation at an edge.
+[[spec]]
+name = "opamp_a3_in_window"
+figure = "opamp_a3.in_err_mV"
+max = 0.25
+unit = "mV"
+cell = "opamp_a3"
+about = "A3: largest change of the follower offset across the required input range"
+
+# Output window: the input error moves by at most 1/1000 of the required output range
+# (Eq. 10 at gain 5, 278.5 to 475.6 mV, 197.1 mV) across it,
+# an average open-loop gain of 60 dB or more with the stated load.
+[[spec]]
+name = "opamp_a3_out_window"
+figure = "opamp_a3.out_err_mV"
+max = 0.19
+unit = "mV"
+cell = "opamp_a3"
+about = "A3: largest change of the input error across the required output range"
+```
+
+## The stand-in schematics
+
+Written by hand from "Op-amp topology: folded-cascode first stage, common-source second
+stage" (kept under `build/h5/`, not committed). `opamp_a3` is `opamp_la` under its own name.
+
+```spice
+* opamp_a12: stand-in schematic of A1/A2 (NMOS-input folded cascode, NMOS common-source second stage)
+* Written by hand from "Op-amp topology: folded-cascode first stage, common-source second stage"
+* for bench development only; the laid-out cell replaces it. Stand-in counts: k = 2 halves a
+* side, m = 6 opamp_out units, c = 5 mim_cap units. Every device is a W = 2 um unit; m= is the
+* count of units in parallel and mult= the same count, which the kit uses only to scale its
+* mismatch term (a multiplied device matches as its units in parallel).
+* Ports: INP INN OUT IB VDD VSS. I_b flows into IB (NB, the bias diode and the tails).
+.subckt opamp_a12 INP INN OUT IB VDD VSS
+* opamp_bias
+xm_nb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+xm_pb1 pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+xm_pb2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xm_cn1 cn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xm_cn2 cn cn scn VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+xm_cn3 scn cn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16
+xm_cp1 cp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+xm_cp2 cp cp scp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xm_cp3 scp cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+* side 1 (INN, the diode side): k = 2 opamp_half_n
+xm_in1 f1 INN tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2
+xm_tail1 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2
+xm_top1 f1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=4 mult=4
+xm_pc1 x1 cp f1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=2 mult=2
+xm_nc1 x1 cn k1 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2
+xm_sk1 k1 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2
+* side 2 (INP, the output side): k = 2 opamp_half_n
+xm_in2 f2 INP tail VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=2 mult=2
+xm_tail2 tail IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2
+xm_top2 f2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=4 mult=4
+xm_pc2 x2 cp f2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=2 mult=2
+xm_nc2 x2 cn k2 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2
+xm_sk2 k2 x1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2
+* second stage: m = 6 opamp_out (MN the common source on X2, MP its current source on PB)
+xm_n OUT x2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6
+xm_p OUT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=6 mult=6
+* Miller capacitor: c = 5 mim_cap (10 x 10 um), top plate on X2
+xc_c x2 OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
+.ends opamp_a12
+```
+
+```spice
+* opamp_la: stand-in schematic of the log-amp op-amp (PMOS-input folded cascode, NMOS common-source second stage)
+* Written by hand from "Op-amp topology: folded-cascode first stage, common-source second stage"
+* for bench development only; the laid-out cell replaces it. Stand-in counts: k = 2 halves a
+* side, m = 6 opamp_out units, c = 5 mim_cap units. Every device is a W = 2 um unit; m= is the
+* count of units in parallel and mult= the same count, which the kit uses only to scale its
+* mismatch term (a multiplied device matches as its units in parallel).
+* Ports: INP INN OUT IB VDD VSS. I_b flows into IB (NB, the bias diode and the bottom sinks).
+.subckt opamp_la INP INN OUT IB VDD VSS
+* opamp_bias
+xm_nb IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+xm_pb1 pb IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+xm_pb2 pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xm_cn1 cn pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xm_cn2 cn cn scn VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+xm_cn3 scn cn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16
+xm_cp1 cp IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2
+xm_cp2 cp cp scp VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2
+xm_cp3 scp cp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=16
+* side 1 (INN, the diode side): k = 2 opamp_half_p
+xm_in1 f1 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+xm_tail1 tail pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=2 mult=2
+xm_bot1 f1 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4
+xm_nc1 x1 cn f1 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2
+xm_pc1 x1 cp h1 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=2 mult=2
+xm_ld1 h1 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2
+* side 2 (INP, the output side): k = 2 opamp_half_p
+xm_in2 f2 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=2 mult=2
+xm_tail2 tail pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=2 mult=2
+xm_bot2 f2 IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=4 mult=4
+xm_nc2 x2 cn f2 VSS sky130_fd_pr__nfet_01v8 w=2 l=2 m=2 mult=2
+xm_pc2 x2 cp h2 VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 m=2 mult=2
+xm_ld2 h2 x1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 mult=2
+* second stage: m = 6 opamp_out (MN the common source on X2, MP its current source on PB)
+xm_n OUT x2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 m=6 mult=6
+xm_p OUT pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=1 m=6 mult=6
+* Miller capacitor: c = 5 mim_cap (10 x 10 um), top plate on X2
+xc_c x2 OUT sky130_fd_pr__cap_mim_m3_1 w=10 l=10 m=5 mult=5
+.ends opamp_la
+```
