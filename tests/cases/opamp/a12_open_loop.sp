@@ -1,7 +1,9 @@
 * a12 open loop: a sized A1/A2 op-amp (folded-cascode first stage) as a plain schematic of kit devices, loaded, .ac gain
 * Template of tests/opamp.test (second source of the loaded open-loop gain that oratrim::opamp
 * predicts). The test fills each name between at signs: the kit's model library and its corner,
-* the temperature, the supply, the bias current, the input common mode and the counts. Every
+* the MIM capacitor's parameter set of the corner (architecture table 1.4: the kit's high set at
+* ss_cold, low at ff_hot, included after the library; nom, the library's own, elsewhere), the
+* temperature, the supply, the bias current, the input common mode and the counts. Every
 * device is a unit of W = 2 um, as the leaves draw it; a count of units is an m= multiplier,
 * never a wider device: k opamp_half_n a side (K units of each device, 2 K tops a side, the tail
 * 2 K units in all), M opamp_out units, C mim_cap units written as C lines, and one opamp_bias
@@ -12,6 +14,7 @@
 * opens it for the .ac sweep. The stated load is 200 kohm, returned to the common-mode voltage so
 * that it draws no DC current, in parallel with 2 pF to ground.
 .lib @LIB@ @CORNER@
+@CAP_LINE@
 .temp @TEMP_C@
 .option gmin=1e-15
 

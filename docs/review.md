@@ -23,6 +23,32 @@ stretch) and best figure.
 | DR-11 | CI can't end within 60 minutes on 2 cores | timed signoff runs in the README | see the README's timing table |
 | DR-12 | work items far above three hours | issue sizes (build order of eleven steps) | in force |
 
+DR-1, the op-amp sizing's design choices of step 3 ("Op-amp sizing from the
+gm/ID tables", sections "The gm/ID band" and "Phase margin"):
+
+- The input pair's gm/ID band at tt is a lower bound only for the
+  PMOS-input roles la and a3 (at least 18 /V, no upper edge); a12 keeps 18
+  to 22 /V. Architecture section 3.3 gives 18 to 22 /V for offset and noise;
+  a higher gm/ID lowers both for a given current, so going above 22 /V costs
+  neither; it costs speed, which the phase-margin model checks.
+- The phase-margin model holds the folded stage's fold node (the fold
+  cascode's gm over the capacitance at F) and the mirror (its gm over the
+  capacitance at X1, a pole at p_m and a zero at 2 p_m), with capacitances
+  from ngspice operating points of the extended bias-leaf deck, the fold
+  node's current division, the unity-gain frequency solved from the loop
+  gain, and the stated copies of I_b by the tails and fold units.
+
+State: a12 passes on both chips (I_b 0.33 uA, k 2, m 10, c 3, 13.45 uA at
+tt; ngspice 90.1 to 91.6 dB and 60.7 to 67.9 deg at the five corners); la
+and a3 are rejected at ff_hot on both chips: the band holds I_b up to
+0.047 uA, which the committed ff and fs tables of `pfet_01v8_lvt` do not
+reach, and at which the PMOS tail starves the fold cascodes (14 % of their
+current at fs_hot). The PMOS-input half works from 0.56 uA (gm/ID 13 /V),
+outside the band: with the band's lower edge and the gm2/gm1 >= 10 rule
+lifted, la of both chips and a3 of chip B pass in the model and in ngspice at
+every corner, and a3 of chip A misses its output low edge at ff_hot and
+fs_hot. DR-1 stays open for la and a3.
+
 ## Second review of the plan
 
 | id | case (short) | what was run | state |
