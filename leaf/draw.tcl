@@ -267,3 +267,224 @@ proc leafdraw::check_tracks {tracks min_um} {
         }
     }
 }
+
+# ---- two-column leaves (opamp_half_n, opamp_half_p) ------------------------
+# The procs below take the generator's pitch table P as a dict (array get P)
+# and its x and y dicts (the generator's xs and ys): pcL, pcR, dL, dR, padL,
+# padR, width; the bottom y of each column by name, ntap {y0 y1}, height.
+
+# Returns the sum (um) of the heights of a column's ITEMS (leafdraw::column).
+proc leafdraw::stack_h {items} {
+    set h 0.0
+    foreach it $items { set h [expr {$h + [lindex $it 2]}] }
+    return $h
+}
+
+# Returns the track heights (um) as a dict NAME -> y from the t_NAME entries
+# of the pitch table P (a dict), in the order of their names.
+proc leafdraw::pitch_tracks {p} {
+    set out {}
+    foreach k [lsort [dict keys $p t_*]] { dict set out [string range $k 2 end] [dict get $p $k] }
+    return $out
+}
+
+# Returns the x positions (um) of a two-column leaf as a dict: pcL, pcR (poly
+# contact columns' left edges), dL, dR ({x0 x1} of the diffusions), padL,
+# padR ({x0 x1} of the source/drain pads over each column), width; from the
+# left poly contact column at PC_L, the left diffusion from DL0 and the gap
+# GAP between the diffusions.
+proc leafdraw::twocol_xs {p pc_l dl0 gap} {
+    variable cut_um
+    variable m1_side_um
+    set dL1 [expr {$dl0 + [dict get $p w]}]
+    set dR0 [expr {$dL1 + $gap}]
+    set dR1 [expr {$dR0 + [dict get $p w]}]
+    set pcR [expr {$dR1 + [dict get $p pc_diff]}]
+    set wid [expr {$pcR + $cut_um + [dict get $p pc_edge]}]
+    set gL1 [expr {$pc_l - $m1_side_um + [dict get $p gate_pad]}]
+    set gR0 [expr {$pcR + $cut_um + $m1_side_um - [dict get $p gate_pad]}]
+    set gap1 [dict get $p m1_gap]
+    return [dict create pcL $pc_l pcR $pcR dL [list $dl0 $dL1] dR [list $dR0 $dR1] \
+        padL [list [expr {$gL1 + $gap1}] $dL1] padR [list $dR0 [expr {$gR0 - $gap1}]] \
+        width $wid]
+}
+
+# Returns the y positions (um) of the top of a two-column leaf as a dict: pR
+# and pL (bottoms of the p+ columns, from STACKS, a dict of column items; pR
+# well_diff above the VDD well's bottom WELL_Y0, pL ending level with it),
+# ntap (VDD rail span) and height.
+proc leafdraw::twocol_top_ys {p stacks well_y0} {
+    set pR0 [expr {$well_y0 + [dict get $p well_diff]}]
+    set ptop [expr {$pR0 + [stack_h [dict get $stacks pR]]}]
+    set pL0 [expr {$ptop - [stack_h [dict get $stacks pL]]}]
+    set v0 [expr {$ptop + [dict get $p tap_diff]}]
+    set v1 [expr {$v0 + [dict get $p tap]}]
+    return [dict create pL $pL0 pR $pR0 ntap [list $v0 $v1] height [expr {$v1 + [dict get $p well_tap]}]]
+}
+
+# Paints the diffusion columns NAMES (nL, pR, ...: n for n+, any other letter
+# for p+, then L or R) with their contact rows, each from its bottom in Y up
+# through its items in STACKS (a dict by name), cuts CUT_IN from the sides.
+# Returns a dict by name of leafdraw::column results (cut strips and spans, um).
+proc leafdraw::twocol_columns {x y stacks names cut_in} {
+    foreach c $names {
+        set n [expr {[string index $c 0] eq "n"}]
+        lassign [dict get $x d[string index $c 1]] d0 d1
+        dict set out $c [column [expr {$n ? "ndiffusion" : "pdiffusion"}] \
+            [expr {$n ? "ndcontact" : "pdcontact"}] $d0 $d1 [dict get $y $c] [dict get $stacks $c] $cut_in]
+    }
+    return $out
+}
+
+# Grows PAD {x0 y0 x1 y1} (um) to the tracks TRACKS (names of t_* entries of
+# the pitch table P, a dict) and labels it as port NAME with index INDEX;
+# returns the pad {x0 y0 x1 y1} (um).
+proc leafdraw::port_pad {p name index pad tracks} {
+    set ys [lmap t $tracks { dict get $p t_$t }]
+    set pad [pad_to_tracks $name $pad $ys [dict get $p via_reach] [dict get $p pad_grow]]
+    label_port $name $index {*}$pad
+    return $pad
+}
+
+# Paints one gate finger of a two-column leaf over SPAN {y0 y1} (um) with its
+# contact at SIDE (left or right edge), its poly over the column(s) in COLS
+# (L, R or both), and its met1 pad grown to the port's TRACKS and labelled
+# NAME (port INDEX); returns the pad {x0 y0 x1 y1} (um).
+proc leafdraw::twocol_gate {p x span side cols name index tracks} {
+    variable cut_um
+    lassign $span y0 y1
+    lassign [dict get $x dL] dL0 dL1
+    lassign [dict get $x dR] dR0 dR1
+    set px0 [expr {"L" in $cols ? $dL0 : $dR0}]
+    set px1 [expr {"R" in $cols ? $dR1 : $dL1}]
+    if {$side eq "left"} {
+        set pc [dict get $x pcL]
+        set px0 [expr {$pc - [dict get $p poly_head]}]
+        set px1 [expr {$px1 + [dict get $p gate_ext]}]
+    } else {
+        set pc [dict get $x pcR]
+        set px0 [expr {$px0 - [dict get $p gate_ext]}]
+        set px1 [expr {$pc + $cut_um + [dict get $p poly_head]}]
+    }
+    set col [gate_poly $px0 $px1 $y0 $y1 $pc [dict get $p pc_in]]
+    return [port_pad $p $name $index [gate_pad_side $col [dict get $p gate_pad] $side] $tracks]
+}
+
+# Paints the gates of a two-column leaf from GATES, rows of {column gate side
+# cols name index tracks} (twocol_gate; the gate's span from C, the
+# twocol_columns dict), then marks the gates LVT, pairs of {column gate}, as
+# pfetlvt over their column's diffusion; returns nothing.
+proc leafdraw::twocol_gates {p x c gates lvt} {
+    foreach {col g side cols name index tracks} $gates {
+        twocol_gate $p $x [dict get $c $col $g] $side $cols $name $index $tracks
+    }
+    foreach {col g} $lvt {
+        lassign [dict get $x d[string index $col 1]] d0 d1
+        lassign [dict get $c $col $g] g0 g1
+        rect pfetlvt $d0 $g0 $d1 $g1
+    }
+}
+
+# Paints the met1 pad over the cut strips ROWS of one column (X0..X1 in x,
+# m1_end_um past the lowest and highest strip, at least row_pad high) with an
+# mcon strip on each, grown to TRACKS and labelled NAME (port INDEX); returns
+# the pad {x0 y0 x1 y1} (um).
+proc leafdraw::row_pad {p rows x0 x1 name index tracks} {
+    variable m1_end_um
+    set lo [lindex [lsort -real [lmap r $rows {lindex $r 1}]] 0]
+    set hi [lindex [lsort -real [lmap r $rows {lindex $r 3}]] end]
+    set yc [expr {($lo + $hi) / 2.0}]
+    set half [expr {max([dict get $p row_pad], $hi - $lo + 2 * $m1_end_um) / 2.0}]
+    set pad [list $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]]
+    rect metal1 {*}$pad
+    foreach r $rows { mcon_strip $r $x0 $x1 }
+    return [port_pad $p $name $index $pad $tracks]
+}
+
+# Paints the rails of a two-column leaf: the VSS rail (p+ tap) at the bottom,
+# port 10, and the VDD well from WELL_Y0 to the top edge with the VDD rail (n+
+# tap), port 9; returns nothing.
+proc leafdraw::twocol_rails {p x y well_y0} {
+    set wid [dict get $x width]
+    set tap [dict get $p tap]
+    lassign [dict get $y ntap] v0 v1
+    tap_bar psubdiff psubdiffcont 0 0 $wid $tap [dict get $p end_inset]
+    label_port VSS 10 0 0 $wid $tap
+    rect nwell 0 $well_y0 $wid [dict get $y height]
+    ntap_rail $wid $v0 $v1 [dict get $p ntap_in] [dict get $p ntap_cut_in] [dict get $p end_inset]
+    label_port VDD 9 0 $v0 $wid $v1
+}
+
+# Paints li from the VSS rows of the n+ columns nL and nR down to the VSS
+# rail and from the VDD rows of the p+ columns pL and pR up to the VDD rail;
+# C is the twocol_columns dict. Returns nothing.
+proc leafdraw::twocol_rail_li {x y c} {
+    set v1 [lindex [dict get $y ntap] 1]
+    foreach s {L R} {
+        lassign [dict get $x d$s] d0 d1
+        rect locali $d0 0 $d1 [lindex [dict get $c n$s VSS] 3]
+        rect locali $d0 [lindex [dict get $c p$s VDD] 1] $d1 $v1
+    }
+}
+
+# Paints li up the SIDE (L or R) column of a two-column leaf, over the
+# diffusion's width, from the bottom of the cut strip FROM to the top of the
+# cut strip TO {x0 y0 x1 y1} (um); returns nothing.
+proc leafdraw::twocol_li_up {x side from to} {
+    lassign [dict get $x d$side] d0 d1
+    rect locali $d0 [lindex $from 1] $d1 [lindex $to 3]
+}
+
+# Paints li across the gap between the two columns of a two-column leaf,
+# joining the cut strips A (left column) and B (right column) {x0 y0 x1 y1}
+# (um) over the height of both; returns nothing.
+proc leafdraw::twocol_li_across {x a b} {
+    rect locali [lindex [dict get $x dL] 1] [expr {min([lindex $a 1], [lindex $b 1])}] \
+        [lindex [dict get $x dR] 0] [expr {max([lindex $a 3], [lindex $b 3])}]
+}
+
+# Paints the internal nets and source/drain ports of a two-column leaf: the
+# li joins LI, rows of {side column row column row} (twocol_li_up over the L
+# or R column, twocol_li_across for side LR, between the two cut strips),
+# then the met1 pads PADS, rows of {name index tracks padL|padR {column row
+# ...}} (row_pad over those cut strips); C is the twocol_columns dict.
+# Returns nothing.
+proc leafdraw::twocol_wiring {p x c li pads} {
+    foreach {side ca ra cb rb} $li {
+        set a [dict get $c $ca $ra]
+        set b [dict get $c $cb $rb]
+        if {$side eq "LR"} { twocol_li_across $x $a $b } else { twocol_li_up $x $side $a $b }
+    }
+    foreach {name index tracks at rows} $pads {
+        set strips [lmap {col row} $rows { dict get $c $col $row }]
+        row_pad $p $strips {*}[dict get $x $at] $name $index $tracks
+    }
+}
+
+# Draws the two-column leaf of namespace NS into the current cell: checks
+# the tracks of the pitch table P (a dict), paints the columns COLS (NS's
+# xs, ys and stacks), then NS's rails, gates and wiring, each given the
+# twocol_columns dict, and sets the abutment box; returns nothing.
+proc leafdraw::twocol_draw {ns p cols} {
+    set x [${ns}::xs]
+    set y [${ns}::ys]
+    check_tracks [pitch_tracks $p] [dict get $p track_pitch]
+    set c [twocol_columns $x $y [${ns}::stacks] $cols [dict get $p cut_in]]
+    ${ns}::rails $c
+    ${ns}::gates $c
+    ${ns}::wiring $c
+    abutment_box 0 0 [dict get $x width] [dict get $y height]
+}
+
+# Draws the two-column leaf of namespace NS (twocol_draw, pitch table P as a
+# dict, columns COLS) into a fresh cell NS, saves it as DIR/NS.mag and prints
+# its size; returns the size {width height} (um).
+proc leafdraw::twocol_write {ns p cols dir} {
+    fresh_cell $ns
+    twocol_draw $ns $p $cols
+    select top cell
+    save [file join $dir $ns.mag]
+    set size [list [dict get [${ns}::xs] width] [dict get [${ns}::ys] height]]
+    puts [format "%s: %.3f x %.3f um" $ns {*}$size]
+    return $size
+}

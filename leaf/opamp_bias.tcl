@@ -233,23 +233,45 @@ proc opamp_bias::check_wells {} {
     }
 }
 
+# Paints the diffusion of LAYER over the x edges XKEY of x (e0 .. e5: contact
+# column, gate, middle, gate, contact column) and the span YKEY of y, with
+# its two gates, marked low-Vt when LVT is 1; returns the edges e0 .. e5
+# followed by the span's y0 y1 (um).
+proc opamp_bias::pair {layer xkey ykey lvt} {
+    set e [dict get [x] $xkey]
+    set span [dict get [y] $ykey]
+    leafdraw::rect $layer [lindex $e 0] [lindex $span 0] [lindex $e 5] [lindex $span 1]
+    gate [lindex $e 1] [lindex $e 2] $span $lvt
+    gate [lindex $e 3] [lindex $e 4] $span $lvt
+    return [concat $e $span]
+}
+
+# Returns the gate contact row {y0 y1} (um), one cut high, pc_diff above the
+# diffusion span SPAN {y0 y1} (SIDE above) or below it (below).
+proc opamp_bias::pc_row {span side} {
+    global P
+    lassign $span y0 y1
+    if {$side eq "above"} {
+        set pc0 [expr {$y1 + $P(pc_diff)}]
+        return [list $pc0 [expr {$pc0 + $leafdraw::cut_um}]]
+    }
+    if {$side ne "below"} { error "opamp_bias::pc_row: side $side is not above or below" }
+    set pc1 [expr {$y0 - $P(pc_diff)}]
+    return [list [expr {$pc1 - $leafdraw::cut_um}] $pc1]
+}
+
 # Draws the VSS rail and row A (VSS | M_cn3 | SCN | M_cn2 | CN), CN's gate
 # contact above it and CN's li up to the band; returns CN's cut strip.
 proc opamp_bias::row_a {} {
     global P
     set wid [dict get [x] width]
-    lassign [dict get [x] a] e0 e1 e2 e3 e4 e5
-    set span [dict get [y] a]
-    lassign $span y0 y1
     leafdraw::tap_bar psubdiff psubdiffcont 0 0 $wid $P(tap) $P(end_inset)
     leafdraw::label_port VSS 6 0 0 $wid $P(tap)
-    leafdraw::rect ndiffusion $e0 $y0 $e5 $y1
-    gate $e1 $e2 $span 0
-    gate $e3 $e4 $span 0
+    lassign [pair ndiffusion a a 0] e0 e1 e2 e3 e4 e5 y0 y1
+    set span [list $y0 $y1]
     col ndcontact $e0 $e1 $span l [list 0 $y1]
     set cn [col ndcontact $e4 $e5 $span r [list $y0 [lindex [dict get [y] band] 1]]]
-    set pc0 [expr {$y1 + $P(pc_diff)}]
-    set pc1 [expr {$pc0 + $leafdraw::cut_um}]
+    lassign [pc_row $span above] pc0 pc1
     gate_contact [expr {$e3 + $P(pc_in)}] [expr {$e4 - $P(pc_in)}] $pc0 [lindex $cn 2] \
         [list [expr {$e2 - $P(bridge_in)}] [expr {$y1 + $P(gate_ext)}] $e4 [expr {$pc1 + $P(pc_poly)}]]
     return $cn
@@ -260,17 +282,12 @@ proc opamp_bias::row_a {} {
 # the rail; returns the cut strips as a dict: cp, nb, pb.
 proc opamp_bias::band_n {} {
     global P
-    lassign [dict get [x] d1] e0 e1 e2 e3 e4 e5
+    lassign [pair ndiffusion d1 band 0] e0 e1 e2 e3 e4 e5 y0 y1
+    set span [list $y0 $y1]
     lassign [dict get [x] d2] f0 f1 f2 f3
-    set span [dict get [y] band]
-    lassign $span y0 y1
-    leafdraw::rect ndiffusion $e0 $y0 $e5 $y1
     leafdraw::rect ndiffusion $f0 $y0 $f3 $y1
-    foreach {g0 g1} [list $e1 $e2 $e3 $e4 $f1 $f2] {
-        gate $g0 $g1 $span 0
-    }
-    set pc1 [expr {$y0 - $P(pc_diff)}]
-    set pc0 [expr {$pc1 - $leafdraw::cut_um}]
+    gate $f1 $f2 $span 0
+    lassign [pc_row $span below] pc0 pc1
     dict set s cp [col ndcontact $e0 $e1 $span l [list $y0 [lindex [dict get [y] d] 1]]]
     to_rail [col ndcontact $e2 $e3 $span m $span] 0
     dict set s nb [col ndcontact $e4 $e5 $span r [list $pc0 $y1]]
@@ -286,17 +303,11 @@ proc opamp_bias::band_n {} {
 # returns PB's cut strip.
 proc opamp_bias::band_p {} {
     global P
-    set wid [dict get [x] width]
-    lassign [dict get [x] d3] e0 e1 e2 e3 e4 e5
-    set span [dict get [y] band]
-    lassign $span y0 y1
+    lassign [pair pdiffusion d3 band 1] e0 e1 e2 e3 e4 e5 y0 y1
+    set span [list $y0 $y1]
     set top [expr {[lindex [dict get [y] d] 0] - $P(well_diff)}]
-    leafdraw::rect nwell [expr {$e0 - $P(well_diff)}] [expr {$y0 - $P(well_diff)}] $wid $top
-    leafdraw::rect pdiffusion $e0 $y0 $e5 $y1
-    gate $e1 $e2 $span 1
-    gate $e3 $e4 $span 1
-    set pc0 [expr {$y1 + $P(pc_diff)}]
-    set pc1 [expr {$pc0 + $leafdraw::cut_um}]
+    leafdraw::rect nwell [expr {$e0 - $P(well_diff)}] [expr {$y0 - $P(well_diff)}] [dict get [x] width] $top
+    lassign [pc_row $span above] pc0 pc1
     set pb [col pdcontact $e0 $e1 $span l [list $y0 $pc1]]
     to_rail [col pdcontact $e2 $e3 $span m $span] [lindex [dict get [y] vtap] 1]
     col pdcontact $e4 $e5 $span r $span
@@ -310,16 +321,11 @@ proc opamp_bias::band_p {} {
 proc opamp_bias::row_d {} {
     global P
     set wid [dict get [x] width]
-    lassign [dict get [x] d] e0 e1 e2 e3 e4 e5
-    set span [dict get [y] d]
-    lassign $span y0 y1
     lassign [dict get [y] vtap] v0 v1
+    lassign [pair pdiffusion d d 1] e0 e1 e2 e3 e4 e5 y0 y1
+    set span [list $y0 $y1]
     leafdraw::rect nwell 0 [expr {$y0 - $P(well_diff)}] $wid [dict get [y] height]
-    leafdraw::rect pdiffusion $e0 $y0 $e5 $y1
-    gate $e1 $e2 $span 1
-    gate $e3 $e4 $span 1
-    set pc1 [expr {$y0 - $P(pc_diff)}]
-    set pc0 [expr {$pc1 - $leafdraw::cut_um}]
+    lassign [pc_row $span below] pc0 pc1
     set cp [col pdcontact $e0 $e1 $span l $span]
     col pdcontact $e4 $e5 $span r [list $y0 $v1]
     gate_contact [expr {$e1 + $P(pc_in)}] [expr {$e2 - $P(pc_in)}] $pc0 [lindex $cp 0] \

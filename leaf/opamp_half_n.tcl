@@ -115,24 +115,13 @@ source [file join [file dirname [info script]] draw.tcl]
 
 namespace eval opamp_half_n {}
 
-# Returns the leaf's x positions (um) as a dict: pcL, pcR (poly contact
-# columns' left edges), dL, dR ({x0 x1} of the left and right diffusions),
-# padL, padR ({x0 x1} of the source/drain pads over each column), width.
+# Returns the leaf's x positions (um) as a dict (leafdraw::twocol_xs): pcL,
+# pcR, dL, dR, padL, padR, width; the left poly contact column pc_edge from
+# the left edge.
 proc opamp_half_n::xs {} {
     global P
-    set cut $leafdraw::cut_um
-    set pcL $P(pc_edge)
-    set dL0 [expr {$pcL + $cut + $P(pc_diff)}]
-    set dL1 [expr {$dL0 + $P(w)}]
-    set dR0 [expr {$dL1 + $P(col_gap)}]
-    set dR1 [expr {$dR0 + $P(w)}]
-    set pcR [expr {$dR1 + $P(pc_diff)}]
-    set wid [expr {$pcR + $cut + $P(pc_edge)}]
-    set gL1 [expr {$pcL - $leafdraw::m1_side_um + $P(gate_pad)}]
-    set gR0 [expr {$pcR + $cut + $leafdraw::m1_side_um - $P(gate_pad)}]
-    return [dict create pcL $pcL pcR $pcR dL [list $dL0 $dL1] dR [list $dR0 $dR1] \
-        padL [list [expr {$gL1 + $P(m1_gap)}] $dL1] padR [list $dR0 [expr {$gR0 - $P(m1_gap)}]] \
-        width $wid]
+    set dL0 [expr {$P(pc_edge) + $leafdraw::cut_um + $P(pc_diff)}]
+    return [leafdraw::twocol_xs [array get P] $P(pc_edge) $dL0 $P(col_gap)]
 }
 
 # Returns the items of the four diffusion columns for leafdraw::column, as a
@@ -149,183 +138,60 @@ proc opamp_half_n::stacks {} {
         pL [list [list row F $P(sd_mid)] [list gate tp $P(l_top)] [list row VDD $P(sd_end)]]]
 }
 
-# Returns the sum (um) of the heights of a column's ITEMS.
-proc opamp_half_n::stack_h {items} {
-    set h 0.0
-    foreach it $items { set h [expr {$h + [lindex $it 2]}] }
-    return $h
-}
-
 # Returns the leaf's y positions (um) as a dict: nL, nR, pL, pR (bottom of
 # each diffusion column), well (n-well bottom), ntap (VDD rail span), height.
 proc opamp_half_n::ys {} {
     global P
     set st [stacks]
     set n0 [expr {$P(tap) + $P(tap_diff)}]
-    set ntop [expr {$n0 + max([stack_h [dict get $st nL]], [stack_h [dict get $st nR]])}]
+    set ntop [expr {$n0 + max([leafdraw::stack_h [dict get $st nL]], [leafdraw::stack_h [dict get $st nR]])}]
     set well [expr {$ntop + $P(ndiff_well)}]
-    set pR0 [expr {$well + $P(well_diff)}]
-    set ptop [expr {$pR0 + [stack_h [dict get $st pR]]}]
-    set pL0 [expr {$ptop - [stack_h [dict get $st pL]]}]
-    set v0 [expr {$ptop + $P(tap_diff)}]
-    set v1 [expr {$v0 + $P(tap)}]
-    return [dict create nL $n0 nR $n0 pL $pL0 pR $pR0 well $well ntap [list $v0 $v1] \
-        height [expr {$v1 + $P(well_tap)}]]
-}
-
-# Returns the track heights (um) as a dict NAME -> y, from the pitch table.
-proc opamp_half_n::tracks {} {
-    global P
-    set out {}
-    foreach k [lsort [array names P t_*]] { dict set out [string range $k 2 end] $P($k) }
-    return $out
-}
-
-# Paints the four diffusion columns with their contact rows; returns a dict
-# nL, nR, pL, pR of leafdraw::column results (cut strips and spans, um).
-proc opamp_half_n::columns {} {
-    global P
-    set x [xs]
-    set y [ys]
-    set st [stacks]
-    foreach c {nL nR pL pR} {
-        set layer [expr {[string index $c 0] eq "n" ? "ndiffusion" : "pdiffusion"}]
-        set cont [expr {[string index $c 0] eq "n" ? "ndcontact" : "pdcontact"}]
-        lassign [dict get $x d[string index $c 1]] d0 d1
-        dict set out $c [leafdraw::column $layer $cont $d0 $d1 [dict get $y $c] [dict get $st $c] $P(cut_in)]
-    }
-    return $out
-}
-
-# Paints one gate finger over SPAN {y0 y1} with its contact at SIDE (left or
-# right edge), its poly reaching over the column(s) in COLS (L, R or both),
-# and its met1 pad grown to the port's TRACKS and labelled NAME (port
-# INDEX); returns the pad {x0 y0 x1 y1} (um).
-proc opamp_half_n::gate {span side cols name index tracks} {
-    global P
-    set x [xs]
-    set cut $leafdraw::cut_um
-    lassign $span y0 y1
-    lassign [dict get $x dL] dL0 dL1
-    lassign [dict get $x dR] dR0 dR1
-    set px0 [expr {"L" in $cols ? $dL0 : $dR0}]
-    set px1 [expr {"R" in $cols ? $dR1 : $dL1}]
-    if {$side eq "left"} {
-        set pc [dict get $x pcL]
-        set px0 [expr {$pc - $P(poly_head)}]
-        set px1 [expr {$px1 + $P(gate_ext)}]
-    } else {
-        set pc [dict get $x pcR]
-        set px0 [expr {$px0 - $P(gate_ext)}]
-        set px1 [expr {$pc + $cut + $P(poly_head)}]
-    }
-    set col [leafdraw::gate_poly $px0 $px1 $y0 $y1 $pc $P(pc_in)]
-    set pad [leafdraw::gate_pad_side $col $P(gate_pad) $side]
-    return [port_pad $name $index $pad $tracks]
-}
-
-# Grows PAD {x0 y0 x1 y1} to the tracks TRACKS (names in the pitch table)
-# and labels it as port NAME with index INDEX; returns the pad (um).
-proc opamp_half_n::port_pad {name index pad tracks} {
-    global P
-    set ys {}
-    foreach t $tracks { lappend ys $P(t_$t) }
-    set pad [leafdraw::pad_to_tracks $name $pad $ys $P(via_reach) $P(pad_grow)]
-    leafdraw::label_port $name $index {*}$pad
-    return $pad
-}
-
-# Paints the met1 pad over the cut strips ROWS of one column (X0..X1 in x,
-# m1_end_um past the lowest and highest strip) with an mcon strip on each,
-# grown to TRACKS and labelled NAME (port INDEX); returns the pad (um).
-proc opamp_half_n::row_pad {rows x0 x1 name index tracks} {
-    global P
-    set m $leafdraw::m1_end_um
-    set lo [lindex [lsort -real [lmap r $rows {lindex $r 1}]] 0]
-    set hi [lindex [lsort -real [lmap r $rows {lindex $r 3}]] end]
-    set yc [expr {($lo + $hi) / 2.0}]
-    set half [expr {max($P(row_pad), $hi - $lo + 2 * $m) / 2.0}]
-    set pad [list $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]]
-    leafdraw::rect metal1 {*}$pad
-    foreach r $rows { leafdraw::mcon_strip $r $x0 $x1 }
-    return [port_pad $name $index $pad $tracks]
+    return [dict merge [dict create nL $n0 nR $n0 well $well] [leafdraw::twocol_top_ys [array get P] $st $well]]
 }
 
 # Paints the VSS rail (p+ tap) and the VDD rail (n+ tap) with the n-well,
-# and li from every VSS and VDD row to its rail; C is the columns() dict.
-# Returns nothing.
+# and li from every VSS and VDD row to its rail; C is the columns dict
+# (leafdraw::twocol_columns). Returns nothing.
 proc opamp_half_n::rails {c} {
     global P
     set x [xs]
     set y [ys]
-    set wid [dict get $x width]
-    set h [dict get $y height]
-    lassign [dict get $y ntap] v0 v1
-    leafdraw::tap_bar psubdiff psubdiffcont 0 0 $wid $P(tap) $P(end_inset)
-    leafdraw::label_port VSS 10 0 0 $wid $P(tap)
-    leafdraw::rect nwell 0 [dict get $y well] $wid $h
-    leafdraw::ntap_rail $wid $v0 $v1 $P(ntap_in) $P(ntap_cut_in) $P(end_inset)
-    leafdraw::label_port VDD 9 0 $v0 $wid $v1
-    foreach s {L R} {
-        lassign [dict get $x d$s] d0 d1
-        leafdraw::rect locali $d0 0 $d1 [lindex [dict get $c n$s VSS] 3]
-        leafdraw::rect locali $d0 [lindex [dict get $c p$s VDD] 1] $d1 $v1
-    }
+    leafdraw::twocol_rails [array get P] $x $y [dict get $y well]
+    leafdraw::twocol_rail_li $x $y $c
 }
 
 # Paints the gates with their pads (TG, G, PB on the left edge; XM, CN, CP
-# on the right) and marks the p+ gates lvt; C is the columns() dict.
-# Returns nothing.
+# on the right) and marks the p+ gates lvt; C is the columns dict. Rows:
+# column, gate, contact side, columns under the poly, port, index, tracks
+# (leafdraw::twocol_gates). Returns nothing.
 proc opamp_half_n::gates {c} {
-    set x [xs]
-    gate [dict get $c nL tail] left  L     TG 5 {TG}
-    gate [dict get $c nL in]   left  L     G  1 {G1 G2}
-    gate [dict get $c pL tp]  left  {L R} PB 6 {PB}
-    gate [dict get $c nR sk]   right R     XM 3 {XM}
-    gate [dict get $c nR nc]   right R     CN 8 {CN}
-    gate [dict get $c pR pc]   right R     CP 7 {CP}
-    foreach {col g} {pL tp pR tp pR pc} {
-        lassign [dict get $x d[string index $col 1]] d0 d1
-        lassign [dict get $c $col $g] g0 g1
-        leafdraw::rect pfetlvt $d0 $g0 $d1 $g1
-    }
+    global P
+    leafdraw::twocol_gates [array get P] [xs] $c {
+        nL tail left  L     TG 5 {TG}
+        nL in   left  L     G  1 {G1 G2}
+        pL tp   left  {L R} PB 6 {PB}
+        nR sk   right R     XM 3 {XM}
+        nR nc   right R     CN 8 {CN}
+        pR pc   right R     CP 7 {CP}
+    } {pL tp pR tp pR pc}
 }
 
 # Paints the internal nets and the source/drain ports: F (li from the left
 # n+ F row up the left column and across the gap to the right p+ F row), X
 # (li up the right column, met1 pad) and S (met1 pad on the left S row); C
-# is the columns() dict. Returns nothing.
+# is the columns dict. Rows: li joins, then pads (leafdraw::twocol_wiring).
+# Returns nothing.
 proc opamp_half_n::wiring {c} {
-    set x [xs]
-    lassign [dict get $x dL] dL0 dL1
-    lassign [dict get $x dR] dR0 dR1
-    set fn [dict get $c nL F]
-    set fl [dict get $c pL F]
-    set fr [dict get $c pR F]
-    leafdraw::rect locali $dL0 [lindex $fn 1] $dL1 [lindex $fl 3]
-    leafdraw::rect locali $dL1 [expr {min([lindex $fl 1], [lindex $fr 1])}] \
-        $dR0 [expr {max([lindex $fl 3], [lindex $fr 3])}]
-    set xn [dict get $c nR X]
-    set xp [dict get $c pR X]
-    leafdraw::rect locali $dR0 [lindex $xn 1] $dR1 [lindex $xp 3]
-    row_pad [list $xn $xp] {*}[dict get $x padR] X 2 {X1 X2}
-    row_pad [list [dict get $c nL S]] {*}[dict get $x padL] S 4 {S}
-}
-
-# Draws the leaf into the current cell; returns nothing.
-proc opamp_half_n::draw {} {
     global P
-    leafdraw::check_tracks [tracks] $P(track_pitch)
-    set c [columns]
-    rails $c
-    gates $c
-    wiring $c
-    leafdraw::abutment_box 0 0 [dict get [xs] width] [dict get [ys] height]
+    leafdraw::twocol_wiring [array get P] [xs] $c {
+        L  nL F pL F
+        LR pL F pR F
+        R  nR X pR X
+    } {
+        X 2 {X1 X2} padR {nR X pR X}
+        S 4 {S}     padL {nL S}
+    }
 }
 
-leafdraw::fresh_cell opamp_half_n
-opamp_half_n::draw
-select top cell
-save [file join [file dirname [info script]] opamp_half_n.mag]
-puts [format "opamp_half_n: %.3f x %.3f um" [dict get [opamp_half_n::xs] width] [dict get [opamp_half_n::ys] height]]
+leafdraw::twocol_write opamp_half_n [array get P] {nL nR pL pR} [file dirname [info script]]
 quit -noprompt

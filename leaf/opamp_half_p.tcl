@@ -131,24 +131,16 @@ source [file join [file dirname [info script]] draw.tcl]
 
 namespace eval opamp_half_p {}
 
-# Returns the leaf's x positions (um) as a dict: pcL, pcR (poly contact
-# columns' left edges), dL, dR ({x0 x1} of the left and right diffusions),
-# padL, padR ({x0 x1} of the source/drain pads over each column), width.
+# Returns the leaf's x positions (um) as a dict (leafdraw::twocol_xs): pcL,
+# pcR, dL, dR, padL, padR, width; the left diffusion pc_edge and its contact
+# or the S-well's well_edge from the left edge, whichever is further in.
 proc opamp_half_p::xs {} {
     global P
     set cut $leafdraw::cut_um
     set dL0 [expr {max($P(pc_edge) + $cut + $P(pc_diff), $P(well_edge) + $P(well_diff))}]
     set pcL [expr {$dL0 - $P(pc_diff) - $cut}]
-    set dL1 [expr {$dL0 + $P(w)}]
-    set dR0 [expr {$dL1 + max($P(col_gap), $P(well_diff) + $P(ndiff_well))}]
-    set dR1 [expr {$dR0 + $P(w)}]
-    set pcR [expr {$dR1 + $P(pc_diff)}]
-    set wid [expr {$pcR + $cut + $P(pc_edge)}]
-    set gL1 [expr {$pcL - $leafdraw::m1_side_um + $P(gate_pad)}]
-    set gR0 [expr {$pcR + $cut + $leafdraw::m1_side_um - $P(gate_pad)}]
-    return [dict create pcL $pcL pcR $pcR dL [list $dL0 $dL1] dR [list $dR0 $dR1] \
-        padL [list [expr {$gL1 + $P(m1_gap)}] $dL1] padR [list $dR0 [expr {$gR0 - $P(m1_gap)}]] \
-        width $wid]
+    set gap [expr {max($P(col_gap), $P(well_diff) + $P(ndiff_well))}]
+    return [leafdraw::twocol_xs [array get P] $pcL $dL0 $gap]
 }
 
 # Returns the items of the five diffusion columns for leafdraw::column, as a
@@ -173,190 +165,69 @@ proc opamp_half_p::ys {} {
     global P
     set st [stacks]
     set n0 [expr {$P(tap) + $P(tap_diff)}]
-    set nLtop [expr {$n0 + [stack_h [dict get $st nL]]}]
-    set nRtop [expr {$n0 + [stack_h [dict get $st nR]]}]
+    set nLtop [expr {$n0 + [leafdraw::stack_h [dict get $st nL]]}]
+    set nRtop [expr {$n0 + [leafdraw::stack_h [dict get $st nR]]}]
     set w0 [expr {$nLtop + $P(ndiff_well)}]
     set s0 [expr {$w0 + $P(well_diff)}]
-    set t0 [expr {$s0 + [stack_h [dict get $st sL]] + $P(tap_diff)}]
+    set t0 [expr {$s0 + [leafdraw::stack_h [dict get $st sL]] + $P(tap_diff)}]
     set t1 [expr {$t0 + $P(tap)}]
     set w1 [expr {$t1 + $P(well_tap)}]
     set vw [expr {max($w1 + $P(well_gap), $nRtop + $P(ndiff_well))}]
-    set pR0 [expr {$vw + $P(well_diff)}]
-    set ptop [expr {$pR0 + [stack_h [dict get $st pR]]}]
-    set pL0 [expr {$ptop - [stack_h [dict get $st pL]]}]
-    set v0 [expr {$ptop + $P(tap_diff)}]
-    set v1 [expr {$v0 + $P(tap)}]
-    return [dict create nL $n0 nR $n0 sL $s0 pL $pL0 pR $pR0 swell [list $w0 $w1] \
-        stap [list $t0 $t1] vwell $vw ntap [list $v0 $v1] height [expr {$v1 + $P(well_tap)}]]
-}
-
-# Returns the sum (um) of the heights of a column's ITEMS.
-proc opamp_half_p::stack_h {items} {
-    set h 0.0
-    foreach it $items { set h [expr {$h + [lindex $it 2]}] }
-    return $h
-}
-
-# Returns the track heights (um) as a dict NAME -> y, from the pitch table.
-proc opamp_half_p::tracks {} {
-    global P
-    set out {}
-    foreach k [lsort [array names P t_*]] { dict set out [string range $k 2 end] $P($k) }
-    return $out
-}
-
-# Paints the five diffusion columns with their contact rows; returns a dict
-# nL, nR, sL, pL, pR of leafdraw::column results (cut strips and spans, um).
-proc opamp_half_p::columns {} {
-    global P
-    set x [xs]
-    set y [ys]
-    set st [stacks]
-    foreach c {nL nR sL pL pR} {
-        set layer [expr {[string index $c 0] eq "n" ? "ndiffusion" : "pdiffusion"}]
-        set cont [expr {[string index $c 0] eq "n" ? "ndcontact" : "pdcontact"}]
-        lassign [dict get $x d[string index $c 1]] d0 d1
-        dict set out $c [leafdraw::column $layer $cont $d0 $d1 [dict get $y $c] [dict get $st $c] $P(cut_in)]
-    }
-    return $out
-}
-
-# Paints one gate finger over SPAN {y0 y1} with its contact at SIDE (left or
-# right edge), its poly reaching over the column(s) in COLS (L, R or both),
-# and its met1 pad grown to the port's TRACKS and labelled NAME (port
-# INDEX); returns the pad {x0 y0 x1 y1} (um).
-proc opamp_half_p::gate {span side cols name index tracks} {
-    global P
-    set x [xs]
-    set cut $leafdraw::cut_um
-    lassign $span y0 y1
-    lassign [dict get $x dL] dL0 dL1
-    lassign [dict get $x dR] dR0 dR1
-    set px0 [expr {"L" in $cols ? $dL0 : $dR0}]
-    set px1 [expr {"R" in $cols ? $dR1 : $dL1}]
-    if {$side eq "left"} {
-        set pc [dict get $x pcL]
-        set px0 [expr {$pc - $P(poly_head)}]
-        set px1 [expr {$px1 + $P(gate_ext)}]
-    } else {
-        set pc [dict get $x pcR]
-        set px0 [expr {$px0 - $P(gate_ext)}]
-        set px1 [expr {$pc + $cut + $P(poly_head)}]
-    }
-    set col [leafdraw::gate_poly $px0 $px1 $y0 $y1 $pc $P(pc_in)]
-    set pad [leafdraw::gate_pad_side $col $P(gate_pad) $side]
-    return [port_pad $name $index $pad $tracks]
-}
-
-# Grows PAD {x0 y0 x1 y1} to the tracks TRACKS (names in the pitch table)
-# and labels it as port NAME with index INDEX; returns the pad (um).
-proc opamp_half_p::port_pad {name index pad tracks} {
-    global P
-    set ys {}
-    foreach t $tracks { lappend ys $P(t_$t) }
-    set pad [leafdraw::pad_to_tracks $name $pad $ys $P(via_reach) $P(pad_grow)]
-    leafdraw::label_port $name $index {*}$pad
-    return $pad
-}
-
-# Paints the met1 pad over the cut strips ROWS of one column (X0..X1 in x,
-# m1_end_um past the lowest and highest strip) with an mcon strip on each,
-# grown to TRACKS and labelled NAME (port INDEX); returns the pad (um).
-proc opamp_half_p::row_pad {rows x0 x1 name index tracks} {
-    global P
-    set m $leafdraw::m1_end_um
-    set lo [lindex [lsort -real [lmap r $rows {lindex $r 1}]] 0]
-    set hi [lindex [lsort -real [lmap r $rows {lindex $r 3}]] end]
-    set yc [expr {($lo + $hi) / 2.0}]
-    set half [expr {max($P(row_pad), $hi - $lo + 2 * $m) / 2.0}]
-    set pad [list $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]]
-    leafdraw::rect metal1 {*}$pad
-    foreach r $rows { leafdraw::mcon_strip $r $x0 $x1 }
-    return [port_pad $name $index $pad $tracks]
+    return [dict merge [dict create nL $n0 nR $n0 sL $s0 swell [list $w0 $w1] stap [list $t0 $t1] vwell $vw] \
+        [leafdraw::twocol_top_ys [array get P] $st $vw]]
 }
 
 # Paints the VSS rail (p+ tap), the VDD well with the VDD rail (n+ tap), the
 # S-well with its n+ tap, and li from every VSS and VDD row to its rail; C
-# is the columns() dict. Returns nothing.
+# is the columns dict (leafdraw::twocol_columns). Returns nothing.
 proc opamp_half_p::rails {c} {
     global P
     set x [xs]
     set y [ys]
-    set wid [dict get $x width]
-    lassign [dict get $y ntap] v0 v1
     lassign [dict get $y swell] w0 w1
     lassign [dict get $y stap] t0 t1
     lassign [dict get $x dL] dL0 dL1
-    leafdraw::tap_bar psubdiff psubdiffcont 0 0 $wid $P(tap) $P(end_inset)
-    leafdraw::label_port VSS 10 0 0 $wid $P(tap)
-    leafdraw::rect nwell 0 [dict get $y vwell] $wid [dict get $y height]
-    leafdraw::ntap_rail $wid $v0 $v1 $P(ntap_in) $P(ntap_cut_in) $P(end_inset)
-    leafdraw::label_port VDD 9 0 $v0 $wid $v1
+    leafdraw::twocol_rails [array get P] $x $y [dict get $y vwell]
     leafdraw::rect nwell [expr {$dL0 - $P(well_diff)}] $w0 [expr {$dL1 + $P(well_diff)}] $w1
     set tx1 [expr {$dL1 - $P(stap_in)}]
     leafdraw::rect nsubdiff $dL0 $t0 $tx1 $t1
     leafdraw::rect nsubdiffcont {*}[leafdraw::cut_strip $dL0 $t0 $tx1 $t1 $P(ntap_cut_in)]
-    foreach s {L R} {
-        lassign [dict get $x d$s] d0 d1
-        leafdraw::rect locali $d0 0 $d1 [lindex [dict get $c n$s VSS] 3]
-        leafdraw::rect locali $d0 [lindex [dict get $c p$s VDD] 1] $d1 $v1
-    }
+    leafdraw::twocol_rail_li $x $y $c
 }
 
 # Paints the gates with their pads (NB, G, TG on the left edge; CN, CP, XM
-# on the right) and marks M_in, M_tail and M_pc lvt; C is the columns()
-# dict. Returns nothing.
+# on the right) and marks M_in, M_tail and M_pc lvt; C is the columns dict.
+# Rows: column, gate, contact side, columns under the poly, port, index,
+# tracks (leafdraw::twocol_gates). Returns nothing.
 proc opamp_half_p::gates {c} {
-    set x [xs]
-    gate [dict get $c nL bot]  left  {L R} NB 6 {NB}
-    gate [dict get $c sL in]   left  L     G  1 {G1 G2}
-    gate [dict get $c pL tail] left  L     TG 5 {TG}
-    gate [dict get $c nR nc]   right R     CN 8 {CN}
-    gate [dict get $c pR pc]   right R     CP 7 {CP}
-    gate [dict get $c pR ld]   right R     XM 3 {XM}
-    foreach {col g} {sL in pL tail pR pc} {
-        lassign [dict get $x d[string index $col 1]] d0 d1
-        lassign [dict get $c $col $g] g0 g1
-        leafdraw::rect pfetlvt $d0 $g0 $d1 $g1
-    }
+    global P
+    leafdraw::twocol_gates [array get P] [xs] $c {
+        nL bot  left  {L R} NB 6 {NB}
+        sL in   left  L     G  1 {G1 G2}
+        pL tail left  L     TG 5 {TG}
+        nR nc   right R     CN 8 {CN}
+        pR pc   right R     CP 7 {CP}
+        pR ld   right R     XM 3 {XM}
+    } {sL in pL tail pR pc}
 }
 
 # Paints the internal nets and the source/drain ports: F (li from the left
 # n+ F row up to M_in's F row and across the gap to the right n+ F row), S
 # (li from M_in's S row over the S-well tap up the left column to M_tail's
-# S row, met1 pad), X (li up the right column, met1 pad); C is the
-# columns() dict. Returns nothing.
+# S row, met1 pad), X (li up the right column, met1 pad); C is the columns
+# dict. Rows: li joins, then pads (leafdraw::twocol_wiring). Returns nothing.
 proc opamp_half_p::wiring {c} {
-    set x [xs]
-    lassign [dict get $x dL] dL0 dL1
-    lassign [dict get $x dR] dR0 dR1
-    set fl [dict get $c nL F]
-    set fr [dict get $c nR F]
-    leafdraw::rect locali $dL0 [lindex $fl 1] $dL1 [lindex [dict get $c sL F] 3]
-    leafdraw::rect locali $dL1 [expr {min([lindex $fl 1], [lindex $fr 1])}] \
-        $dR0 [expr {max([lindex $fl 3], [lindex $fr 3])}]
-    set sin [dict get $c sL S]
-    leafdraw::rect locali $dL0 [lindex $sin 1] $dL1 [lindex [dict get $c pL S] 3]
-    set xn [dict get $c nR X]
-    leafdraw::rect locali $dR0 [lindex $xn 1] $dR1 [lindex [dict get $c pR X] 3]
-    row_pad [list $xn] {*}[dict get $x padR] X 2 {X1 X2}
-    row_pad [list $sin] {*}[dict get $x padL] S 4 {S}
-}
-
-# Draws the leaf into the current cell; returns nothing.
-proc opamp_half_p::draw {} {
     global P
-    leafdraw::check_tracks [tracks] $P(track_pitch)
-    set c [columns]
-    rails $c
-    gates $c
-    wiring $c
-    leafdraw::abutment_box 0 0 [dict get [xs] width] [dict get [ys] height]
+    leafdraw::twocol_wiring [array get P] [xs] $c {
+        L  nL F sL F
+        LR nL F nR F
+        L  sL S pL S
+        R  nR X pR X
+    } {
+        X 2 {X1 X2} padR {nR X}
+        S 4 {S}     padL {sL S}
+    }
 }
 
-leafdraw::fresh_cell opamp_half_p
-opamp_half_p::draw
-select top cell
-save [file join [file dirname [info script]] opamp_half_p.mag]
-puts [format "opamp_half_p: %.3f x %.3f um" [dict get [opamp_half_p::xs] width] [dict get [opamp_half_p::ys] height]]
+leafdraw::twocol_write opamp_half_p [array get P] {nL nR sL pL pR} [file dirname [info script]]
 quit -noprompt

@@ -110,41 +110,46 @@ proc opamp_out_gate {span name index} {
     leafdraw::gate_port [expr {$dx0 - $P(gate_ext)}] $span $pc0 $P(pc_in) $P(poly_head) $P(gate_pad) $name $index
 }
 
+# Paints the diffusion of LAYER over the span DKEY of opamp_out_y with a CONT
+# contact row below and above the gate span GKEY; returns the two rows' cut
+# strips {x0 y0 x1 y1} (um), the lower first.
+proc opamp_out_fet {layer cont dkey gkey} {
+    global P
+    lassign [opamp_out_x] dx0 dx1
+    lassign [dict get [opamp_out_y] $dkey] d0 d1
+    lassign [dict get [opamp_out_y] $gkey] g0 g1
+    leafdraw::rect $layer $dx0 $d0 $dx1 $d1
+    return [list [leafdraw::sd_row $cont $dx0 $d0 $dx1 $g0 $P(cut_in)] \
+                 [leafdraw::sd_row $cont $dx0 $g1 $dx1 $d1 $P(cut_in)]]
+}
+
 # Draws the VSS rail and MN's n+ diffusion (VSS row, gate, OUT row); returns
-# the OUT row's cut strip {x0 y0 x1 y1}.
+# the OUT row's cut strip {x0 y0 x1 y1} (um).
 proc opamp_out_nmos {} {
     global P
     lassign [opamp_out_x] dx0 dx1 pc0 wid
-    set s [opamp_out_y]
-    lassign [dict get $s ndiff] n0 n1
-    lassign [dict get $s gn] g0 g1
     leafdraw::tap_bar psubdiff psubdiffcont 0 0 $wid $P(tap) $P(end_inset)
     leafdraw::label_port VSS 5 0 0 $wid $P(tap)
-    leafdraw::rect ndiffusion $dx0 $n0 $dx1 $n1
-    set vss [leafdraw::sd_row ndcontact $dx0 $n0 $dx1 $g0 $P(cut_in)]
+    lassign [opamp_out_fet ndiffusion ndcontact ndiff gn] vss out
     leafdraw::rect locali $dx0 0 $dx1 [lindex $vss 3]
-    opamp_out_gate [dict get $s gn] GN 2
-    return [leafdraw::sd_row ndcontact $dx0 $g1 $dx1 $n1 $P(cut_in)]
+    opamp_out_gate [dict get [opamp_out_y] gn] GN 2
+    return $out
 }
 
 # Draws the n-well with MP (lvt; OUT row, gate, VDD row) and the VDD rail;
-# returns the OUT row's cut strip {x0 y0 x1 y1}.
+# returns the OUT row's cut strip {x0 y0 x1 y1} (um).
 proc opamp_out_pmos {} {
     global P
     lassign [opamp_out_x] dx0 dx1 pc0 wid
     set s [opamp_out_y]
-    lassign [dict get $s pdiff] p0 p1
-    lassign [dict get $s gp] g0 g1
     lassign [dict get $s ntap] v0 v1
     leafdraw::rect nwell 0 [dict get $s well] $wid [dict get $s height]
-    leafdraw::rect pdiffusion $dx0 $p0 $dx1 $p1
-    set out [leafdraw::sd_row pdcontact $dx0 $p0 $dx1 $g0 $P(cut_in)]
-    set vdd [leafdraw::sd_row pdcontact $dx0 $g1 $dx1 $p1 $P(cut_in)]
+    lassign [opamp_out_fet pdiffusion pdcontact pdiff gp] out vdd
     leafdraw::rect locali $dx0 [lindex $vdd 1] $dx1 $v1
     leafdraw::ntap_rail $wid $v0 $v1 $P(ntap_in) $P(ntap_cut_in) $P(end_inset)
     leafdraw::label_port VDD 4 0 $v0 $wid $v1
     opamp_out_gate [dict get $s gp] GP 3
-    leafdraw::rect pfetlvt $dx0 $g0 $dx1 $g1
+    leafdraw::rect pfetlvt $dx0 [lindex [dict get $s gp] 0] $dx1 [lindex [dict get $s gp] 1]
     return $out
 }
 

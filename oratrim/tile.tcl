@@ -70,42 +70,58 @@ namespace eval oratrim::tile {
     # last port bar.
     set P(core_gap)    2.00
     variable core_port_order {E1 E2 B1 B2 X1 X2 VSS}
-    # Op-amps. Leaf outlines (abutment boxes) and met1 port pads, x0 y0 x1 y1 from each
-    # leaf's lower left corner (leaf/README.md, half ports and tracks, op-amp ports;
-    # leaf/opamp_bias.tcl); vss and vdd are the full-width rails. Checked against the
-    # leaves' FIXED_BBOX and port labels. For the halves, tracks: the met2 track centres
-    # (y) by track name, each with the net it carries in an op-amp (G1 and X1 for side
-    # 1, G2 and X2 for side 2; the row-wide tracks for both sides); via_x: the x of the
-    # via1 that lands a pad on its track. The bias leaf's via1 sits on each pad's centre.
-    variable oa_leaf {
-        opamp_half_n {w 5.82 h 11.98 pads {
-            vss {0 0 5.82 0.50}  vdd {0 11.30 5.82 11.80}
-            G  {0.225 3.395 0.625 4.410}  X  {3.160 5.355 5.055 6.450}
-            XM {5.195 1.095 5.595 3.015}  S  {0.765 3.005 2.660 3.405}
-            TG {0.225 1.095 0.625 3.015}  PB {0.225 8.785 0.625 10.705}
-            CP {5.195 6.485 5.595 8.405}  CN {5.195 3.395 5.595 5.315}}
-          tracks {TG {1.50 IB} XM {2.50 X1} S {3.205 TAIL} G1 {3.75 INN} G2 {4.25 INP}
-                  CN {4.75 CN} X1 {5.55 X1} X2 {6.05 X2} CP {7.45 CP} PB {9.75 PB}}
-          via_x {G 0.425 X 4.11 XM 5.395 S 1.71 TG 0.425 PB 0.425 CP 5.395 CN 5.395}}
-        opamp_half_p {w 5.995 h 13.785 pads {
-            vss {0 0 5.995 0.50}  vdd {0 13.105 5.995 13.605}
-            G  {0.380 4.200 0.780 5.120}  X  {3.335 5.300 5.230 6.510}
-            XM {5.370 10.590 5.770 12.510}  S  {0.920 5.105 2.815 5.510}
-            TG {0.380 10.590 0.780 12.510}  NB {0.380 1.095 0.780 3.015}
-            CP {5.370 8.170 5.770 10.090}  CN {5.370 3.395 5.770 5.315}}
-          tracks {NB {1.50 IB} CN {3.75 CN} G1 {4.40 INN} G2 {4.90 INP} S {5.35 TAIL}
-                  X1 {5.85 X1} X2 {6.35 X2} CP {9.10 CP} TG {11.05 PB} XM {11.95 X1}}
-          via_x {G 0.58 X 4.28 XM 5.57 S 1.87 TG 0.58 NB 0.58 CP 5.57 CN 5.57}}
-        opamp_bias {w 19.67 h 9.32 pads {
-            vss {0 0 19.67 0.50}  vdd {0 8.64 19.67 9.14}
-            NB {4.840 3.870 5.240 4.270}  PB {11.055 4.870 11.455 5.270}
-            CN {18.840 1.570 19.240 1.970}  CP {0.430 7.170 0.830 7.570}}}
-        opamp_out {w 3.06 h 5.38 pads {
-            vss {0 0 3.06 0.50}  vdd {0 4.70 3.06 5.20}
-            OUT {0.400 2.050 2.295 3.150}  GN {2.435 1.095 2.835 2.015}
-            GP  {2.435 3.185 2.835 4.105}}}
-        mim_cap {w 11.48 h 12.14 pads {
-            TOP {0.74 1.40 10.74 11.40}  BOT {0.60 0.60 10.88 1.40}}}
+    # Op-amps. The leaves' pitch table oa_leaf (oa_leaf_table builds it from the tables
+    # below; checked against the leaves' FIXED_BBOX and port labels): outlines (abutment
+    # boxes) and met1 port pads, x0 y0 x1 y1 from each leaf's lower left corner
+    # (leaf/README.md, half ports and tracks, op-amp ports; leaf/opamp_bias.tcl). Outlines
+    # {leaf w h rails}: with rails 1 the pads vss and vdd are the full-width VSS and VDD
+    # rails, oa_rail high, VSS on the bottom edge and VDD oa_rail_top below the top edge.
+    variable oa_outline {
+        opamp_half_n 5.82  11.98  1
+        opamp_half_p 5.995 13.785 1
+        opamp_bias   19.67 9.32   1
+        opamp_out    3.06  5.38   1
+        mim_cap      11.48 12.14  0
+    }
+    set P(oa_rail)     0.50 ;# VSS and VDD rails of the op-amp leaves: height (met1 over li)
+    set P(oa_rail_top) 0.18 ;# VDD rail's top edge below the leaf's top edge (n-well over the tap)
+    # The other pads of the bias leaf (its via1 sits on each pad's centre), the output
+    # unit and the MIM unit.
+    variable oa_pads {
+        opamp_bias {NB {4.840 3.870 5.240 4.270}  PB {11.055 4.870 11.455 5.270}
+                    CN {18.840 1.570 19.240 1.970}  CP {0.430 7.170 0.830 7.570}}
+        opamp_out  {OUT {0.400 2.050 2.295 3.150}  GN {2.435 1.095 2.835 2.015}
+                    GP {2.435 3.185 2.835 4.105}}
+        mim_cap    {TOP {0.74 1.40 10.74 11.40}  BOT {0.60 0.60 10.88 1.40}}
+    }
+    # The halves' pads, a row per port: its pad and the x of the via1 that lands it on its
+    # track (via_x) in opamp_half_n, then in opamp_half_p; - where a half has no such port.
+    variable oa_half_pads {
+        G  {0.225 3.395 0.625 4.410}  0.425  {0.380 4.200 0.780 5.120}   0.58
+        X  {3.160 5.355 5.055 6.450}  4.11   {3.335 5.300 5.230 6.510}   4.28
+        XM {5.195 1.095 5.595 3.015}  5.395  {5.370 10.590 5.770 12.510} 5.57
+        S  {0.765 3.005 2.660 3.405}  1.71   {0.920 5.105 2.815 5.510}   1.87
+        TG {0.225 1.095 0.625 3.015}  0.425  {0.380 10.590 0.780 12.510} 0.58
+        PB {0.225 8.785 0.625 10.705} 0.425  -                           -
+        NB -                          -      {0.380 1.095 0.780 3.015}   0.58
+        CP {5.195 6.485 5.595 8.405}  5.395  {5.370 8.170 5.770 10.090}  5.57
+        CN {5.195 3.395 5.595 5.315}  5.395  {5.370 3.395 5.770 5.315}   5.57
+    }
+    # The halves' met2 tracks, a row per track: its centre (y) and the net it carries in
+    # an op-amp in opamp_half_n, then in opamp_half_p (G1 and X1 for side 1, G2 and X2 for
+    # side 2; the row-wide tracks for both sides); - where a half has no such track.
+    variable oa_half_tracks {
+        TG 1.50  IB     11.05 PB
+        XM 2.50  X1     11.95 X1
+        S  3.205 TAIL   5.35  TAIL
+        G1 3.75  INN    4.40  INN
+        G2 4.25  INP    4.90  INP
+        CN 4.75  CN     3.75  CN
+        X1 5.55  X1     5.85  X1
+        X2 6.05  X2     6.35  X2
+        CP 7.45  CP     9.10  CP
+        PB 9.75  PB     -     -
+        NB -     -      1.50  IB
     }
     # Nets on the pads of the bias leaf and of the output units (oratrim::netlist,
     # opamp_bias_pins and opamp_out_pins).
@@ -924,6 +940,53 @@ proc oratrim::tile::core {root chip} {
 # verticals right of the widest row (oa_channel), then X2's met2-met3-met4 stack, the BOT
 # vertical (met2, OUT) and the mim_cap block. The VSS rails join on the channel's first
 # vertical, the VDD rails on a met1 vertical left of the rows.
+
+# Returns the op-amp leaves' pitch table as a dict by leaf: w, h (um), pads (name ->
+# {x0 y0 x1 y1}, um: vss and vdd from the outline, then the leaf's own), and for the
+# halves tracks (name -> {y net}, y in um, bottom up) and via_x (pad -> x, um); from
+# oa_outline, oa_pads, oa_half_pads and oa_half_tracks.
+proc oratrim::tile::oa_leaf_table {} {
+    variable P
+    variable oa_outline
+    variable oa_pads
+    variable oa_half_pads
+    variable oa_half_tracks
+    foreach {name table n} [list oa_outline $oa_outline 4 oa_half_pads $oa_half_pads 5 \
+                                oa_half_tracks $oa_half_tracks 5] {
+        if {[llength $table] % $n} { error "pitch table $name: a row is not $n words long" }
+    }
+    set halves {opamp_half_n opamp_half_p}
+    foreach {port pn xn pp xp} $oa_half_pads {
+        foreach leaf $halves pad [list $pn $pp] x [list $xn $xp] {
+            if {$pad eq "-"} { continue }
+            dict set more $leaf $port $pad
+            dict set via $leaf $port $x
+        }
+    }
+    foreach {t yn nn yp np} $oa_half_tracks {
+        foreach leaf $halves y [list $yn $yp] net [list $nn $np] {
+            if {$y ne "-"} { lappend tr($leaf) [list $t $y $net] }
+        }
+    }
+    dict for {leaf pads} $oa_pads { dict set more $leaf $pads }
+    set out [dict create]
+    foreach {leaf w h rails} $oa_outline {
+        set pads [dict create]
+        if {$rails} {
+            set top [expr {$h - $P(oa_rail_top)}]
+            dict set pads vss [list 0 0 $w $P(oa_rail)]
+            dict set pads vdd [list 0 [format %.3f [expr {$top - $P(oa_rail)}]] $w [format %.3f $top]]
+        }
+        dict set out $leaf [dict create w $w h $h pads [dict merge $pads [dict get $more $leaf]]]
+        if {$leaf in $halves} {
+            dict set out $leaf tracks [concat {*}[lmap r [lsort -real -index 1 $tr($leaf)] {
+                list [lindex $r 0] [lrange $r 1 2] }]]
+            dict set out $leaf via_x [dict get $via $leaf]
+        }
+    }
+    return $out
+}
+set oratrim::tile::oa_leaf [oratrim::tile::oa_leaf_table]
 
 # Returns the outline {w h} (um) of op-amp leaf LEAF from the pitch table.
 proc oratrim::tile::oa_size {leaf} {

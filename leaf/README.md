@@ -57,7 +57,9 @@ its poly contact column and met1 pad, an mcon strip, an n+ tap rail; for
 the two-column halves: a diffusion column of rows and gates, a gate finger
 with its contact at either end, a gate pad on either side, a pad grown to
 its met2 tracks, and a check that no two tracks are closer than their
-pitch); each generator has its pitch table at the top, with the rule behind
+pitch; and the procs that draw a two-column half from its generator's pitch
+table, gate table and wiring table, `leafdraw::twocol_draw` and
+`twocol_write`, shared by `opamp_half_n` and `opamp_half_p`); each generator has its pitch table at the top, with the rule behind
 every number.
 
 ## pnp_unit
