@@ -1,5 +1,5 @@
-# Oratrim: both chips' netlists and layouts (today the PNP groups), tests and sign-off.
-# `make` builds each chip's PNP group, resistor array and sensing core;
+# Oratrim: both chips' netlists and layouts, tests and sign-off.
+# `make` builds each chip's PNP group, resistor array, sensing core and three op-amps;
 # `make check` runs the tests and every signoff run.
 
 CHIPS   := chip_a chip_b
@@ -9,11 +9,14 @@ LEAVES  := $(wildcard leaf/*.mag)
 SRC     := $(wildcard oratrim/*.tcl)
 
 CELLS   := pnp_group res_array core
-GMID_TABLES := $(foreach d,nfet_01v8 pfet_01v8 pfet_01v8_lvt,$(foreach c,tt ss ff sf fs,gmid/$(d)_$(c).csv))
+GMID_NAMES  := $(foreach d,nfet_01v8 pfet_01v8 pfet_01v8_lvt,$(foreach c,tt ss ff sf fs,$(d)_$(c)))
+GMID_TABLES := $(foreach n,$(GMID_NAMES),gmid/$(n).csv)
 GROUPS  := $(foreach c,$(CHIPS),$(foreach n,$(CELLS),build/$(c)/$(n).spice build/$(c)/mag/$(n).mag))
+OPAMP_CELLS := opamp_la opamp_a12 opamp_a3
+OPAMPS  := $(foreach c,$(CHIPS),$(foreach n,$(OPAMP_CELLS),build/$(c)/$(n).spice build/$(c)/mag/$(n).mag))
 
 .PHONY: all char gmid opamps check test check-guard check-strings check-predict signoff signoff-a signoff-b clean
-all: $(GROUPS)
+all: $(GROUPS) $(OPAMPS)
 
 # Keep every built view (sizes dicts included) between runs.
 .SECONDARY:
@@ -37,16 +40,26 @@ char: $(foreach c,$(CHIPS),build/$(c)/mag/pnp_group.mag)
 	@for c in $(CHIPS); do $(ORATRIM) char $$c || exit 1; done
 
 # gm/ID tables (committed): one kit MOSFET at one corner point, swept by gmid/sweep.sp
-# (oratrim::gmid). `make gmid` remakes the nine.
-gmid/%.csv: gmid/sweep.sp oratrim/gmid.tcl
-	$(ORATRIM) gmid $*
+# (oratrim::gmid). `make gmid` remakes all fifteen; no other target remakes them, so a
+# fresh clone's file times never start a sweep.
+gmid:
+	@for t in $(GMID_NAMES); do $(ORATRIM) gmid $$t || exit 1; done
 
-gmid: $(GMID_TABLES)
+# Op-amp counts of one chip, sized from the gm/ID tables (oratrim::opamp); the command
+# writes the file only when every role passes, and fails otherwise.
+build/%/opamps.tcl: chips/%.tcl char/%_pnp_excess.csv $(GMID_TABLES) $(SRC)
+	$(ORATRIM) opamps $*
 
-# Op-amp sizing of both chips from the gm/ID tables (oratrim::opamp). It fails while
-# a role is rejected (today all are: see docs/opamp_sizing.md), so it is not in check.
-opamps: $(GMID_TABLES) $(foreach c,$(CHIPS),char/$(c)_pnp_excess.csv)
-	@for c in $(CHIPS); do $(ORATRIM) opamps $$c || exit 1; done
+opamps: $(foreach c,$(CHIPS),build/$(c)/opamps.tcl)
+
+# Schematics of the three op-amps (oratrim::netlist), from the counts file.
+build/%/opamp_la.spice build/%/opamp_a12.spice build/%/opamp_a3.spice: build/%/opamps.tcl $(SRC)
+	$(ORATRIM) netlist-opamps $*
+
+# Layouts and GDS of the three op-amps, tiled from the leaves in Magic (oratrim::tile).
+build/%/mag/opamp_la.mag build/%/mag/opamp_a12.mag build/%/mag/opamp_a3.mag \
+build/%/gds/opamp_la.gds build/%/gds/opamp_a12.gds build/%/gds/opamp_a3.gds: build/%/opamps.tcl $(SRC) $(LEAVES)
+	$(ORATRIM) tile-opamps $*
 
 # Tests: tcltest suites and the own checks' unit tests; last line "N passed, N failed".
 test: all

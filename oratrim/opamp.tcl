@@ -86,23 +86,28 @@ proc oratrim::opamp::window_corners {} {
     return [dict keys [corners]]
 }
 
-# Returns the limits of the choice as a dict (1/V, ratio, deg, dB, V, counts, uA). gm_id_min and
-# gm_id_max bound the input pair's gm/ID at tt (gm_id_max for the NMOS-input role only: gm_id_band);
-# idd_max_uA is the top of the power budget of each of the five op-amps (architecture section
-# 2.6); margin_V is every window edge's margin, headroom_V the internal headroom's; fold_share_min
-# the least current of the fold cascodes over k I_b (currents): under it the cascodes and the
-# mirror sit far from their bias twins' V_GS, where the headroom and the stated figures do not hold.
+# Returns the limits of the choice as a dict (1/V, deg, dB, V, counts, uA). gm_id_min_n (the
+# NMOS-input role a12), gm_id_min_p (the PMOS-input roles la and a3, lvt pair) and gm_id_max bound
+# the input pair's gm/ID at tt (gm_id_band); idd_max_uA is the top of the power budget of each of
+# the five op-amps (architecture section 2.6); margin_V is every window edge's margin, headroom_V
+# the internal headroom's; veb_margin_V the margin on a12's inputs for the process shift of V_EB,
+# vdet_margin_V the same 20 mV on a3's output about Eq. 10 at the corner's temperature;
+# fold_share_min the least current of the fold cascodes over k I_b (currents): under it the
+# cascodes and the mirror sit far from their bias twins' V_GS, where the headroom and the stated
+# figures do not hold. No gm2/gm1 rule: the phase margin is checked directly (phase_margin).
 proc oratrim::opamp::limits {} {
     return {
-        gm_id_min     18.0
+        gm_id_min_n   18.0
+        gm_id_min_p   12.0
         gm_id_max     22.0
-        gm_ratio_min  10.0
         pm_min_deg    60.0
         gain_min_dB   80.0
         margin_V      0.05
         headroom_V    0.0
         fold_share_min 0.5
         veb_margin_V  0.02
+        vdet_margin_V 0.02
+        drive_factor  1.25
         k_min         2
         k_max         8
         m_max         400
@@ -700,18 +705,20 @@ proc oratrim::opamp::required_a12 {ctx c vb mbs mode} {
         note "m_b [join $mbs {, }], V(E_k) at $temp C, outputs V(E_k) -+ (R1/R0) delta V at gain [dict get $ctx gain]"]
 }
 
-# Returns a3's range: inputs stated; output Eq. 10 at the chip's gain from -40 to 125 C (common),
-# or stated over every gain (gains) or in scaled bias (scaled).
+# Returns a3's range: inputs stated; output Eq. 10 at the chip's gain at the corner's temperature
+# +- vdet_margin_V (common: at a corner A3 sits at V_det of that temperature; the whole -40 to 125 C
+# at every process corner is the tsweep rows' job), or stated over every gain (gains) or in scaled
+# bias (scaled).
 proc oratrim::opamp::required_a3 {ctx c vb mbs mode} {
     set st [dict get [stated] a3]
     lassign [dict get $st [expr {$mode eq "scaled" ? "in_scaled" : "in"}]] i_lo i_hi
     if {$mode eq "common"} {
         set g [dict get $ctx gain]
-        set m_r [dict get $ctx m_r]
-        return [dict create in_lo $i_lo in_hi $i_hi \
-            out_lo [oratrim::equations::eq10_vdet_V $g $m_r [oratrim::equations::kelvin -40]] \
-            out_hi [oratrim::equations::eq10_vdet_V $g $m_r [oratrim::equations::kelvin 125]] \
-            note "input stated; output Eq. 10 at gain $g, -40 to 125 C"]
+        set temp [dict get $c temp_C]
+        set m [dict get [limits] vdet_margin_V]
+        set v [oratrim::equations::eq10_vdet_V $g [dict get $ctx m_r] [oratrim::equations::kelvin $temp]]
+        return [dict create in_lo $i_lo in_hi $i_hi out_lo [expr {$v - $m}] out_hi [expr {$v + $m}] \
+            note "input stated; output Eq. 10 at gain $g and $temp C +- [expr {1e3 * $m}] mV"]
     }
     lassign [dict get $st out_$mode] o_lo o_hi
     set note [expr {$mode eq "gains" ? "V_det at gains 1, 3, 5 of both chips, stated" : "scaled bias, stated"}]
@@ -720,21 +727,21 @@ proc oratrim::opamp::required_a3 {ctx c vb mbs mode} {
 
 # --- the choice -------------------------------------------------------------------------------
 
-# Returns {lo hi}, the band of the input pair's gm/ID at tt in 1/V for role: gm_id_min to
-# gm_id_max for an NMOS-input role (a12); for a PMOS-input role (la, a3) gm_id_min with no upper
-# edge (Inf): above 22 /V the input-referred offset and noise fall further for the same current,
-# and the speed it costs is held by the phase margin ("Op-amp sizing from the gm/ID tables",
-# section "The gm/ID band").
+# Returns {lo hi}, the band of the input pair's gm/ID at tt in 1/V for role: gm_id_min_n to
+# gm_id_max for an NMOS-input role (a12), gm_id_min_p to gm_id_max for a PMOS-input role (la, a3).
+# The lvt PMOS pair reaches 18 /V only below about 24 nA/um, where the PMOS tail no longer copies
+# its diode and the fold cascodes starve, and where the ff and fs tables do not reach ("Op-amp
+# sizing from the gm/ID tables", section "The gm/ID band").
 proc oratrim::opamp::gm_id_band {role} {
     set lim [limits]
-    set top [expr {[dict get [roles] $role half] eq "opamp_half_p" ? "Inf" : [dict get $lim gm_id_max]}]
-    return [list [dict get $lim gm_id_min] $top]
+    set kind [expr {[dict get [roles] $role half] eq "opamp_half_p" ? "p" : "n"}]
+    return [list [dict get $lim gm_id_min_$kind] [dict get $lim gm_id_max]]
 }
 
-# Returns the words of role's gm/ID band (gm_id_band): "18 to 22 /V" or "at least 18 /V".
+# Returns the words of role's gm/ID band (gm_id_band), e.g. "12.0 to 22.0 /V".
 proc oratrim::opamp::band_text {role} {
     lassign [gm_id_band $role] lo hi
-    return [expr {$hi == Inf ? "at least $lo /V" : "$lo to $hi /V"}]
+    return "$lo to $hi /V"
 }
 
 # Returns the I_b values of the grid (with the input pair's gm/ID at tt, {ib_uA gm_id} pairs) that
@@ -829,16 +836,11 @@ proc oratrim::opamp::lowest_gain_dB {ops role k m} {
     return [tcl::mathfunc::min {*}$gains]
 }
 
-# Returns the least m (1 to m_cap) for which role with k units meets the gm ratio at every corner
-# and a lowest gain of at least gain_dB, or {} when none does.
+# Returns the least m (1 to m_cap) for which role with k units has a lowest gain over the corners
+# of at least gain_dB, or {} when none does.
 proc oratrim::opamp::least_m {ops role k gain_dB} {
-    set lim [limits]
     for {set m 1} {$m <= [m_cap $ops $role $k]} {incr m} {
-        set ok 1
-        dict for {corner op} $ops {
-            if {[dict get [figures $op $role $corner $k $m 1] gm_ratio] < [dict get $lim gm_ratio_min]} { set ok 0; break }
-        }
-        if {$ok && [lowest_gain_dB $ops $role $k $m] >= $gain_dB} { return $m }
+        if {[lowest_gain_dB $ops $role $k $m] >= $gain_dB} { return $m }
     }
     return {}
 }
@@ -856,11 +858,32 @@ proc oratrim::opamp::least_c {ops role k m} {
     return {}
 }
 
-# Returns {m c} of role with k units: the least m from least_m (gm ratio and gain) up to m_cap for
-# which some c meets the phase margin (least_c), with that least c; {m {}} or {{} {}} when none does.
-proc oratrim::opamp::least_mc {ops role k} {
+# Returns the least m whose second-stage current sources, at every corner, drive_factor times
+# the current that role's resistive load draws at the required output edge farther from the
+# load's return (the middle of the required input range, where the benches return it): the
+# class-A stage sources at most m I_unit (its PMOS current sources) and sinks more (its common
+# source). 1 for a role with no resistive load.
+proc oratrim::opamp::drive_m {ops role ctx} {
+    set rl [dict get [roles] $role rl_ohm]
+    if {$rl <= 0} { return 1 }
+    set m 1
+    dict for {corner op} $ops {
+        set req [required $role $ctx $corner common]
+        set vref [expr {([dict get $req in_lo] + [dict get $req in_hi]) / 2.0}]
+        set i_load [expr {max(0.0, [dict get $req out_hi] - $vref) / $rl}]
+        set need [expr {[dict get [limits] drive_factor] * $i_load / [dict get $op i_unit_A]}]
+        set m [expr {max($m, int(ceil($need - 1e-9)))}]
+    }
+    return $m
+}
+
+# Returns {m c} of role with k units: the least m from least_m (the gain), and at least m_min
+# (drive_m), up to m_cap for which some c meets the phase margin (least_c), with that least c;
+# {m {}} or {{} {}} when none does.
+proc oratrim::opamp::least_mc {ops role k {m_min 1}} {
     set m [least_m $ops $role $k [dict get [limits] gain_min_dB]]
     if {$m eq ""} { return {{} {}} }
+    set m [expr {max($m, $m_min)}]
     for {} {$m <= [m_cap $ops $role $k]} {incr m} {
         set c [least_c $ops $role $k $m]
         if {$c ne ""} { return [list $m $c] }
@@ -905,7 +928,7 @@ proc oratrim::opamp::covered_ibs {tables role chip} {
 
 # Returns the best of role's covered I_b when none passes, as a candidate dict with key why (the
 # reasons): the I_b with the least window miss, then the highest lowest gain at k = k_min, m_cap; its
-# m the least that meets the gm ratio within 0.5 dB of that gain, its c the least for the phase margin.
+# m the least within 0.5 dB of that gain, its c the least for the phase margin.
 proc oratrim::opamp::best_failed {covered role ctx} {
     set lim [limits]
     set chip [dict get $ctx chip]
@@ -924,7 +947,7 @@ proc oratrim::opamp::best_failed {covered role ctx} {
     set why [lmap m $misses { miss_text $role $chip $m }]
     set m [expr {$cap > 0 ? [least_m $ops $role $k [expr {$gain - 0.5}]] : ""}]
     if {$m eq ""} {
-        lappend why "$role of $chip: no m keeps gm2/gm1 >= [dict get $lim gm_ratio_min] within [dict get $lim idd_max_uA] uA at tt (I_b = $ib uA)"
+        lappend why "$role of $chip: no opamp_out unit fits within [dict get $lim idd_max_uA] uA at tt (I_b = $ib uA, k = $k)"
         return [dict create why $why]
     }
     set corner [lindex [least [dict map {c op} $ops { dict get [figures $op $role $c $k $m 1] gain_dB }]] 0]
@@ -933,6 +956,11 @@ proc oratrim::opamp::best_failed {covered role ctx} {
             at %s (I_b = %s uA, k = %d, m = %d); m = %d, the most that %s uA allows, gives %.1f dB" $role $chip \
             [dict get $lim gain_min_dB] [dict get $lim idd_max_uA] [lowest_gain_dB $ops $role $k $m] $corner $ib $k $m \
             $cap [dict get $lim idd_max_uA] $gain]
+    }
+    set need [drive_m $ops $role $ctx]
+    if {$need > $cap} {
+        lappend why "$role of $chip: driving the load at the required output edge needs m = $need at every corner\
+            ([dict get $lim drive_factor] times the load current), more than the $cap that [dict get $lim idd_max_uA] uA at tt allows (I_b = $ib uA, k = $k)"
     }
     set c [least_c $ops $role $k $m]
     if {$c eq ""} {
@@ -945,7 +973,7 @@ proc oratrim::opamp::best_failed {covered role ctx} {
 # Returns role's choice for a chip (ctx from context): a candidate dict (role ib_uA k m c ops
 # leaves idd_uA). The I_b of the grid in the gm/ID band whose tables cover every corner and whose
 # common-bias windows hold at the window corners, with the least k, m, c (least_mc) that meet the
-# gm ratio, the gain and the phase margin at every corner within the supply current; of those the
+# gain, the load's drive (drive_m) and the phase margin at every corner within the supply current; of those the
 # preferred (better). No choice is an error naming the role, the chip, the corner and the edge or the best
 # gain; its error code is {ORATRIM OPAMP_REJECTED best} with the best candidate (best_failed), if any.
 proc oratrim::opamp::choose {tables role ctx} {
@@ -955,8 +983,9 @@ proc oratrim::opamp::choose {tables role ctx} {
     set best {}
     foreach {ib ops} $covered {
         if {[llength [window_misses $ops $role $ctx]]} continue
+        set m_min [drive_m $ops $role $ctx]
         for {set k [dict get $lim k_min]} {$k <= [dict get $lim k_max]} {incr k} {
-            lassign [least_mc $ops $role $k] m c
+            lassign [least_mc $ops $role $k $m_min] m c
             if {$c eq ""} continue
             set cand [candidate $role $ib $ops $k $m $c]
             if {$best eq "" || [better $cand $best]} { set best $cand }

@@ -1,10 +1,12 @@
 # DR-4: each chip's bench carries the constants of its locked limits file
 # (gain A and m_r of Eq. 10), so neither a spec dict nor a built netlist can
 # move a bench's target. Also the reader's own cases: garbled and unequal inputs.
-# The op-amp benches (benches/tsense_CHIP/opamp_ROLE.sp) carry, as .param lines, the sizes
-# dict's branch currents (opamp_a12: i1_uA, i2_uA), the lock's gain and m_r (opamp_a3) and
-# the op-amp bias current ib_uA; the cases below hold them to their sources and show that a
-# value just past the tolerance, a missing line and a missing file are caught.
+# The op-amp benches (benches/tsense_CHIP/opamp_ROLE.sp and opamp_ROLE_offset.sp) carry, as
+# .param lines, the sizes dict's branch currents (opamp_a12 and opamp_a12_offset: i1_uA,
+# i2_uA), the lock's gain and m_r (opamp_a3) and the role's op-amp bias current ib_uA (each
+# deck its own); the cases below hold them to their sources (ib_uA to ROLE_ib_uA of the
+# sizing's counts file build/CHIP/opamps.tcl) and show that a value just past the
+# tolerance, a missing line and a missing file are caught.
 package require tcltest
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -159,24 +161,42 @@ proc benchconst::with_param {deck name value} {
     return $t
 }
 
-# Returns the text of a counts file with every role at k 2, m 6, c 5 and the given I_b in uA.
-proc benchconst::counts_text {ib_uA} {
+# Returns the text of a counts file with every role at k 2, m 6, c 5 and I_b in uA from the
+# dict IBS (role -> I_b).
+proc benchconst::counts_text {ibs} {
     set t "dict create"
-    foreach role {la a12 a3} { append t " ${role}_k 2 ${role}_m 6 ${role}_c 5 ${role}_ib_uA $ib_uA" }
+    foreach role {la a12 a3} { append t " ${role}_k 2 ${role}_m 6 ${role}_c 5 ${role}_ib_uA [dict get $ibs $role]" }
     return $t
+}
+
+# Returns "" when both decks of every role of a chip's bench folder carry that role's
+# ROLE_ib_uA of the counts file, else what differs (one line a deck).
+proc benchconst::opamp_ibs {dir counts_file chip} {
+    set msgs {}
+    foreach role {la a12 a3} {
+        foreach deck [list opamp_$role.sp opamp_${role}_offset.sp] {
+            set m [benchconst::opamp_ib [file join $dir $deck] $counts_file $chip $role]
+            if {$m ne ""} { lappend msgs "$deck: $m" }
+        }
+    }
+    return [join $msgs "; "]
 }
 
 foreach chip {a b} {
     set dir [file join $root benches tsense_$chip]
-    test opamp-currents-$chip "tsense_$chip opamp_a12 bench carries the sizes dict's I_1 and I_2 (to 1e-5)" -body {
-        benchconst::opamp_currents [file join $dir opamp_a12.sp] [file join $root build chip_$chip sizes.tcl]
-    } -result {}
+    foreach deck {opamp_a12.sp opamp_a12_offset.sp} {
+        test opamp-currents-$chip-[file rootname $deck] "tsense_$chip $deck carries the sizes dict's I_1 and I_2 (to 1e-5)" -body {
+            benchconst::opamp_currents [file join $dir $deck] [file join $root build chip_$chip sizes.tcl]
+        } -result {}
+    }
     test opamp-gain-$chip "tsense_$chip opamp_a3 bench carries the locked gain and m_r" -body {
         benchconst::opamp_gain [file join $dir opamp_a3.sp] [file join $root signoff tsense_$chip.limits.toml]
     } -result {}
-    test opamp-ib-$chip "tsense_$chip op-amp benches carry one I_b" -body {
-        llength [lsort -unique -real [lmap r {la a12 a3} { benchconst::deck_param [file join $dir opamp_$r.sp] ib_uA }]]
-    } -result 1
+    # Fails while build/chip_CHIP/opamps.tcl is missing (the sizing writes it only when every
+    # role passes): a listed miss in tests/misses until then.
+    test opamp-ib-sizing-$chip "tsense_$chip op-amp decks carry their role's I_b of build/chip_$chip/opamps.tcl" -body {
+        benchconst::opamp_ibs $dir [file join $root build chip_$chip opamps.tcl] chip_$chip
+    } -result {}
 }
 
 test opamp-currents-swapped "chip A's opamp_a12 bench against chip B's sizes differs in both currents" -body {
@@ -211,12 +231,35 @@ test opamp-missing-deck "a missing op-amp bench is an error" -body {
     benchconst::opamp_gain [file join $root benches nokit opamp_a3.sp] [file join $root signoff tsense_a.limits.toml]
 } -returnCodes error -match glob -result {cannot read*}
 
-test opamp-ib-counts "a bench's I_b against a counts file of 0.47 uA: a deck at 0.47 uA passes, the 0.5 uA deck is caught" -body {
+test opamp-ib-counts "a bench's I_b against a counts file of 0.47 uA: a deck at 0.47 uA passes, the 0.56 uA deck is caught" -body {
     set deck [file join $root benches tsense_a opamp_la.sp]
-    set counts [benchconst::scratch counts_047.tcl [benchconst::counts_text 0.47]]
+    set counts [benchconst::scratch counts_047.tcl [benchconst::counts_text {la 0.47 a12 0.47 a3 0.47}]]
     list [benchconst::opamp_ib [benchconst::scratch ib_047.sp [benchconst::with_param $deck ib_uA 0.47]] $counts chip_a la] \
          [benchconst::opamp_ib $deck $counts chip_a la]
-} -result {{} {ib_uA 0.5 against la_ib_uA 0.47}}
+} -result {{} {ib_uA 0.56 against la_ib_uA 0.47}}
+
+test opamp-ib-per-role "chip A's six decks against a counts file of la 0.56, a12 0.33, a3 0.56 uA: all agree" -body {
+    set counts [benchconst::scratch counts_roles.tcl [benchconst::counts_text {la 0.56 a12 0.33 a3 0.56}]]
+    benchconst::opamp_ibs [file join $root benches tsense_a] $counts chip_a
+} -result {}
+
+test opamp-ib-swapped-roles "against a counts file with a12 and la swapped, each of their decks is caught, a3's are not" -body {
+    set counts [benchconst::scratch counts_swapped.tcl [benchconst::counts_text {la 0.33 a12 0.56 a3 0.56}]]
+    benchconst::opamp_ibs [file join $root benches tsense_a] $counts chip_a
+} -result {opamp_la.sp: ib_uA 0.56 against la_ib_uA 0.33; opamp_la_offset.sp: ib_uA 0.56 against la_ib_uA 0.33; opamp_a12.sp: ib_uA 0.33 against a12_ib_uA 0.56; opamp_a12_offset.sp: ib_uA 0.33 against a12_ib_uA 0.56}
+
+test opamp-ib-past "an offset deck's I_b 2e-9 uA above the counts file's is caught, 0.5e-9 uA above is not" -body {
+    set deck [file join $root benches tsense_a opamp_a3_offset.sp]
+    set counts [benchconst::scratch counts_roles.tcl [benchconst::counts_text {la 0.56 a12 0.33 a3 0.56}]]
+    list [benchconst::opamp_ib [benchconst::scratch ib_past.sp [benchconst::with_param $deck ib_uA 0.560000002]] $counts chip_a a3] \
+         [benchconst::opamp_ib [benchconst::scratch ib_inside.sp [benchconst::with_param $deck ib_uA 0.5600000005]] $counts chip_a a3]
+} -result {{ib_uA 0.560000002 against a3_ib_uA 0.56} {}}
+
+test opamp-ib-no-line "an offset deck with no ib_uA line is an error naming it" -body {
+    set t [regsub -line {^\.param ib_uA = .*$} [benchconst::slurp [file join $root benches tsense_b opamp_la_offset.sp]] {}]
+    set counts [benchconst::scratch counts_roles.tcl [benchconst::counts_text {la 0.56 a12 0.33 a3 0.56}]]
+    benchconst::opamp_ib [benchconst::scratch no_ib.sp $t] $counts chip_b la
+} -returnCodes error -match glob -result {*no_ib.sp: no .param ib_uA}
 
 test opamp-ib-no-counts "a missing counts file is an error naming the command that writes it" -body {
     benchconst::opamp_ib [file join $root benches tsense_a opamp_la.sp] [file join $root build tests benches none.tcl] chip_a la

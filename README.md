@@ -45,14 +45,17 @@ here; none was replaced.
 | `bin/oratrim char CHIP` | `char/CHIP_pnp_excess.csv` (committed): the extracted PNP pair's excess over V_T ln(1/m_r) against I_1 and temperature (`make char` remakes both) |
 | `bin/oratrim predict CHIP` | predicted slopes of delta V_EB and V_det with and without the excess, the ratio and R3/R2, and the branch currents with the model card's resistor TC applied by hand (DR-8) |
 | `bin/oratrim size CHIP` | predicted mismatch sigma of the budget lines this step computes (PNP I_S, R_1:R_2), against their lines |
-| `bin/oratrim gmid DEVICE_CORNER` | `gmid/DEVICE_CORNER.csv` (committed): gm/ID, ID/W, gm/gds, VGS, VDSAT, VTH of nfet_01v8, pfet_01v8 or pfet_01v8_lvt at tt 27 C 1.8 V, ss -40 C 1.62 V or ff 125 C 1.98 V (`make gmid` remakes the nine) |
+| `bin/oratrim gmid DEVICE_CORNER` | `gmid/DEVICE_CORNER.csv` (committed): gm/ID, ID/W, gm/gds, VGS, VDSAT, VTH of nfet_01v8, pfet_01v8 or pfet_01v8_lvt at tt 27 C 1.8 V, ss -40 C 1.62 V or ff 125 C 1.98 V, and sf and fs at -40 C 1.62 V and 125 C 1.98 V (`make gmid` remakes the fifteen) |
 | `bin/oratrim netlist CHIP` | `build/CHIP/{pnp_group,res_array,core}.spice` |
 | `bin/oratrim tile CHIP` | `build/CHIP/mag/*.mag` and `build/CHIP/gds/*.gds` of the same cells (Magic, `-dnull`) |
+| `bin/oratrim opamps CHIP` | the op-amp sizing of the three roles (log-amp op-amp la, A1/A2 a12, A3 a3) from the gm/ID tables at the five corners; `build/CHIP/opamps.tcl` (the counts) only when every role passes, otherwise exit 1 naming the role and the corner |
+| `bin/oratrim netlist-opamps CHIP` | `build/CHIP/opamp_{la,a12,a3}.spice` from the counts file |
+| `bin/oratrim tile-opamps CHIP` | `build/CHIP/mag/opamp_{la,a12,a3}.mag` and their GDS, tiled from the op-amp leaves |
 
 ## Layout of the repository
 
     chips/      per-chip spec dicts (chip_a.tcl, chip_b.tcl)
-    oratrim/    the Tcl stages: spec, equations, char, gmid, size, netlist, tile
+    oratrim/    the Tcl stages: spec, equations, char, gmid, size, opamp, netlist, tile
     char/       PNP excess characterisation deck and its committed tables
     gmid/       gm/ID sweep deck and its committed tables
     bin/        the command line

@@ -2,61 +2,182 @@
 
 The sub-block benches of the three op-amp roles (Oratrim architecture, section 5.1: loaded
 open-loop gain, phase margin, input-referred offset sigma, input and output windows at every
-corner), one deck per role and chip, and the project-own rows that judge them. The op-amp cells
-(`opamp_la`, `opamp_a12`, `opamp_a3`, "Op-amp topology: folded-cascode first stage,
-common-source second stage") are not yet in the sign-off configurations, so the rows are not in
-`signoff/tsense_a.toml` and `tsense_b.toml` either: their exact text is below, to go in with
-the cells. Every figure on this page is from hand-written stand-in schematics of the cells
-(k = 2, m = 6, c = 5, I_b = 0.5 uA; text at the end), simulated by the sign-off from a scratch
-configuration, not from the laid-out cells.
+corner), two decks per role and chip, and the project-own rows that judge them. The op-amp
+cells (`opamp_la`, `opamp_a12`, `opamp_a3`, "Op-amp topology: folded-cascode first stage,
+common-source second stage") are not yet in the sign-off configurations, so the rows are not
+in `signoff/tsense_a.toml` and `tsense_b.toml` either: their exact text is below, to go in
+with the cells. The figures of "Results on the extracted cells" are from the cells tiled and
+extracted from layout with stand-in counts (k = 2, m = 6, c = 5; I_b 0.56 uA for la and a3,
+0.33 uA for a12), run by `signoff run` from scratch configurations; the older sections that
+say so are from hand-written stand-in schematics (I_b = 0.5 uA, one three-copy deck per role,
+A3's output over -40 to 125 C).
 
 ## Benches
 
-| bench | decks | copies of the cell (each with its own ideal I_b source) | prints |
-|---|---|---|---|
-| `opamp_la` | `benches/tsense_a/opamp_la.sp`, `benches/tsense_b/opamp_la.sp` | `xdut` open loop with a servo; `xfol` unity-gain follower; `xcl` closed loop of bench resistors | gain_dB, pm_deg, offset_mV, in_err_mV, out_err_mV; also temp_C, in_lo_V, in_hi_V, in_mid_V, out_lo_V, out_hi_V, idd_uA, ugf_Hz, out_reached_lo_V, out_reached_hi_V |
-| `opamp_a12` | `benches/tsense_a/opamp_a12.sp`, `benches/tsense_b/opamp_a12.sp` | the same, plus a bench-only PNP pair for the input range | the same |
-| `opamp_a3` | `benches/tsense_a/opamp_a3.sp`, `benches/tsense_b/opamp_a3.sp` | the same | the same |
+| bench | decks | copies of the cell (each with its own ideal I_b source) | prints | rows on it |
+|---|---|---|---|---|
+| `opamp_la` | `benches/tsense_a/opamp_la.sp`, `benches/tsense_b/opamp_la.sp` | `xdut` open loop with a servo; `xfol` unity-gain follower; `xcl` closed loop of bench resistors | gain_dB, pm_deg, in_err_mV, out_err_mV; also temp_C, in_lo_V, in_hi_V, in_mid_V, out_lo_V, out_hi_V, idd_uA, ugf_Hz, out_reached_lo_V, out_reached_hi_V | gain, pm, in_window, out_window: five corners, no mismatch |
+| `opamp_la_offset` | `benches/tsense_a/opamp_la_offset.sp`, `benches/tsense_b/opamp_la_offset.sp` | `xfol` unity-gain follower at the middle of the input range, one operating point | offset_mV; also temp_C, in_mid_V, idd_uA | offset_sigma: tt, 40 samples |
+| `opamp_a12` | `benches/tsense_a/opamp_a12.sp`, `benches/tsense_b/opamp_a12.sp` | as `opamp_la`, plus a bench-only PNP pair for the input range | as `opamp_la` | as `opamp_la` |
+| `opamp_a12_offset` | `benches/tsense_a/opamp_a12_offset.sp`, `benches/tsense_b/opamp_a12_offset.sp` | as `opamp_la_offset`, plus the bench-only PNP pair | as `opamp_la_offset` | as `opamp_la_offset` |
+| `opamp_a3` | `benches/tsense_a/opamp_a3.sp`, `benches/tsense_b/opamp_a3.sp` | as `opamp_la` | as `opamp_la` | as `opamp_la` |
+| `opamp_a3_offset` | `benches/tsense_a/opamp_a3_offset.sp`, `benches/tsense_b/opamp_a3_offset.sp` | as `opamp_la_offset` | as `opamp_la_offset` | as `opamp_la_offset` |
+
+Every deck runs at `reltol=1e-4` (vntol 1e-10, abstol 1e-15; section "Tolerances") and prints
+no figure, only an `op_check: FAILED` line, when its operating point is not a DC solution
+(section "The operating point check").
 
 ## Figures
 
-| figure | what it is |
-|---|---|
-| gain_dB | loaded open-loop gain at 0.1 Hz: INP at the middle of the required input range with 1 V AC; a servo (1e9 H from OUT to INN, 1 F from INN to ground) sets the operating point with the loop closed and opens it for `.ac` |
-| pm_deg | 180 deg plus the phase of the same response where its magnitude crosses 0 dB (the unity-gain loop) |
-| offset_mV | V(OUT) - V(INP) of the follower with INP at the middle of the required input range; the mismatch row takes its sigma over 40 samples |
-| in_err_mV | input window: the largest change (max - min) of the follower's offset as INP sweeps the required input range in 21 points |
-| out_err_mV | output window: the largest change (max - min) of the input error V(INP) - V(INN) as a closed loop of bench elements (10 Mohm OUT to INN, 10 Mohm INN to a drive source, INP at the middle of the input range) sets OUT across the required output range in 21 points |
+| figure | deck | what it is |
+|---|---|---|
+| gain_dB | opamp_ROLE | loaded open-loop gain at 0.1 Hz: INP at the middle of the required input range with 1 V AC; a servo (1e9 H from OUT to INN, 1 F from INN to ground) sets the operating point with the loop closed and opens it for `.ac` |
+| pm_deg | opamp_ROLE | 180 deg plus the phase of the same response where its magnitude crosses 0 dB (the unity-gain loop) |
+| in_err_mV | opamp_ROLE | input window: the largest change (max - min) of the follower's offset V(OUT) - V(INP) as INP sweeps the required input range in 21 points |
+| out_err_mV | opamp_ROLE | output window: the largest change (max - min) of the input error V(INP) - V(INN) as a closed loop of bench elements (10 Mohm OUT to INN, 10 Mohm INN to a drive source, INP at the middle of the input range) sets OUT across the required output range in 21 points |
+| offset_mV | opamp_ROLE_offset | V(OUT) - V(INP) of the follower with INP at the middle of the required input range (OUT on INN through 1e9 H, a short at the operating point); the mismatch row takes its sigma over 40 samples |
 
-| role | load (stated) | required input at the corner | required output at the corner | chip constants in the deck |
+| role | load (stated) | required input at the corner | required output at the corner | chip constants in the decks |
 |---|---|---|---|---|
-| la | 1 pF | V_bias = VDD/6, swept V_bias -+ 50 mV | VDD - 0.9 V to VDD - 0.35 V | ib_uA |
-| a12 | 200 kohm to the middle of the input range, 2 pF | V(E_1) - 20 mV to V(E_2) + 20 mV, V(E_k) = V_bias + V_EB(I_k) of a bench-only PNP pair at the corner's temperature | 0.45 to 1.45 V | ib_uA, i1_uA, i2_uA (build/CHIP/sizes.tcl) |
-| a3 | 200 kohm to the middle of the input range, 2 pF | 0.35 to 0.60 V | Eq. 10 at the chip's gain, -40 to 125 C | ib_uA, gain, inv_mr (locked limits file) |
+| la | 1 pF | V_bias = VDD/6, swept V_bias -+ 50 mV | VDD - 0.9 V to VDD - 0.35 V | ib_uA (0.56 uA) |
+| a12 | 200 kohm to the middle of the input range, 2 pF | V(E_1) - 20 mV to V(E_2) + 20 mV, V(E_k) = V_bias + V_EB(I_k) of a bench-only PNP pair at the corner's temperature | 0.45 to 1.45 V | ib_uA (0.33 uA), i1_uA, i2_uA (build/CHIP/sizes.tcl) |
+| a3 | 200 kohm to the middle of the input range, 2 pF | 0.35 to 0.60 V | Eq. 10 at the chip's gain at the corner's temperature, -+ 20 mV | ib_uA (0.56 uA); gain, inv_mr (locked limits file) |
+
+Each deck carries its own `ib_uA`, the role's bias current; until the sizing's counts file is
+settled they are stand-ins (0.56, 0.33, 0.56 uA, the values of the sizing's current
+`build/CHIP/opamps.tcl`), and `tests/benches.test` holds each deck's ib_uA to `ROLE_ib_uA` of
+`build/CHIP/opamps.tcl` (section "Known limits and open items").
 
 ## Rows
 
-| row | figure | chip A limit | chip B limit | reason | binding or stretch |
+| row | figure | chip A limit | chip B limit | reason | binding or stretch: verdict of the h8 runs |
 |---|---|---|---|---|---|
-| opamp_ROLE_gain (la, a12, a3) | opamp_ROLE.gain_dB | at least 80 dB | at least 80 dB | architecture section 2.3 (DR-1) | binding: met at every corner by the stand-in |
+| opamp_ROLE_gain (la, a12, a3) | opamp_ROLE.gain_dB | at least 80 dB | at least 80 dB | architecture section 2.3 (DR-1) | binding: met at every corner |
 | opamp_ROLE_pm | opamp_ROLE.pm_deg | at least 60 deg | at least 60 deg | architecture sections 2.1 and 5.1 (DR-2) | binding: met at every corner |
-| opamp_la_offset_sigma | opamp_la.offset_mV, 40 samples, sigma | at most 0.825 mV | at most 0.495 mV | 0.3 mV line of table 2.6 /(sqrt 2 x gain x V_T/V_bias) | stretch: 9.60 mV |
-| opamp_a12_offset_sigma | opamp_a12.offset_mV, 40 samples, sigma | at most 0.306 mV | at most 0.183 mV | 1.3 mV line of table 2.6 /(gain sqrt 2) | stretch: 4.53 mV |
-| opamp_a3_offset_sigma | opamp_a3.offset_mV, 40 samples, sigma | at most 0.353 mV | at most 0.353 mV | 1.0 mV line of table 2.6 /(2 sqrt 2) | stretch: 9.63 mV |
+| opamp_la_offset_sigma | opamp_la_offset.offset_mV, 40 samples, sigma | at most 0.825 mV | at most 0.495 mV | 0.3 mV line of table 2.6 /(sqrt 2 x gain x V_T/V_bias) | stretch: missed, 7.87 mV |
+| opamp_a12_offset_sigma | opamp_a12_offset.offset_mV, 40 samples, sigma | at most 0.306 mV | at most 0.183 mV | 1.3 mV line of table 2.6 /(gain sqrt 2) | stretch: missed, 4.77 mV |
+| opamp_a3_offset_sigma | opamp_a3_offset.offset_mV, 40 samples, sigma | at most 0.353 mV | at most 0.353 mV | 1.0 mV line of table 2.6 /(2 sqrt 2) | stretch: missed, 7.88 mV |
 | opamp_la_in_window | opamp_la.in_err_mV | at most 0.1 mV | at most 0.1 mV | 1/1000 of the 100 mV span | binding: met |
 | opamp_a12_in_window | opamp_a12.in_err_mV | at most 0.089 mV | at most 0.095 mV | 1/1000 of the narrowest span (89.9 mV, 95.6 mV at sf_cold) | binding: met |
 | opamp_a3_in_window | opamp_a3.in_err_mV | at most 0.25 mV | at most 0.25 mV | 1/1000 of the 250 mV span | binding: met |
 | opamp_la_out_window | opamp_la.out_err_mV | at most 0.55 mV | at most 0.55 mV | 1/1000 of the 550 mV span | binding: met |
 | opamp_a12_out_window | opamp_a12.out_err_mV | at most 1.0 mV | at most 1.0 mV | 1/1000 of the 1000 mV span | binding: met |
-| opamp_a3_out_window | opamp_a3.out_err_mV | at most 0.10 mV | at most 0.19 mV | 1/1000 of the span, 106.0 mV (gain 3) and 197.1 mV (gain 5) | binding: met |
+| opamp_a3_out_window | opamp_a3.out_err_mV | at most 0.04 mV | at most 0.04 mV | 1/1000 of the 40 mV span (V_det at the corner -+ 20 mV) | binding: met |
 
-Every row names its cell (`cell = "opamp_ROLE"`) and runs at the five corners of the locked
-limits file; the offset rows run at tt with 40 fixed-seed mismatch samples. The benches carry
+Every row names its cell (`cell = "opamp_ROLE"`). The gain, pm and window rows are on the
+opamp_ROLE benches and run at the five corners of the locked limits file, without mismatch; the
+offset rows are on the opamp_ROLE_offset benches and run at tt with 40 fixed-seed mismatch
+samples, so the 40 samples simulate one follower at one operating point instead of the whole
+three-copy deck with its `.ac` and `.dc`. The opamp_ROLE benches carry
 `as_printed = ["in_err_mV", "out_err_mV"]`: where the loop holds, the window figures are a few
 uV printed in mV, which the sign-off would otherwise take for a missing unit prefix (it refused
 them so on the first run).
 
-## Results on the stand-in schematics
+## Results on the extracted cells
+
+Made by (one run at a time, 2 cores; the cells first, from the scratch counts files
+`build/h8/counts_CHIP.tcl`: k 2, m 6, c 5 for every role, ib_uA 0.56 (la, a3) and 0.33 (a12)):
+
+    bin/oratrim netlist-opamps chip_a build/h8/counts_a.tcl; bin/oratrim tile-opamps chip_a build/h8/counts_a.tcl
+    bin/oratrim netlist-opamps chip_b build/h8/counts_b.tcl; bin/oratrim tile-opamps chip_b build/h8/counts_b.tcl
+    taskset -c 0,1 signoff run build/h8/a.toml     # log build/h8/a.log, runs build/signoff/h8_a/
+    taskset -c 0,1 signoff run build/h8/b.toml     # log build/h8/b.log, runs build/signoff/h8_b/
+
+`build/h8/CHIP.toml` (scratch, not committed) is `build/integ/a.toml` (the locked limits file
+included, the leaf library, the three tiled cells from layout) with name `h8_CHIP`, chip B's
+paths and lock for chip B, and the [[bench]] and [[spec]] text of the last sections. The offset
+at each corner (no mismatch, not a row) is from `taskset -c 0,1 signoff sim build/h8/CHIP.toml
+opamp_la_offset opamp_a12_offset opamp_a3_offset --samples 0 -j 2 --out build/h8/sim_off_CHIP`.
+
+| run | wall time (2 cores) | drc, pex, lvs | spec | op-amp rows |
+|---|---|---|---|---|
+| chip A, `build/h8/a.toml` | 67.7 s | pass, 10 of 10 each | 13 of 21 items (the 8 failures are the sensor's rows with no bench or layout yet) | 12 binding rows met; 3 offset rows missed (stretch) |
+| chip B, `build/h8/b.toml` | 70.6 s | pass, 10 of 10 each | 13 of 21 items (the same 8) | 12 binding rows met; 3 offset rows missed (stretch) |
+| chip A, the trial before the split (`build/integ/a.toml`, I_b 0.5 uA, one deck a role) | 14 min 7 s | pass | 5 of 21 | la and a3 without a value at ss_cold (operating point lost) |
+
+No run log of the h8 runs holds a transient fallback or an `op_check` line.
+
+Chip A (`build/signoff/h8_a/spec/opamp_ROLE/CORNER/run.log`):
+
+| role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | in_err, mV | out_err, mV | output reached, V | idd, uA | offset (sim), mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| la | tt | 0.250 to 0.350 | 0.900 to 1.450 | 101.24 | 73.6 | 2.12 | 0.0006 | 0.0041 | 0.900 to 1.450 | 16.1 | -0.029 |
+| la | ss_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.94 | 74.5 | 2.04 | 0.0018 | 0.0052 | 0.720 to 1.270 | 14.6 | 0.176 |
+| la | sf_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.41 | 73.0 | 2.32 | 0.0022 | 0.0056 | 0.720 to 1.270 | 14.3 | 0.173 |
+| la | ff_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.52 | 71.7 | 2.16 | 0.0293 | 0.0048 | 1.080 to 1.630 | 17.0 | -0.190 |
+| la | fs_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.00 | 73.7 | 1.83 | 0.0630 | 0.0051 | 1.080 to 1.630 | 17.3 | -0.202 |
+| a12 | tt | 0.881 to 0.985 | 0.450 to 1.450 | 88.41 | 65.8 | 1.75 | 0.0040 | 0.0445 | 0.450 to 1.450 | 9.5 | 0.013 |
+| a12 | ss_cold | 0.991 to 1.081 | 0.450 to 1.450 | 87.30 | 64.9 | 1.71 | 0.0038 | 0.0507 | 0.450 to 1.450 | 8.2 | 0.009 |
+| a12 | sf_cold | 0.985 to 1.075 | 0.450 to 1.450 | 87.30 | 61.9 | 1.94 | 0.0037 | 0.0515 | 0.450 to 1.450 | 8.0 | 0.007 |
+| a12 | ff_hot | 0.682 to 0.807 | 0.450 to 1.450 | 87.13 | 66.4 | 1.63 | 0.0060 | 0.0615 | 0.450 to 1.450 | 10.5 | 0.022 |
+| a12 | fs_hot | 0.688 to 0.814 | 0.450 to 1.450 | 86.85 | 69.3 | 1.41 | 0.0065 | 0.0610 | 0.450 to 1.450 | 10.9 | 0.023 |
+| a3 | tt | 0.350 to 0.600 | 0.172 to 0.212 | 93.76 | 70.0 | 2.02 | 0.0049 | 0.0011 | 0.171 to 0.211 | 15.9 | -0.030 |
+| a3 | ss_cold | 0.350 to 0.600 | 0.130 to 0.170 | 91.32 | 71.1 | 1.93 | 0.0056 | 0.0016 | 0.130 to 0.170 | 14.3 | 0.181 |
+| a3 | sf_cold | 0.350 to 0.600 | 0.130 to 0.170 | 90.64 | 69.1 | 2.18 | 0.0090 | 0.0017 | 0.130 to 0.170 | 14.0 | 0.179 |
+| a3 | ff_hot | 0.350 to 0.600 | 0.236 to 0.276 | 93.78 | 67.3 | 2.09 | 0.0172 | 0.0010 | 0.235 to 0.275 | 16.8 | -0.169 |
+| a3 | fs_hot | 0.350 to 0.600 | 0.236 to 0.276 | 94.34 | 69.7 | 1.81 | 0.0376 | 0.0009 | 0.235 to 0.275 | 17.1 | -0.160 |
+
+Chip B (`build/signoff/h8_b/spec/opamp_ROLE/CORNER/run.log`; la is the same cell and deck as chip A's, a12 and a3 differ in their ranges):
+
+| role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | in_err, mV | out_err, mV | output reached, V | idd, uA | offset (sim), mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| la | tt | 0.250 to 0.350 | 0.900 to 1.450 | 101.24 | 73.6 | 2.12 | 0.0006 | 0.0041 | 0.900 to 1.450 | 16.1 | -0.029 |
+| la | ss_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.94 | 74.5 | 2.04 | 0.0018 | 0.0052 | 0.720 to 1.270 | 14.6 | 0.176 |
+| la | sf_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.41 | 73.0 | 2.32 | 0.0022 | 0.0056 | 0.720 to 1.270 | 14.3 | 0.173 |
+| la | ff_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.52 | 71.7 | 2.16 | 0.0293 | 0.0048 | 1.080 to 1.630 | 17.0 | -0.190 |
+| la | fs_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.00 | 73.7 | 1.83 | 0.0630 | 0.0051 | 1.080 to 1.630 | 17.3 | -0.202 |
+| a12 | tt | 0.880 to 0.991 | 0.450 to 1.450 | 88.42 | 65.8 | 1.75 | 0.0043 | 0.0444 | 0.450 to 1.450 | 9.5 | 0.013 |
+| a12 | ss_cold | 0.990 to 1.085 | 0.450 to 1.450 | 87.30 | 64.9 | 1.71 | 0.0041 | 0.0506 | 0.450 to 1.450 | 8.2 | 0.009 |
+| a12 | sf_cold | 0.984 to 1.080 | 0.450 to 1.450 | 87.30 | 61.9 | 1.94 | 0.0040 | 0.0513 | 0.450 to 1.450 | 8.0 | 0.007 |
+| a12 | ff_hot | 0.680 to 0.815 | 0.450 to 1.450 | 87.13 | 66.4 | 1.63 | 0.0065 | 0.0612 | 0.450 to 1.450 | 10.5 | 0.022 |
+| a12 | fs_hot | 0.686 to 0.822 | 0.450 to 1.450 | 86.86 | 69.2 | 1.41 | 0.0070 | 0.0607 | 0.450 to 1.450 | 10.8 | 0.023 |
+| a3 | tt | 0.350 to 0.600 | 0.336 to 0.376 | 93.76 | 70.0 | 2.02 | 0.0049 | 0.0008 | 0.336 to 0.376 | 15.9 | -0.030 |
+| a3 | ss_cold | 0.350 to 0.600 | 0.259 to 0.299 | 91.32 | 71.1 | 1.93 | 0.0056 | 0.0011 | 0.259 to 0.299 | 14.3 | 0.181 |
+| a3 | sf_cold | 0.350 to 0.600 | 0.259 to 0.299 | 90.64 | 69.1 | 2.18 | 0.0090 | 0.0012 | 0.259 to 0.299 | 14.0 | 0.179 |
+| a3 | ff_hot | 0.350 to 0.600 | 0.456 to 0.496 | 93.78 | 67.3 | 2.09 | 0.0172 | 0.0008 | 0.455 to 0.495 | 16.8 | -0.169 |
+| a3 | fs_hot | 0.350 to 0.600 | 0.456 to 0.496 | 94.34 | 69.7 | 1.81 | 0.0376 | 0.0008 | 0.455 to 0.495 | 17.1 | -0.160 |
+
+Mismatch at tt, 40 fixed-seed samples of the offset benches (`build/signoff/h8_CHIP/spec/opamp_ROLE_offset/tt_sample_N/run.log`):
+
+Chip A:
+
+| role | offset sigma, mV | offset mean, mV | offset range, mV | samples with a value |
+|---|---|---|---|---|
+| la | 7.87 | -1.26 | -20.09 to 11.48 | 40 of 40 |
+| a12 | 4.77 | 0.49 | -10.49 to 8.88 | 40 of 40 |
+| a3 | 7.88 | -1.25 | -20.18 to 11.46 | 40 of 40 |
+
+Chip B:
+
+| role | offset sigma, mV | offset mean, mV | offset range, mV | samples with a value |
+|---|---|---|---|---|
+| la | 7.87 | -1.26 | -20.09 to 11.48 | 40 of 40 |
+| a12 | 4.77 | 0.49 | -10.48 to 8.88 | 40 of 40 |
+| a3 | 7.88 | -1.25 | -20.18 to 11.46 | 40 of 40 |
+
+The la and a3 cells are the same circuit (the PMOS-input cell under two names), so their
+samples draw nearly the same mismatch and their offsets nearly agree; each differs from the
+stand-in schematics' (9.60 and 9.63 mV at I_b 0.5 uA) by the extracted layout and the bias.
+
+Verdict of the rows (the sign-off's `spec/table.md` of each run):
+
+| row | chip A | chip B |
+|---|---|---|
+| gain | met: lowest 98.41 (la, sf_cold), 86.85 (a12, fs_hot), 90.64 dB (a3, sf_cold) | met: 98.41, 86.86, 90.64 dB |
+| pm | met: lowest 71.66 (la, ff_hot), 61.91 (a12, sf_cold), 67.31 deg (a3, ff_hot) | met: 71.66, 61.89, 67.31 deg |
+| offset_sigma | missed (stretch): 7.87 (la), 4.77 (a12), 7.88 mV (a3) | missed (stretch): 7.87, 4.77, 7.88 mV |
+| in_window | met: highest 0.063 (la, fs_hot), 0.0065 (a12, fs_hot), 0.038 mV (a3, fs_hot) | met: 0.063, 0.0070, 0.038 mV |
+| out_window | met: highest 0.0056 (la, sf_cold), 0.062 (a12, ff_hot), 0.0017 mV (a3, sf_cold; limit 0.04) | met: 0.0056, 0.061, 0.0012 mV |
+
+a12's gain is 4 dB under the stand-in's at 0.5 uA (86.9 against 91.0 dB at fs_hot) and its
+phase margin at sf_cold 1.4 deg over it (61.9 against 60.5 deg): I_b 0.33 uA.
+
+## Earlier results on the stand-in schematics
+
+These and the next two sections are of the hand-written stand-in schematics (text at the end)
+with the benches before the split: one three-copy deck a role printing offset_mV too, I_b =
+0.5 uA in every deck, `reltol=1e-7`, A3's output over Eq. 10 from -40 to 125 C at every corner
+(0.150 to 0.256 V, chip A; 0.279 to 0.476 V, chip B). They stay for the reasoning they back.
 
 Made by (one chip after the other, 2 cores; about 3 minutes a chip):
 
@@ -196,19 +317,39 @@ range's low edge is 20 to 35 mV below V_bias - 50 mV (between in_margin 0.07 and
 
 ## Reasoning
 
-The decks. Each is a plain ngspice deck with a title line that instantiates its cell by name
-three times (`xdut`, `xfol`, `xcl`, each `... opamp_ROLE`), each copy fed into IB from its own
-ideal current source of `ib_uA`, and supplies from `{vdd}`. The deck holds `.param vdd = 1.8`
-as a default for a run by hand; the sign-off's later `.param vdd` wins. The ranges are
-computed in the circuit by B sources from `{vdd}`, the temperature and the deck's constants,
-so that one `op` gives them at the corner, and one `dc` of a 0-to-1 fraction source sweeps the
-follower's input and the loop's output target together. Tolerances are tightened
-(`reltol=1e-7`): the window figures are differences of a few uV.
+The decks. Each is a plain ngspice deck with a title line that instantiates its cell by name,
+each copy fed into IB from its own ideal current source of `ib_uA`, and supplies from `{vdd}`.
+opamp_ROLE holds three copies (`xdut`, `xfol`, `xcl`); opamp_ROLE_offset holds one follower.
+A deck holds `.param vdd = 1.8` as a default for a run by hand; the sign-off's later `.param
+vdd` wins. The ranges are computed in the circuit by B sources from `{vdd}`, the temperature
+and the deck's constants, so that one `op` gives them at the corner, and one `dc` of a 0-to-1
+fraction source sweeps the follower's input and the loop's output target together.
+
+The split. The trial sign-off of chip A before it (`build/integ/a.toml`, log
+`build/integ/a.log`) took 14 min 7 s on 2 cores, most of it the 40 mismatch samples of each
+role, each running the whole three-copy deck (`op`, `.ac` of 221 points, `.dc` of 21 points)
+for a figure of one follower at one point; the limit for a whole sign-off run of a chip is
+15 min on 2 cores (DR-11). The offset deck runs in about 0.45 s against about 2.5 s for the
+three-copy deck (hand runs of the sign-off's run decks, `ngspice -b`, one core), and the
+h8 runs of all six benches took 68 and 71 s. The offset's definition is unchanged: the
+follower at the middle of the input range with the stated load; its feedback wire is now
+1e9 H, the same short at the operating point, for the check below. The offset at each corner
+(not a row) is still printed by the offset deck: `signoff sim ... opamp_ROLE_offset --samples 0`.
 
 The temperature. The sign-off writes `.temp T` of the corner into the run deck's header (the
-run deck `build/h5/run_a/spec/opamp_a12/ff_hot/run.sp` has `.temp 125` and `.param
+run deck `build/signoff/h8_a/spec/opamp_a3/ff_hot/run.sp` has `.temp 125` and `.param
 vdd=1.98`), and refuses a deck that sets its own. Every device, the bench-only PNPs included,
-runs at it; a B source `v=temper` prints it as temp_C (25, -40, 125 in the runs above).
+runs at it; a B source `v=temper` prints it as temp_C (25, -40, 125 in the runs above), and
+A3's output range is computed from it.
+
+The A3 output range. At a corner A3 sits at the V_det of that corner's temperature, so its
+required output is Eq. 10 at the chip's gain at that temperature, gain (k/q) (temper +
+273.15 K) ln(1/m_r), -+ 20 mV (the sizing's `vdet_margin_V`, `oratrim::opamp::required_a3`
+in common bias); chip A at tt 0.172 to 0.212 V, at the cold corners 0.130 to 0.170 V, at the
+hot corners 0.236 to 0.276 V. Checking the whole -40 to 125 C range at every corner mixed the
+output at -40 C with the hot corners' devices; the full temperature sweep is the sensor's
+tsweep rows' job. The span is 40 mV at every corner and on both chips, so the out_window
+limit is 1/1000 of it, 0.04 mV, for both.
 
 The a12 input range. V(E_k) = V_bias + V_EB(I_k) comes from a bench-only pair of
 `sky130_fd_pr__pnp_05v5_W3p40L3p40`, 4 units a branch as drawn in the PNP group, bases on
@@ -234,8 +375,9 @@ span S an average gain A moves the input error by S/A (output window); the follo
 moves by S(1/A + 1/CMRR) (input window). The rows allow S/1000, an average 60 dB: 20 dB under
 the gain row, so the gain may fall toward an edge, but a device out of saturation at an edge
 (gain there 20 to 40 dB) puts the figure over the limit, as the runs past an edge show. The
-limit is a number per row, from the span of the chip's range: fixed for la, a3 and the a12
-output, and for the a12 input the narrowest span over the five corners (sf_cold).
+limit is a number per row, from the span of the chip's range: fixed for la, a3 (40 mV about
+V_det, both chips) and the a12 output, and for the a12 input the narrowest span over the five
+corners (sf_cold).
 
 The offset lines of architecture table 2.6 (output-referred sigma targets):
 - A1/A2: the 1.3 mV line is both op-amps' offsets times the gain; in RSS each gets
@@ -256,24 +398,82 @@ and the folded stage's load and sink devices add to it. Meeting 0.3 to 0.8 mV ne
 mirror areas of hundreds of um2 (architecture section 2.6 gives about 800 um2 a device for
 chip B's A1/A2); that is the sizing's to choose (`oratrim::opamp` does not size offsets yet).
 
+## Tolerances
+
+| reltol | main decks: largest change of a figure against reltol 1e-6 (in_err, out_err; gain, pm) | offset decks: largest change of offset_mV | runs with no operating point (transient fallback, `op_check`) |
+|---|---|---|---|
+| 1e-8 | none where it converged | not run | 5 of 15 corner runs |
+| 1e-7 | none where it converged | none where it converged | main: 6 of 30 (la and a3 at ss_cold, samples 1 and 22); offset: la and a3 at ss_cold |
+| 1e-6 | reference | reference | 0 of 30 main, 0 of 135 offset |
+| 1e-5 | 0.1 nV, 0.0 nV; 0 dB, 0 deg | 0 | 0 of 30, 0 of 135 |
+| 1e-4 | 0.07 nV, 0.0 nV; 0 dB, 0 deg (also chip B's decks at the five corners, and samples 2 to 4 and 6 to 10) | 0 (samples 1 to 40) | 0 of 69 main, 0 of 120 offset |
+| 1e-3 | 0.1 nV, 0.0 nV; 0 dB, 0 deg | 0 | 0 of 15, 0 of 24 |
+
+Hand runs of the sign-off's run decks (its header, chip A's extracted cells from
+`build/signoff/integ_a/netlists/`, the decks above with only `reltol` changed, ngspice -b with
+the sign-off's start-up settings `set ngbehavior=hsa`, `numdgt=10`), at the five corners and at
+tt samples 1, 5, 13, 22 and 30 (main decks) and samples 1 to 40 (offset decks); scratch script
+`/tmp/h8/mk.sh`, summaries `/tmp/h8/tolsum.py` and `/tmp/h8/tolsum2.py`, not committed. vntol
+and abstol are unchanged.
+
+The decks use `reltol=1e-4`. ngspice stops Newton when the last update of every node is under
+reltol x |V| + vntol; past that update the error of a Newton step is of the order of
+(update)^2 x |f''/2f'|, about 15 /V for the exponential devices here: at 1e-4 and 2 V nodes
+(0.2 mV) about 0.6 uV, under 2 % of the tightest window limit (0.04 mV, A3's output) and 1 %
+of the others. At 1e-3 the same estimate is 60 uV, over that limit, although the runs above
+moved no figure by more than 0.1 nV; so 1e-4 is the loosest that keeps the windows resolved
+with that margin. The tight end is the one that fails: at 1e-7 the operating point is lost at
+ss_cold (ngspice's gmin and source stepping fail, its transient fallback leaves the servo
+unsettled), as in the trial sign-off; run time does not change with reltol (about 2.5 s a main
+deck at 1e-3 to 1e-6).
+
+## The operating point check
+
+| deck | what is checked | when it fails |
+|---|---|---|
+| opamp_ROLE, after `op` | V(OUT) - V(INN) of `xdut` (OUT to INN through the servo's 1e9 H) within 1 mV | no figure is printed |
+| opamp_ROLE, after `dc` | the same at every point of the sweep (max of the absolute difference) | gain_dB, pm_deg and the op figures stand; no window figure is printed |
+| opamp_ROLE_offset, after `op` | V(OUT) - V(INN) of `xfol` (OUT to INN through 1e9 H) within 1 mV | no figure is printed |
+
+In a true operating point an inductor is a short, so the two nodes agree exactly. When
+ngspice finds no operating point by Newton, gmin stepping and source stepping, it falls back to
+a transient from zero (`Note: Transient op started`) and takes its end state as the operating
+point; there the inductor's current cannot build up in the few microseconds simulated and
+V(INN) stays away from V(OUT) (1576 mV for la at ss_cold at reltol 1e-7); with no solution at
+all both are nan, and the test is written so that nan fails too (`if abs(...) <= 1`). The deck
+then prints `op_check: FAILED, ...` with the difference and no `name = number` line, so each
+row on the figure fails as "gave no value" and points at the run log. A point of the `.dc`
+sweep can fall back alone (la and a3 at tt sample 1 at reltol 1e-7: `op` and `.ac`
+converged, points of the sweep did not), hence the second test. Shown by `signoff sim
+build/h8/fail.toml opamp_la opamp_la_offset --corner ss_cold --samples 0` and `signoff sim
+build/h8/fail.toml opamp_la --corner tt --samples 2` (scratch: the la decks at reltol 1e-7):
+"row opamp_la_gain, not measured: 1 of 1 runs gave no value: at ss_cold, no line 'gain_db =
+number' was printed", the same for offset_mv, and "at tt sample 1, no line 'in_err_mv =
+number' was printed". Not checked: the operating point that `.ac` solves again before its sweep
+(the same circuit from the same start as `op`; in every run above it converged where `op`
+did); the sign-off notes any transient fallback of a bench in its log.
+
 ## Known limits and open items
 
-- The figures are of the stand-ins, not of the laid-out cells; the rows are to be rerun on
-  the extracted cells when they are listed.
-- `ib_uA` is 0.5 uA in every deck, a stand-in: the sizing writes no counts file while it
-  rejects every role. `tests/benches.test` holds the three decks of each chip to one ib_uA and
-  has the comparison with a counts file (`benchconst::opamp_ib`, tried on counts files it
-  writes: against 0.47 uA a deck at 0.47 uA passes and the 0.5 uA deck is caught; a missing
-  file fails naming the command that writes it); the test against `build/CHIP/opamps.tcl` is
-  to be added when that file exists (a test on a missing file would fail `make test`, and the
-  runner refuses skipped tests).
-- The window rows are judged without mismatch. In the 40 samples at tt the input window figure
-  reaches 0.19 to 0.20 mV for a12 (limit 0.089 and 0.095 mV), 0.11 mV for la (0.1 mV) and
-  0.32 mV for a3 (0.25 mV): in the worst samples the mismatch lowers 1/(1/A + 1/CMRR) to
-  55 to 59 dB over the span. Rows with
-  `samples = 40` on in_err_mV would judge that; they are not proposed here, since the offset
-  sizing will change it.
-- a12's phase margin at sf_cold is 60.5 deg (chip A) and 60.5 deg (chip B): met by 0.5 deg.
+- The cells of the h8 runs are tiled with stand-in counts (k 2, m 6, c 5), not the sizing's;
+  the rows are to be rerun on the sized cells.
+- `ib_uA` is 0.56 uA (la, a3) and 0.33 uA (a12) in the decks of both chips, set by hand to the
+  sizing's values. `tests/benches.test` holds each of the six decks of a chip to `ROLE_ib_uA` of
+  `build/CHIP/opamps.tcl` (cases opamp-ib-sizing-a and -b); the file is written only by
+  `bin/oratrim opamps CHIP` when every role passes, so until the sizing passes on a clean tree
+  the two cases fail on the missing file and stand in `tests/misses` as listed misses, to be
+  removed then. The comparison itself is tried on counts files the suite writes: per-role
+  values agree, la and a12 swapped are caught deck by deck, 2e-9 uA past is caught and
+  0.5e-9 uA is not, a deck with no ib_uA line and a missing counts file are errors.
+- The window rows are judged without mismatch. In the 40 samples of the stand-ins at tt the
+  input window figure reached 0.19 to 0.20 mV for a12 (limit 0.089 and 0.095 mV), 0.11 mV for la
+  (0.1 mV) and 0.32 mV for a3 (0.25 mV): in the worst samples the mismatch lowers
+  1/(1/A + 1/CMRR) to 55 to 59 dB over the span. Rows with `samples = 40` on in_err_mV would
+  judge that (on the opamp_ROLE benches, about 2.5 s a sample); they are not proposed here,
+  since the offset sizing will change it.
+- a12's phase margin at sf_cold is 61.9 deg on both chips (h8 runs): met by 1.9 deg.
+- The `.ac` analysis solves its operating point again and is not checked by the deck (section
+  "The operating point check").
 - The stand-ins use `m=` with `mult=` of the same count; the kit uses `mult` only in its
   mismatch term, so a multiplied device matches as its units in parallel.
 
@@ -289,16 +489,28 @@ deck = "benches/tsense_a/opamp_la.sp"
 as_printed = ["in_err_mV", "out_err_mV"]
 
 [[bench]]
+name = "opamp_la_offset"
+deck = "benches/tsense_a/opamp_la_offset.sp"
+
+[[bench]]
 name = "opamp_a12"
 deck = "benches/tsense_a/opamp_a12.sp"
 # the window figures are a few uV where the loop holds: printed in mV as they are
 as_printed = ["in_err_mV", "out_err_mV"]
 
 [[bench]]
+name = "opamp_a12_offset"
+deck = "benches/tsense_a/opamp_a12_offset.sp"
+
+[[bench]]
 name = "opamp_a3"
 deck = "benches/tsense_a/opamp_a3.sp"
 # the window figures are a few uV where the loop holds: printed in mV as they are
 as_printed = ["in_err_mV", "out_err_mV"]
+
+[[bench]]
+name = "opamp_a3_offset"
+deck = "benches/tsense_a/opamp_a3_offset.sp"
 
 # log-amp op-amp of chip A: loaded open-loop gain at 0.1 Hz, at least 80 dB (Oratrim
 # architecture section 2.3, DR-1), at the middle of its required input range, with its stated load.
@@ -324,11 +536,11 @@ about = "log-amp op-amp: phase margin with its stated load, at every corner"
 # of Oratrim architecture table 2.6, shared by the two op-amps in RSS (0.3/sqrt 2), referred back
 # through the gain 3 and the log compression V_T/V_bias (25.69 mV / 0.3 V at tt):
 # 0.3 mV /(sqrt 2 x 3 x 0.08564) = 0.8257 mV.
-# Stretch: the stand-in (k 2) gives 9.60 mV at tt ("Op-amp benches", results); the input
+# Stretch: the tiled cell (k 2) gives 7.87 mV at tt ("Op-amp benches", results); the input
 # pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
 [[spec]]
 name = "opamp_la_offset_sigma"
-figure = "opamp_la.offset_mV"
+figure = "opamp_la_offset.offset_mV"
 max = 0.825
 samples = 40
 statistic = "sigma"
@@ -382,11 +594,11 @@ about = "A1/A2: phase margin with its stated load, at every corner"
 
 # Offset sigma of A1 or A2: the 1.3 mV line "A1, A2 offsets (x A)" of Oratrim architecture
 # table 2.6, shared by the two op-amps in RSS, over the gain 3: 1.3 mV /(3 sqrt 2) = 0.3064 mV.
-# Stretch: the stand-in (k 2) gives 4.53 mV at tt ("Op-amp benches", results); the input
+# Stretch: the tiled cell (k 2) gives 4.77 mV at tt ("Op-amp benches", results); the input
 # pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
 [[spec]]
 name = "opamp_a12_offset_sigma"
-figure = "opamp_a12.offset_mV"
+figure = "opamp_a12_offset.offset_mV"
 max = 0.306
 samples = 40
 statistic = "sigma"
@@ -441,11 +653,11 @@ about = "A3: phase margin with its stated load, at every corner"
 # Offset sigma of A3: the 1.0 mV line "A3 offset (x 2) and R2/R3 mismatch x V_cm" of
 # Oratrim architecture table 2.6, split in RSS between its two terms, over A3's noise gain of 2:
 # 1.0 mV /(2 sqrt 2) = 0.3536 mV.
-# Stretch: the stand-in (k 2) gives 9.63 mV at tt ("Op-amp benches", results); the input
+# Stretch: the tiled cell (k 2) gives 7.88 mV at tt ("Op-amp benches", results); the input
 # pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
 [[spec]]
 name = "opamp_a3_offset_sigma"
-figure = "opamp_a3.offset_mV"
+figure = "opamp_a3_offset.offset_mV"
 max = 0.353
 samples = 40
 statistic = "sigma"
@@ -467,12 +679,12 @@ cell = "opamp_a3"
 about = "A3: largest change of the follower offset across the required input range"
 
 # Output window: the input error moves by at most 1/1000 of the required output range
-# (Eq. 10 at gain 3, 149.8 to 255.8 mV, 106.0 mV) across it,
+# (Eq. 10 at gain 3 at the corner's temperature -+ 20 mV, 40 mV) across it,
 # an average open-loop gain of 60 dB or more with the stated load.
 [[spec]]
 name = "opamp_a3_out_window"
 figure = "opamp_a3.out_err_mV"
-max = 0.1
+max = 0.04
 unit = "mV"
 cell = "opamp_a3"
 about = "A3: largest change of the input error across the required output range"
@@ -488,16 +700,28 @@ deck = "benches/tsense_b/opamp_la.sp"
 as_printed = ["in_err_mV", "out_err_mV"]
 
 [[bench]]
+name = "opamp_la_offset"
+deck = "benches/tsense_b/opamp_la_offset.sp"
+
+[[bench]]
 name = "opamp_a12"
 deck = "benches/tsense_b/opamp_a12.sp"
 # the window figures are a few uV where the loop holds: printed in mV as they are
 as_printed = ["in_err_mV", "out_err_mV"]
 
 [[bench]]
+name = "opamp_a12_offset"
+deck = "benches/tsense_b/opamp_a12_offset.sp"
+
+[[bench]]
 name = "opamp_a3"
 deck = "benches/tsense_b/opamp_a3.sp"
 # the window figures are a few uV where the loop holds: printed in mV as they are
 as_printed = ["in_err_mV", "out_err_mV"]
+
+[[bench]]
+name = "opamp_a3_offset"
+deck = "benches/tsense_b/opamp_a3_offset.sp"
 
 # log-amp op-amp of chip B: loaded open-loop gain at 0.1 Hz, at least 80 dB (Oratrim
 # architecture section 2.3, DR-1), at the middle of its required input range, with its stated load.
@@ -523,11 +747,11 @@ about = "log-amp op-amp: phase margin with its stated load, at every corner"
 # of Oratrim architecture table 2.6, shared by the two op-amps in RSS (0.3/sqrt 2), referred back
 # through the gain 5 and the log compression V_T/V_bias (25.69 mV / 0.3 V at tt):
 # 0.3 mV /(sqrt 2 x 5 x 0.08564) = 0.4954 mV.
-# Stretch: the stand-in (k 2) gives 9.60 mV at tt ("Op-amp benches", results); the input
+# Stretch: the tiled cell (k 2) gives 7.87 mV at tt ("Op-amp benches", results); the input
 # pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
 [[spec]]
 name = "opamp_la_offset_sigma"
-figure = "opamp_la.offset_mV"
+figure = "opamp_la_offset.offset_mV"
 max = 0.495
 samples = 40
 statistic = "sigma"
@@ -581,11 +805,11 @@ about = "A1/A2: phase margin with its stated load, at every corner"
 
 # Offset sigma of A1 or A2: the 1.3 mV line "A1, A2 offsets (x A)" of Oratrim architecture
 # table 2.6, shared by the two op-amps in RSS, over the gain 5: 1.3 mV /(5 sqrt 2) = 0.1838 mV.
-# Stretch: the stand-in (k 2) gives 4.53 mV at tt ("Op-amp benches", results); the input
+# Stretch: the tiled cell (k 2) gives 4.77 mV at tt ("Op-amp benches", results); the input
 # pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
 [[spec]]
 name = "opamp_a12_offset_sigma"
-figure = "opamp_a12.offset_mV"
+figure = "opamp_a12_offset.offset_mV"
 max = 0.183
 samples = 40
 statistic = "sigma"
@@ -640,11 +864,11 @@ about = "A3: phase margin with its stated load, at every corner"
 # Offset sigma of A3: the 1.0 mV line "A3 offset (x 2) and R2/R3 mismatch x V_cm" of
 # Oratrim architecture table 2.6, split in RSS between its two terms, over A3's noise gain of 2:
 # 1.0 mV /(2 sqrt 2) = 0.3536 mV.
-# Stretch: the stand-in (k 2) gives 9.63 mV at tt ("Op-amp benches", results); the input
+# Stretch: the tiled cell (k 2) gives 7.88 mV at tt ("Op-amp benches", results); the input
 # pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
 [[spec]]
 name = "opamp_a3_offset_sigma"
-figure = "opamp_a3.offset_mV"
+figure = "opamp_a3_offset.offset_mV"
 max = 0.353
 samples = 40
 statistic = "sigma"
@@ -666,12 +890,12 @@ cell = "opamp_a3"
 about = "A3: largest change of the follower offset across the required input range"
 
 # Output window: the input error moves by at most 1/1000 of the required output range
-# (Eq. 10 at gain 5, 278.5 to 475.6 mV, 197.1 mV) across it,
+# (Eq. 10 at gain 5 at the corner's temperature -+ 20 mV, 40 mV) across it,
 # an average open-loop gain of 60 dB or more with the stated load.
 [[spec]]
 name = "opamp_a3_out_window"
 figure = "opamp_a3.out_err_mV"
-max = 0.19
+max = 0.04
 unit = "mV"
 cell = "opamp_a3"
 about = "A3: largest change of the input error across the required output range"

@@ -10,7 +10,7 @@ stretch) and best figure.
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| DR-1 | single-stage OTAs loaded by the gain string give an open-loop gain near 8 | `oratrim::opamp` predicts the loaded open-loop gain of each role at the five corners from the gm/ID tables and rejects any under 80 dB (`bin/oratrim opamps CHIP`, `tests/opamp.test`, with a second simulation of the a12 choice at tt: 65.53 dB predicted, 65.48 dB simulated); loaded-gain rows on the op-amp sub-blocks come with them | open: a two-stage Miller op-amp of the drawn leaves reaches at most 64.5 dB (a12), 63.8 dB (la) and 58.9 dB (a3) at its worst corner; no L of 0.5 to 4 um reaches 80 dB within 15 uA (`docs/opamp_sizing.md`): the leaves need cascodes. Pending `oratrim:tool:opamp_sizing`, `oratrim:block:opamps` |
+| DR-1 | single-stage OTAs loaded by the gain string give an open-loop gain near 8 | `oratrim::opamp` predicts the loaded open-loop gain and phase margin of each role at the five corners from the gm/ID tables and rejects any under 80 dB or 60 deg (`bin/oratrim opamps CHIP`, `tests/opamp.test`); ngspice second sources of chip A's la, a12 and a3 choices at tt and ff_hot (`tests/opamp.test` cases 8.1 to 8.5) and of every choice of both chips at the five corners (`tclsh benches/probes/opamp_choice.tcl`): 81.8 to 101.2 dB and 61.5 to 70.2 deg in ngspice ("Op-amp sizing from the gm/ID tables", section "Five corners in ngspice"); loaded-gain rows on the op-amp sub-blocks come with them | sized: every role passes on both chips (paragraph below); open until the drawn op-amps' loaded-gain rows sign off. Pending `oratrim:block:opamps` |
 | DR-2 | log-amp loop has two high-impedance poles; single-stage op-amp lacks gate swing at ff_hot/fs_hot | log_amp loop step-response and phase-margin bench (step 4) | not built: pending `oratrim:block:log_amp_pair` |
 | DR-3 | pfet_01v8 has no headroom at 1.62 V, -40 C | gm/ID tables of the three devices at tt, ss -40 C 1.62 V and ff 125 C 1.98 V (`make gmid`; one point of each table against a direct operating point in `tests/gmid.test`); re-read from the ss tables at 25 nA/um, L 2 um: V_SG 1.109 V (pfet_01v8) and 0.632 V (pfet_01v8_lvt) at W 4 um, 1.127 V and 0.659 V at W 40 um (`gmid/README.md`); sizing window tests and window rows at ss_cold/sf_cold (step 3) | tables built; the sizing and the op-amps not built: pending `oratrim:tool:opamp_sizing`, `oratrim:block:opamps` |
 | DR-4 | dev_eq10's target came from the spec dict | `tests/benches.test`: each chip's core bench carries the gain and m_r of its locked limits file; a bench at m_r = 1/8 and a swapped bench are caught | covered for the core benches; the tsweep benches come with the whole sensor (pending `tsense_a:spec:*`) |
@@ -24,30 +24,38 @@ stretch) and best figure.
 | DR-12 | work items far above three hours | issue sizes (build order of eleven steps) | in force |
 
 DR-1, the op-amp sizing's design choices of step 3 ("Op-amp sizing from the
-gm/ID tables", sections "The gm/ID band" and "Phase margin"):
+gm/ID tables", sections "Three decisions" and "Phase margin"):
 
-- The input pair's gm/ID band at tt is a lower bound only for the
-  PMOS-input roles la and a3 (at least 18 /V, no upper edge); a12 keeps 18
-  to 22 /V. Architecture section 3.3 gives 18 to 22 /V for offset and noise;
-  a higher gm/ID lowers both for a given current, so going above 22 /V costs
-  neither; it costs speed, which the phase-margin model checks.
-- The phase-margin model holds the folded stage's fold node (the fold
-  cascode's gm over the capacitance at F) and the mirror (its gm over the
-  capacitance at X1, a pole at p_m and a zero at 2 p_m), with capacitances
-  from ngspice operating points of the extended bias-leaf deck, the fold
-  node's current division, the unity-gain frequency solved from the loop
-  gain, and the stated copies of I_b by the tails and fold units.
+- The input pair's gm/ID band at tt is 12 to 22 /V for the PMOS-input roles
+  la and a3 (lvt pair); a12 keeps 18 to 22 /V (architecture section 3.3).
+  A higher gm/ID is a lower current density: the lvt pair reaches 18 /V only
+  below about 24 nA/um, where the folded stage's PMOS tail no longer copies
+  its diode (the fold cascodes keep 14 to 48 % of their current) and where
+  the ff and fs tables do not reach. The earlier choice here, a band with no
+  upper edge and 18 /V kept, moved the edge that did not bind. At 12 to 13 /V
+  the pair is in moderate inversion; its input-referred offset from V_th
+  mismatch is unchanged (same area), the loads' current-mismatch share grows
+  by the ratio of the pair's gm/ID, 1.39 (18.18 / 13.07 /V at 0.047 and
+  0.56 uA; the bottoms' V_th share by 1.16, the mirror's by 1.01, from the tt
+  tables), and the offset rows of the sign-off measure the result.
+- No gm2/gm1 >= 10 rule: the phase-margin model holds the second stage's
+  pole, the right-half-plane zero and the fold node's and mirror's poles, and
+  checks 60 deg at every corner directly; the ngspice second sources check
+  the model, which is 0.6 to 4.6 deg under ngspice for every choice.
+- A3's required output at a corner is Eq. 10 at the chip's gain at that
+  corner's temperature, +- 20 mV (a12's V_EB margin), not -40 to 125 C at
+  every corner; the whole temperature sweep at every process corner is the
+  tsweep rows' job. The stretch windows (gains 1, 3, 5; scaled) are
+  unchanged.
 
-State: a12 passes on both chips (I_b 0.33 uA, k 2, m 10, c 3, 13.45 uA at
-tt; ngspice 90.1 to 91.6 dB and 60.7 to 67.9 deg at the five corners); la
-and a3 are rejected at ff_hot on both chips: the band holds I_b up to
-0.047 uA, which the committed ff and fs tables of `pfet_01v8_lvt` do not
-reach, and at which the PMOS tail starves the fold cascodes (14 % of their
-current at fs_hot). The PMOS-input half works from 0.56 uA (gm/ID 13 /V),
-outside the band: with the band's lower edge and the gm2/gm1 >= 10 rule
-lifted, la of both chips and a3 of chip B pass in the model and in ngspice at
-every corner, and a3 of chip A misses its output low edge at ff_hot and
-fs_hot. DR-1 stays open for la and a3.
+State: every role passes on both chips and `bin/oratrim opamps CHIP` writes
+`build/CHIP/opamps.tcl`: la I_b 0.56 uA, k 2, m 2, c 9 (9.43 uA at tt); a12
+0.33 uA, k 2, m 3, c 13 (6.84 uA); a3 0.56 uA, k 2, m 2, c 16 (9.43 uA), the
+same counts on both chips. Model: 82.8 to 107.3 dB and 60.3 to 68.4 deg over
+the five corners; ngspice (`tclsh benches/probes/opamp_choice.tcl`, schematic
+of kit devices, both chips): 81.8 to 101.2 dB and 61.5 to 70.2 deg, at most
+9.68 uA at tt. DR-1 stays open until the drawn op-amps' loaded-gain rows sign
+off (pending `oratrim:block:opamps`).
 
 ## Second review of the plan
 
