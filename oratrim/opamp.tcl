@@ -858,11 +858,13 @@ proc oratrim::opamp::least_c {ops role k m} {
     return {}
 }
 
-# Returns the least m whose second-stage current sources, at every corner, drive_factor times
-# the current that role's resistive load draws at the required output edge farther from the
-# load's return (the middle of the required input range, where the benches return it): the
-# class-A stage sources at most m I_unit (its PMOS current sources) and sinks more (its common
-# source). 1 for a role with no resistive load.
+# Returns the least m whose second-stage current sources carry, at every corner, drive_factor
+# times the current that role's resistive load draws at the required output high edge (from the
+# load's return, the middle of the required input range, where the benches return it; none when
+# the edge is below it): the class-A stage sources at most m I_unit (its PMOS current sources),
+# while its common source sinks more than that at the low edge. drive_factor (1.25) is a design
+# margin, not derived: the sources' current falls as their V_SD nears V_DSAT at the high edge.
+# 1 for a role with no resistive load.
 proc oratrim::opamp::drive_m {ops role ctx} {
     set rl [dict get [roles] $role rl_ohm]
     if {$rl <= 0} { return 1 }

@@ -12,7 +12,7 @@ trim-fuse read path. The plan is the project's architecture; the review table is
 
 | command | what it does |
 |---|---|
-| `make` | builds both chips' netlists and layouts (today: each chip's sizes dict and its PNP group, resistor array and sensing core: schematics, Magic layouts and GDS under `build/CHIP/`) |
+| `make` | builds both chips' netlists and layouts (today: each chip's sizes dict and its PNP group, resistor array and sensing core; its op-amp counts file `build/CHIP/opamps.tcl` from the op-amp sizing, which fails the build if a role is rejected, and the three op-amps `opamp_la`, `opamp_a12` and `opamp_a3` from it: schematics, Magic layouts and GDS under `build/CHIP/`) |
 | `make check` | runs the tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), the guard-ring check of both PNP groups (`make check-guard`), the string-order check of the resistor arrays and PNP groups (`make check-strings`), every signoff run (`signoff run signoff/tsense_a.toml`, `signoff/tsense_b.toml`) and the comparison of the tool's predicted delta V_EB with the extracted core's (`make check-predict`) |
 
 `.ci/run` installs what is missing, builds from clean with an empty HOME, runs
@@ -76,11 +76,16 @@ here; none was replaced.
 | `signoff run signoff/tsense_a.toml` | 8 | 21.6 s | 2026-12-24, 533f949 |
 | `taskset -c 0,1 signoff run signoff/tsense_b.toml` | 2 | 73.9 s | 2026-12-24, 533f949 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 43.7 s (15a2a08), 163.4 s (533f949) | 2026-12-24 |
+| `taskset -c 0,1 signoff run signoff/tsense_a.toml` | 2 | 1 min 45 s (105 s) | 2026-12-24, fa14a8b (with the three op-amps and their six benches) |
+| `taskset -c 0,1 signoff run signoff/tsense_b.toml` | 2 | 1 min 54 s (114 s) | 2026-12-24, fa14a8b |
 
-Times from `/usr/bin/time` around each command. Today a run holds the leaves,
-the PNP groups, resistor arrays and cores, the core bench (five corners, 40
-mismatch samples, two copies of the core in the deck) and the no_guard_ring fault; the budget of architecture section 8 is 15 minutes a run on
-2 cores.
+Times from `/usr/bin/time` around each command up to 533f949; the fa14a8b
+times are the two runs' wall times as reported with them. Today a run holds
+the leaves, the PNP groups, resistor arrays and cores, the three op-amp cells,
+the core bench (five corners, 40 mismatch samples, two copies of the core in
+the deck), the six op-amp benches (three at five corners, three offset benches
+at tt with 40 mismatch samples) and the no_guard_ring fault; the budget of
+architecture section 8 is 15 minutes a run on 2 cores.
 
 ## Open items
 

@@ -4,13 +4,15 @@ The sub-block benches of the three op-amp roles (Oratrim architecture, section 5
 open-loop gain, phase margin, input-referred offset sigma, input and output windows at every
 corner), two decks per role and chip, and the project-own rows that judge them. The op-amp
 cells (`opamp_la`, `opamp_a12`, `opamp_a3`, "Op-amp topology: folded-cascode first stage,
-common-source second stage") are not yet in the sign-off configurations, so the rows are not
-in `signoff/tsense_a.toml` and `tsense_b.toml` either: their exact text is below, to go in
-with the cells. The figures of "Results on the extracted cells" are from the cells tiled and
-extracted from layout with stand-in counts (k = 2, m = 6, c = 5; I_b 0.56 uA for la and a3,
-0.33 uA for a12), run by `signoff run` from scratch configurations; the older sections that
-say so are from hand-written stand-in schematics (I_b = 0.5 uA, one three-copy deck per role,
-A3's output over -40 to 125 C).
+common-source second stage"), their benches and their rows are in both sign-off
+configurations, `signoff/tsense_a.toml` and `signoff/tsense_b.toml`; `make` builds the cells
+from the sizing's counts ("Op-amp sizing from the gm/ID tables", section "The choice per role
+and chip": la I_b 0.56 uA, k 2, m 2, c 9; a12 0.33 uA, k 2, m 5, c 6; a3 0.56 uA, k 2, m 2,
+c 16, on both chips). The figures of "Results on the extracted cells" are from the two signoff
+runs of commit fa14a8b on those cells. Earlier runs stay as such, each marked: the same benches
+on cells tiled with stand-in counts (k 2, m 6, c 5; the h8 runs), and before them hand-written
+stand-in schematics (I_b = 0.5 uA, one three-copy deck per role, A3's output over -40 to
+125 C; the h5 runs).
 
 ## Benches
 
@@ -43,26 +45,26 @@ no figure, only an `op_check: FAILED` line, when its operating point is not a DC
 | a12 | 200 kohm to the middle of the input range, 2 pF | V(E_1) - 20 mV to V(E_2) + 20 mV, V(E_k) = V_bias + V_EB(I_k) of a bench-only PNP pair at the corner's temperature | 0.45 to 1.45 V | ib_uA (0.33 uA), i1_uA, i2_uA (build/CHIP/sizes.tcl) |
 | a3 | 200 kohm to the middle of the input range, 2 pF | 0.35 to 0.60 V | Eq. 10 at the chip's gain at the corner's temperature, -+ 20 mV | ib_uA (0.56 uA); gain, inv_mr (locked limits file) |
 
-Each deck carries its own `ib_uA`, the role's bias current; until the sizing's counts file is
-settled they are stand-ins (0.56, 0.33, 0.56 uA, the values of the sizing's current
-`build/CHIP/opamps.tcl`), and `tests/benches.test` holds each deck's ib_uA to `ROLE_ib_uA` of
-`build/CHIP/opamps.tcl` (section "Known limits and open items").
+Each deck carries its own `ib_uA`, the role's bias current of the sizing's counts file
+`build/CHIP/opamps.tcl` (0.56, 0.33, 0.56 uA on both chips); `tests/benches.test` holds both
+decks of each role to `ROLE_ib_uA` of that file (cases opamp-ib-sizing-a and -b; 28 of 28
+cases passed in a rerun of `tclsh tests/benches.test` on a copy of commit fa14a8b).
 
 ## Rows
 
-| row | figure | chip A limit | chip B limit | reason | binding or stretch: verdict of the h8 runs |
+| row | figure | chip A limit | chip B limit | reason | binding or stretch: verdict of the signoff runs of fa14a8b |
 |---|---|---|---|---|---|
-| opamp_ROLE_gain (la, a12, a3) | opamp_ROLE.gain_dB | at least 80 dB | at least 80 dB | architecture section 2.3 (DR-1) | binding: met at every corner |
-| opamp_ROLE_pm | opamp_ROLE.pm_deg | at least 60 deg | at least 60 deg | architecture sections 2.1 and 5.1 (DR-2) | binding: met at every corner |
-| opamp_la_offset_sigma | opamp_la_offset.offset_mV, 40 samples, sigma | at most 0.825 mV | at most 0.495 mV | 0.3 mV line of table 2.6 /(sqrt 2 x gain x V_T/V_bias) | stretch: missed, 7.87 mV |
-| opamp_a12_offset_sigma | opamp_a12_offset.offset_mV, 40 samples, sigma | at most 0.306 mV | at most 0.183 mV | 1.3 mV line of table 2.6 /(gain sqrt 2) | stretch: missed, 4.77 mV |
-| opamp_a3_offset_sigma | opamp_a3_offset.offset_mV, 40 samples, sigma | at most 0.353 mV | at most 0.353 mV | 1.0 mV line of table 2.6 /(2 sqrt 2) | stretch: missed, 7.88 mV |
-| opamp_la_in_window | opamp_la.in_err_mV | at most 0.1 mV | at most 0.1 mV | 1/1000 of the 100 mV span | binding: met |
-| opamp_a12_in_window | opamp_a12.in_err_mV | at most 0.089 mV | at most 0.095 mV | 1/1000 of the narrowest span (89.9 mV, 95.6 mV at sf_cold) | binding: met |
-| opamp_a3_in_window | opamp_a3.in_err_mV | at most 0.25 mV | at most 0.25 mV | 1/1000 of the 250 mV span | binding: met |
-| opamp_la_out_window | opamp_la.out_err_mV | at most 0.55 mV | at most 0.55 mV | 1/1000 of the 550 mV span | binding: met |
-| opamp_a12_out_window | opamp_a12.out_err_mV | at most 1.0 mV | at most 1.0 mV | 1/1000 of the 1000 mV span | binding: met |
-| opamp_a3_out_window | opamp_a3.out_err_mV | at most 0.04 mV | at most 0.04 mV | 1/1000 of the 40 mV span (V_det at the corner -+ 20 mV) | binding: met |
+| opamp_ROLE_gain (la, a12, a3) | opamp_ROLE.gain_dB | at least 80 dB | at least 80 dB | architecture section 2.3 (DR-1) | binding: met at every corner (lowest 83.30 dB, a3, sf_cold) |
+| opamp_ROLE_pm | opamp_ROLE.pm_deg | at least 60 deg | at least 60 deg | architecture sections 2.1 and 5.1 (DR-2) | binding: met at every corner (lowest 60.85 deg, la, sf_cold) |
+| opamp_la_offset_sigma | opamp_la_offset.offset_mV, 40 samples, sigma | at most 0.825 mV | at most 0.495 mV | 0.3 mV line of table 2.6 /(sqrt 2 x gain x V_T/V_bias) | stretch: missed, 8.48 mV (both chips) |
+| opamp_a12_offset_sigma | opamp_a12_offset.offset_mV, 40 samples, sigma | at most 0.306 mV | at most 0.183 mV | 1.3 mV line of table 2.6 /(gain sqrt 2) | stretch: missed, 4.76 mV (both chips) |
+| opamp_a3_offset_sigma | opamp_a3_offset.offset_mV, 40 samples, sigma | at most 0.353 mV | at most 0.353 mV | 1.0 mV line of table 2.6 /(2 sqrt 2) | stretch: missed, 8.09 mV (both chips) |
+| opamp_la_in_window | opamp_la.in_err_mV | at most 0.1 mV | at most 0.1 mV | 1/1000 of the 100 mV span | binding: met, highest 0.063 mV, fs_hot |
+| opamp_a12_in_window | opamp_a12.in_err_mV | at most 0.089 mV | at most 0.095 mV | 1/1000 of the narrowest span (89.9 mV, 95.6 mV at sf_cold) | binding: met, highest 0.0074 mV (chip B 0.0080), fs_hot |
+| opamp_a3_in_window | opamp_a3.in_err_mV | at most 0.25 mV | at most 0.25 mV | 1/1000 of the 250 mV span | binding: met, highest 0.031 mV, fs_hot |
+| opamp_la_out_window | opamp_la.out_err_mV | at most 0.55 mV | at most 0.55 mV | 1/1000 of the 550 mV span | binding: met, highest 0.0062 mV, sf_cold |
+| opamp_a12_out_window | opamp_a12.out_err_mV | at most 1.0 mV | at most 1.0 mV | 1/1000 of the 1000 mV span | binding: met, highest 0.082 mV (chip B 0.081), ff_hot |
+| opamp_a3_out_window | opamp_a3.out_err_mV | at most 0.04 mV | at most 0.04 mV | 1/1000 of the 40 mV span (V_det at the corner -+ 20 mV) | binding: met, highest 0.0027 mV (chip B 0.0023), sf_cold |
 
 Every row names its cell (`cell = "opamp_ROLE"`). The gain, pm and window rows are on the
 opamp_ROLE benches and run at the five corners of the locked limits file, without mismatch; the
@@ -75,8 +77,109 @@ them so on the first run).
 
 ## Results on the extracted cells
 
-Made by (one run at a time, 2 cores; the cells first, from the scratch counts files
-`build/h8/counts_CHIP.tcl`: k 2, m 6, c 5 for every role, ib_uA 0.56 (la, a3) and 0.33 (a12)):
+The two signoff runs of commit fa14a8b, one after the other on 2 cores, on the cells that
+`make` builds from `build/CHIP/opamps.tcl` (the sizing's counts, above):
+
+    taskset -c 0,1 signoff run signoff/tsense_a.toml
+    taskset -c 0,1 signoff run signoff/tsense_b.toml
+
+| run | wall time (2 cores) | drc, pex | lvs | spec | op-amp rows | last line |
+|---|---|---|---|---|---|---|
+| `signoff/tsense_a.toml`, fa14a8b, 2026-12-24 | 1 min 45 s | 15 of 15 cells pass each | 13 of 15 pass; guard_ring and guard_ring_corner fail on their pending `tool:` rows | 18 of 26 items pass; the 8 failures are the sensor's locked rows, pending (no bench or layout yet) | 12 binding rows met; 3 offset rows missed (stretch) | SIGNOFF OPEN |
+| `signoff/tsense_b.toml`, fa14a8b, 2026-12-24 | 1 min 54 s | 15 of 15 cells pass each | 13 of 15, the same two | 16 of 24 items pass; the same 8 locked rows | 12 binding rows met; 3 offset rows missed (stretch) | SIGNOFF OPEN |
+
+The three op-amp cells pass LVS in both runs (la 64, a12 67, a3 71 devices, 6 ports each). No
+run log of these runs holds a transient fallback or an `op_check` line. The sign-off notes the
+bench-only PNP pair of the a12 decks ("decks with kit devices that are in no layout: opamp_a12
+(2), opamp_a12_offset (2)"). The offset at each corner without mismatch was not run on these
+cells.
+
+Chip A (run logs of the opamp_ROLE benches, signoff run of `signoff/tsense_a.toml`):
+
+| role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | in_err, mV | out_err, mV | output reached, V | idd, uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| la | tt | 0.250 to 0.350 | 0.900 to 1.450 | 101.24 | 63.00 | 1.216 | 0.0006 | 0.0045 | 0.900 to 1.450 | 9.68 |
+| la | ss_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.94 | 62.94 | 1.175 | 0.0018 | 0.0057 | 0.720 to 1.270 | 9.04 |
+| la | sf_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.41 | 60.85 | 1.339 | 0.0022 | 0.0062 | 0.720 to 1.270 | 8.96 |
+| la | ff_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.52 | 61.16 | 1.238 | 0.0293 | 0.0052 | 1.080 to 1.630 | 10.12 |
+| la | fs_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.00 | 63.86 | 1.050 | 0.0630 | 0.0056 | 1.080 to 1.630 | 10.21 |
+| a12 | tt | 0.881 to 0.985 | 0.450 to 1.450 | 87.16 | 65.74 | 1.459 | 0.0046 | 0.0542 | 0.450 to 1.450 | 8.60 |
+| a12 | ss_cold | 0.991 to 1.081 | 0.450 to 1.450 | 86.07 | 64.60 | 1.425 | 0.0044 | 0.0612 | 0.450 to 1.450 | 7.50 |
+| a12 | sf_cold | 0.985 to 1.075 | 0.450 to 1.450 | 86.07 | 61.68 | 1.616 | 0.0043 | 0.0631 | 0.450 to 1.450 | 7.31 |
+| a12 | ff_hot | 0.682 to 0.807 | 0.450 to 1.450 | 85.85 | 66.54 | 1.352 | 0.0069 | 0.0818 | 0.450 to 1.450 | 9.47 |
+| a12 | fs_hot | 0.688 to 0.814 | 0.450 to 1.450 | 85.58 | 69.26 | 1.176 | 0.0074 | 0.0789 | 0.450 to 1.450 | 9.79 |
+| a3 | tt | 0.350 to 0.600 | 0.172 to 0.212 | 86.39 | 66.59 | 0.621 | 0.0119 | 0.0019 | 0.171 to 0.211 | 9.61 |
+| a3 | ss_cold | 0.350 to 0.600 | 0.130 to 0.170 | 83.99 | 66.36 | 0.594 | 0.0037 | 0.0026 | 0.130 to 0.170 | 8.96 |
+| a3 | sf_cold | 0.350 to 0.600 | 0.130 to 0.170 | 83.30 | 64.68 | 0.672 | 0.0022 | 0.0027 | 0.130 to 0.170 | 8.87 |
+| a3 | ff_hot | 0.350 to 0.600 | 0.236 to 0.276 | 86.31 | 65.11 | 0.639 | 0.0112 | 0.0018 | 0.235 to 0.275 | 10.08 |
+| a3 | fs_hot | 0.350 to 0.600 | 0.236 to 0.276 | 86.88 | 67.05 | 0.551 | 0.0305 | 0.0017 | 0.235 to 0.275 | 10.17 |
+
+Chip B (run logs of the signoff run of `signoff/tsense_b.toml`; la is the same cell and deck as
+chip A's, a12 and a3 differ in their ranges):
+
+| role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | in_err, mV | out_err, mV | output reached, V | idd, uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| la | tt | 0.250 to 0.350 | 0.900 to 1.450 | 101.24 | 63.00 | 1.216 | 0.0006 | 0.0045 | 0.900 to 1.450 | 9.68 |
+| la | ss_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.94 | 62.94 | 1.175 | 0.0018 | 0.0057 | 0.720 to 1.270 | 9.04 |
+| la | sf_cold | 0.220 to 0.320 | 0.720 to 1.270 | 98.41 | 60.85 | 1.339 | 0.0022 | 0.0062 | 0.720 to 1.270 | 8.96 |
+| la | ff_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.52 | 61.16 | 1.238 | 0.0293 | 0.0052 | 1.080 to 1.630 | 10.12 |
+| la | fs_hot | 0.280 to 0.380 | 1.080 to 1.630 | 100.00 | 63.86 | 1.050 | 0.0630 | 0.0056 | 1.080 to 1.630 | 10.21 |
+| a12 | tt | 0.880 to 0.991 | 0.450 to 1.450 | 87.16 | 65.72 | 1.460 | 0.0049 | 0.0540 | 0.450 to 1.450 | 8.60 |
+| a12 | ss_cold | 0.990 to 1.085 | 0.450 to 1.450 | 86.07 | 64.59 | 1.425 | 0.0047 | 0.0610 | 0.450 to 1.450 | 7.50 |
+| a12 | sf_cold | 0.984 to 1.080 | 0.450 to 1.450 | 86.07 | 61.67 | 1.616 | 0.0046 | 0.0629 | 0.450 to 1.450 | 7.31 |
+| a12 | ff_hot | 0.680 to 0.815 | 0.450 to 1.450 | 85.86 | 66.52 | 1.353 | 0.0074 | 0.0812 | 0.450 to 1.450 | 9.47 |
+| a12 | fs_hot | 0.686 to 0.822 | 0.450 to 1.450 | 85.59 | 69.24 | 1.177 | 0.0080 | 0.0784 | 0.450 to 1.450 | 9.79 |
+| a3 | tt | 0.350 to 0.600 | 0.336 to 0.376 | 86.39 | 66.59 | 0.621 | 0.0119 | 0.0017 | 0.336 to 0.376 | 9.61 |
+| a3 | ss_cold | 0.350 to 0.600 | 0.259 to 0.299 | 83.99 | 66.36 | 0.594 | 0.0037 | 0.0021 | 0.259 to 0.299 | 8.96 |
+| a3 | sf_cold | 0.350 to 0.600 | 0.259 to 0.299 | 83.30 | 64.68 | 0.672 | 0.0022 | 0.0023 | 0.259 to 0.299 | 8.87 |
+| a3 | ff_hot | 0.350 to 0.600 | 0.456 to 0.496 | 86.31 | 65.11 | 0.639 | 0.0112 | 0.0020 | 0.455 to 0.495 | 10.08 |
+| a3 | fs_hot | 0.350 to 0.600 | 0.456 to 0.496 | 86.88 | 67.05 | 0.551 | 0.0305 | 0.0018 | 0.455 to 0.495 | 10.17 |
+
+Mismatch at tt, 40 fixed-seed samples of the offset benches (run logs of the same runs; sigma
+is the sign-off's, over the 40 samples):
+
+Chip A:
+
+| role | offset sigma, mV | offset mean, mV | offset range, mV | samples with a value |
+|---|---|---|---|---|
+| la | 8.48 | -0.41 | -19.29 to 17.79 | 40 of 40 |
+| a12 | 4.76 | -0.77 | -8.65 to 8.32 | 40 of 40 |
+| a3 | 8.09 | -0.46 | -15.29 to 17.86 | 40 of 40 |
+
+Chip B:
+
+| role | offset sigma, mV | offset mean, mV | offset range, mV | samples with a value |
+|---|---|---|---|---|
+| la | 8.48 | -0.41 | -19.29 to 17.79 | 40 of 40 |
+| a12 | 4.76 | -0.77 | -8.64 to 8.32 | 40 of 40 |
+| a3 | 8.09 | -0.46 | -15.29 to 17.86 | 40 of 40 |
+
+Verdict of the rows (the sign-off's lines of each run):
+
+| row | chip A | chip B |
+|---|---|---|
+| gain | met at every corner: lowest 98.41 (la, sf_cold), 85.58 (a12, fs_hot), 83.30 dB (a3, sf_cold) | met: 98.41, 85.59, 83.30 dB |
+| pm | met at every corner: lowest 60.85 (la, sf_cold), 61.68 (a12, sf_cold), 64.68 deg (a3, sf_cold) | met: 60.85, 61.67, 64.68 deg |
+| offset_sigma | missed (stretch): 8.48 (la), 4.76 (a12), 8.09 mV (a3) against 0.825, 0.306, 0.353 mV | missed (stretch): 8.48, 4.76, 8.09 mV against 0.495, 0.183, 0.353 mV |
+| in_window | met: highest 0.063 (la, fs_hot), 0.0074 (a12, fs_hot), 0.031 mV (a3, fs_hot) | met: 0.063, 0.0080, 0.031 mV |
+| out_window | met: highest 0.0062 (la, sf_cold), 0.082 (a12, ff_hot), 0.0027 mV (a3, sf_cold; limit 0.04) | met: 0.0062, 0.081, 0.0023 mV |
+
+Against the schematic second sources of the same counts ("Op-amp sizing from the gm/ID tables",
+section "Five corners in ngspice") the extracted cells give the gain within 0.1 dB (the probe
+prints 0.1 dB) and the supply within 0.02 uA, a phase margin 0.2 to 0.8 deg lower (la 0.56 to
+0.84, a12 0.26 to 0.42, a3 0.21 to 0.35 deg) and a unity-gain frequency 4 to 6 % lower (a
+scratch comparison of the run logs with the probe's rows), as the extracted wiring and junction
+capacitance, which the schematics do not hold, would make it. The tightest rows are la's phase
+margin at sf_cold (60.85 deg, 0.85 deg over its limit) and a12's at sf_cold (61.68 and 61.67
+deg). a12's out_window figure, 0.054 to 0.082 mV, is what m 5 buys: before the load-drive rule,
+at m 3, c 13, a signoff run of chip A printed 16.7 to 74.3 mV there ("Op-amp sizing from the
+gm/ID tables", section "Load drive").
+
+## Earlier results on the extracted cells with stand-in counts (h8 runs)
+
+These are earlier runs, not of the sized cells: the same benches and rows on cells tiled with
+stand-in counts. Made by (one run at a time, 2 cores; the cells first, from scratch counts
+files, k 2, m 6, c 5 for every role, ib_uA 0.56 (la, a3) and 0.33 (a12)):
 
     bin/oratrim netlist-opamps chip_a build/h8/counts_a.tcl; bin/oratrim tile-opamps chip_a build/h8/counts_a.tcl
     bin/oratrim netlist-opamps chip_b build/h8/counts_b.tcl; bin/oratrim tile-opamps chip_b build/h8/counts_b.tcl
@@ -97,7 +200,7 @@ opamp_la_offset opamp_a12_offset opamp_a3_offset --samples 0 -j 2 --out build/h8
 
 No run log of the h8 runs holds a transient fallback or an `op_check` line.
 
-Chip A (`build/signoff/h8_a/spec/opamp_ROLE/CORNER/run.log`):
+Chip A (run logs of the h8 run of chip A):
 
 | role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | in_err, mV | out_err, mV | output reached, V | idd, uA | offset (sim), mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -117,7 +220,7 @@ Chip A (`build/signoff/h8_a/spec/opamp_ROLE/CORNER/run.log`):
 | a3 | ff_hot | 0.350 to 0.600 | 0.236 to 0.276 | 93.78 | 67.3 | 2.09 | 0.0172 | 0.0010 | 0.235 to 0.275 | 16.8 | -0.169 |
 | a3 | fs_hot | 0.350 to 0.600 | 0.236 to 0.276 | 94.34 | 69.7 | 1.81 | 0.0376 | 0.0009 | 0.235 to 0.275 | 17.1 | -0.160 |
 
-Chip B (`build/signoff/h8_b/spec/opamp_ROLE/CORNER/run.log`; la is the same cell and deck as chip A's, a12 and a3 differ in their ranges):
+Chip B (run logs of the h8 run of chip B; la is the same cell and deck as chip A's, a12 and a3 differ in their ranges):
 
 | role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | in_err, mV | out_err, mV | output reached, V | idd, uA | offset (sim), mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -137,7 +240,7 @@ Chip B (`build/signoff/h8_b/spec/opamp_ROLE/CORNER/run.log`; la is the same cell
 | a3 | ff_hot | 0.350 to 0.600 | 0.456 to 0.496 | 93.78 | 67.3 | 2.09 | 0.0172 | 0.0008 | 0.455 to 0.495 | 16.8 | -0.169 |
 | a3 | fs_hot | 0.350 to 0.600 | 0.456 to 0.496 | 94.34 | 69.7 | 1.81 | 0.0376 | 0.0008 | 0.455 to 0.495 | 17.1 | -0.160 |
 
-Mismatch at tt, 40 fixed-seed samples of the offset benches (`build/signoff/h8_CHIP/spec/opamp_ROLE_offset/tt_sample_N/run.log`):
+Mismatch at tt, 40 fixed-seed samples of the offset benches (run logs of the h8 runs):
 
 Chip A:
 
@@ -159,7 +262,7 @@ The la and a3 cells are the same circuit (the PMOS-input cell under two names), 
 samples draw nearly the same mismatch and their offsets nearly agree; each differs from the
 stand-in schematics' (9.60 and 9.63 mV at I_b 0.5 uA) by the extracted layout and the bias.
 
-Verdict of the rows (the sign-off's `spec/table.md` of each run):
+Verdict of the rows in the h8 runs (the sign-off's table of each run):
 
 | row | chip A | chip B |
 |---|---|---|
@@ -325,22 +428,23 @@ vdd` wins. The ranges are computed in the circuit by B sources from `{vdd}`, the
 and the deck's constants, so that one `op` gives them at the corner, and one `dc` of a 0-to-1
 fraction source sweeps the follower's input and the loop's output target together.
 
-The split. The trial sign-off of chip A before it (`build/integ/a.toml`, log
-`build/integ/a.log`) took 14 min 7 s on 2 cores, most of it the 40 mismatch samples of each
-role, each running the whole three-copy deck (`op`, `.ac` of 221 points, `.dc` of 21 points)
-for a figure of one follower at one point; the limit for a whole sign-off run of a chip is
-15 min on 2 cores (DR-11). The offset deck runs in about 0.45 s against about 2.5 s for the
-three-copy deck (hand runs of the sign-off's run decks, `ngspice -b`, one core), and the
-h8 runs of all six benches took 68 and 71 s. The offset's definition is unchanged: the
-follower at the middle of the input range with the stated load; its feedback wire is now
-1e9 H, the same short at the operating point, for the check below. The offset at each corner
-(not a row) is still printed by the offset deck: `signoff sim ... opamp_ROLE_offset --samples 0`.
+The split. The trial sign-off of chip A before it (a scratch configuration, not committed) took
+14 min 7 s on 2 cores, most of it the 40 mismatch samples of each role, each running the whole
+three-copy deck (`op`, `.ac` of 221 points, `.dc` of 21 points) for a figure of one follower at
+one point; the limit for a whole sign-off run of a chip is 15 min on 2 cores (DR-11). The
+offset deck runs in about 0.45 s against about 2.5 s for the three-copy deck (hand runs of the
+sign-off's run decks, `ngspice -b`, one core); the h8 runs of all six benches took 68 and 71 s,
+and the whole signoff runs of commit fa14a8b (the core bench and the six op-amp benches of each
+chip) 1 min 45 s and 1 min 54 s. The offset's definition is unchanged: the follower at the
+middle of the input range with the stated load; its feedback wire is now 1e9 H, the same short
+at the operating point, for the check below. The offset at each corner (not a row) is still
+printed by the offset deck: `signoff sim ... opamp_ROLE_offset --samples 0`.
 
 The temperature. The sign-off writes `.temp T` of the corner into the run deck's header (the
-run deck `build/signoff/h8_a/spec/opamp_a3/ff_hot/run.sp` has `.temp 125` and `.param
-vdd=1.98`), and refuses a deck that sets its own. Every device, the bench-only PNPs included,
-runs at it; a B source `v=temper` prints it as temp_C (25, -40, 125 in the runs above), and
-A3's output range is computed from it.
+run deck of opamp_a3 at ff_hot in the signoff run of `signoff/tsense_a.toml` on fa14a8b has
+`.temp 125` and `.param vdd=1.98`), and refuses a deck that sets its own. Every device, the
+bench-only PNPs included, runs at it; a B source `v=temper` prints it as temp_C (25, -40, 125
+in the runs above), and A3's output range is computed from it.
 
 The A3 output range. At a corner A3 sits at the V_det of that corner's temperature, so its
 required output is Eq. 10 at the chip's gain at that temperature, gain (k/q) (temper +
@@ -368,7 +472,9 @@ The load returns to the middle of the input range, as the stated 200 kohm return
 output's own level: in the open-loop and follower copies at the middle it draws no current; in
 the output-window loop the output must drive it across its whole range (up to 3.5 uA for a12, at
 1.45 V at ff_hot), which is the test the output stage needs (A3 sinks current at its low edge,
-architecture section 2.3).
+architecture section 2.3). That test set a12's m: at m 3 the extracted a12 could not reach
+1.45 V at ff_hot, and the sizing now sources 1.25 times that current ("Op-amp sizing from the
+gm/ID tables", section "Load drive").
 
 The window limits. A window is covered when the loop still has high gain across it. Across a
 span S an average gain A moves the input error by S/A (output window); the follower's offset
@@ -455,31 +561,43 @@ did); the sign-off notes any transient fallback of a bench in its log.
 
 ## Known limits and open items
 
-- The cells of the h8 runs are tiled with stand-in counts (k 2, m 6, c 5), not the sizing's;
-  the rows are to be rerun on the sized cells.
-- `ib_uA` is 0.56 uA (la, a3) and 0.33 uA (a12) in the decks of both chips, set by hand to the
-  sizing's values. `tests/benches.test` holds each of the six decks of a chip to `ROLE_ib_uA` of
-  `build/CHIP/opamps.tcl` (cases opamp-ib-sizing-a and -b); the file is written only by
-  `bin/oratrim opamps CHIP` when every role passes, so until the sizing passes on a clean tree
-  the two cases fail on the missing file and stand in `tests/misses` as listed misses, to be
-  removed then. The comparison itself is tried on counts files the suite writes: per-role
-  values agree, la and a12 swapped are caught deck by deck, 2e-9 uA past is caught and
-  0.5e-9 uA is not, a deck with no ib_uA line and a missing counts file are errors.
+- The rows run on the sized cells (signoff runs of commit fa14a8b); the h8 figures, on stand-in
+  counts, stay as earlier runs.
+- `ib_uA` is 0.56 uA (la, a3) and 0.33 uA (a12) in the decks of both chips, written by hand to
+  the sizing's values. `tests/benches.test` holds each of the six decks of a chip to `ROLE_ib_uA`
+  of `build/CHIP/opamps.tcl` (cases opamp-ib-sizing-a and -b); the file is written only by
+  `bin/oratrim opamps CHIP` when every role passes, which it now does on both chips, so the two
+  cases pass and are no longer listed misses (28 of 28 cases in a rerun of
+  `tclsh tests/benches.test` on a copy of fa14a8b). The comparison itself is tried on counts
+  files the suite writes: per-role values agree, la and a12 swapped are caught deck by deck,
+  2e-9 uA past is caught and 0.5e-9 uA is not, a deck with no ib_uA line and a missing counts
+  file are errors.
 - The window rows are judged without mismatch. In the 40 samples of the stand-ins at tt the
   input window figure reached 0.19 to 0.20 mV for a12 (limit 0.089 and 0.095 mV), 0.11 mV for la
   (0.1 mV) and 0.32 mV for a3 (0.25 mV): in the worst samples the mismatch lowers
   1/(1/A + 1/CMRR) to 55 to 59 dB over the span. Rows with `samples = 40` on in_err_mV would
   judge that (on the opamp_ROLE benches, about 2.5 s a sample); they are not proposed here,
   since the offset sizing will change it.
-- a12's phase margin at sf_cold is 61.9 deg on both chips (h8 runs): met by 1.9 deg.
+- The closest binding rows on the sized cells: la's phase margin at sf_cold, 60.85 deg on both
+  chips (met by 0.85 deg), and a12's at sf_cold, 61.68 deg (chip A) and 61.67 deg (chip B);
+  a12's gain at fs_hot, 85.58 and 85.59 dB, is 5.6 dB over its limit (signoff runs of
+  fa14a8b).
+- The offset rows' comments in both configurations still quote the h8 figures (7.87, 4.77 and
+  7.88 mV); the signoff runs of fa14a8b give 8.48, 4.76 and 8.09 mV. The rows' limits and
+  verdicts do not depend on those comments.
 - The `.ac` analysis solves its operating point again and is not checked by the deck (section
   "The operating point check").
 - The stand-ins use `m=` with `mult=` of the same count; the kit uses `mult` only in its
   mismatch term, so a multiplied device matches as its units in parallel.
 
-## TOML for signoff/tsense_a.toml
+## TOML in signoff/tsense_a.toml
 
-The cells' own [[cell]] entries come with the cells.
+This text is now in `signoff/tsense_a.toml`, after its core rows and before its [[fault]]; it
+was pasted from here, and on commit fa14a8b the configuration's text from the first op-amp
+[[bench]] to the [[fault]] is equal to the block below, character for character (a scratch
+comparison). The configuration also lists the three cells as [[cell]] entries (layout
+`build/chip_a/mag/opamp_ROLE.mag`, schematic `build/chip_a/opamp_ROLE.spice`) and the op-amp
+leaves in its [library].
 
 ```toml
 [[bench]]
@@ -536,8 +654,8 @@ about = "log-amp op-amp: phase margin with its stated load, at every corner"
 # of Oratrim architecture table 2.6, shared by the two op-amps in RSS (0.3/sqrt 2), referred back
 # through the gain 3 and the log compression V_T/V_bias (25.69 mV / 0.3 V at tt):
 # 0.3 mV /(sqrt 2 x 3 x 0.08564) = 0.8257 mV.
-# Stretch: the tiled cell (k 2) gives 7.87 mV at tt ("Op-amp benches", results); the input
-# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+# Stretch: the cell of the sizing's counts (k 2) gives 8.48 mV at tt (signoff run of fa14a8b);
+# the devices' area sets it, and no k the sizing allows comes near (review table, project-own rows).
 [[spec]]
 name = "opamp_la_offset_sigma"
 figure = "opamp_la_offset.offset_mV"
@@ -594,8 +712,8 @@ about = "A1/A2: phase margin with its stated load, at every corner"
 
 # Offset sigma of A1 or A2: the 1.3 mV line "A1, A2 offsets (x A)" of Oratrim architecture
 # table 2.6, shared by the two op-amps in RSS, over the gain 3: 1.3 mV /(3 sqrt 2) = 0.3064 mV.
-# Stretch: the tiled cell (k 2) gives 4.77 mV at tt ("Op-amp benches", results); the input
-# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+# Stretch: the cell of the sizing's counts (k 2) gives 4.76 mV at tt (signoff run of fa14a8b),
+# 3.66 and 2.80 mV at k 4 and 8 (the offset probe); far over at any k (review table, project-own rows).
 [[spec]]
 name = "opamp_a12_offset_sigma"
 figure = "opamp_a12_offset.offset_mV"
@@ -653,8 +771,8 @@ about = "A3: phase margin with its stated load, at every corner"
 # Offset sigma of A3: the 1.0 mV line "A3 offset (x 2) and R2/R3 mismatch x V_cm" of
 # Oratrim architecture table 2.6, split in RSS between its two terms, over A3's noise gain of 2:
 # 1.0 mV /(2 sqrt 2) = 0.3536 mV.
-# Stretch: the tiled cell (k 2) gives 7.88 mV at tt ("Op-amp benches", results); the input
-# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+# Stretch: the cell of the sizing's counts (k 2) gives 8.09 mV at tt (signoff run of fa14a8b);
+# the devices' area sets it, and no k the sizing allows comes near (review table, project-own rows).
 [[spec]]
 name = "opamp_a3_offset_sigma"
 figure = "opamp_a3_offset.offset_mV"
@@ -690,7 +808,10 @@ cell = "opamp_a3"
 about = "A3: largest change of the input error across the required output range"
 ```
 
-## TOML for signoff/tsense_b.toml
+## TOML in signoff/tsense_b.toml
+
+Likewise in `signoff/tsense_b.toml`, equal to the block below on commit fa14a8b, with chip B's
+[[cell]] entries (`build/chip_b/...`).
 
 ```toml
 [[bench]]
@@ -747,8 +868,8 @@ about = "log-amp op-amp: phase margin with its stated load, at every corner"
 # of Oratrim architecture table 2.6, shared by the two op-amps in RSS (0.3/sqrt 2), referred back
 # through the gain 5 and the log compression V_T/V_bias (25.69 mV / 0.3 V at tt):
 # 0.3 mV /(sqrt 2 x 5 x 0.08564) = 0.4954 mV.
-# Stretch: the tiled cell (k 2) gives 7.87 mV at tt ("Op-amp benches", results); the input
-# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+# Stretch: the cell of the sizing's counts (k 2) gives 8.48 mV at tt (signoff run of fa14a8b);
+# the devices' area sets it, and no k the sizing allows comes near (review table, project-own rows).
 [[spec]]
 name = "opamp_la_offset_sigma"
 figure = "opamp_la_offset.offset_mV"
@@ -805,8 +926,8 @@ about = "A1/A2: phase margin with its stated load, at every corner"
 
 # Offset sigma of A1 or A2: the 1.3 mV line "A1, A2 offsets (x A)" of Oratrim architecture
 # table 2.6, shared by the two op-amps in RSS, over the gain 5: 1.3 mV /(5 sqrt 2) = 0.1838 mV.
-# Stretch: the tiled cell (k 2) gives 4.77 mV at tt ("Op-amp benches", results); the input
-# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+# Stretch: the cell of the sizing's counts (k 2) gives 4.76 mV at tt (signoff run of fa14a8b),
+# 3.66 and 2.80 mV at k 4 and 8 (the offset probe); far over at any k (review table, project-own rows).
 [[spec]]
 name = "opamp_a12_offset_sigma"
 figure = "opamp_a12_offset.offset_mV"
@@ -864,8 +985,8 @@ about = "A3: phase margin with its stated load, at every corner"
 # Offset sigma of A3: the 1.0 mV line "A3 offset (x 2) and R2/R3 mismatch x V_cm" of
 # Oratrim architecture table 2.6, split in RSS between its two terms, over A3's noise gain of 2:
 # 1.0 mV /(2 sqrt 2) = 0.3536 mV.
-# Stretch: the tiled cell (k 2) gives 7.88 mV at tt ("Op-amp benches", results); the input
-# pair's area, not the topology, sets it (Oratrim architecture, section 2.6).
+# Stretch: the cell of the sizing's counts (k 2) gives 8.09 mV at tt (signoff run of fa14a8b);
+# the devices' area sets it, and no k the sizing allows comes near (review table, project-own rows).
 [[spec]]
 name = "opamp_a3_offset_sigma"
 figure = "opamp_a3_offset.offset_mV"

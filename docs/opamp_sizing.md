@@ -9,8 +9,11 @@ the five corners of architecture section 1.4. Build-order step 3.
 ## Verdicts
 
 `bin/oratrim opamps chip_a` and `bin/oratrim opamps chip_b` on the committed
-gm/ID tables of this tree: every role passes on both chips, and each command
-writes its counts file `build/CHIP/opamps.tcl` and exits 0.
+gm/ID tables of commit fa14a8b (rerun on a copy of that tree, 0.6 s each):
+every role passes on both chips, and each command writes its counts file
+`build/CHIP/opamps.tcl` and exits 0. The cells built from those counts are
+signed off in both configurations ("Op-amp benches", section "Results on the
+extracted cells").
 
 | role | leaves | input pair's band at tt | chip A | chip B |
 |---|---|---|---|---|
@@ -23,7 +26,7 @@ writes its counts file `build/CHIP/opamps.tcl` and exits 0.
 | role | chip | I_b, uA | k | m | c | supply at tt, uA (model / ngspice) | lowest gain, dB (model / ngspice) | lowest PM, deg (model / ngspice) | pair's gm/ID at tt, /V |
 |---|---|---|---|---|---|---|---|---|---|
 | la | A, B | 0.56 | 2 | 2 | 9 | 9.43 / 9.68 | 99.9 (sf_cold) / 98.4 (sf_cold) | 60.3 (sf_cold) / 61.5 (sf_cold) | 13.07 |
-| a12 | A, B | 0.33 | 2 | 3 | 13 | 6.84 / 6.80 | 82.9 (sf_cold) / 81.8 (fs_hot) | 60.9 (sf_cold) / 62.1 (sf_cold; chip B 62.0) | 21.82 |
+| a12 | A, B | 0.33 | 2 | 5 | 6 | 8.73 / 8.61 (chip B 8.60) | 86.5 (ss_cold, sf_cold) / 85.6 (fs_hot) | 62.3 (sf_cold) / 62.1 (sf_cold; chip B 62.0) | 21.82 |
 | a3 | A, B | 0.56 | 2 | 2 | 16 | 9.43 / 9.62 | 82.8 (sf_cold) / 83.3 (sf_cold) | 60.5 (sf_cold) / 64.9 (sf_cold) | 13.07 |
 
 Model figures: `bin/oratrim opamps chip_a` and `chip_b` (lines `ROLE_ib_uA`,
@@ -32,28 +35,33 @@ Model figures: `bin/oratrim opamps chip_a` and `chip_b` (lines `ROLE_ib_uA`,
 (section "Five corners in ngspice"). The two chips get the same counts: the
 chips differ in a12's required input range (2 to 8 mV) and in a3's required
 output (Eq. 10 at gain 3 or 5), and neither moves a choice. Five op-amps at tt
-(two la, A1, A2, A3): 41.97 uA in the model, against 10 to 15 uA each in
-architecture section 2.6. MIM leaves: 2 x 9 + 2 x 13 + 16 = 60 `mim_cap`.
+(two la, A1, A2, A3): 45.74 uA in the model (2 x 9.426 + 2 x 8.733 + 9.426),
+against 10 to 15 uA each in architecture section 2.6. Leaves of the five:
+2 x 9 + 2 x 6 + 16 = 46 `mim_cap` and 2 x 2 + 2 x 5 + 2 = 16 `opamp_out`.
 
-a12's choice moved with the gm2/gm1 rule's removal: from m 10, c 3 (13.45 uA
-at tt, 90.7 dB, unity gain 2.55 to 3.56 MHz) to m 3, c 13 (6.84 uA, 82.9 dB,
-unity gain 0.61 to 0.88 MHz in the model, 0.56 to 0.79 MHz in ngspice); the
-choice takes the least supply first, the fewest leaves second (section
-"Method"). Nothing in the plan asks for more bandwidth: the sensor's outputs
-are DC and the start-up row allows 200 us (architecture section 1.1).
+a12's m is set by the load's drive (section "Load drive"): the gain alone
+needs m 3 (82.9 dB at ss_cold and sf_cold), with which c 13 met 60 deg
+(6.84 uA at tt: the sizing's choice before the rule); driving the 200 kohm
+load to 1.45 V needs m 5
+(4.20 units at ff_hot, rounded up), and with m 5 the least c that meets 60 deg
+at every corner is 6. The choice is m 5, c 6: 8.73 uA at tt, 86.5 dB at its
+lowest, unity gain 1.29 to 1.82 MHz in the model and 1.24 to 1.70 MHz in
+ngspice. The larger second stage raises p2 (6.2 to 6.9 MHz, against 3.8 to
+4.3 MHz at m 3) and the right-half-plane zero, so a smaller Miller capacitor
+holds the phase margin. la and a3 are unchanged: la's load is a capacitor
+and a3's load draws at most 0.10 uA at its required output high edge, so the
+drive asks one unit of each (section "Load drive"). The choice takes the least
+supply first, the fewest leaves second (section "Method"); the drive is a
+floor on m, not a preference. The bandwidth is no criterion: the sensor's
+outputs are DC and the start-up row allows 200 us (architecture section 1.1).
+Earlier, the removal of the gm2/gm1 rule had moved a12 from m 10, c 3
+(13.45 uA at tt) to m 3, c 13 (section "Three decisions", 2).
 
 ## Five corners in ngspice
 
-`tclsh benches/probes/opamp_choice.tcl` (both chips; about 2 minutes, 30
-ngspice runs of one thread each, one after another): it reads each chip's
-`build/CHIP/opamps.tcl` with the op-amp cells' reader, fills the templates of
-`tests/opamp.test` (`tests/cases/opamp/a12_open_loop.sp` for a12,
-`pmos_open_loop.sp` for la and a3 with the role's stated load; the corner's
-model section, MIM set, temperature and supply), puts the input common mode
-at the middle of the role's required input range of that chip and prints the
-model's figures beside ngspice's. Its checks are those of a chosen design in
-`tests/opamp.test` (section "Second sources"); it exits 1 when a row misses
-one. Last line of this run: `rows = 30; rows_missing_a_check = 0`.
+`tclsh benches/probes/opamp_choice.tcl` on commit fa14a8b, both chips (last
+line `rows = 30; rows_missing_a_check = 0`; a rerun on a copy of that tree,
+`taskset -c 0,1`, took 1 min 50 s and printed the same 30 rows):
 
 | role | chip | I_b uA / k / m / c | corner | V_cm, V | gain, dB (model / ngspice) | PM, deg (model / ngspice) | unity gain, MHz (model / ngspice) | supply, uA (model / ngspice) | V(out) - V_cm, mV | misses |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -62,11 +70,11 @@ one. Last line of this run: `rows = 30; rows_missing_a_check = 0`.
 | la | chip_a | 0.56 / 2 / 2 / 9 | sf_cold | 0.2700 | 99.9 / 98.4 | 60.3 / 61.5 | 1.422 / 1.399 | 8.77 / 8.97 | 0.17 | none |
 | la | chip_a | 0.56 / 2 / 2 / 9 | ff_hot | 0.3300 | 106.6 / 100.5 | 60.5 / 62.0 | 1.360 / 1.301 | 9.85 / 10.13 | -0.19 | none |
 | la | chip_a | 0.56 / 2 / 2 / 9 | fs_hot | 0.3300 | 107.3 / 100.0 | 62.3 / 64.6 | 1.191 / 1.098 | 9.91 / 10.21 | -0.20 | none |
-| a12 | chip_a | 0.33 / 2 / 3 / 13 | tt | 0.9330 | 83.9 / 83.4 | 65.4 / 66.6 | 0.763 / 0.705 | 6.84 / 6.80 | 0.00 | none |
-| a12 | chip_a | 0.33 / 2 / 3 / 13 | ss_cold | 1.0326 | 82.9 / 82.3 | 63.3 / 64.5 | 0.765 / 0.686 | 6.16 / 6.02 | 0.01 | none |
-| a12 | chip_a | 0.33 / 2 / 3 / 13 | sf_cold | 1.0326 | 82.9 / 82.4 | 60.9 / 62.1 | 0.877 / 0.789 | 6.07 / 5.91 | 0.01 | none |
-| a12 | chip_a | 0.33 / 2 / 3 / 13 | ff_hot | 0.7506 | 83.3 / 82.1 | 66.2 / 68.1 | 0.707 / 0.656 | 7.37 / 7.44 | 0.04 | none |
-| a12 | chip_a | 0.33 / 2 / 3 / 13 | fs_hot | 0.7506 | 83.1 / 81.8 | 68.4 / 70.2 | 0.610 / 0.562 | 7.57 / 7.66 | 0.04 | none |
+| a12 | chip_a | 0.33 / 2 / 5 / 6 | tt | 0.9330 | 87.5 / 87.2 | 66.2 / 66.1 | 1.606 / 1.535 | 8.73 / 8.61 | 0.00 | none |
+| a12 | chip_a | 0.33 / 2 / 5 / 6 | ss_cold | 1.0326 | 86.5 / 86.0 | 65.1 / 65.0 | 1.600 / 1.488 | 7.74 / 7.50 | 0.01 | none |
+| a12 | chip_a | 0.33 / 2 / 5 / 6 | sf_cold | 1.0326 | 86.5 / 86.1 | 62.3 / 62.1 | 1.824 / 1.701 | 7.60 / 7.32 | 0.01 | none |
+| a12 | chip_a | 0.33 / 2 / 5 / 6 | ff_hot | 0.7506 | 87.1 / 85.9 | 66.4 / 66.8 | 1.490 / 1.432 | 9.45 / 9.48 | 0.04 | none |
+| a12 | chip_a | 0.33 / 2 / 5 / 6 | fs_hot | 0.7506 | 86.9 / 85.6 | 69.1 / 69.6 | 1.293 / 1.235 | 9.71 / 9.77 | 0.04 | none |
 | a3 | chip_a | 0.56 / 2 / 2 / 16 | tt | 0.4750 | 86.0 / 86.4 | 63.5 / 66.8 | 0.721 / 0.650 | 9.43 / 9.62 | -0.03 | none |
 | a3 | chip_a | 0.56 / 2 / 2 / 16 | ss_cold | 0.4750 | 83.2 / 84.0 | 62.7 / 66.6 | 0.698 / 0.618 | 8.83 / 8.95 | 0.18 | none |
 | a3 | chip_a | 0.56 / 2 / 2 / 16 | sf_cold | 0.4750 | 82.8 / 83.3 | 60.5 / 64.9 | 0.798 / 0.703 | 8.77 / 8.88 | 0.18 | none |
@@ -77,22 +85,41 @@ one. Last line of this run: `rows = 30; rows_missing_a_check = 0`.
 | la | chip_b | 0.56 / 2 / 2 / 9 | sf_cold | 0.2700 | 99.9 / 98.4 | 60.3 / 61.5 | 1.422 / 1.399 | 8.77 / 8.97 | 0.17 | none |
 | la | chip_b | 0.56 / 2 / 2 / 9 | ff_hot | 0.3300 | 106.6 / 100.5 | 60.5 / 62.0 | 1.360 / 1.301 | 9.85 / 10.13 | -0.19 | none |
 | la | chip_b | 0.56 / 2 / 2 / 9 | fs_hot | 0.3300 | 107.3 / 100.0 | 62.3 / 64.6 | 1.191 / 1.098 | 9.91 / 10.21 | -0.20 | none |
-| a12 | chip_b | 0.33 / 2 / 3 / 13 | tt | 0.9351 | 83.9 / 83.4 | 65.4 / 66.6 | 0.763 / 0.705 | 6.84 / 6.80 | -0.01 | none |
-| a12 | chip_b | 0.33 / 2 / 3 / 13 | ss_cold | 1.0342 | 82.9 / 82.3 | 63.3 / 64.5 | 0.765 / 0.686 | 6.16 / 6.02 | 0.01 | none |
-| a12 | chip_b | 0.33 / 2 / 3 / 13 | sf_cold | 1.0342 | 82.9 / 82.4 | 60.9 / 62.0 | 0.877 / 0.789 | 6.07 / 5.91 | 0.01 | none |
-| a12 | chip_b | 0.33 / 2 / 3 / 13 | ff_hot | 0.7534 | 83.3 / 82.1 | 66.2 / 68.1 | 0.707 / 0.656 | 7.37 / 7.44 | -0.01 | none |
-| a12 | chip_b | 0.33 / 2 / 3 / 13 | fs_hot | 0.7534 | 83.1 / 81.8 | 68.4 / 70.2 | 0.610 / 0.563 | 7.57 / 7.66 | -0.01 | none |
+| a12 | chip_b | 0.33 / 2 / 5 / 6 | tt | 0.9351 | 87.5 / 87.2 | 66.2 / 66.1 | 1.606 / 1.536 | 8.73 / 8.60 | -0.01 | none |
+| a12 | chip_b | 0.33 / 2 / 5 / 6 | ss_cold | 1.0342 | 86.5 / 86.0 | 65.1 / 65.0 | 1.600 / 1.488 | 7.74 / 7.50 | 0.01 | none |
+| a12 | chip_b | 0.33 / 2 / 5 / 6 | sf_cold | 1.0342 | 86.5 / 86.1 | 62.3 / 62.0 | 1.824 / 1.702 | 7.60 / 7.32 | 0.01 | none |
+| a12 | chip_b | 0.33 / 2 / 5 / 6 | ff_hot | 0.7534 | 87.1 / 85.9 | 66.4 / 66.8 | 1.490 / 1.433 | 9.45 / 9.48 | -0.01 | none |
+| a12 | chip_b | 0.33 / 2 / 5 / 6 | fs_hot | 0.7534 | 86.9 / 85.6 | 69.1 / 69.6 | 1.293 / 1.236 | 9.71 / 9.77 | -0.01 | none |
 | a3 | chip_b | 0.56 / 2 / 2 / 16 | tt | 0.4750 | 86.0 / 86.4 | 63.5 / 66.8 | 0.721 / 0.650 | 9.43 / 9.62 | -0.03 | none |
 | a3 | chip_b | 0.56 / 2 / 2 / 16 | ss_cold | 0.4750 | 83.2 / 84.0 | 62.7 / 66.6 | 0.698 / 0.618 | 8.83 / 8.95 | 0.18 | none |
 | a3 | chip_b | 0.56 / 2 / 2 / 16 | sf_cold | 0.4750 | 82.8 / 83.3 | 60.5 / 64.9 | 0.798 / 0.703 | 8.77 / 8.88 | 0.18 | none |
 | a3 | chip_b | 0.56 / 2 / 2 / 16 | ff_hot | 0.4750 | 87.9 / 86.3 | 61.0 / 65.4 | 0.764 / 0.672 | 9.85 / 10.08 | -0.17 | none |
 | a3 | chip_b | 0.56 / 2 / 2 / 16 | fs_hot | 0.4750 | 88.4 / 86.9 | 62.8 / 67.4 | 0.669 / 0.577 | 9.91 / 10.17 | -0.16 | none |
 
-The model is 0.6 to 4.6 deg under ngspice in phase margin at every row. The
-gain model is 0.5 to 1.3 dB over ngspice for a12; 1.5 to 2.5 dB over it for
-la at tt and the cold corners and 6.1 and 7.3 dB at ff_hot and fs_hot (la has
-no resistive load, section "Known limits"); for a3 from 0.8 dB under to 1.6 dB
-over. V(out) stays within 0.2 mV of V_cm.
+| role | gain, model over ngspice, dB | PM, ngspice over the model, deg | ngspice gain, dB | ngspice PM, deg | ngspice supply at tt, uA |
+|---|---|---|---|---|---|
+| la | 1.5 to 2.5 (tt, cold corners); 6.1 (ff_hot), 7.3 (fs_hot) | 0.6 to 2.3 | 98.4 to 101.2 | 61.5 to 64.6 | 9.68 |
+| a12 | 0.3 to 1.3 | -0.3 (sf_cold, chip B; chip A -0.2) to 0.5 | 85.6 to 87.2 | 62.0 to 69.6 | 8.61 (chip B 8.60) |
+| a3 | -0.8 to 1.6 | 3.3 to 4.6 | 83.3 to 86.9 | 64.9 to 67.4 | 9.62 |
+
+The probe reads each chip's `build/CHIP/opamps.tcl` with the op-amp cells'
+reader, fills the templates of `tests/opamp.test`
+(`tests/cases/opamp/a12_open_loop.sp` for a12, `pmos_open_loop.sp` for la and
+a3 with the role's stated load; the corner's model section, MIM set,
+temperature and supply), puts the input common mode at the middle of the
+role's required input range of that chip and prints the model's figures
+beside ngspice's: 30 ngspice runs of one thread each, one after another. Its
+checks are those of a chosen design in `tests/opamp.test` (section "Second
+sources"); it exits 1 when a row misses one.
+
+In phase margin the model is 0.6 to 4.6 deg under ngspice for la and a3 at
+every row; for a12 at m 5 it is within 0.5 deg either way, 0.1 to 0.3 deg
+over ngspice at tt and the cold corners (62.3 against 62.0 deg at sf_cold,
+chip B) and 0.4 to 0.5 deg under at the hot corners. The earlier a12 choice
+(m 3, c 13) had the model 1.1 to 1.9 deg under (the probe's run before the
+drive rule). The gain model is over ngspice for la at ff_hot and fs_hot by
+6.1 and 7.3 dB (la has no resistive load, section "Known limits"). V(out)
+stays within 0.2 mV of V_cm.
 
 ## Figures per corner (model)
 
@@ -111,15 +138,15 @@ la (I_b 0.56 uA, k 2, m 2, c 9, 1 pF load):
 | ff_hot | 106.6 (69.1 / 37.5) | 60.5 | 1.360 | 7.60 | 51.1 (39.0) | 18.0 (75.0) | 3.4 | 1.620 | 72 |
 | fs_hot | 107.3 (69.5 / 37.8) | 62.3 | 1.191 | 7.71 | 47.9 (39.4) | 17.1 (75.2) | 3.4 | 1.854 | 68 |
 
-a12 (I_b 0.33 uA, k 2, m 3, c 13, 200 kohm || 2 pF):
+a12 (I_b 0.33 uA, k 2, m 5, c 6, 200 kohm || 2 pF):
 
 | corner | gain, dB (first / second stage) | PM, deg | unity gain, MHz | p2, MHz | fold node F, MHz (C_F, fF) | mirror X1, MHz (C_X1, fF) | gm2/gm1 | Cc, pF | fold share, % |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 83.9 (64.3 / 19.6) | 65.4 | 0.763 | 4.28 | 84.1 (16.4) | 24.9 (93.6) | 4.0 | 2.679 | 108 |
-| ss_cold | 82.9 (63.5 / 19.3) | 63.3 | 0.765 | 4.22 | 103.6 (14.0) | 23.8 (98.4) | 3.4 | 3.043 | 92 |
-| sf_cold | 82.9 (63.7 / 19.1) | 60.9 | 0.877 | 4.12 | 108.8 (13.2) | 23.2 (98.0) | 3.3 | 2.679 | 89 |
-| ff_hot | 83.3 (64.6 / 18.8) | 66.2 | 0.707 | 3.83 | 71.6 (18.8) | 24.0 (89.2) | 4.4 | 2.340 | 126 |
-| fs_hot | 83.1 (64.2 / 18.9) | 68.4 | 0.610 | 3.91 | 71.2 (19.7) | 25.6 (89.4) | 4.6 | 2.679 | 135 |
+| tt | 87.5 (64.3 / 23.2) | 66.2 | 1.606 | 6.88 | 84.1 (16.4) | 24.9 (93.6) | 6.6 | 1.236 | 108 |
+| ss_cold | 86.5 (63.5 / 23.0) | 65.1 | 1.600 | 6.80 | 103.6 (14.0) | 23.8 (98.4) | 5.7 | 1.404 | 92 |
+| sf_cold | 86.5 (63.7 / 22.8) | 62.3 | 1.824 | 6.63 | 108.8 (13.2) | 23.2 (98.0) | 5.5 | 1.236 | 89 |
+| ff_hot | 87.1 (64.6 / 22.5) | 66.4 | 1.490 | 6.15 | 71.6 (18.8) | 24.0 (89.2) | 7.4 | 1.080 | 126 |
+| fs_hot | 86.9 (64.2 / 22.7) | 69.1 | 1.293 | 6.31 | 71.2 (19.7) | 25.6 (89.4) | 7.7 | 1.236 | 135 |
 
 a3 (I_b 0.56 uA, k 2, m 2, c 16, 200 kohm || 2 pF):
 
@@ -151,9 +178,10 @@ half at 0.56 uA, so their windows are the same; their required ranges differ.
 | ff_hot | 0.609 to 2.046 | 0.688 to 0.813 | 79.1 / 1232.7 (77.0 / 1224.9) | 0.144 to 1.754 | 0.450 to 1.450 | 306.4 / 303.9 |
 | fs_hot | 0.656 to 2.083 | 0.688 to 0.813 | 31.5 / 1269.3 (29.5 / 1261.5) | 0.145 to 1.743 | 0.450 to 1.450 | 304.7 / 293.1 |
 
-a12's windows hang on I_b and I_unit only, so they are those of its earlier
-choice (the same I_b). Internal headroom (lines `ROLE_headroom_mV_CORNER`):
-the bias leaf's V(SCN) and VDD - V(SCP), and each margin past V_DSAT in mV.
+a12's windows hang on I_b and I_unit only, not on m or c, so they are those of
+its choice before the drive rule (the same I_b). Internal headroom (lines
+`ROLE_headroom_mV_CORNER`): the bias leaf's V(SCN) and VDD - V(SCP), and each
+margin past V_DSAT in mV.
 
 | corner | half | V(SCN), mV | VDD - V(SCP), mV | NMOS sink | PMOS source | nc on X1 / X2 | pc on X1 / X2 |
 |---|---|---|---|---|---|---|---|
@@ -250,8 +278,9 @@ checks the phase margin itself; the ngspice second source checks the model,
 within 5 deg (cases 8.1 to 8.5 at tt and ff_hot; the five-corner run above).
 With the rule la and a3 had no m within 15 uA at any I_b where the PMOS half
 works (the best at 1 uA for la and 0.56 uA for a3), and a12 needed m 10 (13.45
-uA). Without it every choice is at gm2/gm1 = 3.0 to 4.6, 60.3 deg or more in
-the model and 61.5 deg or more in ngspice.
+uA). Without it every choice is at gm2/gm1 = 3.0 to 7.7 (la and a3 3.0 to 3.4;
+a12 5.5 to 7.7, its m 5 set by the load's drive, section "Load drive"),
+60.3 deg or more in the model and 61.5 deg or more in ngspice.
 
 ### 3. a3's required output: V_det at the corner's temperature
 
@@ -269,6 +298,68 @@ chip A, which missed the whole range's low edge by 9.6 and 11.6 mV at ff_hot
 and fs_hot, meets its window at every corner, the least margin 16.1 mV at
 ss_cold. The stretch windows (gains 1, 3 and 5; scaled) are kept as they
 were.
+
+## Load drive
+
+a12 of chip A at I_b 0.33 uA, k 2 (200 kohm load; a scratch Tcl script on
+commit fa14a8b calling `oratrim::opamp::required`, `drive_m` and the
+operating points' I_unit, not committed):
+
+| corner | load's return (middle of the required input), V | required output high edge, V | load current there, uA | 1.25 times it, uA | I_unit, uA | units needed | m 3 sources, uA (over the load current) | m 5 sources, uA (over the load current) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.9330 | 1.450 | 2.585 | 3.231 | 0.944 | 3.42 | 2.83 (1.10) | 4.72 (1.83) |
+| ss_cold | 1.0326 | 1.450 | 2.087 | 2.609 | 0.790 | 3.30 | 2.37 (1.14) | 3.95 (1.89) |
+| sf_cold | 1.0326 | 1.450 | 2.087 | 2.609 | 0.768 | 3.40 | 2.30 (1.10) | 3.84 (1.84) |
+| ff_hot | 0.7506 | 1.450 | 3.497 | 4.371 | 1.040 | 4.20 | 3.12 (0.89) | 5.20 (1.49) |
+| fs_hot | 0.7506 | 1.450 | 3.497 | 4.371 | 1.070 | 4.09 | 3.21 (0.92) | 5.35 (1.53) |
+
+| role | drive_m, chip A / chip B | why |
+|---|---|---|
+| la | 1 / 1 | a 1 pF load: no resistive load |
+| a12 | 5 / 5 | 4.20 units at ff_hot (chip B 4.19: 3.483 uA at a return of 0.7534 V), rounded up |
+| a3 | 1 / 1 | its required output lies under its load's return (0.475 V) on chip A; on chip B the high edge, 0.496 V at ff_hot and fs_hot, draws 0.10 uA against 3.36 uA of m I_unit |
+
+| what | in the code | tests (`tests/opamp.test`, the group "the load's drive") |
+|---|---|---|
+| the least m that drives the load at every corner | `drive_m`, `limits` (`drive_factor` 1.25) | 11.1 (4 units carrying exactly 1.25 times the load current at ff_hot pass, 1 ppm less current needs 5), 11.2 (the worst corner in both orders), 11.3 (la: 1), 11.4 (an operating point without I_unit fails), 11.5 (the committed choice) |
+| m starts at the larger of the gain's m and the drive's | `least_mc` (`m_min`), `choose` | 11.5 (the committed tables' a12 choice of chip A: m I_unit >= 1.25 I_load at every corner), 6.2 (a12 at m 5, c 6 on both chips), 6.2b (the supply bound just past the choice; under it the rejection names the drive) |
+| a rejection names the drive when it does not fit the supply | `best_failed` | 6.2b |
+
+The rule. A role with a resistive load needs m opamp_out units whose
+current sources carry 1.25 times the current its load draws at the required
+output high edge, the edge above the load's return where the load draws
+current out of the output, at every corner. The load returns to the middle
+of the required input range, where the benches return it ("Op-amp benches",
+section "Reasoning"). An edge under the return asks nothing: there the load
+pushes current in, which MN sinks. `least_mc` starts its search for m at the
+larger of the gain's least m and this one. For a12 at ss_cold and sf_cold the
+high edge is the nearer one (0.417 V above the return against 0.583 V below);
+the rule asks for the high edge only because only sourcing is limited. The
+factor 1.25 is a design margin, not derived: the sources' current falls as
+their V_SD nears V_DSAT at the high edge.
+
+Why. The second stage is class A: its common source MN sinks as much as its
+gate asks, but its current sources MP give at most m I_unit. Above the load's
+return the load draws (V_out - V_return) / R_L out of the output; where that
+reaches m I_unit, MN is cut off, the loop has no gain left and the output
+stops short of its edge. The gain model takes the load as a small-signal
+conductance only, with no DC current, so it does not see this; neither did
+the second sources, whose followers sit at V_cm with the load returned there.
+The factor 1.25 is a margin, not derived from a run: it leaves MN a fifth of
+the sourced current at the edge, and covers MP's current at the high edge,
+where its V_SD (VDD - 1.45 V, 0.17 to 0.53 V over the corners) is far under
+that of the point where I_unit is stated (MP into MN as a diode, V_SD = VDD
+less MN's V_GS, in the bias leaf's deck).
+
+The run that showed it. A signoff run of `signoff/tsense_a.toml` on this
+tree before the rule, with a12 at m 3, c 13: the extracted a12 could not
+reach 1.45 V into 200 kohm at ff_hot, and the opamp_a12 bench's out_err_mV
+was 16.7 to 74.3 mV against the 1 mV limit of opamp_a12_out_window. All of
+those figures were over the limit, also where m 3 carries 1.10 to 1.14 times
+the load current in the table above: a factor near 1 does not keep the
+stage in its gain at the edge. With m 5 the signoff runs of commit fa14a8b
+give 0.054 to 0.082 mV on chip A and 0.054 to 0.081 mV on chip B, the worst
+at ff_hot ("Op-amp benches", section "Results on the extracted cells").
 
 ## la and a3 before this step
 
@@ -307,13 +398,15 @@ Per role and chip (`oratrim::opamp::choose`):
    reject too.
 4. Counts: for k = k_min (2: the tiler's least, a common centroid in one row)
    to 8, the least m (within 15 uA at tt) with a loaded gain >= 80 dB at all
-   five corners; from there up, the first m for which some c up to 40 gives a
+   five corners, raised to the load's drive (`drive_m`, section "Load
+   drive"); from there up, the first m for which some c up to 40 gives a
    phase margin >= 60 deg at all five, with the least such c (`least_m`,
    `least_c`, `least_mc`). Of all choices: the least supply current at tt,
    then the fewest leaves (2k + m + c + 1), then the smaller I_b.
 5. No choice: the error names the role, the chip, and each fold-share,
    window or headroom miss (corner, edge, by how much) of the least-failing
-   I_b, or the best gain and its corner, or that the band can't be evaluated
+   I_b, or the best gain and its corner, or the m that the load's drive needs
+   when the supply leaves fewer units, or that the band can't be evaluated
    at a corner.
 
 ### The gm/ID band
@@ -395,9 +488,10 @@ W = 4 um tables give at V_SG(PB) for a12's 0.33 uA, so gm2 and the supply
 were low) and from the tails' and fold units' copies of I_b (for a12's band
 the NMOS tail carries 0.89 to 0.96 I_b and the tops 0.93 to 1.15 I_b; the
 PMOS tail 1.0 to 1.72 I_b at 0.047 to 0.56 uA); both are now stated from
-ngspice. For this step's choices the model is 0.6 to 4.6 deg under ngspice
-at every corner of both chips (section "Five corners in ngspice"): la 0.6 to
-2.3 deg, a12 1.1 to 1.9 deg, a3 3.3 to 4.6 deg.
+ngspice. For this step's choices the model is from 0.3 deg over to 4.6 deg
+under ngspice at every corner of both chips (section "Five corners in
+ngspice"): la 0.6 to 2.3 deg under, a12 from 0.3 deg over (sf_cold, chip B)
+to 0.5 deg under, a3 3.3 to 4.6 deg under.
 Evaluated without the copies, la's what-if choice at 0.047 uA had a model
 phase margin of 66.6 deg at ff_hot against 49.4 deg in ngspice.
 
@@ -407,10 +501,12 @@ that puts the right-half-plane zero (gm2 / Cc) ten times over the unity-gain
 frequency (about gm1 / Cc) and keeps p2 away from it. This model holds z and
 p2 themselves, with the fold node's and the mirror's poles, and the phase
 margin limit (60 deg at every corner) checks what the rule stood for. The
-choices sit at gm2/gm1 = 3.0 to 4.6, where the zero takes 11.5 to 17.2 deg at the
-unity-gain frequency, and ngspice puts each choice's phase margin 0.6 to 4.6
-deg over the model; the second sources (`tests/opamp.test` cases 8.1 to 8.5)
-keep the model within 5 deg of ngspice.
+choices sit at gm2/gm1 = 3.0 to 7.7, where the zero takes 15.3 to 17.2 deg
+(la, a3) and 6.8 to 9.1 deg (a12) at the unity-gain frequency (atan(w_u / z),
+z = gm2 / Cc, from `oratrim::opamp::figures` of each choice in a scratch Tcl
+script on commit fa14a8b), and ngspice puts each choice's phase margin from
+0.3 deg under to 4.6 deg over the model; the second sources
+(`tests/opamp.test` cases 8.1 to 8.5) keep the model within 5 deg of ngspice.
 
 ### Windows and headroom
 
@@ -468,10 +564,13 @@ I_b and holds every figure to 0.06 mV or 0.6 %.
 
 ## Second sources
 
+Printed by `tclsh tests/opamp.test` on commit fa14a8b (rerun on a copy of
+that tree with `taskset -c 0,1`: 78 cases, 78 passed, 32.7 s):
+
 | run | what | predicted | ngspice |
 |---|---|---|---|
-| `tclsh tests/opamp.test`, case 8.1 (chip A's a12 choice, I_b 0.33 uA, k 2, m 3, c 13, tt, V_cm 0.933 V) | loaded gain; phase margin; supply | 83.85 dB; 65.4 deg; 6.84 uA | 83.44 dB; 66.6 deg; 6.80 uA |
-| case 8.2 (the same at ff_hot, MIM low, V_cm 0.7506 V) | loaded gain; phase margin; supply | 83.31 dB; 66.2 deg; 7.37 uA | 82.13 dB; 68.1 deg; 7.44 uA |
+| `tclsh tests/opamp.test`, case 8.1 (chip A's a12 choice, I_b 0.33 uA, k 2, m 5, c 6, tt, V_cm 0.9330 V) | loaded gain; phase margin; supply | 87.53 dB; 66.2 deg; 8.73 uA | 87.17 dB; 66.1 deg; 8.61 uA |
+| case 8.2 (the same at ff_hot, MIM low, V_cm 0.7506 V) | loaded gain; phase margin; supply | 87.07 dB; 66.4 deg; 9.45 uA | 85.91 dB; 66.8 deg; 9.48 uA |
 | case 8.4 (chip A's la choice, I_b 0.56 uA, k 2, m 2, c 9), tt / ff_hot | loaded gain; phase margin; supply | 103.69 / 106.61 dB; 63.1 / 60.5 deg; 9.43 / 9.85 uA | 101.24 / 100.54 dB; 63.7 / 62.0 deg; 9.68 / 10.13 uA |
 | case 8.5 (chip A's a3 choice, I_b 0.56 uA, k 2, m 2, c 16), tt / ff_hot | loaded gain; phase margin; supply | 85.95 / 87.86 dB; 63.5 / 61.0 deg; 9.43 / 9.85 uA | 86.40 / 86.31 dB; 66.8 / 65.4 deg; 9.62 / 10.08 uA |
 | case 8.3 (the bias leaf's deck rerun at I_b 0.0047, 0.047, 0.33, 0.56 uA) | every stated figure at tt and ff_hot | the stated figures | within 0.06 mV and 0.6 % |
@@ -506,7 +605,7 @@ printed, not compared (la's gain model is 6.1 dB over ngspice there, section
 | la | input, common bias | V_bias = VDD/6 of the corner (0.27, 0.30, 0.33 V) | computed from the spec | |
 | la | input, scaled (stretch) | V_top/4 to V_top | computed from the spec | |
 | la | output | VDD - 0.9 V to VDD - 0.35 V | stated | step 4 (the mirrors' gate range) |
-| a12 | load | 200 kohm, returned to the output's own level, in parallel with 2 pF | stated | step 5 (the drawn string) |
+| a12 | load | 200 kohm in parallel with 2 pF; in the gain returned to the output's own level (no DC current), in the load's drive returned to the middle of the required input range, as in the benches | stated | step 5 (the drawn string) |
 | a12 | input, common bias | V(E_k) = V_bias + V_EB,k at the corner's temperature and I_k = V_bias/R_k (R at tt, no TC), -20 / +20 mV | computed from the char tables (tt) with a stated 20 mV margin for the process shift of V_EB | step 5 (the inst_amp bench) |
 | a12 | input, scaled (stretch) | the same at V_bias,1 = V_top/m_b, m_b 2 to 4; V_EB below the table's 0.10 uA extrapolated with V_T ln(I/0.10 uA) | computed | |
 | a12 | output, common bias | 0.45 to 1.45 V | stated | step 5 |
@@ -529,7 +628,9 @@ Limits of the choice (`oratrim::opamp::limits`): the input pair's gm/ID at tt
 12 to 22 /V for la and a3 and 18 to 22 /V for a12 (section "The gm/ID band"),
 PM >= 60 deg, gain >= 80 dB, 50 mV window margin, 0 mV headroom margin, 20 mV
 V_EB margin (a12's inputs), 20 mV V_det margin (a3's output), the fold
-cascodes' current at least 50 % of k I_b at every corner, 2 <= k <= 8,
+cascodes' current at least 50 % of k I_b at every corner, the current
+sources of the second stage at least 1.25 times the load's current at the
+required output edge (`drive_factor`, section "Load drive"), 2 <= k <= 8,
 m <= 400, c <= 40, and at most 15 uA per op-amp at tt (architecture section
 2.6). No gm2/gm1 limit (section "Three decisions", 2). The choices are within
 the op-amp cells' limits (k 2 to 32, m 1 to 400, c 1 to 100, I_b 0.001 to
@@ -554,15 +655,22 @@ script in a scratch folder (not rerun by any committed command).
   \|V_DS\| = VDD/2: for la's 0.33 V output in the bench it is 2.5 (tt) to
   7.3 dB (fs_hot) over ngspice (la has no resistive load, so its gain rests on
   MN's gds, which ngspice puts at 2.5 times the table's at 0.33 V, and on the
-  fold cascode's gds at its 0.4 V, 1.5 times the table's); for a12 0.5 to
+  fold cascode's gds at its 0.4 V, 1.5 times the table's); for a12 0.3 to
   1.3 dB; a3's 200 kohm load hides both (0.8 dB under to 1.6 dB over). The
   cascodes' body effect (scratch: gmb = 0.22 to 0.25 gm) is left out of
   G_out and of p_F, which makes both pessimistic.
 - The phase margin is a model of the two stages' poles and zero, the fold
   node's and the mirror's poles, and the fold node's current division; the
   nodes under the mirror cascodes (sink_1, sink_2; head_1, head_2) and the
-  tail node are left out. It is 0.6 to 4.6 deg under ngspice for every
-  choice at every corner.
+  tail node are left out. It is 0.6 to 4.6 deg under ngspice for la and a3
+  at every corner; for a12 at m 5 it is 0.1 to 0.3 deg over ngspice at tt and
+  the cold corners (62.3 deg against 62.0 at sf_cold, chip B), so at that
+  choice the model is not pessimistic.
+- The load's drive takes the load current at the required output edge and
+  I_unit as stated at the bias leaf's point; MP's current at the high edge
+  (V_SD 0.17 to 0.53 V) is not modelled, and the factor 1.25 is a margin
+  (section "Load drive"). The drive at the low edge (the common source
+  sinking) is not checked: MN sinks more than m I_unit there.
 - The PMOS tails' copy of I_b is stated at la's V_cm (VDD/6); a3's input at
   0.475 V gives its tail less excess, so a3's fold share and gm_in are
   pessimistic. The NMOS tails' copy is at the middle of chip A's a12 range.
@@ -581,12 +689,19 @@ script in a scratch folder (not rerun by any committed command).
   m 11, an earlier choice).
 - The stated figures are schematic-level (no junction capacitance; the drawn
   leaves add it at F and X1, which lowers p_F and p_m) and stated only at the
-  grid's I_b from 0.0033 to 1.5 uA; the tt table is at 27 C while the tt
+  grid's I_b from 0.0033 to 1.5 uA. On the extracted cells (signoff runs of
+  commit fa14a8b, "Op-amp benches", section "Results on the extracted
+  cells") the phase margin is 0.2 to 0.8 deg under the schematic second
+  sources of section "Five corners in ngspice" and the unity-gain frequency
+  4 to 6 % lower, the gain within 0.1 dB; la's lowest, 60.85 deg at sf_cold,
+  is 0.55 deg over the model's 60.3 deg; the tt table is at 27 C while the tt
   corner and the stated figures are at 25 C.
 - Windows and gains are at the corner points only (a3's output at V_det of
   the corner's temperature; the tsweep rows take the rest); I_b is ideal and
   the same at every corner; offsets are not sized (k = 2 is the least the
-  cells allow; the A1/A2 offset budget of architecture 2.6 will raise k, and
+  cells allow, and the offset sigma rows of the signoff runs of commit
+  fa14a8b, stretch, miss by far: 8.48 mV for la, 4.76 mV for a12 and 8.09 mV
+  for a3 against 0.18 to 0.83 mV; the A1/A2 offset budget of architecture 2.6 will raise k, and
   the lower gm/ID of la's and a3's pair raises their loads' share of the
   offset, section "Three decisions", 1).
 
@@ -643,38 +758,21 @@ V_DSAT too, which is why their gds is now stated from ngspice.
 
 ## Tests
 
-`tclsh tests/opamp.test` (73 cases, about 37 s, of which eight ngspice
-simulations take about 30 s; one more ngspice run reads a broken deck): a case 1 mV past each window edge and each headroom edge and
-1 mV inside, both pair types, a12's input edges against its char-table range,
-a3's output edges at every corner against Eq. 10 at the corner's temperature;
-the fold share just past and inside its 50 % limit; a headroom miss naming
-its corner; the worst miss first in both orders (an input edge, a3's output
-edge); the first and second stage, the knee gds, the currents from the copies
-and C_X2 at hand operating points; the phase margin with the fold node's
-current division, the unity-gain frequency and the fold and mirror poles
-against a bisection of the same loop gain; the unity-gain steps against the
-closed form for one pole; the least m just meeting the gain and the least c
-just meeting the phase margin, no gm2/gm1 limit, and a larger m taken when no
-c meets it; the MIM card against the kit; the devices against the op-amp
-topology's tables and the drawn opamp_out and mim_cap schematics; the
-required ranges; the gm/ID band of both kinds with a case just past and
-inside each of its four edges, the edge just past the choice, and a band no
-I_b reaches; every role's choice on both chips meeting everything on the
-committed tables; k = 1 never chosen although it meets every figure with
-less current; the supply bound just under and over a12's choice (6.844 and
-6.846 uA against its 6.8448 uA), and a bound under the first stage's own
-current (no opamp_out unit fits); la and a3 rejected at ff_hot with the
-earlier 18 /V edge; a garbled and a missing gm/ID table; a char table
-without V_EB; an I_b without stated figures; the stated figures' shape; the
-command on a copy of the tree (every role passing, the counts file written
-and read back); the counts file (written when every role passes, read back
-equal, no temp file left; on a rejection or a failed run nothing written
-and an earlier file removed; a choice the cells refuse and a missing key
-fail the read-back; the command with every role passing writing it); the
-second-source checks just past each limit and a missing or garbled ngspice
-figure; the five-corner probe (its deck text equal to the tests' own, its
-checks just past each limit, a missing or garbled counts file, an I_b
-without stated figures, a template name left unfilled, an ngspice error, a
-missing or garbled echo line, and the command on a chip without a counts
-file: each fails); and the ngspice second sources: chip A's la, a12 and a3
-choices at tt and ff_hot, and the bias leaf's stated figures.
+`tclsh tests/opamp.test` on commit fa14a8b (rerun on a copy of that tree with
+`taskset -c 0,1`): 78 cases, 78 passed, 32.7 s, of which eight ngspice
+simulations take about 30 s; one more ngspice run reads a broken deck.
+
+| group (comment line in the suite) | cases | what |
+|---|---|---|
+| the window edges | 1.1 to 1.7 | a case 1 mV past each window edge and 1 mV inside, both pair types; a12's input edges against its char-table range |
+| the internal headroom's edges | 1.8 to 1.13 | each headroom edge 1 mV past and inside; a headroom miss naming its corner; the fold share just past and inside its 50 % limit; a3's output edges at every corner against Eq. 10 at the corner's temperature |
+| the worst corner, in both orders | 2.1 to 2.3 | the worst miss first in both orders (an input edge, a3's output edge) |
+| gain and phase margin at a hand point | 3.1 to 3.6b | the first and second stage, the knee gds, the currents from the copies and C_X2; the phase margin with the fold node's current division, the unity-gain frequency and the fold and mirror poles against a bisection of the same loop gain; the unity-gain steps against the closed form for one pole; the least m just meeting the gain and the least c just meeting the phase margin, no gm2/gm1 limit, a larger m taken when no c meets it |
+| the MIM card against the kit | 4.1, 4.2 | the MIM card against the kit; the devices against the op-amp topology's tables and the drawn opamp_out and mim_cap schematics |
+| the required ranges | 5.1 to 5.4 | a3's binding and stretch ranges, a12's input range by hand, V_EB below the table's grid, an unknown role or mode |
+| the choice | 6.1 to 6.5 | the gm/ID band of both kinds with a case just past and inside each of its four edges, the edge just past the choice, a band no I_b reaches; every role's choice on both chips meeting everything on the committed tables (a12 at m 5, c 6); k = 1 never chosen although it meets every figure with less current; the supply bound just under and over a12's choice (8.732 and 8.734 uA against its 8.7328 uA; under it the rejection names the load's drive), and a bound under the first stage's own current (no opamp_out unit fits); la and a3 rejected at ff_hot with the earlier 18 /V edge |
+| garbled and missing inputs | 7.1 to 7.6 | a garbled and a missing gm/ID table; a char table without V_EB; an I_b without stated figures; the stated figures' shape; the command on a copy of the tree (every role passing, the counts file written and read back) |
+| the counts file | 9.1 to 9.8 | written when every role passes, read back equal, no temp file left; on a rejection or a failed run nothing written and an earlier file removed; a choice the cells refuse and a missing key fail the read-back; the command with every role passing writing it |
+| second sources in ngspice | 8.0 to 8.5 | the second-source checks just past each limit and a missing or garbled ngspice figure; chip A's la, a12 and a3 choices at tt and ff_hot; the bias leaf's stated figures (section "Second sources") |
+| the five-corner probe | 10.1 to 10.5 | its deck text equal to the tests' own, its checks just past each limit, a missing or garbled counts file, an I_b without stated figures, a template name left unfilled, an ngspice error, a missing or garbled echo line, and the command on a chip without a counts file: each fails |
+| the load's drive | 11.1 to 11.5 | section "Load drive": 4 units carrying exactly 1.25 times the load current at ff_hot pass and 1 ppm less needs 5; the worst corner in both orders; la 1; an operating point without I_unit fails; the committed tables' a12 choice drives its load at every corner |

@@ -4,15 +4,15 @@ The design review of the plan (findings DR-1 to DR-12) and the cases of a second
 review of the plan (R2-1 to R2-4), each with the test or run that covers it and
 its state on this commit. "Pending" names the row of `signoff/pending` that holds
 it open. Project-own rows are listed at the end with their state (binding or
-stretch) and best figure.
+stretch), worst figure and the run that made it.
 
 ## Design review of the plan
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| DR-1 | single-stage OTAs loaded by the gain string give an open-loop gain near 8 | `oratrim::opamp` predicts the loaded open-loop gain and phase margin of each role at the five corners from the gm/ID tables and rejects any under 80 dB or 60 deg (`bin/oratrim opamps CHIP`, `tests/opamp.test`); ngspice second sources of chip A's la, a12 and a3 choices at tt and ff_hot (`tests/opamp.test` cases 8.1 to 8.5) and of every choice of both chips at the five corners (`tclsh benches/probes/opamp_choice.tcl`): 81.8 to 101.2 dB and 61.5 to 70.2 deg in ngspice ("Op-amp sizing from the gm/ID tables", section "Five corners in ngspice"); loaded-gain rows on the op-amp sub-blocks come with them | sized: every role passes on both chips (paragraph below); open until the drawn op-amps' loaded-gain rows sign off. Pending `oratrim:block:opamps` |
+| DR-1 | single-stage OTAs loaded by the gain string give an open-loop gain near 8 | the op-amp sizing (`oratrim::opamp`, `bin/oratrim opamps CHIP`): the loaded open-loop gain and phase margin of each role at the five corners from the gm/ID tables, any role under 80 dB or 60 deg or without the load's drive rejected; its tests (`tclsh tests/opamp.test`, 78 of 78 passed on a copy of fa14a8b) and ngspice second sources: chip A's three choices at tt and ff_hot (cases 8.1 to 8.5) and every choice of both chips at the five corners (`tclsh benches/probes/opamp_choice.tcl`: 83.3 to 101.2 dB, 61.5 to 69.6 deg; "Op-amp sizing from the gm/ID tables", section "Five corners in ngspice"); the gain and pm rows of opamp_la, opamp_a12 and opamp_a3 in `signoff/tsense_a.toml` and `signoff/tsense_b.toml`, on the cells extracted from layout ("Op-amp benches", section "Results on the extracted cells") | met by the gain rows at every corner on the extracted cells of both chips (signoff runs of fa14a8b): lowest 98.41 dB (la, sf_cold), 85.58 dB (a12, fs_hot; chip B 85.59 dB), 83.30 dB (a3, sf_cold); pm rows 60.85 deg or more |
 | DR-2 | log-amp loop has two high-impedance poles; single-stage op-amp lacks gate swing at ff_hot/fs_hot | log_amp loop step-response and phase-margin bench (step 4) | not built: pending `oratrim:block:log_amp_pair` |
-| DR-3 | pfet_01v8 has no headroom at 1.62 V, -40 C | gm/ID tables of the three devices at tt, ss -40 C 1.62 V and ff 125 C 1.98 V (`make gmid`; one point of each table against a direct operating point in `tests/gmid.test`); re-read from the ss tables at 25 nA/um, L 2 um: V_SG 1.109 V (pfet_01v8) and 0.632 V (pfet_01v8_lvt) at W 4 um, 1.127 V and 0.659 V at W 40 um (`gmid/README.md`); sizing window tests and window rows at ss_cold/sf_cold (step 3) | tables built; the sizing and the op-amps not built: pending `oratrim:tool:opamp_sizing`, `oratrim:block:opamps` |
+| DR-3 | pfet_01v8 has no headroom at 1.62 V, -40 C | gm/ID tables of the three devices at tt, ss -40 C 1.62 V and ff 125 C 1.98 V, and sf and fs at both (`make gmid`; points of the tt, ss and ff tables against direct operating points in `tests/gmid.test`, none yet for sf and fs); re-read from the ss tables at 25 nA/um, L 2 um: V_SG 1.109 V (pfet_01v8) and 0.632 V (pfet_01v8_lvt) at W 4 um, 1.127 V and 0.659 V at W 40 um ("gm/ID tables"); the sizing's window and internal-headroom checks at the five corners, each window edge with 50 mV, a miss rejecting (`bin/oratrim opamps CHIP`; `tests/opamp.test` cases 1.1 to 1.13); the in_window and out_window rows of the three op-amps in both configurations at the five corners | covered: every chosen role meets its windows and headroom at the five corners in the sizing (least margins past the 50 mV: 16.1 mV, a3's output low edge at ss_cold, chip A; 25.0 mV, a12's output high edge at ss_cold) and the window rows are met at every corner on the extracted cells (signoff runs of fa14a8b; worst 0.063 of 0.1 mV, la's input at fs_hot) |
 | DR-4 | dev_eq10's target came from the spec dict | `tests/benches.test`: each chip's core bench carries the gain and m_r of its locked limits file; a bench at m_r = 1/8 and a swapped bench are caught | covered for the core benches; the tsweep benches come with the whole sensor (pending `tsense_a:spec:*`) |
 | DR-5 | trim4 has no leaves for fuse, R_ref, read sources | trim4 signoff run (step 10) | not built: pending `oratrim:cell:fuse_link`, `oratrim:cell:ref_finger`, `oratrim:cell:fet_unit` |
 | DR-6 | a fault aimed at a pending row can't land | `no_guard_ring` aims at the own check `make check-guard`, which passes on the built group; signoff's faults check on every run | covered for no_guard_ring; other faults not built (pending `oratrim:fault:*`) |
@@ -24,7 +24,7 @@ stretch) and best figure.
 | DR-12 | work items far above three hours | issue sizes (build order of eleven steps) | in force |
 
 DR-1, the op-amp sizing's design choices of step 3 ("Op-amp sizing from the
-gm/ID tables", sections "Three decisions" and "Phase margin"):
+gm/ID tables", sections "Three decisions", "Load drive" and "Phase margin"):
 
 - The input pair's gm/ID band at tt is 12 to 22 /V for the PMOS-input roles
   la and a3 (lvt pair); a12 keeps 18 to 22 /V (architecture section 3.3).
@@ -41,29 +41,46 @@ gm/ID tables", sections "Three decisions" and "Phase margin"):
 - No gm2/gm1 >= 10 rule: the phase-margin model holds the second stage's
   pole, the right-half-plane zero and the fold node's and mirror's poles, and
   checks 60 deg at every corner directly; the ngspice second sources check
-  the model, which is 0.6 to 4.6 deg under ngspice for every choice.
+  the model within 5 deg: it is 0.6 to 4.6 deg under ngspice for la and a3,
+  and within 0.5 deg either way for a12 at m 5 (0.3 deg over at sf_cold,
+  chip B).
 - A3's required output at a corner is Eq. 10 at the chip's gain at that
   corner's temperature, +- 20 mV (a12's V_EB margin), not -40 to 125 C at
   every corner; the whole temperature sweep at every process corner is the
   tsweep rows' job. The stretch windows (gains 1, 3, 5; scaled) are
   unchanged.
+- Load drive (`oratrim::opamp::drive_m`, limit `drive_factor` 1.25): a role
+  with a resistive load needs m opamp_out units whose current sources carry
+  1.25 times the current its load draws at the required output high edge,
+  above the load's return (the middle of the required input range), at every
+  corner. The gain model sees the load only as a small-signal conductance;
+  the class-A second stage sources at most m I_unit. A signoff run of chip
+  A's configuration before the rule, with a12 at m 3, c 13, showed the need:
+  the extracted a12 could not reach 1.45 V into 200 kohm at ff_hot
+  (opamp_a12 out_err_mV 16.7 to 74.3 mV against 1 mV; m 3 sources 3.12 uA
+  in the model against the 3.50 uA the load draws there). The rule moves
+  a12 to m 5, c 6 on both chips; la and a3 are unchanged. Tested by the
+  load-drive cases 10.1 to 10.5 of `tests/opamp.test`.
 
 State: every role passes on both chips and `bin/oratrim opamps CHIP` writes
 `build/CHIP/opamps.tcl`: la I_b 0.56 uA, k 2, m 2, c 9 (9.43 uA at tt); a12
-0.33 uA, k 2, m 3, c 13 (6.84 uA); a3 0.56 uA, k 2, m 2, c 16 (9.43 uA), the
-same counts on both chips. Model: 82.8 to 107.3 dB and 60.3 to 68.4 deg over
-the five corners; ngspice (`tclsh benches/probes/opamp_choice.tcl`, schematic
-of kit devices, both chips): 81.8 to 101.2 dB and 61.5 to 70.2 deg, at most
-9.68 uA at tt. DR-1 stays open until the drawn op-amps' loaded-gain rows sign
-off (pending `oratrim:block:opamps`).
+0.33 uA, k 2, m 5, c 6 (8.73 uA); a3 0.56 uA, k 2, m 2, c 16 (9.43 uA), the
+same counts on both chips (reruns on a copy of fa14a8b). Model: 82.8 to
+107.3 dB and 60.3 to 69.1 deg over the five corners; ngspice
+(`tclsh benches/probes/opamp_choice.tcl` on fa14a8b, schematic of kit
+devices, both chips): 83.3 to 101.2 dB and 61.5 to 69.6 deg, at most
+9.68 uA at tt. The cells built from those counts are in both sign-off
+configurations, and their gain rows are met at every corner on the
+extracted cells (signoff runs of fa14a8b, table "Project-own rows" below):
+DR-1 is met.
 
 ## Second review of the plan
 
 | id | case (short) | what was run | state |
 |---|---|---|---|
 | R2-1 | chip B with intact fuses decodes code 00 to gain 3, not its specified gain 5 | `tests/equations.test`: the trim code decodes 00 and 11 to the chip's default gain from its spec dict, 01 to 1 and 10 to the other gain | fixed in the tool's decode (`oratrim::equations::decode_gain`); the drawn decode comes with the control logic (pending `oratrim:block:control_logic`, `oratrim:tool:trim_sizing`) |
-| R2-2 | correcting the PNP excess in R3/R2 cuts the scaled-mode bias term by e (about 7.8 mV at m_b = 3) | arithmetic only: 3 x 2 x 0.1 V x 1.3 % = 7.8 mV, against the 3 mV limit of scaled_dev_eq9 | held: the rule for the excess correction is written below; not built (pending `oratrim:tool:pnp_excess`, `oratrim:stretch:scaled_bias`) |
-| R2-3 | the instrumentation amplifier's windows leave out scaled-bias mode (still open, listed) | the same probe with V_top = 0.27 V (1.62 V) at tt, ss and ff: A1's input V(E_1) at 125 C is 0.419 V at m_b = 3 and 0.386 V at m_b = 4 (lower than the case's 0.50 and 0.47 V, since this design's branch 1 runs at 0.15 uA / m_b); 0.80 V and 0.77 V at -40 C | held: the rule for the op-amp windows is written below; not built (pending `oratrim:tool:opamp_sizing`, `oratrim:block:inst_amp`) |
+| R2-2 | correcting the PNP excess in R3/R2 cuts the scaled-mode bias term by e (about 7.8 mV at m_b = 3) | arithmetic only: 3 x 2 x 0.1 V x 1.3 % = 7.8 mV, against the 3 mV limit of scaled_dev_eq9 | held: the rule for the excess correction is written below; built in step 2 (the pending row `oratrim:tool:pnp_excess` dropped then); scaled mode itself pending on `oratrim:stretch:scaled_bias` |
+| R2-3 | the instrumentation amplifier's windows leave out scaled-bias mode (still open, listed) | the same probe with V_top = 0.27 V (1.62 V) at tt, ss and ff: A1's input V(E_1) at 125 C is 0.419 V at m_b = 3 and 0.386 V at m_b = 4 (lower than the case's 0.50 and 0.47 V, since this design's branch 1 runs at 0.15 uA / m_b); 0.80 V and 0.77 V at -40 C; the op-amp sizing prints a12's scaled-bias window at every m_b as a stretch window (`bin/oratrim opamps CHIP`, lines `a12_stretch_window_scaled_CORNER`) | open: the sizing gives a12's scaled input low edge missed by 216.2 mV at ff_hot for chip A (263.7 mV at fs_hot, 56.1 mV at tt; rerun on a copy of fa14a8b; "Op-amp sizing from the gm/ID tables", section "Figures per corner (model)"); listed on `oratrim:stretch:scaled_bias`; the instrumentation amplifier is pending `oratrim:block:inst_amp` |
 | R2-4 | the startup bench can pass a block that never starts, when its operating point is dead too | reasoning on the bench as planned (architecture section 5.1) | held: the rule for the startup bench is written below; not built (pending `tsense_*:spec:startup`, `oratrim:fault:bias_off`) |
 
 Rules taken into the plan of the parts not built yet:
@@ -88,8 +105,10 @@ Rules taken into the plan of the parts not built yet:
   (complementary pairs, or a PMOS pair), and A3 is sized for the scaled V_det
   (up to about 1.03 V at 1.98 V). `oratrim::opamp` computes these scaled-mode
   windows and prints each as a stretch window (met, or missed by how much); the
-  a12 choice of the drawn leaves misses the scaled input low edge by 246 mV at
-  ff_hot (`docs/opamp_sizing.md`), so the case stays open with the op-amps.
+  a12 choice of the drawn leaves misses the scaled input low edge by 216.2 mV
+  at ff_hot on chip A ("Op-amp sizing from the gm/ID tables", section "Figures
+  per corner (model)"), so the case stays open, listed on
+  `oratrim:stretch:scaled_bias`.
 - Startup (R2-4): the startup bench prints t_settle_us only if the transient's
   final V_det is within 1 mV of the same netlist's operating point and within
   3 mV of the locked Eq. 10 value at the corner's temperature; otherwise it prints
@@ -97,20 +116,56 @@ Rules taken into the plan of the parts not built yet:
 
 ## Project-own rows
 
-| configuration | row | figure | limit | why the limit | state | worst figure (corner) |
-|---|---|---|---|---|---|---|
-| tsense_a | core_ratio | core.ratio_err_pct | -0.2 to 0.2 % | R_1/R_2 against the tool's target; 0.2 % is 0.2 mV at gain 3 and 125 C | binding, met | 0.062 % (all corners) |
-| tsense_a | core_ratio_sigma | sigma/mean of core.ratio, 40 samples | <= 0.00519 | R_1:R_2 line of 2.6 (0.4 mV) over 3 x V_T(25 C) | binding, met | 0.00227 (tt) |
-| tsense_a | core_excess_err | core.excess_err_mV | <= 0.4 mV | budget line "PNP pair excess (after correction)" of architecture 2.6 | binding, met | 0.265 mV (ss_cold) |
-| tsense_a | core_dvbe_sigma | sigma of core.dvbe25_mV, 40 samples | <= 0.213 mV | PNP I_S (0.5 mV) and R_1:R_2 (0.4 mV) lines of 2.6 in RSS, over gain 3 | binding, met | 0.067 mV (tt) |
-| tsense_a | core_scaled_err | core.scaled_err_mV | <= 3.0 mV | the locked scaled_dev_eq9 limit: the most the core alone may take | binding, met | 1.86 mV (ss_cold) |
-| tsense_b | core_ratio | core.ratio_err_pct | -0.2 to 0.2 % | as chip A | binding, met | 0.035 % (all corners) |
-| tsense_b | core_ratio_sigma | sigma/mean of core.ratio, 40 samples | <= 0.00311 | 0.4 mV over 5 x V_T(25 C) | binding, met | 0.00229 (tt) |
-| tsense_b | core_excess_err | core.excess_err_mV | <= 0.4 mV | as chip A, at gain 5 | stretch, missed | 0.433 mV (ss_cold) |
-| tsense_b | core_dvbe_sigma | sigma of core.dvbe25_mV, 40 samples | <= 0.128 mV | 0.640 mV RSS over gain 5 | binding, met | 0.079 mV (tt) |
+| configuration | row | figure | limit | why the limit | state | worst figure (corner) | run |
+|---|---|---|---|---|---|---|---|
+| tsense_a | core_ratio | core.ratio_err_pct | -0.2 to 0.2 % | R_1/R_2 against the tool's target; 0.2 % is 0.2 mV at gain 3 and 125 C | binding, met | 0.062 % (all corners) | make check, fec4a66 |
+| tsense_a | core_ratio_sigma | sigma/mean of core.ratio, 40 samples | <= 0.00519 | R_1:R_2 line of 2.6 (0.4 mV) over 3 x V_T(25 C) | binding, met | 0.00227 (tt) | make check, fec4a66 |
+| tsense_a | core_excess_err | core.excess_err_mV | <= 0.4 mV | budget line "PNP pair excess (after correction)" of architecture 2.6 | binding, met | 0.265 mV (ss_cold) | make check, fec4a66 |
+| tsense_a | core_dvbe_sigma | sigma of core.dvbe25_mV, 40 samples | <= 0.213 mV | PNP I_S (0.5 mV) and R_1:R_2 (0.4 mV) lines of 2.6 in RSS, over gain 3 | binding, met | 0.067 mV (tt) | make check, fec4a66 |
+| tsense_a | core_scaled_err | core.scaled_err_mV | <= 3.0 mV | the locked scaled_dev_eq9 limit: the most the core alone may take | binding, met | 1.86 mV (ss_cold) | make check, fec4a66 |
+| tsense_a | opamp_la_gain | opamp_la.gain_dB | >= 80 dB | architecture 2.3 (DR-1): loaded open-loop gain of the log-amp op-amp | binding, met | 98.41 dB (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_la_pm | opamp_la.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 60.85 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_la_in_window | opamp_la.in_err_mV | <= 0.1 mV | 1/1000 of the 100 mV input span (V_bias -+ 50 mV): an average 60 dB of 1/A + 1/CMRR across it | binding, met | 0.063 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_la_out_window | opamp_la.out_err_mV | <= 0.55 mV | 1/1000 of the 550 mV output span (VDD - 0.9 V to VDD - 0.35 V): an average 60 dB across it | binding, met | 0.0062 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.825 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 3 x V_T/V_bias (0.0856) | stretch, missed | 8.48 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a12_gain | opamp_a12.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 85.58 dB (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a12_pm | opamp_a12.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 61.68 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a12_in_window | opamp_a12.in_err_mV | <= 0.089 mV | 1/1000 of the narrowest input span (89.9 mV, sf_cold) | binding, met | 0.0074 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a12_out_window | opamp_a12.out_err_mV | <= 1.0 mV | 1/1000 of the 1000 mV output span (0.45 to 1.45 V into 200 kohm) | binding, met | 0.082 mV (ff_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a12_offset_sigma | sigma of opamp_a12_offset.offset_mV, 40 samples | <= 0.306 mV | 1.3 mV A1/A2 line of 2.6, shared in RSS, over gain 3 | stretch, missed | 4.76 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a3_gain | opamp_a3.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 83.30 dB (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a3_pm | opamp_a3.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 64.68 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a3_in_window | opamp_a3.in_err_mV | <= 0.25 mV | 1/1000 of the 250 mV input span (0.35 to 0.60 V) | binding, met | 0.031 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a3_out_window | opamp_a3.out_err_mV | <= 0.04 mV | 1/1000 of the 40 mV output span (Eq. 10 at gain 3 at the corner's temperature -+ 20 mV) | binding, met | 0.0027 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.353 mV | 1.0 mV A3 line of 2.6, split in RSS with R2/R3, over A3's noise gain 2 | stretch, missed | 8.09 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_b | core_ratio | core.ratio_err_pct | -0.2 to 0.2 % | as chip A | binding, met | 0.035 % (all corners) | make check, fec4a66 |
+| tsense_b | core_ratio_sigma | sigma/mean of core.ratio, 40 samples | <= 0.00311 | 0.4 mV over 5 x V_T(25 C) | binding, met | 0.00229 (tt) | make check, fec4a66 |
+| tsense_b | core_excess_err | core.excess_err_mV | <= 0.4 mV | as chip A, at gain 5 | stretch, missed | 0.433 mV (ss_cold) | make check, fec4a66 |
+| tsense_b | core_dvbe_sigma | sigma of core.dvbe25_mV, 40 samples | <= 0.128 mV | 0.640 mV RSS over gain 5 | binding, met | 0.079 mV (tt) | make check, fec4a66 |
+| tsense_b | opamp_la_gain | opamp_la.gain_dB | >= 80 dB | architecture 2.3 (DR-1): loaded open-loop gain of the log-amp op-amp | binding, met | 98.41 dB (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_la_pm | opamp_la.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 60.85 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_la_in_window | opamp_la.in_err_mV | <= 0.1 mV | 1/1000 of the 100 mV input span (V_bias -+ 50 mV): an average 60 dB of 1/A + 1/CMRR across it | binding, met | 0.063 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_la_out_window | opamp_la.out_err_mV | <= 0.55 mV | 1/1000 of the 550 mV output span (VDD - 0.9 V to VDD - 0.35 V): an average 60 dB across it | binding, met | 0.0062 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.495 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 5 x V_T/V_bias (0.0856) | stretch, missed | 8.48 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a12_gain | opamp_a12.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 85.59 dB (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a12_pm | opamp_a12.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 61.67 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a12_in_window | opamp_a12.in_err_mV | <= 0.095 mV | 1/1000 of the narrowest input span (95.6 mV, sf_cold) | binding, met | 0.0080 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a12_out_window | opamp_a12.out_err_mV | <= 1.0 mV | 1/1000 of the 1000 mV output span (0.45 to 1.45 V into 200 kohm) | binding, met | 0.081 mV (ff_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a12_offset_sigma | sigma of opamp_a12_offset.offset_mV, 40 samples | <= 0.183 mV | 1.3 mV A1/A2 line of 2.6, shared in RSS, over gain 5 | stretch, missed | 4.76 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a3_gain | opamp_a3.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 83.30 dB (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a3_pm | opamp_a3.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 64.68 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a3_in_window | opamp_a3.in_err_mV | <= 0.25 mV | 1/1000 of the 250 mV input span (0.35 to 0.60 V) | binding, met | 0.031 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a3_out_window | opamp_a3.out_err_mV | <= 0.04 mV | 1/1000 of the 40 mV output span (Eq. 10 at gain 5 at the corner's temperature -+ 20 mV) | binding, met | 0.0023 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.353 mV | 1.0 mV A3 line of 2.6, split in RSS with R2/R3, over A3's noise gain 2 | stretch, missed | 8.09 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 
-Figures from `make check` (signoff runs of both configurations) on commit
-fec4a66, 2026-12-24; mismatch rows run at tt.
+Core rows: figures from `make check` (signoff runs of both configurations) on
+commit fec4a66, 2026-12-24. Op-amp rows: the signoff runs of commit fa14a8b,
+2026-12-24, on 2 cores (1 min 45 s for tsense_a, 1 min 54 s for tsense_b, both
+ending SIGNOFF OPEN with only the locked pending rows and the `tool:`
+guard-ring rows open); per-corner figures in "Op-amp benches", section
+"Results on the extracted cells". Mismatch rows run at tt. The op-amp gain and
+pm rows run the extracted cells open loop at the middle of the required input
+range with the stated load; the window rows are judged without mismatch.
 
 The core bench (`benches/tsense_X/core.sp`) runs the extracted `core` (PNP group
 and resistor arrays) with ideal log-amp loops: X1 and X2 held at V_bias = VDD/6
@@ -123,6 +178,26 @@ architecture section 2.6. A second copy of the core runs in scaled-bias mode
 (m_b = 3) and prints scaled_err_mV against Eq. 7 with the bench's V_bias; chip B
 has no scaled-mode row in its specification, so its figure (2.41 to 3.11 mV) is
 printed only.
+
+The op-amp offset rows are stretch. The offset probe
+(`tclsh benches/probes/opamp_offset_k.tcl`, chip A's a12 cell tiled with k
+halves a side and its offset bench run for 40 samples at tt through `signoff
+run ... --only spec`) gives the attempts so far:
+
+| attempt | a12 of chip A | offset sigma at tt, mV |
+|---|---|---|
+| 1 | the sizing's choice, k 2 (signoff run of fa14a8b) | 4.76 |
+| 2 | k 4 (offset probe) | 3.66 |
+| 3 | k 8, the most the sizing allows (offset probe) | 2.80 |
+
+The sigma falls more slowly than 1/sqrt(k) (2.38 mV expected at k 8), so
+parts that k does not scale (the one bias leaf and its cascode devices) carry
+a share; against 0.306 mV (chip A) and 0.183 mV (chip B) no k within the
+cells' limits comes near. Meeting the lines of architecture table 2.6 needs
+input and mirror devices of far larger area than the 2 um x 1 to 2 um units
+(the plan's estimate: about 800 um2 per A1/A2 input device for chip B), or an
+offset trim; both are for a later step. la (8.48 mV) and a3 (8.09 mV) have
+no attempts beyond their choice.
 
 Chip B's excess row is stretch: 0.433 mV at ss_cold, 0.215 to 0.364 mV at the
 other corners. The excess of the kit's PNP moves with the corner: the model's
