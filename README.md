@@ -78,9 +78,11 @@ here; none was replaced.
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 43.7 s (15a2a08), 163.4 s (533f949) | 2026-12-24 |
 | `taskset -c 0,1 signoff run signoff/tsense_a.toml` | 2 | 1 min 45 s (105 s) | 2026-12-24, fa14a8b (with the three op-amps and their six benches) |
 | `taskset -c 0,1 signoff run signoff/tsense_b.toml` | 2 | 1 min 54 s (114 s) | 2026-12-24, fa14a8b |
+| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 5 min 8 s (307.8 s, `time`) | 2026-12-24, df1829d |
 
 Times from `/usr/bin/time` around each command up to 533f949; the fa14a8b
-times are the two runs' wall times as reported with them. Today a run holds
+times are `time` around each run; the two fa14a8b runs ran at the same time, on cores 0-1 and
+2-3 of this machine. Today a run holds
 the leaves, the PNP groups, resistor arrays and cores, the three op-amp cells,
 the core bench (five corners, 40 mismatch samples, two copies of the core in
 the deck), the six op-amp benches (three at five corners, three offset benches
