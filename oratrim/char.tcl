@@ -347,21 +347,14 @@ proc oratrim::char::default_tools {} {
     return {signoff signoff ngspice ngspice}
 }
 
-# Returns the executable of tool cmd; a tool that is not found is an error naming it.
+# Returns the executable of tool cmd (oratrim::spec::require_tool).
 proc oratrim::char::require_tool {name cmd} {
-    set found [auto_execok $cmd]
-    if {$found eq ""} { error "$name not found (\"$cmd\"): the characterisation can't run without it" }
-    return [lindex $found 0]
+    return [oratrim::spec::require_tool $name $cmd "the characterisation"]
 }
 
-# Returns the kit root from $PDK_ROOT; unset, or without the combined model library, is an error.
+# Returns the kit root from $PDK_ROOT (oratrim::spec::kit_root).
 proc oratrim::char::pdk_root {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set: the deck needs the kit's model library"
-    }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $lib]} { error "$lib: no such model library (PDK_ROOT = $::env(PDK_ROOT))" }
-    return $::env(PDK_ROOT)
+    return [oratrim::spec::kit_root "the deck needs the kit's model library"]
 }
 
 # Returns the output of a command run in folder dir (redirections may be in args).

@@ -153,21 +153,14 @@ proc oratrim::gmid::table_text {rows comments} {
     return "[join $lines \n]\n"
 }
 
-# Returns the executable of tool cmd; a tool that is not found is an error naming it.
+# Returns the executable of ngspice command cmd (oratrim::spec::require_tool).
 proc oratrim::gmid::require_tool {cmd} {
-    set found [auto_execok $cmd]
-    if {$found eq ""} { error "ngspice not found (\"$cmd\"): the gm/ID sweep can't run without it" }
-    return [lindex $found 0]
+    return [oratrim::spec::require_tool ngspice $cmd "the gm/ID sweep"]
 }
 
-# Returns the kit root from $PDK_ROOT; unset, or without the combined model library, is an error.
+# Returns the kit root from $PDK_ROOT (oratrim::spec::kit_root).
 proc oratrim::gmid::pdk_root {} {
-    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
-        error "PDK_ROOT is not set: the gm/ID sweep needs the kit's model library"
-    }
-    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file isfile $lib]} { error "$lib: no such model library (PDK_ROOT = $::env(PDK_ROOT))" }
-    return $::env(PDK_ROOT)
+    return [oratrim::spec::kit_root "the gm/ID sweep needs the kit's model library"]
 }
 
 # Returns the version that `ngspice -v` prints (e.g. 45); no version line is an error.

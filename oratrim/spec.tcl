@@ -320,3 +320,22 @@ proc oratrim::cli::check-spec {root args} {
     oratrim::equations::sizes [oratrim::spec::load [lindex $args 0]]
     puts OK
 }
+
+# Returns the executable of tool CMD (shown as NAME); a tool that is not found is an error
+# saying that WHAT can't run without it.
+proc oratrim::spec::require_tool {name cmd what} {
+    set found [auto_execok $cmd]
+    if {$found eq ""} { error "$name not found (\"$cmd\"): $what can't run without it" }
+    return [lindex $found 0]
+}
+
+# Returns the kit root from $PDK_ROOT; unset (WHY says what needs it), or without the combined
+# model library, is an error.
+proc oratrim::spec::kit_root {why} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set: $why"
+    }
+    set lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file isfile $lib]} { error "$lib: no such model library (PDK_ROOT = $::env(PDK_ROOT))" }
+    return $::env(PDK_ROOT)
+}

@@ -10,9 +10,9 @@ from the sizing's counts ("Op-amp sizing from the gm/ID tables", section "The ch
 and chip": la I_b 0.56 uA, k 2, m 2, c 9; a12 0.33 uA, k 2, m 5, c 6; a3 0.56 uA, k 2, m 2,
 c 16, on both chips). The figures of "Results on the extracted cells" are from the two signoff
 runs of commit fa14a8b on those cells. Earlier runs stay as such, each marked: the same benches
-on cells tiled with stand-in counts (k 2, m 6, c 5; the h8 runs), and before them hand-written
+on cells tiled with stand-in counts (k 2, m 6, c 5; the stand-in-count runs, from scratch configurations that were not committed), and before them hand-written
 stand-in schematics (I_b = 0.5 uA, one three-copy deck per role, A3's output over -40 to
-125 C; the h5 runs).
+125 C; the stand-in-schematic runs, likewise not committed).
 
 ## Benches
 
@@ -175,7 +175,7 @@ deg). a12's out_window figure, 0.054 to 0.082 mV, is what m 5 buys: before the l
 at m 3, c 13, a signoff run of chip A printed 16.7 to 74.3 mV there ("Op-amp sizing from the
 gm/ID tables", section "Load drive").
 
-## Earlier results on the extracted cells with stand-in counts (h8 runs)
+## Earlier results on the extracted cells with stand-in counts (stand-in-count runs)
 
 These are earlier runs, not of the sized cells: the same benches and rows on cells tiled with
 stand-in counts. Made by (one run at a time, 2 cores; the cells first, from scratch counts
@@ -198,9 +198,9 @@ opamp_la_offset opamp_a12_offset opamp_a3_offset --samples 0 -j 2 --out build/h8
 | chip B, `build/h8/b.toml` | 70.6 s | pass, 10 of 10 each | 13 of 21 items (the same 8) | 12 binding rows met; 3 offset rows missed (stretch) |
 | chip A, the trial before the split (`build/integ/a.toml`, I_b 0.5 uA, one deck a role) | 14 min 7 s | pass | 5 of 21 | la and a3 without a value at ss_cold (operating point lost) |
 
-No run log of the h8 runs holds a transient fallback or an `op_check` line.
+No run log of the stand-in-count runs holds a transient fallback or an `op_check` line.
 
-Chip A (run logs of the h8 run of chip A):
+Chip A (run logs of the stand-in-count run of chip A):
 
 | role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | in_err, mV | out_err, mV | output reached, V | idd, uA | offset (sim), mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -220,7 +220,7 @@ Chip A (run logs of the h8 run of chip A):
 | a3 | ff_hot | 0.350 to 0.600 | 0.236 to 0.276 | 93.78 | 67.3 | 2.09 | 0.0172 | 0.0010 | 0.235 to 0.275 | 16.8 | -0.169 |
 | a3 | fs_hot | 0.350 to 0.600 | 0.236 to 0.276 | 94.34 | 69.7 | 1.81 | 0.0376 | 0.0009 | 0.235 to 0.275 | 17.1 | -0.160 |
 
-Chip B (run logs of the h8 run of chip B; la is the same cell and deck as chip A's, a12 and a3 differ in their ranges):
+Chip B (run logs of the stand-in-count run of chip B; la is the same cell and deck as chip A's, a12 and a3 differ in their ranges):
 
 | role | corner | input range, V | output range, V | gain, dB | PM, deg | UGF, MHz | in_err, mV | out_err, mV | output reached, V | idd, uA | offset (sim), mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -240,7 +240,7 @@ Chip B (run logs of the h8 run of chip B; la is the same cell and deck as chip A
 | a3 | ff_hot | 0.350 to 0.600 | 0.456 to 0.496 | 93.78 | 67.3 | 2.09 | 0.0172 | 0.0008 | 0.455 to 0.495 | 16.8 | -0.169 |
 | a3 | fs_hot | 0.350 to 0.600 | 0.456 to 0.496 | 94.34 | 69.7 | 1.81 | 0.0376 | 0.0008 | 0.455 to 0.495 | 17.1 | -0.160 |
 
-Mismatch at tt, 40 fixed-seed samples of the offset benches (run logs of the h8 runs):
+Mismatch at tt, 40 fixed-seed samples of the offset benches (run logs of the stand-in-count runs):
 
 Chip A:
 
@@ -262,7 +262,7 @@ The la and a3 cells are the same circuit (the PMOS-input cell under two names), 
 samples draw nearly the same mismatch and their offsets nearly agree; each differs from the
 stand-in schematics' (9.60 and 9.63 mV at I_b 0.5 uA) by the extracted layout and the bias.
 
-Verdict of the rows in the h8 runs (the sign-off's table of each run):
+Verdict of the rows in the stand-in-count runs (the sign-off's table of each run):
 
 | row | chip A | chip B |
 |---|---|---|
@@ -433,7 +433,7 @@ The split. The trial sign-off of chip A before it (a scratch configuration, not 
 three-copy deck (`op`, `.ac` of 221 points, `.dc` of 21 points) for a figure of one follower at
 one point; the limit for a whole sign-off run of a chip is 15 min on 2 cores (DR-11). The
 offset deck runs in about 0.45 s against about 2.5 s for the three-copy deck (hand runs of the
-sign-off's run decks, `ngspice -b`, one core); the h8 runs of all six benches took 68 and 71 s,
+sign-off's run decks, `ngspice -b`, one core); the stand-in-count runs of all six benches took 68 and 71 s,
 and the whole signoff runs of commit fa14a8b (the core bench and the six op-amp benches of each
 chip) 1 min 45 s and 1 min 54 s. The offset's definition is unchanged: the follower at the
 middle of the input range with the stated load; its feedback wire is now 1e9 H, the same short
@@ -561,7 +561,7 @@ did); the sign-off notes any transient fallback of a bench in its log.
 
 ## Known limits and open items
 
-- The rows run on the sized cells (signoff runs of commit fa14a8b); the h8 figures, on stand-in
+- The rows run on the sized cells (signoff runs of commit fa14a8b); the stand-in-count figures, on stand-in
   counts, stay as earlier runs.
 - `ib_uA` is 0.56 uA (la, a3) and 0.33 uA (a12) in the decks of both chips, written by hand to
   the sizing's values. `tests/benches.test` holds each of the six decks of a chip to `ROLE_ib_uA`
@@ -572,7 +572,7 @@ did); the sign-off notes any transient fallback of a bench in its log.
   files the suite writes: per-role values agree, la and a12 swapped are caught deck by deck,
   2e-9 uA past is caught and 0.5e-9 uA is not, a deck with no ib_uA line and a missing counts
   file are errors.
-- The window rows are judged without mismatch. In the 40 samples of the stand-ins at tt the
+- The window rows are judged without mismatch. In the 40 samples of the stand-in-schematic runs at tt (not committed, not rerun on the sized cells) the
   input window figure reached 0.19 to 0.20 mV for a12 (limit 0.089 and 0.095 mV), 0.11 mV for la
   (0.1 mV) and 0.32 mV for a3 (0.25 mV): in the worst samples the mismatch lowers
   1/(1/A + 1/CMRR) to 55 to 59 dB over the span. Rows with `samples = 40` on in_err_mV would
@@ -582,9 +582,6 @@ did); the sign-off notes any transient fallback of a bench in its log.
   chips (met by 0.85 deg), and a12's at sf_cold, 61.68 deg (chip A) and 61.67 deg (chip B);
   a12's gain at fs_hot, 85.58 and 85.59 dB, is 5.6 dB over its limit (signoff runs of
   fa14a8b).
-- The offset rows' comments in both configurations still quote the h8 figures (7.87, 4.77 and
-  7.88 mV); the signoff runs of fa14a8b give 8.48, 4.76 and 8.09 mV. The rows' limits and
-  verdicts do not depend on those comments.
 - The `.ac` analysis solves its operating point again and is not checked by the deck (section
   "The operating point check").
 - The stand-ins use `m=` with `mult=` of the same count; the kit uses `mult` only in its
