@@ -14,9 +14,10 @@ GMID_TABLES := $(foreach n,$(GMID_NAMES),gmid/$(n).csv)
 GROUPS  := $(foreach c,$(CHIPS),$(foreach n,$(CELLS),build/$(c)/$(n).spice build/$(c)/mag/$(n).mag))
 OPAMP_CELLS := opamp_la opamp_a12 opamp_a3
 OPAMPS  := $(foreach c,$(CHIPS),$(foreach n,$(OPAMP_CELLS),build/$(c)/$(n).spice build/$(c)/mag/$(n).mag))
+BUDGETS := $(foreach c,$(CHIPS),build/$(c)/budget.txt)
 
-.PHONY: all char gmid opamps check test check-guard check-strings check-predict signoff signoff-a signoff-b clean
-all: $(GROUPS) $(OPAMPS)
+.PHONY: all char gmid opamps check test check-guard check-strings check-predict check-offset signoff signoff-a signoff-b clean
+all: $(GROUPS) $(OPAMPS) $(BUDGETS)
 
 # Keep every built view (sizes dicts included) between runs.
 .SECONDARY:
@@ -36,8 +37,11 @@ build/%/gds/pnp_group.gds build/%/gds/res_array.gds build/%/gds/core.gds: build/
 
 # PNP excess tables (committed): the drawn PNP pair swept in ngspice (oratrim::char).
 # Run after a change to the PNP group; the sizes read these tables.
+# MOS mismatch table (committed): char/mos_mismatch.sp over 200 fixed seeds (oratrim::mismatch,
+# about 30 s); no other target remakes it.
 char: $(foreach c,$(CHIPS),build/$(c)/mag/pnp_group.mag)
 	@for c in $(CHIPS); do $(ORATRIM) char $$c || exit 1; done
+	$(ORATRIM) mismatch
 
 # gm/ID tables (committed): one kit MOSFET at one corner point, swept by gmid/sweep.sp
 # (oratrim::gmid). `make gmid` remakes all fifteen; no other target remakes them, so a
@@ -60,6 +64,14 @@ build/%/opamp_la.spice build/%/opamp_a12.spice build/%/opamp_a3.spice: build/%/o
 build/%/mag/opamp_la.mag build/%/mag/opamp_a12.mag build/%/mag/opamp_a3.mag \
 build/%/gds/opamp_la.gds build/%/gds/opamp_a12.gds build/%/gds/opamp_a3.gds: build/%/opamps.tcl $(SRC) $(LEAVES)
 	$(ORATRIM) tile-opamps $*
+
+# Budget of one chip (oratrim::budget, `bin/oratrim size CHIP`): every sigma line of architecture
+# table 2.6 output-referred, their RSS against the 2.0 mV gate, the areas against their lines. A
+# run over the gate (or with a missing or garbled input) fails and leaves no file.
+build/%/budget.txt: build/%/sizes.tcl build/%/opamps.tcl build/%/mag/core.mag build/%/mag/opamp_la.mag \
+build/%/mag/opamp_a12.mag build/%/mag/opamp_a3.mag char/measured_sigma.tcl $(wildcard char/mos_mismatch.csv) $(SRC)
+	$(ORATRIM) size $* > $@.tmp || { rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
 
 # Tests: tcltest suites and the own checks' unit tests; last line "N passed, N failed".
 test: all
@@ -89,7 +101,12 @@ check-predict:
 	tclsh checks/predict_vs_extracted.tcl chip_a build/signoff/tsense_a/spec/core/tt/run.log
 	tclsh checks/predict_vs_extracted.tcl chip_b build/signoff/tsense_b/spec/core/tt/run.log
 
-check: test check-guard check-strings signoff check-predict
+# Predicted op-amp offset sigma against the sign-off's 40 samples in the last signoff runs (within 25 %).
+check-offset:
+	tclsh checks/offset_vs_signoff.tcl chip_a build/signoff/tsense_a/spec
+	tclsh checks/offset_vs_signoff.tcl chip_b build/signoff/tsense_b/spec
+
+check: test check-guard check-strings signoff check-predict check-offset
 
 clean:
 	rm -rf build

@@ -575,7 +575,7 @@ proc oratrim::netlist::read_counts {path chip} {
     set counts [oratrim::spec::read_dict_file $path]
     set known {}
     foreach role [dict keys $opamp_roles] {
-        lappend known ${role}_k ${role}_m ${role}_c ${role}_ib_uA
+        lappend known ${role}_k ${role}_m ${role}_c ${role}_ib_uA ${role}_offset_mV
     }
     foreach key [dict keys $counts] {
         if {$key ni $known} { error "$path: unknown key $key (a counts file holds [join $known {, }])" }

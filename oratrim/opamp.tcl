@@ -13,7 +13,10 @@
 # tile-opamps read); a run that does not pass removes that file.
 # Units: A, V, F, Hz, deg, dB inside; uA, pF, mV, nS, MHz where a name says so.
 
-namespace eval oratrim::opamp {}
+namespace eval oratrim::opamp {
+    # The folder of this file; the committed tables are found from it.
+    variable src_dir [file dirname [file normalize [info script]]]
+}
 namespace eval oratrim::cli {}
 
 # Returns the devices of the op-amp leaves (op-amp topology, section "Devices per leaf"): leaf ->
@@ -610,14 +613,135 @@ proc oratrim::opamp::least {values} {
     return $best
 }
 
+# --- offset (Oratrim architecture 2.6, "MOS mismatch"; 3.3) --------------------------------------
+
+# Returns the path of the committed MOS mismatch table (char/mos_mismatch.csv, `make char`).
+proc oratrim::opamp::mismatch_path {} {
+    variable src_dir
+    return [file join [file dirname $src_dir] char mos_mismatch.csv]
+}
+
+# Returns the mismatch coefficient A of each kit MOSFET in the op-amp leaves, in mV um (sigma of
+# Delta V_GS of a pair times sqrt(W L)), from the table at PATH (oratrim::mismatch); a missing or
+# garbled table, or a device it lacks, is an error.
+proc oratrim::opamp::mismatch_coeffs {path} {
+    set table [oratrim::mismatch::table $path]
+    set out [dict create]
+    foreach dev {nfet_01v8 pfet_01v8 pfet_01v8_lvt} {
+        dict set out $dev [oratrim::mismatch::coeff_mVum $table $dev]
+    }
+    return $out
+}
+
+# Returns the output lines in mV of the op-amp roles (architecture table 2.6, the same for both
+# chips): log-amp op-amp offsets 0.3, A1/A2 offsets 1.3, A3 offset 0.7.
+proc oratrim::opamp::output_lines_mV {} {
+    return {la 0.3 a12 1.3 a3 0.7}
+}
+
+# Returns the gain from role's input offset to V_det (output mV per input mV) at the chip's gain
+# and V_bias (V): la sqrt 2 gain V_T/V_bias (two op-amps in RSS, log-compressed, V_T at 25 C),
+# a12 sqrt 2 gain (A1 and A2 in RSS), a3 2 (its noise gain, R3/R2 = 1).
+proc oratrim::opamp::to_output {role gain vbias_V} {
+    set vt [expr {[oratrim::equations::k_over_q] * 298.15}]
+    switch -- $role {
+        la  { return [expr {sqrt(2.0) * $gain * $vt / $vbias_V}] }
+        a12 { return [expr {sqrt(2.0) * $gain}] }
+        a3  { return 2.0 }
+    }
+    error "no op-amp role \"$role\": la, a12, a3"
+}
+
+# Returns role's offset line in mV at its input: the output line over to_output.
+proc oratrim::opamp::offset_line_mV {role gain vbias_V} {
+    return [expr {[dict get [output_lines_mV] $role] / [to_output $role $gain $vbias_V]}]
+}
+
+# Returns the predicted input offset sigma of role with k halves a side at the tt operating point
+# op, in mV, as a dict in, fold, mir (each term's sigma) and total (their RSS): sigma^2 =
+# A_in^2/(k W L)_in + (gm_fold/gm_in)^2 A_fold^2/(2k W L)_fold + (gm_mir/gm_in)^2 A_mir^2/(k W L)_mir,
+# each side's pair k units at the tail's copy of I_b, its fold 2k units at theirs, its mirror k
+# units at the difference (currents); gm/ID of the pair and the fold units from the tables, the
+# mirror's stated at its knee. COEFFS: device -> A in mV um. The cascodes' mismatch reaches the
+# output only through the fold node's conductance, and the tail is common to both sides: neither
+# is counted.
+proc oratrim::opamp::offset_terms {op role k coeffs} {
+    set cur [currents $op $k]
+    set gm_in [expr {[dict get $op in gm_id] * [dict get $cur in]}]
+    set gm(fold) [expr {[dict get $op fold gm_id] * [dict get $cur fold]}]
+    set gm(mir) [expr {[dict get $op mir gm_id_knee] * max([dict get $cur fc], 0.0)}]
+    set units {in 1 fold 2 mir 1}
+    set out [dict create]
+    set sum 0.0
+    foreach part {in fold mir} {
+        lassign [device_of $role $part] dev w l
+        set a [dict get $coeffs $dev]
+        set ratio [expr {$part eq "in" ? 1.0 : $gm($part) / $gm_in}]
+        set sig [expr {$ratio * $a / sqrt([dict get $units $part] * $k * $w * $l)}]
+        dict set out $part $sig
+        set sum [expr {$sum + $sig * $sig}]
+    }
+    dict set out total [expr {sqrt($sum)}]
+    return $out
+}
+
+# Returns the roles of each chip whose offset line is out of reach with the op-amp leaves as drawn:
+# chip -> role -> the best input sigma in mV reached and where the three recorded attempts stand.
+# Such a role is still sized for its other limits; its offset miss is printed, its sign-off row
+# stays binding and stands on signoff/pending (tsense_a/b:spec:opamp_*_offset_sigma).
+proc oratrim::opamp::offset_out_of_reach {} {
+    set why "three recorded attempts (benches/probes/opamp_offset_k.tcl; benches/probes/long_leaves)"
+    return [dict create \
+        chip_a [dict create la [list 1.51 $why] a12 [list 2.80 $why] a3 [list 1.52 $why]] \
+        chip_b [dict create la [list 1.51 $why] a12 [list 2.80 $why] a3 [list 1.52 $why]]]
+}
+
+# Returns the offset of a candidate of role with k halves at the tt operating point op in ctx, as
+# a dict: pred_mV (offset_terms total), line_mV, terms, met (pred_mV at or under line_mV), oor (1
+# when the chip's role is out of reach, offset_out_of_reach, as ctx's key oor holds it).
+proc oratrim::opamp::offset_of {op role k ctx} {
+    set terms [offset_terms $op $role $k [dict get $ctx coeffs]]
+    set line [offset_line_mV $role [dict get $ctx gain] [dict get $ctx vbias_V]]
+    set pred [dict get $terms total]
+    return [dict create pred_mV $pred line_mV $line terms $terms met [expr {$pred <= $line}] \
+        oor [dict exists $ctx oor $role]]
+}
+
+# Returns whichever of two offsets (offset_of dicts, A may be "") has the lesser pred_mV; on a tie, A.
+proc oratrim::opamp::lesser_offset {a b} {
+    if {$a eq "" || [dict get $b pred_mV] < [dict get $a pred_mV]} { return $b }
+    return $a
+}
+
+# Returns the offset line of a choice: the prediction and its terms against the role's line, met or
+# missed, and for a role out of reach its best figure and where its attempts stand.
+proc oratrim::opamp::offset_text {choice ctx} {
+    set role [dict get $choice role]
+    set o [dict get $choice offset]
+    set t [dict get $o terms]
+    set text [format "%s_offset_sigma_tt_mV = %.3f predicted (pair %.3f, fold %.3f, mirror %.3f) against its line %.4f:" \
+        $role [dict get $o pred_mV] [dict get $t in] [dict get $t fold] [dict get $t mir] [dict get $o line_mV]]
+    if {[dict get $o met]} { return "$text met" }
+    if {![dict get $o oor]} { return "$text missed" }
+    lassign [dict get $ctx oor $role] best why
+    return "$text missed; out of reach with the leaves as drawn (best $best mV, $why): the sign-off row stays binding and pending"
+}
+
 # --- the required ranges ----------------------------------------------------------------
 
 # Returns the context of a chip that the required ranges need: chip, vtop_ratio, mb_set, gain,
-# m_r, r1_ohm, r2_ohm (tt, no TC, as the char deck's currents), and the char table with V_EB.
+# m_r, r1_ohm, r2_ohm (tt, no TC, as the char deck's currents), and the char table with V_EB; and
+# for the offset lines vbias_V (the sizes' V_bias), coeffs (mismatch_coeffs of the committed table)
+# and oor (the chip's roles out of reach, offset_out_of_reach); r_unit {w l} (um), the res_xhigh_po
+# finger whose card TC the current budget applies by hand.
 proc oratrim::opamp::context {spec sizes table} {
-    return [dict create chip [dict get $spec chip] vtop_ratio [dict get $spec vtop_ratio] \
+    set chip [dict get $spec chip]
+    set oor [expr {[dict exists [offset_out_of_reach] $chip] ? [dict get [offset_out_of_reach] $chip] : {}}]
+    return [dict create chip $chip vtop_ratio [dict get $spec vtop_ratio] \
         mb_set [dict get $spec mb_set] gain [dict get $sizes gain] m_r [dict get $sizes m_r] \
-        r1_ohm [dict get $sizes r1_ohm] r2_ohm [dict get $sizes r2_ohm] table $table]
+        r1_ohm [dict get $sizes r1_ohm] r2_ohm [dict get $sizes r2_ohm] table $table \
+        vbias_V [dict get $sizes vbias_V] coeffs [mismatch_coeffs [mismatch_path]] oor $oor \
+        r_unit [list [dict get $sizes r_unit_w_um] [dict get $sizes r_unit_l_um]]]
 }
 
 # Returns V_EB in mV of branch (1 or 2) at branch current i_uA and temp_C from the char table;
@@ -973,27 +1097,38 @@ proc oratrim::opamp::best_failed {covered role ctx} {
 }
 
 # Returns role's choice for a chip (ctx from context): a candidate dict (role ib_uA k m c ops
-# leaves idd_uA). The I_b of the grid in the gm/ID band whose tables cover every corner and whose
+# leaves idd_uA offset). The I_b of the grid in the gm/ID band whose tables cover every corner and whose
 # common-bias windows hold at the window corners, with the least k, m, c (least_mc) that meet the
-# gain, the load's drive (drive_m) and the phase margin at every corner within the supply current; of those the
-# preferred (better). No choice is an error naming the role, the chip, the corner and the edge or the best
-# gain; its error code is {ORATRIM OPAMP_REJECTED best} with the best candidate (best_failed), if any.
+# gain, the load's drive (drive_m) and the phase margin at every corner within the supply current,
+# and whose predicted offset (offset_of) is within the role's line unless the chip's role is out of
+# reach; of those the preferred (better). No choice is an error naming the role, the chip, and the
+# corner and the edge, the best gain or the least predicted offset; its error code is {ORATRIM
+# OPAMP_REJECTED best} with the best candidate (best_failed), if any.
 proc oratrim::opamp::choose {tables role ctx} {
     set chip [dict get $ctx chip]
     set lim [limits]
     set covered [covered_ibs $tables $role $chip]
     set best {}
+    set least_off {}
     foreach {ib ops} $covered {
         if {[llength [window_misses $ops $role $ctx]]} continue
         set m_min [drive_m $ops $role $ctx]
         for {set k [dict get $lim k_min]} {$k <= [dict get $lim k_max]} {incr k} {
             lassign [least_mc $ops $role $k $m_min] m c
             if {$c eq ""} continue
-            set cand [candidate $role $ib $ops $k $m $c]
+            set off [offset_of [dict get $ops tt] $role $k $ctx]
+            set least_off [lesser_offset $least_off $off]
+            if {![dict get $off met] && ![dict get $off oor]} continue
+            set cand [dict merge [candidate $role $ib $ops $k $m $c] [dict create offset $off]]
             if {$best eq "" || [better $cand $best]} { set best $cand }
         }
     }
     if {$best ne ""} { return $best }
+    if {$least_off ne ""} {
+        return -code error -errorcode [list ORATRIM OPAMP_REJECTED {}] [format "%s of %s: no choice meets its offset\
+            line of %.4f mV (architecture 2.6); the least predicted input offset sigma is %.4f mV (up to k = %d)" \
+            $role $chip [dict get $least_off line_mV] [dict get $least_off pred_mV] [dict get $lim k_max]]
+    }
     set failed [best_failed $covered $role $ctx]
     set why [dict get $failed why]
     if {![llength $why]} { lappend why "$role of $chip: no k up to [dict get $lim k_max] meets every limit (oratrim::opamp::limits)" }
@@ -1093,16 +1228,38 @@ proc oratrim::opamp::choice_lines {choice ctx} {
         "${role}_k = [dict get $choice k]" "${role}_m = [dict get $choice m]" "${role}_c = [dict get $choice c]" \
         [format "%s_idd_tt_uA = %.3f (4 I_b + the fold units' 4k copies of I_b + m I_unit, I_unit %.3f uA)" $role \
             [dict get $choice idd_uA] [expr {1e6 * [dict get $choice ops tt i_unit_A]}]] \
-        [format "%s_gm_id_in_tt_per_V = %.2f (band %s)" $role [dict get $choice ops tt in gm_id] [band_text $role]]]
+        [format "%s_gm_id_in_tt_per_V = %.2f (band %s)" $role [dict get $choice ops tt in gm_id] [band_text $role]] \
+        [idd_hot_text $choice $ctx]]
+    if {[dict exists $choice offset]} { lappend lines [offset_text $choice $ctx] }
     foreach corner [dict keys [corners]] { lappend lines {*}[corner_lines $choice $ctx $corner] }
     return [concat $lines [stretch_lines $choice $ctx]]
 }
 
-# Returns the sizes-dict entries of a choice: ROLE_k, ROLE_m, ROLE_c, ROLE_ib_uA.
+# Returns the sizes-dict entries of a choice: ROLE_k, ROLE_m, ROLE_c, ROLE_ib_uA, ROLE_offset_mV
+# (the predicted input offset sigma at tt, offset_of).
 proc oratrim::opamp::size_entries {choice} {
     set role [dict get $choice role]
     return [dict create ${role}_k [dict get $choice k] ${role}_m [dict get $choice m] ${role}_c [dict get $choice c] \
-        ${role}_ib_uA [oratrim::equations::fmt [dict get $choice ib_uA]]]
+        ${role}_ib_uA [oratrim::equations::fmt [dict get $choice ib_uA]] \
+        ${role}_offset_mV [format %.4f [dict get $choice offset pred_mV]]]
+}
+
+# Returns the factor by which a resistor-defined current at temp_C exceeds its tt value when the
+# card's TC of the res_xhigh_po finger R_UNIT {w l} (um) is applied by hand (DR-8, DR-17): R(25 C) / R(temp_C).
+proc oratrim::opamp::tc_current_factor {r_unit temp_C} {
+    lassign $r_unit w l
+    return [expr {[oratrim::size::r_unit_at_ohm $w $l 25.0] / [oratrim::size::r_unit_at_ohm $w $l $temp_C]}]
+}
+
+# Returns the line of a choice's supply current at ff_hot in uA: the sizing's figure at that corner
+# with I_b as at tt, and times tc_current_factor at 125 C (I_b comes from the resistor-defined bias cell).
+proc oratrim::opamp::idd_hot_text {choice ctx} {
+    set role [dict get $choice role]
+    set hot [dict get [figures [dict get $choice ops ff_hot] $role ff_hot [dict get $choice k] \
+        [dict get $choice m] [dict get $choice c]] idd_uA]
+    set f [tc_current_factor [dict get $ctx r_unit] 125.0]
+    return [format "%s_idd_ff_hot_uA = %.3f at I_b as at tt; %.3f with the card TC applied by hand (I_b x %.3f)" \
+        $role $hot [expr {$hot * $f}] $f]
 }
 
 # Returns {lines errors entries} of CHIP under root: every role's lines, the rejection of each
@@ -1129,8 +1286,20 @@ proc oratrim::opamp::chip_report {root chip} {
         }
         lappend lines {*}[choice_lines $choice $ctx]
         set entries [dict merge $entries [size_entries $choice]]
+        dict set idd $role [dict get $choice idd_uA]
     }
+    if {![llength $errors]} { lappend lines [block_idd_text $idd] }
     return [list $lines $errors $entries]
+}
+
+# Returns the line of the op-amps' supply current at tt in uA (two log-amp op-amps, A1 and A2, A3)
+# from IDD (role -> one op-amp's idd_uA at tt) against the 45 uA that the whole block may draw at
+# tt (architecture 2.6, DR-17): a plain report, met or over.
+proc oratrim::opamp::block_idd_text {idd} {
+    set sum [expr {2 * [dict get $idd la] + 2 * [dict get $idd a12] + [dict get $idd a3]}]
+    set verdict [expr {$sum <= 45.0 ? "within" : "over"}]
+    return [format "opamps_idd_tt_uA = %.3f (2 la + 2 a12 + a3), %s the 45 uA of the whole block at tt\
+        (architecture 2.6, DR-17) before the branches, divider and bias cell" $sum $verdict]
 }
 
 # --- the counts file ---------------------------------------------------------------------------
@@ -1140,9 +1309,10 @@ proc oratrim::opamp::chip_report {root chip} {
 proc oratrim::opamp::counts_text {chip entries} {
     set lines [list \
         "# Generated file, do not edit: written by `bin/oratrim opamps $chip` (oratrim::opamp) only when" \
-        "# every op-amp role passes the sizing, from chips/$chip.tcl, char/${chip}_pnp_excess.csv and gmid/*.csv." \
-        "# Counts of the op-amp leaves per role: ROLE_k opamp_half_n or opamp_half_p a side, ROLE_m opamp_out," \
-        "# ROLE_c mim_cap; ROLE_ib_uA the bias current in uA. Read by bin/oratrim netlist-opamps and tile-opamps." \
+        "# every op-amp role passes the sizing, from chips/$chip.tcl, char/${chip}_pnp_excess.csv, gmid/*.csv and" \
+        "# char/mos_mismatch.csv. Counts of the op-amp leaves per role: ROLE_k opamp_half_n or opamp_half_p a side," \
+        "# ROLE_m opamp_out, ROLE_c mim_cap; ROLE_ib_uA the bias current in uA; ROLE_offset_mV the predicted input" \
+        "# offset sigma at tt in mV. Read by bin/oratrim netlist-opamps, tile-opamps and size." \
         "dict create \\"]
     set keys [dict keys $entries]
     foreach key $keys {

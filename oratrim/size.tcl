@@ -249,14 +249,24 @@ proc oratrim::size::mismatch_lines {sizes} {
         [format "sigma_rr_mV = %.4f (gain x V_T x s x sqrt(1/a + 1/(b c)))" $s_rr] \
         "budget_rr_mV = [dict get $lim sigma_rr_max_mV]" \
         "rr_line = [verdict $s_rr [dict get $lim sigma_rr_max_mV]]" \
-        "not computed by this step: mirror M_p:M_m, log-amp op-amp offsets, A1/A2 and A3 offsets, R2/R3 and gain-resistor mismatch (their devices are not sized yet)"]
+        "every line of table 2.6, measured figures and areas: the budget below (oratrim::budget)"]
 }
 
-# Returns nothing; prints the mismatch lines of CHIP (see mismatch_lines).
+# Returns nothing; prints the mismatch lines of CHIP (see mismatch_lines), then its budget of
+# architecture 2.6 (oratrim::budget) from COUNTS_FILE (default build/CHIP/opamps.tcl); fails when
+# the budget's sigma RSS is over the 2.0 mV gate, naming the largest line.
 proc oratrim::cli::size {root args} {
-    if {[llength $args] != 1} { error "usage: oratrim size CHIP" }
-    lassign [oratrim::size::load_chip $root [lindex $args 0]] spec table sizes
+    if {[llength $args] < 1 || [llength $args] > 2} {
+        error "usage: oratrim size CHIP ?COUNTS_FILE? (default build/CHIP/opamps.tcl)"
+    }
+    lassign $args chip counts
+    lassign [oratrim::size::load_chip $root $chip] spec table sizes
     puts [join [oratrim::size::mismatch_lines $sizes] \n]
+    lassign [oratrim::budget::paths $root $chip] opamps measured mag_dir
+    if {$counts ne ""} { set opamps [file normalize $counts] }
+    set b [oratrim::budget::evaluate $root $chip $sizes $opamps $measured $mag_dir]
+    puts [join [oratrim::budget::text $b] \n]
+    oratrim::budget::gate $b
 }
 
 # Returns the predicted slope lines: delta V_EB and V_det slopes without and with the excess, against Eq. 10.

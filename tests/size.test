@@ -264,12 +264,12 @@ test size-3.14 {the count limit: with at most 10 fingers a count no R_1 fits: an
 
 # --- the commands ---------------------------------------------------------------------
 
-test size-4.1 {size prints both lines of chip A with their budgets, met} -body {
-    oratrim::cli::size $root chip_a
+test size-4.1 {size's first lines (mismatch_lines) give both lines of chip A with their budgets, met} -body {
+    puts [join [oratrim::size::mismatch_lines [lindex [oratrim::size::load_chip $root chip_a] 2]] \n]
 } -match regexp -output {sigma_pnp_mV = 0\.1178 .*\nbudget_pnp_mV = 0\.5\npnp_line = met\n.*sigma_rr_mV = 0\.1978 .*\nbudget_rr_mV = 0\.4\nrr_line = met\n}
 
-test size-4.2 {size prints chip B's lines at gain 5} -body {
-    oratrim::cli::size $root chip_b
+test size-4.2 {size's first lines (mismatch_lines) give chip B's lines at gain 5} -body {
+    puts [join [oratrim::size::mismatch_lines [lindex [oratrim::size::load_chip $root chip_b] 2]] \n]
 } -match regexp -output {output-referred at gain 5.*sigma_pnp_mV = 0\.1963 .*pnp_line = met\n.*r2_fingers = 110 \(10 strings of 11\)\nsigma_rr_mV = 0\.3161 .*rr_line = met\n}
 
 test size-4.3 {predict prints the ratio, R3/R2 = 1, the old plan's factor and the DR-8 figures} -body {

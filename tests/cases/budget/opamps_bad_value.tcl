@@ -1,0 +1,17 @@
+# Test case of tests/budget.test: a12_offset_mV not a positive number
+dict create \
+    la_k         2 \
+    la_m         2 \
+    la_c         9 \
+    la_ib_uA     0.56 \
+    a12_k        2 \
+    a12_m        5 \
+    a12_c        6 \
+    a12_ib_uA    0.33 \
+    a3_k         2 \
+    a3_m         2 \
+    a3_c         16 \
+    a3_ib_uA     0.56 \
+    la_offset_mV  0.8257 \
+    a12_offset_mV -0.3064 \
+    a3_offset_mV  0.35

@@ -756,6 +756,63 @@ replaces that first stage; its fold and mirror units sit near
 V_DSAT too, which is why their gds is now stated from ngspice.
 
 
+## Op-amp offset
+
+| role | chip A line, mV (input) | chip B line, mV | predicted, committed table (A 4.99 / 8.80 / 12.49 mV um) | predicted, architecture's A (4.7 / 8.5 / 15.3), pair / fold / mirror | sign-off, 40 samples, mV | committed prediction against sign-off |
+|---|---|---|---|---|---|---|
+| la | 0.8257 | 0.4954 | 7.31 | 8.46 (7.65 / 2.97 / 2.05) | 8.48 | -13.8 % |
+| a12 | 0.3064 | 0.1838 | 4.83 | 5.39 (2.35 / 4.53 / 1.76) | 4.76 | +1.6 % |
+| a3 | 0.35 | 0.35 | 7.31 | 8.46 (7.65 / 2.97 / 2.05) | 8.09 | -9.6 % |
+
+Predictions with the committed table: `bin/oratrim opamps CHIP`
+(`ROLE_offset_sigma_tt_mV`, the same on both chips: the counts are the same);
+with the architecture's coefficients: `oratrim::opamp::offset_terms` on the
+same counts, a scratch run of this session. Sign-off figures: `make -j2
+signoff-a signoff-b` of this session on the cells of these counts (chip A and
+chip B alike to 0.001 mV); `make check-offset` (checks/offset_vs_signoff.tcl)
+takes the sigma of the 40 printed samples again and holds each prediction
+within 25 % of it on every CI run. The committed table's lvt coefficient
+(12.5 mV um, 200 seeds a size; char/README.md) is 18 % under the
+architecture's 15.3, which is why la and a3 now predict 14 and 10 % low; the
+pair term dominates both.
+
+The model (architecture 2.6): sigma^2 = A_in^2/(k W L)_in + (gm_fold/gm_in)^2
+A_fold^2/(2k W L)_fold + (gm_mir/gm_in)^2 A_mir^2/(k W L)_mir, each side's pair
+at its tail's copy of I_b, its 2k fold units at theirs and its mirror at the
+difference (the sizing's `currents`); gm/ID of the pair and the fold units from
+the gm/ID tables at tt, the mirror's as stated at its knee. Cascodes and tails
+are not counted (a cascode reaches the output only through the fold node's
+conductance; the tail is common to both sides). The lines are the table's
+output lines (la 0.3, a12 1.3, a3 0.7 mV) over each role's gain to V_det: la
+sqrt 2 x gain x V_T/V_bias, a12 sqrt 2 x gain, a3 2.
+
+The sizing rejects a role whose least prediction over the candidates it
+considers (every covered I_b, k from 2 to 8) is over its line. Every role of
+both chips is over its line with the leaves as drawn, by 10 to 29 times; the
+roles are listed as out of reach in `oratrim::opamp::offset_out_of_reach`
+after three recorded attempts (the signed-off leaves against k; long
+regular-Vt loads with W 12 L 20 um pairs, twice: benches/probes/long_leaves),
+so they are sized for their other limits as before, their offset line is
+printed as missed and out of reach, and the six sign-off rows are binding and
+pending. A role not on that list whose prediction is over its line is
+rejected (tests/opamp.test 12.6: 1 % over, rejected; 1 % under, chosen).
+
+Why out of reach: in the two-column half a column has one width, so the pair
+and the fold unit in one column share it. The pair wants weak inversion (W/L
+about 5 and more at these currents) and the loads strong inversion (W/L about
+0.05, series stacks of L 20 um gates, since the kit bins no longer device);
+the long-load attempts put a W/L 0.6 pair in strong inversion (gm/ID 7.7 /V)
+beside fold units out of saturation, and the fold units out-weighed the pair.
+The next design needs the pair, the fold units and the mirror in rows of their
+own (interdigitated, with dummies), a cascode bias that leaves the loads
+V_DSAT plus margin, and the MIM capacitors over the rows.
+
+Current (DR-17): each role prints `ROLE_idd_tt_uA` and `ROLE_idd_ff_hot_uA`,
+the latter at I_b as at tt and again with the card TC of the res_xhigh_po
+finger applied by hand (I_b x 1.282 at 125 C), and the run ends with the
+op-amps' sum at tt: 45.74 uA for two la, two a12 and one a3 of the signed-off
+counts, over the 45 uA that the whole block may draw at tt.
+
 ## Tests
 
 `tclsh tests/opamp.test` on commit fa14a8b (rerun on a copy of that tree with

@@ -1,7 +1,8 @@
 # Review table
 
-The design review of the plan (findings DR-1 to DR-12) and the cases of a second
-review of the plan (R2-1 to R2-4), each with the test or run that covers it and
+The design review of the plan (findings DR-1 to DR-12), the cases of a second
+review of the plan (R2-1 to R2-4), the third review's findings (DR-13 to DR-17)
+and the repair of step 3 (S3-1), each with the test or run that covers it and
 its state on this commit. "Pending" names the row of `signoff/pending` that holds
 it open. Project-own rows are listed at the end with their state (binding or
 stretch), worst figure and the run that made it.
@@ -114,6 +115,17 @@ Rules taken into the plan of the parts not built yet:
   3 mV of the locked Eq. 10 value at the corner's temperature; otherwise it prints
   no value and the row fails.
 
+## Third review (the budgets) and the repair of step 3
+
+| id | finding (short) | covered by | state |
+|---|---|---|---|
+| S3-1 | the step-3 op-amps are not sized for offset (W 2 um L 1 um pairs, k = 2, about 4 um2 a side), lvt devices sit in matched positions (fold sources, pairs), and the Miller capacitors spend the area | the offset model of the sizing (`oratrim::opamp::offset_terms`: pair, fold units and mirror, each with its coefficient from the committed MOS mismatch table; a role whose least prediction is over its line is rejected, `tests/opamp.test` 12.1 to 12.12); `checks/offset_vs_signoff.tcl` (`make check-offset`): each role's prediction within 25 % of the sign-off's 40 samples (`tests/offset_check.test`); the six offset rows, now binding in both configurations | open, out of reach with the leaves as drawn: the rows stand on `tsense_*:spec:opamp_*_offset_sigma` (pending) with their best figures. Prediction against the sign-off's 40 samples (`make check-offset` after `make -j2 signoff-a signoff-b` of this session, both chips alike): la 7.31 / 8.48 mV (-13.8 %), a12 4.83 / 4.76 mV (+1.6 %), a3 7.31 / 8.09 mV (-9.6 %) with the committed mismatch table; 8.46, 5.39, 8.46 mV with the architecture's coefficients (a scratch run). Three attempts: the signed-off leaves against k (a12 4.76, 3.66, 2.80 mV at k 2, 4, 8; `benches/probes/opamp_offset_k.tcl`); long regular-Vt loads and pairs of W 12 L 20 um (la 2.09, a3 2.11 mV at best; a12 no working point); the same with a stronger cascode bias (la 1.51, a3 1.52 mV; a12 no working point) (`benches/probes/long_leaves/README.md`). Why: the two-column half gives one width to a column, so the pair cannot sit in weak inversion while the loads sit in strong inversion; the fold units then out-weigh the pair (measured sensitivities 1.5 to 1.9 mV per mV of a fold unit's gate). The MIM capacitors are not yet moved over the device rows. |
+| DR-13 | chip B's sigma lines were chip A's | `bin/oratrim size CHIP` prints the chip's own column of table 2.6 at its gain with each line's predicted or measured figure, their RSS against 2.0 mV, and fails the build over it unless every line over its own figure is a role out of reach (`oratrim::budget`, `tests/budget.test`) | printed for both chips; the RSS is over 2.0 mV on both chips through the op-amp lines (S3-1) |
+| DR-14 | mirror matching at 0.17 uA needs area no row held | log-amp pair's mismatch row lap_mc (step 4) | not built: pending `oratrim:block:log_amp_pair` |
+| DR-15 | the mirror's copy error does not cancel between branches at short L | log-amp pair's deviation row lap_dev at every corner (step 4) | not built: pending `oratrim:block:log_amp_pair` |
+| DR-16 | the instrumentation amplifier's common-mode line in res_xhigh_po needs twice the IA area | ia_cm and ia_mc rows (step 5); `bin/oratrim size CHIP` projects the IA resistors' area from their lines in res_high_po | projected only: pending `oratrim:block:inst_amp` |
+| DR-17 | the area table could not hold op-amps sized to their offset lines; current buys capacitor area | `bin/oratrim size CHIP`: every sub-block's area, drawn or projected, and the projected block against 40 000 um2 (a warning while the block is not whole); `bin/oratrim opamps CHIP`: each op-amp's current at tt and at ff_hot with the card TC applied by hand, and the op-amps' sum against the block's 45 uA at tt | printed for both chips; the op-amps of the signed-off counts draw 45.74 uA at tt (over the 45 uA of the whole block); op-amps sized to their lines do not fit the area table with these leaves (S3-1) |
+
 ## Project-own rows
 
 | configuration | row | figure | limit | why the limit | state | worst figure (corner) | run |
@@ -127,17 +139,17 @@ Rules taken into the plan of the parts not built yet:
 | tsense_a | opamp_la_pm | opamp_la.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 60.85 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_la_in_window | opamp_la.in_err_mV | <= 0.1 mV | 1/1000 of the 100 mV input span (V_bias -+ 50 mV): an average 60 dB of 1/A + 1/CMRR across it | binding, met | 0.063 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_la_out_window | opamp_la.out_err_mV | <= 0.55 mV | 1/1000 of the 550 mV output span (VDD - 0.9 V to VDD - 0.35 V): an average 60 dB across it | binding, met | 0.0062 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
-| tsense_a | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.825 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 3 x V_T/V_bias (0.0856) | stretch, missed | 8.48 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.825 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 3 x V_T/V_bias (0.0856) | binding, missed: pending (S3-1) | 8.48 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a12_gain | opamp_a12.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 85.58 dB (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a12_pm | opamp_a12.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 61.68 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a12_in_window | opamp_a12.in_err_mV | <= 0.089 mV | 1/1000 of the narrowest input span (89.9 mV, sf_cold) | binding, met | 0.0074 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a12_out_window | opamp_a12.out_err_mV | <= 1.0 mV | 1/1000 of the 1000 mV output span (0.45 to 1.45 V into 200 kohm) | binding, met | 0.082 mV (ff_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
-| tsense_a | opamp_a12_offset_sigma | sigma of opamp_a12_offset.offset_mV, 40 samples | <= 0.306 mV | 1.3 mV A1/A2 line of 2.6, shared in RSS, over gain 3 | stretch, missed | 4.76 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a12_offset_sigma | sigma of opamp_a12_offset.offset_mV, 40 samples | <= 0.306 mV | 1.3 mV A1/A2 line of 2.6, shared in RSS, over gain 3 | binding, missed: pending (S3-1) | 4.76 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a3_gain | opamp_a3.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 83.30 dB (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a3_pm | opamp_a3.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 64.68 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a3_in_window | opamp_a3.in_err_mV | <= 0.25 mV | 1/1000 of the 250 mV input span (0.35 to 0.60 V) | binding, met | 0.031 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a3_out_window | opamp_a3.out_err_mV | <= 0.04 mV | 1/1000 of the 40 mV output span (Eq. 10 at gain 3 at the corner's temperature -+ 20 mV) | binding, met | 0.0027 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
-| tsense_a | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.353 mV | 1.0 mV A3 line of 2.6, split in RSS with R2/R3, over A3's noise gain 2 | stretch, missed | 8.09 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.35 mV | 0.7 mV A3 line of 2.6 over A3's noise gain 2 | binding, missed: pending (S3-1) | 8.09 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_b | core_ratio | core.ratio_err_pct | -0.2 to 0.2 % | as chip A | binding, met | 0.035 % (all corners) | make check, fec4a66 |
 | tsense_b | core_ratio_sigma | sigma/mean of core.ratio, 40 samples | <= 0.00311 | 0.4 mV over 5 x V_T(25 C) | binding, met | 0.00229 (tt) | make check, fec4a66 |
 | tsense_b | core_excess_err | core.excess_err_mV | <= 0.4 mV | as chip A, at gain 5 | stretch, missed | 0.433 mV (ss_cold) | make check, fec4a66 |
@@ -146,17 +158,17 @@ Rules taken into the plan of the parts not built yet:
 | tsense_b | opamp_la_pm | opamp_la.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 60.85 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_la_in_window | opamp_la.in_err_mV | <= 0.1 mV | 1/1000 of the 100 mV input span (V_bias -+ 50 mV): an average 60 dB of 1/A + 1/CMRR across it | binding, met | 0.063 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_la_out_window | opamp_la.out_err_mV | <= 0.55 mV | 1/1000 of the 550 mV output span (VDD - 0.9 V to VDD - 0.35 V): an average 60 dB across it | binding, met | 0.0062 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
-| tsense_b | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.495 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 5 x V_T/V_bias (0.0856) | stretch, missed | 8.48 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.495 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 5 x V_T/V_bias (0.0856) | binding, missed: pending (S3-1) | 8.48 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a12_gain | opamp_a12.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 85.59 dB (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a12_pm | opamp_a12.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 61.67 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a12_in_window | opamp_a12.in_err_mV | <= 0.095 mV | 1/1000 of the narrowest input span (95.6 mV, sf_cold) | binding, met | 0.0080 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a12_out_window | opamp_a12.out_err_mV | <= 1.0 mV | 1/1000 of the 1000 mV output span (0.45 to 1.45 V into 200 kohm) | binding, met | 0.081 mV (ff_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
-| tsense_b | opamp_a12_offset_sigma | sigma of opamp_a12_offset.offset_mV, 40 samples | <= 0.183 mV | 1.3 mV A1/A2 line of 2.6, shared in RSS, over gain 5 | stretch, missed | 4.76 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a12_offset_sigma | sigma of opamp_a12_offset.offset_mV, 40 samples | <= 0.183 mV | 1.3 mV A1/A2 line of 2.6, shared in RSS, over gain 5 | binding, missed: pending (S3-1) | 4.76 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a3_gain | opamp_a3.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 83.30 dB (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a3_pm | opamp_a3.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 64.68 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a3_in_window | opamp_a3.in_err_mV | <= 0.25 mV | 1/1000 of the 250 mV input span (0.35 to 0.60 V) | binding, met | 0.031 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a3_out_window | opamp_a3.out_err_mV | <= 0.04 mV | 1/1000 of the 40 mV output span (Eq. 10 at gain 5 at the corner's temperature -+ 20 mV) | binding, met | 0.0023 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
-| tsense_b | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.353 mV | 1.0 mV A3 line of 2.6, split in RSS with R2/R3, over A3's noise gain 2 | stretch, missed | 8.09 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.35 mV | 0.7 mV A3 line of 2.6 over A3's noise gain 2 | binding, missed: pending (S3-1) | 8.09 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 
 Core rows: figures from `make check` (signoff runs of both configurations) on
 commit fec4a66, 2026-12-24. Op-amp rows: the signoff runs of commit fa14a8b,
