@@ -80,6 +80,8 @@ here; none was replaced.
 | `taskset -c 0,1 signoff run signoff/tsense_a.toml` | 2 | 1 min 45 s (105 s) | 2026-12-24, fa14a8b (with the three op-amps and their six benches) |
 | `taskset -c 0,1 signoff run signoff/tsense_b.toml` | 2 | 1 min 54 s (114 s) | 2026-12-24, fa14a8b |
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 5 min 8 s (307.8 s, `time`) | 2026-12-24, df1829d |
+| `make -j2 signoff-a signoff-b` (both runs side by side) | 8 | 1 min 28 s (87.7 s, `time`) | 2026-12-24, working tree of 8b374b5 (with the offset rows binding) |
+| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME (`env -i`, CI=true) | 2 | 5 min 39 s (339.3 s, `time`) | 2026-12-24, 8b374b5 |
 
 Times from `/usr/bin/time` around each command up to 533f949; the fa14a8b
 times are `time` around each run; the two fa14a8b runs ran at the same time, on cores 0-1 and
