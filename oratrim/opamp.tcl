@@ -686,7 +686,9 @@ proc oratrim::opamp::offset_terms {op role k coeffs} {
 }
 
 # Returns the roles of each chip whose offset line is out of reach with the op-amp leaves as drawn:
-# chip -> role -> the best input sigma in mV reached and where the three recorded attempts stand.
+# chip -> role -> the best input sigma in mV reached and where the three recorded attempts stand
+# (la and a3: the long-load probe's schematics; a12: chip A's extracted cell at k 8; chip B's
+# figures are chip A's, the leaves being the same).
 # Such a role is still sized for its other limits; its offset miss is printed, its sign-off row
 # stays binding and stands on signoff/pending (tsense_a/b:spec:opamp_*_offset_sigma).
 proc oratrim::opamp::offset_out_of_reach {} {
