@@ -94,15 +94,16 @@ proc oratrim::budget::vt25_mV {} {
 }
 
 # Returns {factor words} that refer LINE's measured or input figure to V_det at GAIN
-# (dimensionless), with V_bias in V (the log-amp op-amps' factor V_T/V_bias).
+# (dimensionless), with V_bias in V; the op-amp roles' factors are the sizing's
+# (oratrim::opamp::to_output).
 proc oratrim::budget::refer {line gain vbias_V} {
     set vt_over_vb [expr {[vt25_mV] / (1e3 * $vbias_V)}]
     switch -- $line {
         core - mirror { return [list $gain "x A $gain (Delta V_EB to V_det)"] }
-        la  { return [list [expr {$vt_over_vb * sqrt(2) * $gain}] \
+        la  { return [list [oratrim::opamp::to_output la $gain $vbias_V] \
                   [format "x V_T/V_bias %.5f x sqrt 2 x A %s" $vt_over_vb $gain]] }
-        a12 { return [list [expr {sqrt(2) * $gain}] "x sqrt 2 x A $gain"] }
-        a3  { return [list 2.0 "x 2 (A3's noise gain)"] }
+        a12 { return [list [oratrim::opamp::to_output a12 $gain $vbias_V] "x sqrt 2 x A $gain"] }
+        a3  { return [list [oratrim::opamp::to_output a3 $gain $vbias_V] "x 2 (A3's noise gain)"] }
         r23 - gain_r { return [list 1.0 "at V_det"] }
     }
     error "unknown sigma line $line"

@@ -643,7 +643,7 @@ proc oratrim::opamp::output_lines_mV {} {
 # and V_bias (V): la sqrt 2 gain V_T/V_bias (two op-amps in RSS, log-compressed, V_T at 25 C),
 # a12 sqrt 2 gain (A1 and A2 in RSS), a3 2 (its noise gain, R3/R2 = 1).
 proc oratrim::opamp::to_output {role gain vbias_V} {
-    set vt [expr {[oratrim::equations::k_over_q] * 298.15}]
+    set vt [oratrim::equations::vt_V [oratrim::equations::kelvin 25]]
     switch -- $role {
         la  { return [expr {sqrt(2.0) * $gain * $vt / $vbias_V}] }
         a12 { return [expr {sqrt(2.0) * $gain}] }
@@ -693,9 +693,8 @@ proc oratrim::opamp::offset_terms {op role k coeffs} {
 # stays binding and stands on signoff/pending (tsense_a/b:spec:opamp_*_offset_sigma).
 proc oratrim::opamp::offset_out_of_reach {} {
     set why "three recorded attempts (benches/probes/opamp_offset_k.tcl; benches/probes/long_leaves)"
-    return [dict create \
-        chip_a [dict create la [list 1.51 $why] a12 [list 2.80 $why] a3 [list 1.52 $why]] \
-        chip_b [dict create la [list 1.51 $why] a12 [list 2.80 $why] a3 [list 1.52 $why]]]
+    set roles [dict create la [list 1.51 $why] a12 [list 2.80 $why] a3 [list 1.52 $why]]
+    return [dict create chip_a $roles chip_b $roles]
 }
 
 # Returns the offset of a candidate of role with k halves at the tt operating point op in ctx, as

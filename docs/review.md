@@ -119,7 +119,7 @@ Rules taken into the plan of the parts not built yet:
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| S3-1 | the step-3 op-amps are not sized for offset (W 2 um L 1 um pairs, k = 2, about 4 um2 a side), lvt devices sit in matched positions (fold sources, pairs), and the Miller capacitors spend the area | the offset model of the sizing (`oratrim::opamp::offset_terms`: pair, fold units and mirror, each with its coefficient from the committed MOS mismatch table; a role whose least prediction is over its line is rejected, `tests/opamp.test` 12.1 to 12.12); `checks/offset_vs_signoff.tcl` (`make check-offset`): each role's prediction within 25 % of the sign-off's 40 samples (`tests/offset_check.test`); the six offset rows, now binding in both configurations | open, out of reach with the leaves as drawn: the rows stand on `tsense_*:spec:opamp_*_offset_sigma` (pending) with their best figures. Prediction against the sign-off's 40 samples (`make check-offset` after `make -j2 signoff-a signoff-b` of this session, both chips alike): la 7.31 / 8.48 mV (-13.8 %), a12 4.83 / 4.76 mV (+1.6 %), a3 7.31 / 8.09 mV (-9.6 %) with the committed mismatch table; 8.46, 5.39, 8.46 mV with the architecture's coefficients (a scratch run). Three attempts: the signed-off leaves against k (a12 4.76, 3.66, 2.80 mV at k 2, 4, 8; `benches/probes/opamp_offset_k.tcl`); long regular-Vt loads and pairs of W 12 L 20 um (la 2.09, a3 2.11 mV at best; a12 no working point); the same with a stronger cascode bias (la 1.51, a3 1.52 mV; a12 no working point) (`benches/probes/long_leaves/README.md`). Why: the two-column half gives one width to a column, so the pair cannot sit in weak inversion while the loads sit in strong inversion; the fold units then out-weigh the pair (measured sensitivities 1.5 to 1.9 mV per mV of a fold unit's gate). The MIM capacitors are not yet moved over the device rows. |
+| S3-1 | the step-3 op-amps are not sized for offset (W 2 um L 1 um pairs, k = 2, about 4 um2 a side), lvt devices sit in matched positions (fold sources, pairs), and the Miller capacitors spend the area | the offset model of the sizing (`oratrim::opamp::offset_terms`: pair, fold units and mirror, each with its coefficient from the committed MOS mismatch table; a role whose least prediction is over its line is rejected, `tests/opamp.test` 12.1 to 12.12); `checks/offset_vs_signoff.tcl` (`make check-offset`): each role's prediction within 25 % of the sign-off's 40 samples (`tests/offset_check.test`); the six offset rows, now binding in both configurations | open, out of reach with the leaves as drawn: the rows stand on `tsense_*:spec:opamp_*_offset_sigma` (pending) with their best figures. Prediction against the sign-off's 40 samples (`make check-offset` after `make -j2 signoff-a signoff-b` of this session, both chips alike): la 7.31 / 8.48 mV (-13.8 %), a12 4.83 / 4.76 mV (+1.6 %), a3 7.31 / 8.09 mV (-9.6 %) with the committed mismatch table; 8.46, 5.39, 8.46 mV with the architecture's coefficients (a scratch run). Three attempts: the signed-off leaves against k (a12 4.76, 3.66, 2.80 mV at k 2, 4, 8; `benches/probes/opamp_offset_k.tcl`); long regular-Vt loads and pairs of W 12 L 20 um (la 2.09, a3 2.11 mV at best; a12 no working point); the same with a stronger cascode bias (la 1.51, a3 1.52 mV; a12 no working point) (`benches/probes/long_leaves/README.md`). Why: the two-column half gives one width to a column, so the pair cannot sit in weak inversion while the loads sit in strong inversion; the fold units then out-weigh the pair (sensitivities of 1.5 to 1.9 mV per mV of a fold unit's gate, from scratch injection decks named in benches/probes/long_leaves/README.md). The MIM capacitors are not yet moved over the device rows. |
 | DR-13 | chip B's sigma lines were chip A's | `bin/oratrim size CHIP` prints the chip's own column of table 2.6 at its gain with each line's predicted or measured figure, their RSS against 2.0 mV, and fails the build over it unless every line over its own figure is a role out of reach (`oratrim::budget`, `tests/budget.test`) | printed for both chips; the RSS is over 2.0 mV on both chips through the op-amp lines (S3-1) |
 | DR-14 | mirror matching at 0.17 uA needs area no row held | log-amp pair's mismatch row lap_mc (step 4) | not built: pending `oratrim:block:log_amp_pair` |
 | DR-15 | the mirror's copy error does not cancel between branches at short L | log-amp pair's deviation row lap_dev at every corner (step 4) | not built: pending `oratrim:block:log_amp_pair` |

@@ -46,7 +46,8 @@ find a valid modelname" at L 40 um), so a longer device is a series stack.
 ## What the probe showed
 
 Injecting 1 mV in series with one side's gates (kit models, no mismatch, la
-follower at tt, attempt 2 leaves) moved the output by 1.00 mV for the pair, 1.50 to
+follower at tt, attempt 2 leaves; scratch decks made from the offset bench's run
+deck, not committed) moved the output by 1.00 mV for the pair, 1.50 to
 1.92 mV for the fold sinks, 0.99 to 1.61 mV for the NMOS cascode and 0.29 to
 0.72 mV for the mirror (I_b 0.56 to 0.05 uA). The fold sinks and the cascode should
 add far less than the pair: they do because the fold sinks sit out of saturation
