@@ -24,6 +24,8 @@ xl500 drain gate 0 0 dut l_um=0.5
 xl1000 drain gate 0 0 dut l_um=1
 xl2000 drain gate 0 0 dut l_um=2
 xl4000 drain gate 0 0 dut l_um=4
+xl8000 drain gate 0 0 dut l_um=8
+xl20000 drain gate 0 0 dut l_um=20
 
 .control
 set num_threads=1
@@ -32,7 +34,7 @@ set wr_singlescale
 set appendwrite
 let vds_V = polarity * vdd_V / 2
 alter vds_src dc = $&vds_V
-foreach l_nm 500 1000 2000 4000
+foreach l_nm 500 1000 2000 4000 8000 20000
   foreach p gm id gds vdsat vth
     save @m.xl{$l_nm}.xm1.msky130_fd_pr__{$device}[{$p}]
   end
@@ -44,7 +46,7 @@ let vgs_step_V = polarity * 0.01
 dc vgs_src $&vgs_start_V $&vgs_stop_V $&vgs_step_V
 let rows = 0
 let lengths = 0
-foreach l_nm 500 1000 2000 4000
+foreach l_nm 500 1000 2000 4000 8000 20000
   let gm = @m.xl{$l_nm}.xm1.msky130_fd_pr__{$device}[gm]
   let id = @m.xl{$l_nm}.xm1.msky130_fd_pr__{$device}[id]
   let gds = @m.xl{$l_nm}.xm1.msky130_fd_pr__{$device}[gds]

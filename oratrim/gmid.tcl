@@ -20,9 +20,9 @@ proc oratrim::gmid::corners {} {
     return {tt {27 1.8} ss {-40 1.62} ff {125 1.98} sf {-40 1.62} fs {125 1.98}}
 }
 
-# Returns the lengths in um that gmid/sweep.sp sweeps (its instances xl500 to xl4000).
+# Returns the lengths in um that gmid/sweep.sp sweeps (its instances xl500 to xl20000).
 proc oratrim::gmid::lengths_um {} {
-    return {0.5 1 2 4}
+    return {0.5 1 2 4 8 20}
 }
 
 # Returns the |VGS| sweep as {start step} in V; it ends at the corner's VDD.

@@ -47,18 +47,18 @@ proc col {row name} {
 
 # --- reading tables --------------------------------------------------------------------
 
-test gmid-1.1 {the fifteen committed tables load: L 0.5 to 4 um, 161/143/179/143/179 rows per L at tt/ss/ff/sf/fs} -body {
+test gmid-1.1 {the fifteen committed tables load: L 0.5 to 20 um, 161/143/179/143/179 rows per L at tt/ss/ff/sf/fs} -body {
     lmap key [lsort [dict keys $tables]] {
         set t [dict get $tables $key]
         list $key [dict get $t l_um] [lsort -unique [lmap c [dict get $t curves] { llength [dict get $c vgs] }]]
     }
 } -result [list \
-    {{nfet_01v8 ff} {0.5 1.0 2.0 4.0} 179} {{nfet_01v8 fs} {0.5 1.0 2.0 4.0} 179} {{nfet_01v8 sf} {0.5 1.0 2.0 4.0} 143} \
-    {{nfet_01v8 ss} {0.5 1.0 2.0 4.0} 143} {{nfet_01v8 tt} {0.5 1.0 2.0 4.0} 161} \
-    {{pfet_01v8 ff} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8 fs} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8 sf} {0.5 1.0 2.0 4.0} 143} \
-    {{pfet_01v8 ss} {0.5 1.0 2.0 4.0} 143} {{pfet_01v8 tt} {0.5 1.0 2.0 4.0} 161} \
-    {{pfet_01v8_lvt ff} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8_lvt fs} {0.5 1.0 2.0 4.0} 179} {{pfet_01v8_lvt sf} {0.5 1.0 2.0 4.0} 143} \
-    {{pfet_01v8_lvt ss} {0.5 1.0 2.0 4.0} 143} {{pfet_01v8_lvt tt} {0.5 1.0 2.0 4.0} 161}]
+    {{nfet_01v8 ff} {0.5 1.0 2.0 4.0 8.0 20.0} 179} {{nfet_01v8 fs} {0.5 1.0 2.0 4.0 8.0 20.0} 179} {{nfet_01v8 sf} {0.5 1.0 2.0 4.0 8.0 20.0} 143} \
+    {{nfet_01v8 ss} {0.5 1.0 2.0 4.0 8.0 20.0} 143} {{nfet_01v8 tt} {0.5 1.0 2.0 4.0 8.0 20.0} 161} \
+    {{pfet_01v8 ff} {0.5 1.0 2.0 4.0 8.0 20.0} 179} {{pfet_01v8 fs} {0.5 1.0 2.0 4.0 8.0 20.0} 179} {{pfet_01v8 sf} {0.5 1.0 2.0 4.0 8.0 20.0} 143} \
+    {{pfet_01v8 ss} {0.5 1.0 2.0 4.0 8.0 20.0} 143} {{pfet_01v8 tt} {0.5 1.0 2.0 4.0 8.0 20.0} 161} \
+    {{pfet_01v8_lvt ff} {0.5 1.0 2.0 4.0 8.0 20.0} 179} {{pfet_01v8_lvt fs} {0.5 1.0 2.0 4.0 8.0 20.0} 179} {{pfet_01v8_lvt sf} {0.5 1.0 2.0 4.0 8.0 20.0} 143} \
+    {{pfet_01v8_lvt ss} {0.5 1.0 2.0 4.0 8.0 20.0} 143} {{pfet_01v8_lvt tt} {0.5 1.0 2.0 4.0 8.0 20.0} 161}]
 
 test gmid-1.2 {the hand table reads: two lengths, four rows each, the device line's point} -body {
     set t [dict get $hand {nfet_01v8 tt}]
@@ -179,8 +179,8 @@ test gmid-2.6 {the ends of the table are inside: L 0.5 and 4 um, |VGS| 0.2 V and
 
 test gmid-3.1 {L just outside the table, both ends: an error naming the range} -body {
     list [catch {oratrim::gmid::lookup $tables nfet_01v8 tt 0.49 vgs 0.7 gm_id} a] $a \
-        [catch {oratrim::gmid::lookup $tables nfet_01v8 tt 4.01 vgs 0.7 gm_id} b] $b
-} -result {1 {L = 0.49 um is outside the table nfet_01v8 tt: 0.5 to 4.0 um} 1 {L = 4.01 um is outside the table nfet_01v8 tt: 0.5 to 4.0 um}}
+        [catch {oratrim::gmid::lookup $tables nfet_01v8 tt 20.01 vgs 0.7 gm_id} b] $b
+} -result {1 {L = 0.49 um is outside the table nfet_01v8 tt: 0.5 to 20.0 um} 1 {L = 20.01 um is outside the table nfet_01v8 tt: 0.5 to 20.0 um}}
 
 test gmid-3.2 {|VGS| just outside the rows, both ends: an error naming the range} -body {
     list [catch {oratrim::gmid::lookup $tables nfet_01v8 ss 2 vgs 0.199 gm_id} a] $a \
@@ -228,7 +228,7 @@ test gmid-3.8 {an X that is not monotonic over its rows (gm_gds) is an error} -b
 test gmid-3.9 {a word for L or for X is an error} -body {
     list [catch {oratrim::gmid::lookup $tables nfet_01v8 tt one vgs 0.7 gm_id} a] $a \
         [catch {oratrim::gmid::lookup $tables nfet_01v8 tt 1 vgs 0.7V gm_id} b] $b
-} -result {1 {L = one um is outside the table nfet_01v8 tt: 0.5 to 4.0 um} 1 {vgs = "0.7V" is not a number}}
+} -result {1 {L = one um is outside the table nfet_01v8 tt: 0.5 to 20.0 um} 1 {vgs = "0.7V" is not a number}}
 
 test gmid-3.10 {the last peak of gm/ID: unequal values in both orders, a hump, a flat top} -body {
     lmap values {{20 18 16} {16 18 20} {20 16 18 14} {16 20 18 14} {20 20 18} {18}} {
@@ -259,7 +259,7 @@ test gmid-4.2 {the lengths and width of gmid/sweep.sp are the tool's} -body {
         lappend ls $l
     }
     list $ls [regexp -line {^\.param w_um = (\S+)$} $deck -> w] $w \
-        [regexp -line {^foreach l_nm 500 1000 2000 4000$} $deck] [regexp -line {^set num_threads=1$} $deck]
+        [regexp -line "^foreach l_nm [lmap l [oratrim::gmid::lengths_um] { expr {round(1000 * $l)} }]\$" $deck] [regexp -line {^set num_threads=1$} $deck]
 } -result [list [oratrim::gmid::lengths_um] 1 [oratrim::gmid::width_um] 1 1]
 
 test gmid-4.3 {table names: DEVICE_CORNER of the tables only} -body {
@@ -289,11 +289,11 @@ test gmid-4.4 {the deck's data parses; garbled data is an error} -body {
             [join [lreplace $good 5 5 "0.25 0.5 0.25 1 2 3 4 5"] \n] \
             [join [lreplace $good 5 5 "-0.26 0.5 0.26 1 2 3 4 5"] \n] \
             [join [lreplace $good 5 5 "-0.25 0.5 0.25 1 -2 3 4 5"] \n] \
-            [join [lreplace $good 5 5] \n] [join [lrange $good 0 142] \n] ""] {
+            [join [lreplace $good 5 5] \n] [join [lrange $good 0 [expr {[llength $good] - 144}]] \n] ""] {
         lappend out [catch {oratrim::gmid::parse_data $text pfet_01v8 ss}]
     }
     set out
-} -result {572 1 1 1 1 1 1 1 1}
+} -result {858 1 1 1 1 1 1 1 1}
 
 # Returns the path of an executable stand-in ngspice in the work folder: -v prints a version, else body runs.
 proc stand_in {body} {
@@ -307,7 +307,7 @@ proc stand_in {body} {
 }
 
 set table_out [file join $work gmid nfet_01v8_ss.csv]
-set reports "echo 'device = nfet_01v8'\necho 'lengths = 4'\necho 'rows = 572'"
+set reports "echo 'device = nfet_01v8'\necho 'lengths = 6'\necho 'rows = 858'"
 
 test gmid-4.5 {with a stand-in that gives good output, the table is written and reads back} -setup {
     work_root
@@ -324,7 +324,7 @@ test gmid-4.5 {with a stand-in that gives good output, the table is written and 
         [file exists [file join $work build gmid nfet_01v8_ss point.inc]]
 } -cleanup {
     file delete -force $work
-} -result {1 1 {0.5 1.0 2.0 4.0} 1 1}
+} -result {1 1 {0.5 1.0 2.0 4.0 8.0 20.0} 1 1}
 
 test gmid-4.6 {ngspice missing, crashing, printing an error, not reporting its rows, or writing garbage: errors, no table} -setup {
     work_root

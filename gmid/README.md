@@ -8,21 +8,21 @@ models (`oratrim::opamp`, `docs/opamp_sizing.md`). The sizing reads them through
 
 | file | device | corner | temperature | VDD | L, um | rows |
 |---|---|---|---|---|---|---|
-| `nfet_01v8_tt.csv` | `sky130_fd_pr__nfet_01v8` | tt | 27 C | 1.80 V | 0.5, 1, 2, 4 | 644 (4 x 161) |
-| `nfet_01v8_ss.csv` | `sky130_fd_pr__nfet_01v8` | ss | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
-| `nfet_01v8_ff.csv` | `sky130_fd_pr__nfet_01v8` | ff | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
-| `pfet_01v8_tt.csv` | `sky130_fd_pr__pfet_01v8` | tt | 27 C | 1.80 V | 0.5, 1, 2, 4 | 644 (4 x 161) |
-| `pfet_01v8_ss.csv` | `sky130_fd_pr__pfet_01v8` | ss | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
-| `pfet_01v8_ff.csv` | `sky130_fd_pr__pfet_01v8` | ff | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
-| `pfet_01v8_lvt_tt.csv` | `sky130_fd_pr__pfet_01v8_lvt` | tt | 27 C | 1.80 V | 0.5, 1, 2, 4 | 644 (4 x 161) |
-| `pfet_01v8_lvt_ss.csv` | `sky130_fd_pr__pfet_01v8_lvt` | ss | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
-| `pfet_01v8_lvt_ff.csv` | `sky130_fd_pr__pfet_01v8_lvt` | ff | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
-| `nfet_01v8_sf.csv` | `sky130_fd_pr__nfet_01v8` | sf | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
-| `nfet_01v8_fs.csv` | `sky130_fd_pr__nfet_01v8` | fs | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
-| `pfet_01v8_sf.csv` | `sky130_fd_pr__pfet_01v8` | sf | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
-| `pfet_01v8_fs.csv` | `sky130_fd_pr__pfet_01v8` | fs | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
-| `pfet_01v8_lvt_sf.csv` | `sky130_fd_pr__pfet_01v8_lvt` | sf | -40 C | 1.62 V | 0.5, 1, 2, 4 | 572 (4 x 143) |
-| `pfet_01v8_lvt_fs.csv` | `sky130_fd_pr__pfet_01v8_lvt` | fs | 125 C | 1.98 V | 0.5, 1, 2, 4 | 716 (4 x 179) |
+| `nfet_01v8_tt.csv` | `sky130_fd_pr__nfet_01v8` | tt | 27 C | 1.80 V | 0.5, 1, 2, 4, 8, 20 | 966 (6 x 161) |
+| `nfet_01v8_ss.csv` | `sky130_fd_pr__nfet_01v8` | ss | -40 C | 1.62 V | 0.5, 1, 2, 4, 8, 20 | 858 (6 x 143) |
+| `nfet_01v8_ff.csv` | `sky130_fd_pr__nfet_01v8` | ff | 125 C | 1.98 V | 0.5, 1, 2, 4, 8, 20 | 1074 (6 x 179) |
+| `pfet_01v8_tt.csv` | `sky130_fd_pr__pfet_01v8` | tt | 27 C | 1.80 V | 0.5, 1, 2, 4, 8, 20 | 966 (6 x 161) |
+| `pfet_01v8_ss.csv` | `sky130_fd_pr__pfet_01v8` | ss | -40 C | 1.62 V | 0.5, 1, 2, 4, 8, 20 | 858 (6 x 143) |
+| `pfet_01v8_ff.csv` | `sky130_fd_pr__pfet_01v8` | ff | 125 C | 1.98 V | 0.5, 1, 2, 4, 8, 20 | 1074 (6 x 179) |
+| `pfet_01v8_lvt_tt.csv` | `sky130_fd_pr__pfet_01v8_lvt` | tt | 27 C | 1.80 V | 0.5, 1, 2, 4, 8, 20 | 966 (6 x 161) |
+| `pfet_01v8_lvt_ss.csv` | `sky130_fd_pr__pfet_01v8_lvt` | ss | -40 C | 1.62 V | 0.5, 1, 2, 4, 8, 20 | 858 (6 x 143) |
+| `pfet_01v8_lvt_ff.csv` | `sky130_fd_pr__pfet_01v8_lvt` | ff | 125 C | 1.98 V | 0.5, 1, 2, 4, 8, 20 | 1074 (6 x 179) |
+| `nfet_01v8_sf.csv` | `sky130_fd_pr__nfet_01v8` | sf | -40 C | 1.62 V | 0.5, 1, 2, 4, 8, 20 | 858 (6 x 143) |
+| `nfet_01v8_fs.csv` | `sky130_fd_pr__nfet_01v8` | fs | 125 C | 1.98 V | 0.5, 1, 2, 4, 8, 20 | 1074 (6 x 179) |
+| `pfet_01v8_sf.csv` | `sky130_fd_pr__pfet_01v8` | sf | -40 C | 1.62 V | 0.5, 1, 2, 4, 8, 20 | 858 (6 x 143) |
+| `pfet_01v8_fs.csv` | `sky130_fd_pr__pfet_01v8` | fs | 125 C | 1.98 V | 0.5, 1, 2, 4, 8, 20 | 1074 (6 x 179) |
+| `pfet_01v8_lvt_sf.csv` | `sky130_fd_pr__pfet_01v8_lvt` | sf | -40 C | 1.62 V | 0.5, 1, 2, 4, 8, 20 | 858 (6 x 143) |
+| `pfet_01v8_lvt_fs.csv` | `sky130_fd_pr__pfet_01v8_lvt` | fs | 125 C | 1.98 V | 0.5, 1, 2, 4, 8, 20 | 1074 (6 x 179) |
 | `sweep.sp` | ngspice control script of every table | | | | | |
 
 All tables: W = 4 um (one finger), |VDS| = VDD/2, VSB = 0, |VGS| from 0.2 V
@@ -63,7 +63,7 @@ writes `sweep.dat` and reports `device`, `lengths` and `rows`. The tool then
 writes the table through a temp file, reads it back, and renames it. It writes
 no table when ngspice is not found or exits non-zero, when the log holds an
 error line, when a report line is missing or wrong, or when `sweep.dat` is not
-the full grid (four lengths in order, |VGS| from 0.2 V in 10 mV steps, the
+the full grid (six lengths in order, |VGS| from 0.2 V in 10 mV steps, the
 sweep's sign matching the polarity, every value above 0). `tests/gmid.test`,
 cases 4.x, tests these failures with a stand-in ngspice.
 
@@ -90,7 +90,7 @@ side by side (5.4 s in all on this machine, not on two cores). The corner list
 dict; `oratrim::gmid::lookup TABLES DEVICE CORNER L_um X_NAME X_VALUE Y_NAME`
 returns Y where X equals X_VALUE at that L. It interpolates linearly in X
 between two rows of one L, then linearly in L between the two table lengths
-around L_um (L outside 0.5 to 4 um is an error). X and Y are any of `vgs`,
+around L_um (L outside 0.5 to 20 um is an error). X and Y are any of `vgs`,
 `gm_id`, `id_w`, `gm_gds`, `vdsat`, `vth`; X must be strictly monotonic over
 the rows that the lookup uses:
 
@@ -109,23 +109,23 @@ What `gm_id` as X covers, per table and L (lowest to highest gm/ID, and the
 |VGS| of the last peak), printed by `tclsh` with `oratrim::gmid::load` and
 `oratrim::gmid::falling_tail_start` over the committed tables:
 
-| device | corner | L 0.5 um | L 1 um | L 2 um | L 4 um |
-|---|---|---|---|---|---|
-| nfet_01v8 | tt | 1.21 to 26.85 (0.2 V) | 1.20 to 27.60 (0.2 V) | 1.20 to 26.68 (0.2 V) | 1.17 to 26.89 (0.2 V) |
-| nfet_01v8 | ss | 1.60 to 34.68 (0.2 V) | 1.60 to 35.70 (0.2 V) | 1.70 to 34.51 (0.2 V) | 1.68 to 34.82 (0.2 V) |
-| nfet_01v8 | ff | 0.91 to 19.87 (0.2 V) | 0.87 to 20.34 (0.2 V) | 0.85 to 19.48 (0.2 V) | 0.84 to 19.58 (0.2 V) |
-| pfet_01v8 | tt | 2.11 to 17.25 (0.89 V) | 2.28 to 30.68 (0.2 V) | 2.38 to 17.50 (0.95 V) | 2.43 to 17.21 (0.96 V) |
-| pfet_01v8 | ss | 3.57 to 21.78 (1.06 V) | 3.76 to 21.78 (1.08 V) | 3.95 to 22.14 (1.1 V) | 4.00 to 21.78 (1.1 V) |
-| pfet_01v8 | ff | 1.26 to 22.89 (0.2 V) | 1.43 to 23.01 (0.2 V) | 1.51 to 23.55 (0.2 V) | 1.58 to 23.06 (0.2 V) |
-| pfet_01v8_lvt | tt | 0.98 to 21.71 (0.2 V) | 1.02 to 23.14 (0.2 V) | 1.12 to 23.86 (0.2 V) | 1.18 to 24.02 (0.2 V) |
-| pfet_01v8_lvt | ss | 1.55 to 32.98 (0.2 V) | 1.73 to 33.06 (0.2 V) | 1.87 to 35.14 (0.2 V) | 1.97 to 35.15 (0.2 V) |
-| pfet_01v8_lvt | ff | 0.69 to 10.05 (0.2 V) | 0.65 to 12.82 (0.2 V) | 0.71 to 13.18 (0.2 V) | 0.75 to 13.53 (0.2 V) |
-| nfet_01v8 | sf | 1.50 to 34.65 (0.2 V) | 1.52 to 35.64 (0.2 V) | 1.60 to 34.50 (0.2 V) | 1.58 to 34.80 (0.2 V) |
-| nfet_01v8 | fs | 0.96 to 20.04 (0.2 V) | 0.92 to 20.55 (0.2 V) | 0.90 to 19.72 (0.2 V) | 0.88 to 19.84 (0.2 V) |
-| pfet_01v8 | sf | 3.84 to 21.73 (1.09 V) | 4.02 to 21.75 (1.11 V) | 4.20 to 22.14 (1.13 V) | 4.26 to 21.79 (1.13 V) |
-| pfet_01v8 | fs | 1.21 to 22.81 (0.2 V) | 1.37 to 22.99 (0.2 V) | 1.45 to 23.50 (0.2 V) | 1.52 to 23.01 (0.2 V) |
-| pfet_01v8_lvt | sf | 1.61 to 33.23 (0.2 V) | 1.81 to 33.26 (0.2 V) | 1.92 to 35.28 (0.2 V) | 2.03 to 35.28 (0.2 V) |
-| pfet_01v8_lvt | fs | 0.70 to 8.42 (0.2 V) | 0.65 to 10.89 (0.2 V) | 0.73 to 11.06 (0.2 V) | 0.76 to 11.39 (0.2 V) |
+| device | corner | L 0.5 um | L 1 um | L 2 um | L 4 um | L 8 um | L 20 um |
+|---|---|---|---|---|---|---|---|
+| nfet_01v8 | tt | 1.21 to 26.85 (0.2 V) | 1.20 to 27.60 (0.2 V) | 1.20 to 26.68 (0.2 V) | 1.17 to 26.89 (0.2 V) | 1.17 to 26.86 (0.2 V) | 1.16 to 26.85 (0.2 V) |
+| nfet_01v8 | ss | 1.60 to 34.68 (0.2 V) | 1.60 to 35.70 (0.2 V) | 1.70 to 34.51 (0.2 V) | 1.68 to 34.82 (0.2 V) | 1.69 to 34.83 (0.2 V) | 1.69 to 34.82 (0.2 V) |
+| nfet_01v8 | ff | 0.91 to 19.87 (0.2 V) | 0.87 to 20.34 (0.2 V) | 0.85 to 19.48 (0.2 V) | 0.84 to 19.58 (0.2 V) | 0.83 to 19.48 (0.2 V) | 0.82 to 19.46 (0.2 V) |
+| pfet_01v8 | tt | 2.11 to 17.25 (0.89 V) | 2.28 to 30.68 (0.2 V) | 2.38 to 17.50 (0.95 V) | 2.43 to 17.21 (0.96 V) | 2.45 to 17.16 (0.97 V) | 2.45 to 17.16 (0.97 V) |
+| pfet_01v8 | ss | 3.57 to 21.78 (1.06 V) | 3.76 to 21.78 (1.08 V) | 3.95 to 22.14 (1.1 V) | 4.00 to 21.78 (1.1 V) | 4.01 to 21.72 (1.1 V) | 4.02 to 21.72 (1.1 V) |
+| pfet_01v8 | ff | 1.26 to 22.89 (0.2 V) | 1.43 to 23.01 (0.2 V) | 1.51 to 23.55 (0.2 V) | 1.58 to 23.06 (0.2 V) | 1.61 to 23.00 (0.2 V) | 1.62 to 23.00 (0.2 V) |
+| pfet_01v8_lvt | tt | 0.98 to 21.71 (0.2 V) | 1.02 to 23.14 (0.2 V) | 1.12 to 23.86 (0.2 V) | 1.18 to 24.02 (0.2 V) | 1.18 to 24.42 (0.2 V) | 1.19 to 24.42 (0.2 V) |
+| pfet_01v8_lvt | ss | 1.55 to 32.98 (0.2 V) | 1.73 to 33.06 (0.2 V) | 1.87 to 35.14 (0.2 V) | 1.97 to 35.15 (0.2 V) | 1.97 to 35.20 (0.2 V) | 1.98 to 35.19 (0.2 V) |
+| pfet_01v8_lvt | ff | 0.69 to 10.05 (0.2 V) | 0.65 to 12.82 (0.2 V) | 0.71 to 13.18 (0.2 V) | 0.75 to 13.53 (0.2 V) | 0.75 to 13.90 (0.2 V) | 0.75 to 13.91 (0.2 V) |
+| nfet_01v8 | sf | 1.50 to 34.65 (0.2 V) | 1.52 to 35.64 (0.2 V) | 1.60 to 34.50 (0.2 V) | 1.58 to 34.80 (0.2 V) | 1.58 to 34.79 (0.2 V) | 1.58 to 34.78 (0.2 V) |
+| nfet_01v8 | fs | 0.96 to 20.04 (0.2 V) | 0.92 to 20.55 (0.2 V) | 0.90 to 19.72 (0.2 V) | 0.88 to 19.84 (0.2 V) | 0.87 to 19.76 (0.2 V) | 0.86 to 19.75 (0.2 V) |
+| pfet_01v8 | sf | 3.84 to 21.73 (1.09 V) | 4.02 to 21.75 (1.11 V) | 4.20 to 22.14 (1.13 V) | 4.26 to 21.79 (1.13 V) | 4.25 to 21.73 (1.13 V) | 4.26 to 21.73 (1.13 V) |
+| pfet_01v8 | fs | 1.21 to 22.81 (0.2 V) | 1.37 to 22.99 (0.2 V) | 1.45 to 23.50 (0.2 V) | 1.52 to 23.01 (0.2 V) | 1.56 to 22.95 (0.2 V) | 1.57 to 22.95 (0.2 V) |
+| pfet_01v8_lvt | sf | 1.61 to 33.23 (0.2 V) | 1.81 to 33.26 (0.2 V) | 1.92 to 35.28 (0.2 V) | 2.03 to 35.28 (0.2 V) | 2.03 to 35.30 (0.2 V) | 2.04 to 35.30 (0.2 V) |
+| pfet_01v8_lvt | fs | 0.70 to 8.42 (0.2 V) | 0.65 to 10.89 (0.2 V) | 0.73 to 11.06 (0.2 V) | 0.76 to 11.39 (0.2 V) | 0.75 to 11.77 (0.2 V) | 0.76 to 11.79 (0.2 V) |
 
 ## DR-3 from the tables
 
