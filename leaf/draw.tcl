@@ -272,12 +272,54 @@ proc leafdraw::check_tracks {tracks min_um} {
 # The procs below take the generator's pitch table P as a dict (array get P)
 # and its x and y dicts (the generator's xs and ys): pcL, pcR, dL, dR, padL,
 # padR, width; the bottom y of each column by name, ntap {y0 y1}, height.
+# The two slots L and R are w_L and w_R wide (w when the table has no such
+# key); a column NAME (nL, sL, pR, ...) is w_NAME wide if the table has that
+# key, else its slot's width, and sits against its slot's outer edge (L: the
+# left, R: the right), where the poly contacts are.
+
+# Returns the value (um) of KEY in the pitch table P (a dict), or of FALLBACK
+# when P has no KEY.
+proc leafdraw::p_or {p key fallback} {
+    if {[dict exists $p $key]} { return [dict get $p $key] }
+    return [dict get $p $fallback]
+}
 
 # Returns the sum (um) of the heights of a column's ITEMS (leafdraw::column).
 proc leafdraw::stack_h {items} {
     set h 0.0
     foreach it $items { set h [expr {$h + [lindex $it 2]}] }
     return $h
+}
+
+# Returns the items (leafdraw::column) of a device DEV as N gate fingers of
+# length L sharing rows: row S0, gate DEV1, row D0, gate DEV2, row S1, ...;
+# rows at the column's ends H_END high, rows between gates H_MID (um).
+proc leafdraw::fingers {dev n l s d h_end h_mid} {
+    set items [list [list row ${s}0 $h_end]]
+    for {set i 1} {$i <= $n} {incr i} {
+        set net [expr {$i % 2 ? $d : $s}]
+        lappend items [list gate $dev$i $l] [list row $net[expr {$i / 2}] [expr {$i == $n ? $h_end : $h_mid}]]
+    }
+    return $items
+}
+
+# Returns the items (leafdraw::column) of a device DEV as a series stack of N
+# gates of length L: gate DEV1, bare DEV_1, gate DEV2, ...; each bare row
+# (the node between two gates, no contact) H_BARE high (um).
+proc leafdraw::series {dev n l h_bare} {
+    set items [list [list gate ${dev}1 $l]]
+    for {set i 2} {$i <= $n} {incr i} {
+        lappend items [list bare ${dev}_[expr {$i - 1}] $h_bare] [list gate $dev$i $l]
+    }
+    return $items
+}
+
+# Returns the names DEV1 .. DEVN of the N gates of a fingered or stacked
+# device (leafdraw::fingers, leafdraw::series).
+proc leafdraw::gate_names {dev n} {
+    set out {}
+    for {set i 1} {$i <= $n} {incr i} { lappend out $dev$i }
+    return $out
 }
 
 # Returns the track heights (um) as a dict NAME -> y from the t_NAME entries
@@ -289,16 +331,16 @@ proc leafdraw::pitch_tracks {p} {
 }
 
 # Returns the x positions (um) of a two-column leaf as a dict: pcL, pcR (poly
-# contact columns' left edges), dL, dR ({x0 x1} of the diffusions), padL,
-# padR ({x0 x1} of the source/drain pads over each column), width; from the
-# left poly contact column at PC_L, the left diffusion from DL0 and the gap
-# GAP between the diffusions.
+# contact columns' left edges), dL, dR ({x0 x1} of the slots, w_L and w_R
+# wide), padL, padR ({x0 x1} of the source/drain pads over each slot),
+# width; from the left poly contact column at PC_L, the left slot from DL0
+# and the gap GAP between the slots.
 proc leafdraw::twocol_xs {p pc_l dl0 gap} {
     variable cut_um
     variable m1_side_um
-    set dL1 [expr {$dl0 + [dict get $p w]}]
+    set dL1 [expr {$dl0 + [p_or $p w_L w]}]
     set dR0 [expr {$dL1 + $gap}]
-    set dR1 [expr {$dR0 + [dict get $p w]}]
+    set dR1 [expr {$dR0 + [p_or $p w_R w]}]
     set pcR [expr {$dR1 + [dict get $p pc_diff]}]
     set wid [expr {$pcR + $cut_um + [dict get $p pc_edge]}]
     set gL1 [expr {$pc_l - $m1_side_um + [dict get $p gate_pad]}]
@@ -322,16 +364,31 @@ proc leafdraw::twocol_top_ys {p stacks well_y0} {
     return [dict create pL $pL0 pR $pR0 ntap [list $v0 $v1] height [expr {$v1 + [dict get $p well_tap]}]]
 }
 
-# Paints the diffusion columns NAMES (nL, pR, ...: n for n+, any other letter
-# for p+, then L or R) with their contact rows, each from its bottom in Y up
-# through its items in STACKS (a dict by name), cuts CUT_IN from the sides.
-# Returns a dict by name of leafdraw::column results (cut strips and spans, um).
-proc leafdraw::twocol_columns {x y stacks names cut_in} {
+# Returns the diffusion span {x0 x1} (um) of column NAME: w_NAME of the pitch
+# table P (a dict) wide, else its slot's width, against the slot's outer edge.
+proc leafdraw::twocol_span {p x name} {
+    set s [string index $name 1]
+    lassign [dict get $x d$s] d0 d1
+    if {![dict exists $p w_$name]} { return [list $d0 $d1] }
+    set w [dict get $p w_$name]
+    if {$w > $d1 - $d0 + 1e-9} { error "leafdraw: column $name ($w um) is wider than its slot" }
+    return [expr {$s eq "L" ? [list $d0 [expr {$d0 + $w}]] : [list [expr {$d1 - $w}] $d1]}]
+}
+
+# Paints the diffusion columns NAMES (nL, pR, sL2, ...: n for n+, any other
+# letter for p+, then the slot L or R) with their contact rows, each from its
+# bottom in Y up through its items in STACKS (a dict by name), over its span
+# (twocol_span), cuts cut_in from the sides. Returns a dict by name of
+# leafdraw::column results (cut strips and spans, um), each with dx, the
+# column's span {x0 x1}.
+proc leafdraw::twocol_columns {p x y stacks names} {
     foreach c $names {
         set n [expr {[string index $c 0] eq "n"}]
-        lassign [dict get $x d[string index $c 1]] d0 d1
-        dict set out $c [column [expr {$n ? "ndiffusion" : "pdiffusion"}] \
-            [expr {$n ? "ndcontact" : "pdcontact"}] $d0 $d1 [dict get $y $c] [dict get $stacks $c] $cut_in]
+        lassign [twocol_span $p $x $c] d0 d1
+        if {"dx" in [lmap it [dict get $stacks $c] {lindex $it 1}]} { error "leafdraw: an item of $c may not be named dx" }
+        set col [column [expr {$n ? "ndiffusion" : "pdiffusion"}] [expr {$n ? "ndcontact" : "pdcontact"}] \
+            $d0 $d1 [dict get $y $c] [dict get $stacks $c] [dict get $p cut_in]]
+        dict set out $c [dict set col dx [list $d0 $d1]]
     }
     return $out
 }
@@ -346,50 +403,96 @@ proc leafdraw::port_pad {p name index pad tracks} {
     return $pad
 }
 
-# Paints one gate finger of a two-column leaf over SPAN {y0 y1} (um) with its
-# contact at SIDE (left or right edge), its poly over the column(s) in COLS
-# (L, R or both), and its met1 pad grown to the port's TRACKS and labelled
-# NAME (port INDEX); returns the pad {x0 y0 x1 y1} (um).
-proc leafdraw::twocol_gate {p x span side cols name index tracks} {
+# Paints one gate finger of a two-column leaf over SPAN {y0 y1} (um) of a
+# column spanning DX {x0 x1}, with its contact at SIDE (left or right edge),
+# its poly over the column(s) in COLS (L, R or both; over both it runs to the
+# far slot's outer edge); returns its met1 pad {x0 y0 x1 y1} (um), not grown.
+proc leafdraw::twocol_finger {p x dx span side cols} {
     variable cut_um
     lassign $span y0 y1
-    lassign [dict get $x dL] dL0 dL1
-    lassign [dict get $x dR] dR0 dR1
-    set px0 [expr {"L" in $cols ? $dL0 : $dR0}]
-    set px1 [expr {"R" in $cols ? $dR1 : $dL1}]
+    set ext [dict get $p gate_ext]
     if {$side eq "left"} {
         set pc [dict get $x pcL]
         set px0 [expr {$pc - [dict get $p poly_head]}]
-        set px1 [expr {$px1 + [dict get $p gate_ext]}]
+        set px1 [expr {("R" in $cols ? [lindex [dict get $x dR] 1] : [lindex $dx 1]) + $ext}]
     } else {
         set pc [dict get $x pcR]
-        set px0 [expr {$px0 - [dict get $p gate_ext]}]
+        set px0 [expr {("L" in $cols ? [lindex [dict get $x dL] 0] : [lindex $dx 0]) - $ext}]
         set px1 [expr {$pc + $cut_um + [dict get $p poly_head]}]
     }
     set col [gate_poly $px0 $px1 $y0 $y1 $pc [dict get $p pc_in]]
-    return [port_pad $p $name $index [gate_pad_side $col [dict get $p gate_pad] $side] $tracks]
+    return [gate_pad_side $col [dict get $p gate_pad] $side]
 }
 
-# Paints the gates of a two-column leaf from GATES, rows of {column gate side
-# cols name index tracks} (twocol_gate; the gate's span from C, the
-# twocol_columns dict), then marks the gates LVT, pairs of {column gate}, as
+# Paints the gate fingers GATES (names of gate items) of column COL (C is the
+# twocol_columns dict), contacts at SIDE, poly over COLS, and joins their
+# pads by a met1 bar along the contact column; returns the bar {x0 y0 x1 y1}
+# (um), the one finger's pad for a single gate.
+proc leafdraw::twocol_gate_bar {p x c col gates side cols} {
+    set dx [dict get $c $col dx]
+    set pads [lmap g $gates { twocol_finger $p $x $dx [dict get $c $col $g] $side $cols }]
+    set pad [lindex $pads 0]
+    if {[llength $pads] > 1} {
+        set ys [lsort -real [concat {*}[lmap q $pads { list [lindex $q 1] [lindex $q 3] }]]]
+        set pad [list [lindex $pad 0] [lindex $ys 0] [lindex $pad 2] [lindex $ys end]]
+        rect metal1 {*}$pad
+    }
+    return $pad
+}
+
+# Paints the gate fingers GATES of column COL (twocol_gate_bar) and grows
+# their pad to the port's TRACKS, labelled NAME (port INDEX); returns that
+# pad {x0 y0 x1 y1} (um).
+proc leafdraw::twocol_gate {p x c col gates side cols name index tracks} {
+    set bar [twocol_gate_bar $p $x $c $col $gates $side $cols]
+    return [port_pad $p $name $index $bar $tracks]
+}
+
+# Paints the gates GATES of the columns CL (left slot, contacts on the left
+# edge) and CR (right slot, contacts on the right edge), each slot's fingers
+# joined as in twocol_gate, and a met1 crossbar at the first of the port's
+# TRACKS joining the two bars; the left bar is grown to TRACKS and labelled
+# NAME (port INDEX). Returns the left pad {x0 y0 x1 y1} (um).
+proc leafdraw::twocol_gate_both {p x c cl cr gates name index tracks} {
+    set reach [dict get $p via_reach]
+    set t [dict get $p t_[lindex $tracks 0]]
+    set padR [twocol_gate_bar $p $x $c $cr $gates right R]
+    set padL [twocol_gate_bar $p $x $c $cl $gates left L]
+    foreach q [list $padL $padR] {
+        if {$t - $reach < [lindex $q 1] || $t + $reach > [lindex $q 3]} {
+            error "leafdraw: track $t of $name is not on both gate bars"
+        }
+    }
+    rect metal1 [lindex $padL 0] [expr {$t - $reach}] [lindex $padR 2] [expr {$t + $reach}]
+    return [port_pad $p $name $index $padL $tracks]
+}
+
+# Paints the gates of a two-column leaf from GATES, rows of {column gates
+# side cols name index tracks} (twocol_gate; one gate, or the list of a
+# fingered or stacked device's gates; C is the twocol_columns dict; side
+# both: column is {left right} and the gates are drawn in each,
+# twocol_gate_both), then marks the gates LVT, pairs of {column gate}, as
 # pfetlvt over their column's diffusion; returns nothing.
 proc leafdraw::twocol_gates {p x c gates lvt} {
     foreach {col g side cols name index tracks} $gates {
-        twocol_gate $p $x [dict get $c $col $g] $side $cols $name $index $tracks
+        if {$side eq "both"} {
+            twocol_gate_both $p $x $c {*}$col $g $name $index $tracks
+        } else {
+            twocol_gate $p $x $c $col $g $side $cols $name $index $tracks
+        }
     }
     foreach {col g} $lvt {
-        lassign [dict get $x d[string index $col 1]] d0 d1
+        lassign [dict get $c $col dx] d0 d1
         lassign [dict get $c $col $g] g0 g1
         rect pfetlvt $d0 $g0 $d1 $g1
     }
 }
 
-# Paints the met1 pad over the cut strips ROWS of one column (X0..X1 in x,
-# m1_end_um past the lowest and highest strip, at least row_pad high) with an
-# mcon strip on each, grown to TRACKS and labelled NAME (port INDEX); returns
-# the pad {x0 y0 x1 y1} (um).
-proc leafdraw::row_pad {p rows x0 x1 name index tracks} {
+# Paints the met1 strap X0..X1 (um) over the cut strips ROWS (m1_end_um past
+# the lowest and highest strip, at least row_pad high) with an mcon strip on
+# each, kept within the span {x0 x1} of each row's column in DXS (the row's
+# li); returns the strap {x0 y0 x1 y1} (um).
+proc leafdraw::row_strap {p rows dxs x0 x1} {
     variable m1_end_um
     set lo [lindex [lsort -real [lmap r $rows {lindex $r 1}]] 0]
     set hi [lindex [lsort -real [lmap r $rows {lindex $r 3}]] end]
@@ -397,8 +500,43 @@ proc leafdraw::row_pad {p rows x0 x1 name index tracks} {
     set half [expr {max([dict get $p row_pad], $hi - $lo + 2 * $m1_end_um) / 2.0}]
     set pad [list $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]]
     rect metal1 {*}$pad
-    foreach r $rows { mcon_strip $r $x0 $x1 }
-    return [port_pad $p $name $index $pad $tracks]
+    foreach r $rows dx $dxs {
+        rect viali [expr {max($x0 + $m1_end_um, [lindex $dx 0])}] [lindex $r 1] \
+            [expr {min($x1 - $m1_end_um, [lindex $dx 1])}] [lindex $r 3]
+    }
+    return $pad
+}
+
+# Paints the met1 pad over the cut strips ROWS (row_strap, columns' spans
+# DXS, X0..X1 in x), grown to TRACKS and labelled NAME (port INDEX); returns
+# the pad {x0 y0 x1 y1} (um).
+proc leafdraw::row_pad {p rows dxs x0 x1 name index tracks} {
+    return [port_pad $p $name $index [row_strap $p $rows $dxs $x0 $x1] $tracks]
+}
+
+# Returns the x span {x0 x1} (um) of a met1 strap of a two-column leaf: AT is
+# padL or padR (the whole pad span over the slot) or {padL K N} (lane K of N
+# equal lanes, 0 at the left, m1_gap apart, on the 0.005 um grid), cut to
+# the spans DXS of the strap's columns; fails if too narrow for an mcon.
+proc leafdraw::twocol_lane {p x at dxs} {
+    lassign [dict get $x [lindex $at 0]] x0 x1
+    if {[llength $at] == 3} {
+        lassign $at - k n
+        set g [dict get $p m1_gap]
+        set w [expr {floor(($x1 - $x0 - ($n - 1) * $g) / $n * 200.0) / 200.0}]
+        set x0 [expr {$x0 + $k * ($w + $g)}]
+        set x1 [expr {$x0 + $w}]
+    }
+    foreach dx $dxs {
+        set x0 [expr {max($x0, [lindex $dx 0])}]
+        set x1 [expr {min($x1, [lindex $dx 1])}]
+    }
+    variable cut_um
+    variable m1_end_um
+    if {$x1 - $x0 < $cut_um + 2 * $m1_end_um - 1e-9} {
+        error "leafdraw: strap $at over [llength $dxs] rows is [format %.3f [expr {$x1 - $x0}]] um wide, less than an mcon's met1"
+    }
+    return [list $x0 $x1]
 }
 
 # Paints the rails of a two-column leaf: the VSS rail (p+ tap) at the bottom,
@@ -416,48 +554,59 @@ proc leafdraw::twocol_rails {p x y well_y0} {
 }
 
 # Paints li from the VSS rows of the n+ columns nL and nR down to the VSS
-# rail and from the VDD rows of the p+ columns pL and pR up to the VDD rail;
-# C is the twocol_columns dict. Returns nothing.
+# rail and from the VDD rows of the p+ columns pL and pR up to the VDD rail,
+# each over its column's span; C is the twocol_columns dict. Returns nothing.
 proc leafdraw::twocol_rail_li {x y c} {
     set v1 [lindex [dict get $y ntap] 1]
     foreach s {L R} {
-        lassign [dict get $x d$s] d0 d1
+        lassign [dict get $c n$s dx] d0 d1
         rect locali $d0 0 $d1 [lindex [dict get $c n$s VSS] 3]
+        lassign [dict get $c p$s dx] d0 d1
         rect locali $d0 [lindex [dict get $c p$s VDD] 1] $d1 $v1
     }
 }
 
-# Paints li up the SIDE (L or R) column of a two-column leaf, over the
-# diffusion's width, from the bottom of the cut strip FROM to the top of the
-# cut strip TO {x0 y0 x1 y1} (um); returns nothing.
-proc leafdraw::twocol_li_up {x side from to} {
-    lassign [dict get $x d$side] d0 d1
-    rect locali $d0 [lindex $from 1] $d1 [lindex $to 3]
+# Paints li up one slot of a two-column leaf, over the spans DXA and DXB of
+# both columns (the narrower), from the bottom of the cut strip FROM to the
+# top of the cut strip TO {x0 y0 x1 y1} (um); returns nothing.
+proc leafdraw::twocol_li_up {dxa dxb from to} {
+    rect locali [expr {max([lindex $dxa 0], [lindex $dxb 0])}] [lindex $from 1] \
+        [expr {min([lindex $dxa 1], [lindex $dxb 1])}] [lindex $to 3]
 }
 
-# Paints li across the gap between the two columns of a two-column leaf,
-# joining the cut strips A (left column) and B (right column) {x0 y0 x1 y1}
-# (um) over the height of both; returns nothing.
-proc leafdraw::twocol_li_across {x a b} {
-    rect locali [lindex [dict get $x dL] 1] [expr {min([lindex $a 1], [lindex $b 1])}] \
-        [lindex [dict get $x dR] 0] [expr {max([lindex $a 3], [lindex $b 3])}]
+# Paints li across the gap between the two slots of a two-column leaf, from
+# the right end DXA of the left column to the left end of DXB, the right
+# column, joining the cut strips A and B {x0 y0 x1 y1} (um) over the height
+# of both; returns nothing.
+proc leafdraw::twocol_li_across {dxa dxb a b} {
+    rect locali [lindex $dxa 1] [expr {min([lindex $a 1], [lindex $b 1])}] \
+        [lindex $dxb 0] [expr {max([lindex $a 3], [lindex $b 3])}]
 }
 
 # Paints the internal nets and source/drain ports of a two-column leaf: the
-# li joins LI, rows of {side column row column row} (twocol_li_up over the L
-# or R column, twocol_li_across for side LR, between the two cut strips),
-# then the met1 pads PADS, rows of {name index tracks padL|padR {column row
-# ...}} (row_pad over those cut strips); C is the twocol_columns dict.
-# Returns nothing.
-proc leafdraw::twocol_wiring {p x c li pads} {
+# li joins LI, rows of {side column row column row} (twocol_li_up within one
+# slot, side L or R; twocol_li_across for side LR, between the two cut
+# strips), then the met1 pads PADS, rows of {name index tracks at {column
+# row ...}} (row_pad over those cut strips), then the met1 straps STRAPS of
+# internal nets, rows of {at {column row ...}} (row_strap); AT is a
+# twocol_lane span. C is the twocol_columns dict. Returns nothing.
+proc leafdraw::twocol_wiring {p x c li pads {straps {}}} {
     foreach {side ca ra cb rb} $li {
         set a [dict get $c $ca $ra]
         set b [dict get $c $cb $rb]
-        if {$side eq "LR"} { twocol_li_across $x $a $b } else { twocol_li_up $x $side $a $b }
+        set dxa [dict get $c $ca dx]
+        set dxb [dict get $c $cb dx]
+        if {$side eq "LR"} { twocol_li_across $dxa $dxb $a $b } else { twocol_li_up $dxa $dxb $a $b }
     }
     foreach {name index tracks at rows} $pads {
+        set dxs [lmap {col row} $rows { dict get $c $col dx }]
         set strips [lmap {col row} $rows { dict get $c $col $row }]
-        row_pad $p $strips {*}[dict get $x $at] $name $index $tracks
+        row_pad $p $strips $dxs {*}[twocol_lane $p $x $at $dxs] $name $index $tracks
+    }
+    foreach {at rows} $straps {
+        set dxs [lmap {col row} $rows { dict get $c $col dx }]
+        set strips [lmap {col row} $rows { dict get $c $col $row }]
+        row_strap $p $strips $dxs {*}[twocol_lane $p $x $at $dxs]
     }
 }
 
@@ -469,7 +618,7 @@ proc leafdraw::twocol_draw {ns p cols} {
     set x [${ns}::xs]
     set y [${ns}::ys]
     check_tracks [pitch_tracks $p] [dict get $p track_pitch]
-    set c [twocol_columns $x $y [${ns}::stacks] $cols [dict get $p cut_in]]
+    set c [twocol_columns $p $x $y [${ns}::stacks] $cols]
     ${ns}::rails $c
     ${ns}::gates $c
     ${ns}::wiring $c

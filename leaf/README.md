@@ -60,7 +60,12 @@ its met2 tracks, and a check that no two tracks are closer than their
 pitch; and the procs that draw a two-column half from its generator's pitch
 table, gate table and wiring table, `leafdraw::twocol_draw` and
 `twocol_write`, shared by `opamp_half_n` and `opamp_half_p`); each generator has its pitch table at the top, with the rule behind
-every number.
+every number. The two-column procs also draw slots of their own widths
+(`w_L`, `w_R`), columns narrower than their slot (`w_NAME`), a device as
+several fingers sharing rows or as a series stack of gates, the gates of
+one device joined into one pad, and met1 straps in lanes over the rows of
+one net; no leaf here uses them yet (the probe
+`benches/probes/offset_redesign/layout` does, see its README).
 
 ## pnp_unit
 
