@@ -137,39 +137,63 @@ proc oratrim::budget::read_offsets {path chip} {
     return $out
 }
 
-# Returns the measured figures of PATH (char/measured_sigma.tcl) as a dict chip -> line ->
-# {value_mV what run}, read in the spec loader's safe child interpreter; every entry checked.
-proc oratrim::budget::read_measured {path} {
-    variable sigma_names
-    set measured [oratrim::spec::read_dict_file $path]
-    dict for {chip lines} $measured {
+# Returns the entries of the dict file PATH, chip -> key -> {value what run}, read in the spec
+# loader's safe child interpreter, with every entry checked: a chip name, a key of KEYS (called
+# NOUN in messages), a value (called VALUE) that is a positive number, and WHAT (words for what
+# the entry is) and its run both named; anything else is an error naming the chip and the key.
+proc oratrim::budget::read_chip_entries {path keys noun value what} {
+    set entries [oratrim::spec::read_dict_file $path]
+    dict for {chip byk} $entries {
         if {![regexp {^[a-z][a-z0-9_]*$} $chip]} { error "$path: \"$chip\" is not a chip name" }
-        if {![string is list $lines] || [llength $lines] % 2} {
-            error "$path: chip $chip: not a dict of line -> {value_mV what run}"
+        if {![string is list $byk] || [llength $byk] % 2} {
+            error "$path: chip $chip: not a dict of $noun -> {$value what run}"
         }
-        dict for {line entry} $lines {
-            if {![dict exists $sigma_names $line]} {
-                error "$path: chip $chip: unknown line \"$line\" ([join [dict keys $sigma_names] {, }])"
-            }
+        dict for {k entry} $byk {
+            if {$k ni $keys} { error "$path: chip $chip: unknown $noun \"$k\" ([join $keys {, }])" }
             if {![string is list $entry] || [llength $entry] != 3} {
-                error "$path: chip $chip line $line: not {value_mV what run}"
+                error "$path: chip $chip $noun $k: not {$value what run}"
             }
-            lassign $entry v what run
+            lassign $entry v w run
             if {![oratrim::spec::is_number $v] || $v <= 0} {
-                error "$path: chip $chip line $line: value_mV '$v' is not a positive number"
+                error "$path: chip $chip $noun $k: $value '$v' is not a positive number"
             }
-            if {[string trim $what] eq "" || [string trim $run] eq ""} {
-                error "$path: chip $chip line $line: what was measured and the run must both be named"
+            if {[string trim $w] eq "" || [string trim $run] eq ""} {
+                error "$path: chip $chip $noun $k: $what and the run must both be named"
             }
         }
     }
-    return $measured
+    return $entries
+}
+
+# Returns the measured figures of PATH (char/measured_sigma.tcl) as a dict chip -> line ->
+# {value_mV what run}, read and checked by read_chip_entries.
+proc oratrim::budget::read_measured {path} {
+    variable sigma_names
+    return [read_chip_entries $path [dict keys $sigma_names] line value_mV "what was measured"]
 }
 
 # Returns the measured entries of CHIP in MEASURED (dict line -> {value_mV what run}; empty when none).
 proc oratrim::budget::measured_of {measured chip} {
     if {[dict exists $measured $chip]} { return [dict get $measured $chip] }
     return {}
+}
+
+# Returns the areas of op-amps sized to meet their offset lines, from PATH (char/opamp_line_areas.tcl,
+# written by benches/probes/offset_redesign/area.tcl -write): chip -> role (la, a12, a3) ->
+# {area_um2 what run}, read and checked by read_chip_entries.
+proc oratrim::budget::read_line_areas {path} {
+    return [read_chip_entries $path {la a12 a3} "op-amp role" area_um2 "what the area is"]
+}
+
+# Returns the entries of LINE_AREAS (read_line_areas) of CHIP for the roles in PENDING: role ->
+# {area_um2 what run}; a pending role without an entry is left out (its drawn cell stands).
+proc oratrim::budget::line_areas_of {line_areas chip pending} {
+    set out [dict create]
+    if {![dict exists $line_areas $chip]} { return $out }
+    dict for {role entry} [dict get $line_areas $chip] {
+        if {$role in $pending} { dict set out $role $entry }
+    }
+    return $out
 }
 
 # Returns the row of a sigma line: a dict name line value (mV, output-referred) source text.
@@ -283,8 +307,10 @@ proc oratrim::budget::ia_area {chip sizes} {
 
 # Returns the area rows of CHIP (dicts name line value source text, um2) in the table's order:
 # drawn from DRAWN (dict cell -> bounding-box um2), projected (IA resistors, mirrors with the
-# pair coefficient COEFF {mV_um source}) or the line.
-proc oratrim::budget::area_rows {chip sizes drawn coeff} {
+# pair coefficient COEFF {mV_um source}) or the line. An op-amp row whose role AT_LINES names
+# (role -> {area_um2 what run}: the roles whose drawn cell misses its offset line) is projected
+# at its line instead: its count of cells times that area.
+proc oratrim::budget::area_rows {chip sizes drawn coeff {at_lines {}}} {
     variable area_names
     variable drawn_cells
     set col [chip_column $chip]
@@ -295,6 +321,12 @@ proc oratrim::budget::area_rows {chip sizes drawn coeff} {
         if {[dict exists $drawn_cells $name]} {
             lassign [dict get $drawn_cells $name] cell n
             set a [dict get $drawn $cell]
+            if {[dict exists $at_lines $name]} {
+                lassign [dict get $at_lines $name] la what run
+                lappend rows [row $name $line [expr {$n * $la}] "projected at its line" [format \
+                    "%d x %.0f um2, %s (%s); the drawn cell %s, %.0f um2, misses its offset line" $n $la $what $run $cell $a]]
+                continue
+            }
             lappend rows [row $name $line [expr {$n * $a}] drawn [format "%d x cell %s, %.0f um2 bounding box" $n $cell $a]]
         } elseif {$name eq "ia_res"} {
             set p [ia_area $chip $sizes]
@@ -413,8 +445,9 @@ proc oratrim::budget::parse_bboxes {out paths} {
 # Returns the budget of CHIP as a dict: sigma (rows), sys (dict line -> mV), area (rows), coeff
 # {mV_um source}, block_um2, whole (1 when the top cell is drawn; block_um2 is then its bounding
 # box). Inputs: SIZES (oratrim::size::load_chip), the counts file OPAMPS_FILE, the measured file
-# MEASURED_FILE and the layouts in MAG_DIR.
-proc oratrim::budget::evaluate {root chip sizes opamps_file measured_file mag_dir} {
+# MEASURED_FILE, the layouts in MAG_DIR and the op-amp areas at their lines LINE_AREAS_FILE (for
+# the roles pending their redraw).
+proc oratrim::budget::evaluate {root chip sizes opamps_file measured_file mag_dir line_areas_file} {
     variable drawn_cells
     set col [chip_column $chip]
     set offsets [read_offsets $opamps_file $chip]
@@ -426,31 +459,32 @@ proc oratrim::budget::evaluate {root chip sizes opamps_file measured_file mag_di
     if {$whole} { lappend cells $top }
     set drawn [drawn_areas $mag_dir $cells]
     set coeff [mos_coeff_mVum $root pfet_01v8]
-    set area [area_rows $chip $sizes $drawn $coeff]
+    set at_lines [line_areas_of [read_line_areas $line_areas_file] $chip [pending_roles $chip]]
+    set area [area_rows $chip $sizes $drawn $coeff $at_lines]
     set block 0.0
     foreach r $area { set block [expr {$block + [dict get $r value]}] }
     if {$whole} { set block [dict get $drawn $top] }
-    return [dict create chip $chip gain [dict get $sizes gain] oor [out_of_reach $chip] \
+    return [dict create chip $chip gain [dict get $sizes gain] pending [pending_roles $chip] \
         sigma [sigma_rows $chip $sizes $offsets [oratrim::netlist::shown_path $root $opamps_file] $measured] sys [systematic_lines] \
         area $area coeff $coeff block_um2 $block whole $whole top $top]
 }
 
-# Returns the op-amp roles of CHIP whose offset line is out of reach (oratrim::opamp::offset_out_of_reach),
+# Returns the op-amp roles of CHIP whose offset line waits for their redrawn leaves (oratrim::opamp::offset_pending),
 # each with a pending sign-off row: a list of role names.
-proc oratrim::budget::out_of_reach {chip} {
-    set all [oratrim::opamp::offset_out_of_reach]
+proc oratrim::budget::pending_roles {chip} {
+    set all [oratrim::opamp::offset_pending]
     return [expr {[dict exists $all $chip] ? [dict keys [dict get $all $chip]] : {}}]
 }
 
-# Returns the roles out of reach that budget B names (its key oor; none without it).
-proc oratrim::budget::oor_of {b} {
-    return [expr {[dict exists $b oor] ? [dict get $b oor] : {}}]
+# Returns the roles pending their redraw that budget B names (its key pending; none without it).
+proc oratrim::budget::pending_of {b} {
+    return [expr {[dict exists $b pending] ? [dict get $b pending] : {}}]
 }
 
-# Returns the sigma rows that the gate judges: the rows, with each row named in OOR (roles out of
-# reach) at its own line in place of its figure, so that every other line still closes the gate.
-proc oratrim::budget::gate_rows {rows oor} {
-    return [lmap r $rows { expr {[dict get $r name] in $oor && [dict get $r value] > [dict get $r line] ?
+# Returns the sigma rows that the gate judges: the rows, with each row named in PENDING (roles
+# pending their redrawn leaves) at its own line in place of its figure, so that every other line still closes the gate.
+proc oratrim::budget::gate_rows {rows pending} {
+    return [lmap r $rows { expr {[dict get $r name] in $pending && [dict get $r value] > [dict get $r line] ?
         [dict replace $r value [dict get $r line]] : $r} }]
 }
 
@@ -477,11 +511,11 @@ proc oratrim::budget::sigma_text {b} {
         $rss [dict get $lim rss_gate_mV] [verdict $rss [dict get $lim rss_gate_mV]] [expr {sqrt($table)}]] \
         [format "sigma_largest = %s %.4f mV (%s, %s)" [dict get $big name] [dict get $big value] \
             [dict get $sigma_names [dict get $big name]] [dict get $big source]]
-    set oor [oor_of $b]
-    if {[llength $oor]} {
-        set g [rss_mV [gate_rows [dict get $b sigma] $oor]]
-        lappend out [format "sigma_rss_gate_mV = %.4f (the lines out of reach, %s, at their own lines: %s the %s mV gate;\
-            their rows stand binding on signoff/pending)" $g [join $oor {, }] [verdict $g [dict get $lim rss_gate_mV]] \
+    set pending [pending_of $b]
+    if {[llength $pending]} {
+        set g [rss_mV [gate_rows [dict get $b sigma] $pending]]
+        lappend out [format "sigma_rss_gate_mV = %.4f (the lines pending the op-amps' redraw, %s, at their own lines: %s the %s mV gate;\
+            their rows stand binding on signoff/pending)" $g [join $pending {, }] [verdict $g [dict get $lim rss_gate_mV]] \
             [dict get $lim rss_gate_mV]]
     }
     set sum 0.0
@@ -554,14 +588,14 @@ proc oratrim::budget::text {b} {
 }
 
 # Returns nothing when budget B passes; fails when its sigma RSS is over the gate (naming the
-# largest line) with the lines out of reach (B's oor) taken at their own lines, or, once the top
+# largest line) with the lines pending the op-amps' redraw (B's pending) taken at their own lines, or, once the top
 # cell is drawn, when the block is over its area limit.
 proc oratrim::budget::gate {b} {
     set lim [limits]
     set m [misses $b]
-    set rss [rss_mV [gate_rows [dict get $b sigma] [oor_of $b]]]
+    set rss [rss_mV [gate_rows [dict get $b sigma] [pending_of $b]]]
     if {$rss > [dict get $lim rss_gate_mV]} {
-        set with [expr {[llength [oor_of $b]] ? " (with the lines out of reach, [join [oor_of $b] {, }], at their\
+        set with [expr {[llength [pending_of $b]] ? " (with the lines pending the op-amps' redraw, [join [pending_of $b] {, }], at their\
             own lines: [format %.4f $rss] mV)" : ""}]
         error "[dict get $b chip]: [lindex $m 0]$with"
     }
@@ -570,8 +604,8 @@ proc oratrim::budget::gate {b} {
     }
 }
 
-# Returns the paths {opamps measured mag_dir} that the budget of CHIP under ROOT reads by default.
+# Returns the paths {opamps measured mag_dir line_areas} that the budget of CHIP under ROOT reads by default.
 proc oratrim::budget::paths {root chip} {
     return [list [file join $root build $chip opamps.tcl] [file join $root char measured_sigma.tcl] \
-        [file join $root build $chip mag]]
+        [file join $root build $chip mag] [file join $root char opamp_line_areas.tcl]]
 }

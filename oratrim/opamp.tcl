@@ -685,27 +685,28 @@ proc oratrim::opamp::offset_terms {op role k coeffs} {
     return $out
 }
 
-# Returns the roles of each chip whose offset line is out of reach with the op-amp leaves as drawn:
-# chip -> role -> the best input sigma in mV reached and where the three recorded attempts stand
-# (la and a3: the long-load probe's schematics; a12: chip A's extracted cell at k 8; chip B's
-# figures are chip A's, the leaves being the same).
+# Returns the roles of each chip whose offset line the op-amp leaves as drawn miss, pending their
+# redraw: chip -> role -> the best input sigma in mV reached so far and where it stands (the
+# schematic study benches/probes/offset_redesign, attempt 4: each role's own leaves, every other
+# row of the role met at the five corners; the leaves are not redrawn yet).
 # Such a role is still sized for its other limits; its offset miss is printed, its sign-off row
 # stays binding and stands on signoff/pending (tsense_a/b:spec:opamp_*_offset_sigma).
-proc oratrim::opamp::offset_out_of_reach {} {
-    set why "three recorded attempts (benches/probes/opamp_offset_k.tcl; benches/probes/long_leaves)"
-    set roles [dict create la [list 1.51 $why] a12 [list 2.80 $why] a3 [list 1.52 $why]]
-    return [dict create chip_a $roles chip_b $roles]
+proc oratrim::opamp::offset_pending {} {
+    set why "on schematics, benches/probes/offset_redesign; the leaves are not redrawn"
+    return [dict create \
+        chip_a [dict create la [list 0.586 $why] a12 [list 0.250 $why] a3 [list 0.291 $why]] \
+        chip_b [dict create la [list 0.399 $why] a12 [list 0.156 $why] a3 [list 0.291 $why]]]
 }
 
 # Returns the offset of a candidate of role with k halves at the tt operating point op in ctx, as
-# a dict: pred_mV (offset_terms total), line_mV, terms, met (pred_mV at or under line_mV), oor (1
-# when the chip's role is out of reach, offset_out_of_reach, as ctx's key oor holds it).
+# a dict: pred_mV (offset_terms total), line_mV, terms, met (pred_mV at or under line_mV), pending (1
+# when the chip's role waits for its redrawn leaves, offset_pending, as ctx's key pending holds it).
 proc oratrim::opamp::offset_of {op role k ctx} {
     set terms [offset_terms $op $role $k [dict get $ctx coeffs]]
     set line [offset_line_mV $role [dict get $ctx gain] [dict get $ctx vbias_V]]
     set pred [dict get $terms total]
     return [dict create pred_mV $pred line_mV $line terms $terms met [expr {$pred <= $line}] \
-        oor [dict exists $ctx oor $role]]
+        pending [dict exists $ctx pending $role]]
 }
 
 # Returns whichever of two offsets (offset_of dicts, A may be "") has the lesser pred_mV; on a tie, A.
@@ -715,7 +716,7 @@ proc oratrim::opamp::lesser_offset {a b} {
 }
 
 # Returns the offset line of a choice: the prediction and its terms against the role's line, met or
-# missed, and for a role out of reach its best figure and where its attempts stand.
+# missed, and for a role pending its redrawn leaves its best figure so far and where it stands.
 proc oratrim::opamp::offset_text {choice ctx} {
     set role [dict get $choice role]
     set o [dict get $choice offset]
@@ -723,9 +724,9 @@ proc oratrim::opamp::offset_text {choice ctx} {
     set text [format "%s_offset_sigma_tt_mV = %.3f predicted (pair %.3f, fold %.3f, mirror %.3f) against its line %.4f:" \
         $role [dict get $o pred_mV] [dict get $t in] [dict get $t fold] [dict get $t mir] [dict get $o line_mV]]
     if {[dict get $o met]} { return "$text met" }
-    if {![dict get $o oor]} { return "$text missed" }
-    lassign [dict get $ctx oor $role] best why
-    return "$text missed; out of reach with the leaves as drawn (best $best mV, $why): the sign-off row stays binding and pending"
+    if {![dict get $o pending]} { return "$text missed" }
+    lassign [dict get $ctx pending $role] best why
+    return "$text missed with the leaves as drawn, pending their redraw (best $best mV, $why): the sign-off row stays binding and pending"
 }
 
 # --- the required ranges ----------------------------------------------------------------
@@ -733,15 +734,15 @@ proc oratrim::opamp::offset_text {choice ctx} {
 # Returns the context of a chip that the required ranges need: chip, vtop_ratio, mb_set, gain,
 # m_r, r1_ohm, r2_ohm (tt, no TC, as the char deck's currents), and the char table with V_EB; and
 # for the offset lines vbias_V (the sizes' V_bias), coeffs (mismatch_coeffs of the committed table)
-# and oor (the chip's roles out of reach, offset_out_of_reach); r_unit {w l} (um), the res_xhigh_po
+# and pending (the chip's roles pending their redrawn leaves, offset_pending); r_unit {w l} (um), the res_xhigh_po
 # finger whose card TC the current budget applies by hand.
 proc oratrim::opamp::context {spec sizes table} {
     set chip [dict get $spec chip]
-    set oor [expr {[dict exists [offset_out_of_reach] $chip] ? [dict get [offset_out_of_reach] $chip] : {}}]
+    set pending [expr {[dict exists [offset_pending] $chip] ? [dict get [offset_pending] $chip] : {}}]
     return [dict create chip $chip vtop_ratio [dict get $spec vtop_ratio] \
         mb_set [dict get $spec mb_set] gain [dict get $sizes gain] m_r [dict get $sizes m_r] \
         r1_ohm [dict get $sizes r1_ohm] r2_ohm [dict get $sizes r2_ohm] table $table \
-        vbias_V [dict get $sizes vbias_V] coeffs [mismatch_coeffs [mismatch_path]] oor $oor \
+        vbias_V [dict get $sizes vbias_V] coeffs [mismatch_coeffs [mismatch_path]] pending $pending \
         r_unit [list [dict get $sizes r_unit_w_um] [dict get $sizes r_unit_l_um]]]
 }
 
@@ -1119,7 +1120,7 @@ proc oratrim::opamp::choose {tables role ctx} {
             if {$c eq ""} continue
             set off [offset_of [dict get $ops tt] $role $k $ctx]
             set least_off [lesser_offset $least_off $off]
-            if {![dict get $off met] && ![dict get $off oor]} continue
+            if {![dict get $off met] && ![dict get $off pending]} continue
             set cand [dict merge [candidate $role $ib $ops $k $m $c] [dict create offset $off]]
             if {$best eq "" || [better $cand $best]} { set best $cand }
         }

@@ -262,9 +262,9 @@ proc oratrim::cli::size {root args} {
     lassign $args chip counts
     lassign [oratrim::size::load_chip $root $chip] spec table sizes
     puts [join [oratrim::size::mismatch_lines $sizes] \n]
-    lassign [oratrim::budget::paths $root $chip] opamps measured mag_dir
+    lassign [oratrim::budget::paths $root $chip] opamps measured mag_dir line_areas
     if {$counts ne ""} { set opamps [file normalize $counts] }
-    set b [oratrim::budget::evaluate $root $chip $sizes $opamps $measured $mag_dir]
+    set b [oratrim::budget::evaluate $root $chip $sizes $opamps $measured $mag_dir $line_areas]
     puts [join [oratrim::budget::text $b] \n]
     oratrim::budget::gate $b
 }

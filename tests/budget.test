@@ -24,15 +24,22 @@ lassign [oratrim::size::load_chip $root chip_a] - - sizes_a
 lassign [oratrim::size::load_chip $root chip_b] - - sizes_b
 
 # Returns the budget of chip_a from the case files: counts file OPAMPS, measured file MEASURED
-# (default measured.tcl), layouts in MAG (default mag).
-proc case_budget {opamps {measured measured.tcl} {mag mag}} {
+# (default measured.tcl), layouts in MAG (default mag), op-amp areas at their lines LINE_AREAS
+# (default line_areas_empty.tcl: none).
+proc case_budget {opamps {measured measured.tcl} {mag mag} {line_areas line_areas_empty.tcl}} {
     return [oratrim::budget::evaluate $::root chip_a $::sizes_a [file join $::cases $opamps] \
-        [file join $::cases $measured] [file join $::cases $mag]]
+        [file join $::cases $measured] [file join $::cases $mag] [file join $::cases $line_areas]]
 }
 
 # Returns the value of the row NAME in ROWS.
 proc row_value {rows name} {
     foreach r $rows { if {[dict get $r name] eq $name} { return [dict get $r value] } }
+    error "no row $name"
+}
+
+# Returns the source of the row NAME in ROWS.
+proc row_source {rows name} {
+    foreach r $rows { if {[dict get $r name] eq $name} { return [dict get $r source] } }
     error "no row $name"
 }
 
@@ -150,8 +157,8 @@ test budget-3.1 {RSS by hand: 0.3 and 0.4 give 0.5 mV} -body {
     oratrim::budget::rss_mV [rows_of a 1 0.3 b 1 0.4]
 } -match approx -result {0.5 1e-12}
 
-test budget-3.2 {just past the gate: RSS 2.0005 mV fails, naming a12 (1.546490 mV, the largest line), no role out of reach} -body {
-    oratrim::budget::gate [dict replace [case_budget opamps_past.tcl] oor {}]
+test budget-3.2 {just past the gate: RSS 2.0005 mV fails, naming a12 (1.546490 mV, the largest line), no role pending} -body {
+    oratrim::budget::gate [dict replace [case_budget opamps_past.tcl] pending {}]
 } -returnCodes error -result {chip_a: sigma RSS 2.0005 mV is over the 2.0 mV gate of architecture 2.6; largest line a12 1.5465 mV (A1, A2 offsets (x A), predicted)}
 
 test budget-3.3 {just under the gate: RSS 1.9995 mV passes and prints met} -body {
@@ -160,8 +167,8 @@ test budget-3.3 {just under the gate: RSS 1.9995 mV passes and prints met} -body
     lsearch -inline -glob [oratrim::budget::text $b] sigma_rss_mV*
 } -result {sigma_rss_mV = 1.9995 (gate 2.0 mV, architecture 2.6: met; the table's lines give 1.8177)}
 
-test budget-3.4 {over the gate with la the largest line (4.5 x 0.363348 = 1.6351 mV against a12's 1.2999; RSS sqrt(0.201^2 + 0.5^2 + 1.6351^2 + 1.2999^2 + 0.7^2 + 0.7^2 + 0.5^2) = 2.4256 mV): the error names la (no role out of reach)} -body {
-    oratrim::budget::gate [dict replace [case_budget opamps_la_over.tcl] oor {}]
+test budget-3.4 {over the gate with la the largest line (4.5 x 0.363348 = 1.6351 mV against a12's 1.2999; RSS sqrt(0.201^2 + 0.5^2 + 1.6351^2 + 1.2999^2 + 0.7^2 + 0.7^2 + 0.5^2) = 2.4256 mV): the error names la (no role pending)} -body {
+    oratrim::budget::gate [dict replace [case_budget opamps_la_over.tcl] pending {}]
 } -returnCodes error -result {chip_a: sigma RSS 2.4256 mV is over the 2.0 mV gate of architecture 2.6; largest line la 1.6351 mV (log-amp op-amp offsets (log-compressed), predicted)}
 
 test budget-3.5 {the largest line in both orders, and the first of two equal ones} -body {
@@ -281,6 +288,7 @@ proc scratch_root {opamps} {
     file copy [file join $::root char chip_a_pnp_excess.csv] [file join $work char]
     file copy [file join $::root char mos_mismatch.csv] [file join $work char]
     file copy [file join $::cases measured.tcl] [file join $work char measured_sigma.tcl]
+    file copy [file join $::cases line_areas_empty.tcl] [file join $work char opamp_line_areas.tcl]
     foreach f [glob [file join $::cases mag *.mag]] { file copy $f [file join $work build chip_a mag] }
     file copy [file join $::cases $opamps] [file join $work build chip_a opamps.tcl]
     return $work
@@ -302,38 +310,38 @@ test budget-5.2 {bin/oratrim size chip_a prints today's lines, every sigma line,
     file delete -force $work
 } -match regexp -output {sigma_rr_mV = 0\.1978 .*\nsigma_core_mV = 0\.2010 \(line 0\.21 mV; measured: .*\nsigma_mirror_mV = 0\.5000 \(line 0\.5 mV; line: .*\nsigma_la_mV = 0\.3000 \(line 0\.3 mV; predicted: .*build/chip_a/opamps\.tcl\)\nsigma_a12_mV = 1\.2999 .*\nsigma_a3_mV = 0\.7000 .*\nsigma_r23_mV = 0\.7000 .*\nsigma_gain_r_mV = 0\.5000 .*\nsigma_rss_mV = 1\.8167 \(gate 2\.0 mV, architecture 2\.6: met.*\nsigma_largest = a12 .*sys_total_mV = 1\.00 .*\narea_core_um2 = 10000 \(line 10500 um2; drawn: .*\narea_block_um2 = 31262 \(limit 40000 um2: met; .*\nbudget_closes = yes\n$}
 
-test budget-5.3 {bin/oratrim size chip_a over the gate prints its lines and fails (no role out of reach); the COUNTS_FILE argument is read instead of build/chip_a/opamps.tcl} -setup {
+test budget-5.3 {bin/oratrim size chip_a over the gate prints its lines and fails (no role pending); the COUNTS_FILE argument is read instead of build/chip_a/opamps.tcl} -setup {
     set work [scratch_root opamps_a_lines.tcl]
-    rename oratrim::opamp::offset_out_of_reach kept_oor
-    proc oratrim::opamp::offset_out_of_reach {} { return {} }
+    rename oratrim::opamp::offset_pending kept_pending
+    proc oratrim::opamp::offset_pending {} { return {} }
 } -body {
     list [catch {oratrim::cli::size $work chip_a [file join $cases opamps_past.tcl]} msg] $msg
 } -cleanup {
     file delete -force $work
-    rename oratrim::opamp::offset_out_of_reach {}
-    rename kept_oor oratrim::opamp::offset_out_of_reach
+    rename oratrim::opamp::offset_pending {}
+    rename kept_pending oratrim::opamp::offset_pending
 } -match glob -output {*sigma_rss_mV = 2.0005 (gate 2.0 mV, architecture 2.6: not met*budget_closes = no: sigma RSS 2.0005 mV*} \
   -result {1 {chip_a: sigma RSS 2.0005 mV is over the 2.0 mV gate of architecture 2.6; largest line a12 1.5465 mV*}}
 
-test budget-5.4 {bin/oratrim size chip_a with chip A's roles out of reach (as committed): the same over-gate file passes and prints the gate's RSS with those lines at their own lines} -setup {
+test budget-5.4 {bin/oratrim size chip_a with chip A's roles pending their redraw (as committed): the same over-gate file passes and prints the gate's RSS with those lines at their own lines} -setup {
     set work [scratch_root opamps_a_lines.tcl]
 } -body {
     list [catch {oratrim::cli::size $work chip_a [file join $cases opamps_past.tcl]} msg]
 } -cleanup {
     file delete -force $work
-} -match glob -output {*sigma_rss_mV = 2.0005 (gate 2.0 mV, architecture 2.6: not met*sigma_rss_gate_mV = 1.8167 (the lines out of reach, la, a12, a3, at their own lines: met*} -result {0}
+} -match glob -output {*sigma_rss_mV = 2.0005 (gate 2.0 mV, architecture 2.6: not met*sigma_rss_gate_mV = 1.8167 (the lines pending the op-amps' redraw, la, a12, a3, at their own lines: met*} -result {0}
 
-test budget-6.1 {the gate takes a line out of reach at its own line: la at 20 mV out of reach passes when the other lines close; a12 just over the gate (not out of reach) still fails} -body {
+test budget-6.1 {the gate takes a pending line at its own line: la at 20 mV pending passes when the other lines close; a12 just over the gate (not pending) still fails} -body {
     set rows [rows_of core 0.21 0.21 la 0.3 20.0 a12 1.3 1.3 a3 0.7 0.7]
-    set b [dict create chip chip_a gain 3 sigma $rows sys {} coeff {8.5 x} area {} block_um2 0 whole 0 top tsense_a oor {la}]
+    set b [dict create chip chip_a gain 3 sigma $rows sys {} coeff {8.5 x} area {} block_um2 0 whole 0 top tsense_a pending {la}]
     set pass [catch {oratrim::budget::gate $b}]
     set big [expr {sqrt(4.0 - 0.21**2 - 0.3**2 - 0.7**2) * 1.0001}]
     set b2 [dict replace $b sigma [rows_of core 0.21 0.21 la 0.3 20.0 a12 1.3 $big a3 0.7 0.7]]
     set fail [catch {oratrim::budget::gate $b2} msg]
-    list $pass $fail [string match "*out of reach, la,*" $msg]
+    list $pass $fail [string match "*pending the op-amps' redraw, la,*" $msg]
 } -result {0 1 1}
 
-test budget-6.2 {the same la at 20 mV fails the gate when no role is out of reach} -body {
+test budget-6.2 {the same la at 20 mV fails the gate when no role is pending} -body {
     set rows [rows_of core 0.21 0.21 la 0.3 20.0 a12 1.3 1.3 a3 0.7 0.7]
     catch {oratrim::budget::gate [dict create chip chip_a gain 3 sigma $rows sys {} coeff {8.5 x} area {} block_um2 0 whole 0 top tsense_a]}
 } -result 1
@@ -341,5 +349,48 @@ test budget-6.2 {the same la at 20 mV fails the gate when no role is out of reac
 test budget-6.3 {gate_rows puts only the named rows that are over their lines at their lines} -body {
     lmap r [oratrim::budget::gate_rows [rows_of la 0.3 5.0 a12 1.3 1.0 a3 0.7 0.9] {la a12}] { dict get $r value }
 } -result {0.3 1.0 0.9}
+
+# --- op-amp areas at their offset lines ---------------------------------------------------
+
+test budget-7.1 {the committed op-amp areas at their lines read, both chips, every role} -body {
+    set a [oratrim::budget::read_line_areas [file join $root char opamp_line_areas.tcl]]
+    lmap chip {chip_a chip_b} { lsort [dict keys [dict get $a $chip]] }
+} -result {{a12 a3 la} {a12 a3 la}}
+
+test budget-7.2 {a garbled, an unknown role, a zero area, an entry without its run and a missing file each fail} -body {
+    lmap f {line_areas_garbled.tcl line_areas_unknown_role.tcl line_areas_bad_area.tcl line_areas_no_run.tcl no_such_line_areas.tcl} {
+        list [catch {oratrim::budget::read_line_areas [file join $cases $f]} msg] [lindex [regexp -inline {: [^:]*$} $msg] 0]
+    }
+} -match glob -result {{1 *} {1 {*unknown op-amp role "a4" (la, a12, a3)}} {1 {*area_um2 '0' is not a positive number}} {1 {*what the area is and the run must both be named}} {1 {*no such dict file}}}
+
+test budget-7.3 {line_areas_of keeps the pending roles of the chip only; a chip the file does not name gives none} -body {
+    set a [oratrim::budget::read_line_areas [file join $cases line_areas.tcl]]
+    list [lsort [dict keys [oratrim::budget::line_areas_of $a chip_a {la a12}]]] \
+        [lsort [dict keys [oratrim::budget::line_areas_of $a chip_a {a3 la}]]] \
+        [dict keys [oratrim::budget::line_areas_of $a chip_b {la}]] [oratrim::budget::line_areas_of $a nokit_chip {la}]
+} -result {la {a3 la} {} {}}
+
+test budget-7.4 {an op-amp at its line: 2 x 1500.5 um2 projected in place of the drawn la cells, over its 3000 um2 line by 1; 2 x 1499.5 under it} -body {
+    set out {}
+    foreach a {1500.5 1499.5} {
+        set rows [oratrim::budget::area_rows chip_a $::sizes_a \
+            [dict create core 10000 opamp_la 900 opamp_a12 1800 opamp_a3 3500] {8.5 architecture} \
+            [dict create la [list $a "test area" "test run"]]]
+        set b [dict create area $rows block_um2 30000 whole 0 top tsense_a]
+        lappend out [format %.1f [row_value $rows la]] [lsearch -all -inline -glob [oratrim::budget::area_text $b] warning:*]
+    }
+    set out
+} -result {3001.0 {{warning: area_la_um2 = 3001 is over its line 3000 um2 by 1 um2 (projected at its line)}} 2999.0 {}}
+
+test budget-7.5 {case_budget with areas at the lines: la and a3 projected (2 x 1500.5, 1 x 5000), a12 drawn; the block grows by the hand difference} -body {
+    set plain [case_budget opamps_a_lines.tcl]
+    set at [case_budget opamps_a_lines.tcl measured.tcl mag line_areas.tcl]
+    set rows [dict get $at area]
+    set drawn_la [row_value [dict get $plain area] la]
+    set drawn_a3 [row_value [dict get $plain area] a3]
+    set want [expr {[dict get $plain block_um2] - $drawn_la - $drawn_a3 + 3001.0 + 5000.0}]
+    list [lmap n {la a12 a3} { row_source $rows $n }] \
+        [expr {abs([dict get $at block_um2] - $want) < 1e-6}]
+} -result {{{projected at its line} drawn {projected at its line}} 1}
 
 tcltest::cleanupTests

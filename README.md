@@ -12,7 +12,7 @@ trim-fuse read path. The plan is the project's architecture; the review table is
 
 | command | what it does |
 |---|---|
-| `make` | builds both chips' netlists and layouts (today: each chip's sizes dict and its PNP group, resistor array and sensing core; its op-amp counts file `build/CHIP/opamps.tcl` from the op-amp sizing, which fails the build if a role is rejected, and the three op-amps `opamp_la`, `opamp_a12` and `opamp_a3` from it: schematics, Magic layouts and GDS under `build/CHIP/`; and each chip's budget `build/CHIP/budget.txt` from `bin/oratrim size CHIP`, which fails the build when the sigma RSS is over 2.0 mV with every line out of reach taken at its own line) |
+| `make` | builds both chips' netlists and layouts (today: each chip's sizes dict and its PNP group, resistor array and sensing core; its op-amp counts file `build/CHIP/opamps.tcl` from the op-amp sizing, which fails the build if a role is rejected, and the three op-amps `opamp_la`, `opamp_a12` and `opamp_a3` from it: schematics, Magic layouts and GDS under `build/CHIP/`; and each chip's budget `build/CHIP/budget.txt` from `bin/oratrim size CHIP`, which fails the build when the sigma RSS is over 2.0 mV with every line pending the op-amps' redraw taken at its own line) |
 | `make check` | runs the tests (`tclsh tests/run.tcl`, last line `N passed, N failed`), the guard-ring check of both PNP groups (`make check-guard`), the string-order check of the resistor arrays and PNP groups (`make check-strings`), every signoff run (`signoff run signoff/tsense_a.toml`, `signoff/tsense_b.toml`) the comparison of the tool's predicted delta V_EB with the extracted core's (`make check-predict`), and of each op-amp's predicted offset sigma with the sign-off's 40 samples, within 25 % (`make check-offset`) |
 
 `.ci/run` installs what is missing, builds from clean with an empty HOME, runs
@@ -44,12 +44,12 @@ here; none was replaced.
 | `bin/oratrim sizes CHIP` | `build/CHIP/sizes.tcl`: branch currents, PNP units per branch, resistor finger counts with the excess-corrected ratio |
 | `bin/oratrim char CHIP` | `char/CHIP_pnp_excess.csv` (committed): the extracted PNP pair's excess over V_T ln(1/m_r) against I_1 and temperature (`make char` remakes both) |
 | `bin/oratrim predict CHIP` | predicted slopes of delta V_EB and V_det with and without the excess, the ratio and R3/R2, and the branch currents with the model card's resistor TC applied by hand (DR-8) |
-| `bin/oratrim size CHIP ?COUNTS_FILE?` | the budget of architecture 2.6 in the chip's own column: the PNP I_S and R_1:R_2 lines, then every sigma line output-referred at the chip's gain (predicted, measured or the line itself), their RSS against 2.0 mV, the systematic sum, every sub-block's area (drawn or projected) and the projected block against 40 000 um2 (docs/budget.md); exit 1 when the RSS is over 2.0 mV with the lines out of reach at their own lines |
+| `bin/oratrim size CHIP ?COUNTS_FILE?` | the budget of architecture 2.6 in the chip's own column: the PNP I_S and R_1:R_2 lines, then every sigma line output-referred at the chip's gain (predicted, measured or the line itself), their RSS against 2.0 mV, the systematic sum, every sub-block's area (drawn or projected; an op-amp whose drawn cell misses its offset line at the area of a design that meets it, `char/opamp_line_areas.tcl`) and the projected block against 40 000 um2 (docs/budget.md); exit 1 when the RSS is over 2.0 mV with the lines pending the op-amps' redraw at their own lines |
 | `bin/oratrim mismatch` | `char/mos_mismatch.csv` (committed): sigma of Delta V_GS of diode-connected nfet_01v8, pfet_01v8 and pfet_01v8_lvt pairs at four sizes, 200 fixed seeds, and each device's coefficient A (`make char` remakes it; char/README.md) |
 | `bin/oratrim gmid DEVICE_CORNER` | `gmid/DEVICE_CORNER.csv` (committed): gm/ID, ID/W, gm/gds, VGS, VDSAT, VTH of nfet_01v8, pfet_01v8 or pfet_01v8_lvt at tt 27 C 1.8 V, ss -40 C 1.62 V or ff 125 C 1.98 V, and sf and fs at -40 C 1.62 V and 125 C 1.98 V (`make gmid` remakes the fifteen) |
 | `bin/oratrim netlist CHIP` | `build/CHIP/{pnp_group,res_array,core}.spice` |
 | `bin/oratrim tile CHIP` | `build/CHIP/mag/*.mag` and `build/CHIP/gds/*.gds` of the same cells (Magic, `-dnull`) |
-| `bin/oratrim opamps CHIP` | the op-amp sizing of the three roles (log-amp op-amp la, A1/A2 a12, A3 a3) from the gm/ID tables at the five corners and the predicted input offset sigma against each role's line (mismatch table); each op-amp's current at tt and at ff_hot with the card TC applied by hand, and their sum at tt; `build/CHIP/opamps.tcl` (the counts and predicted offsets) only when every role passes, otherwise exit 1 naming the role and the corner or the offset. A role listed out of reach (`oratrim::opamp::offset_out_of_reach`) is sized for its other limits and its offset printed as missed |
+| `bin/oratrim opamps CHIP` | the op-amp sizing of the three roles (log-amp op-amp la, A1/A2 a12, A3 a3) from the gm/ID tables at the five corners and the predicted input offset sigma against each role's line (mismatch table); each op-amp's current at tt and at ff_hot with the card TC applied by hand, and their sum at tt; `build/CHIP/opamps.tcl` (the counts and predicted offsets) only when every role passes, otherwise exit 1 naming the role and the corner or the offset. A role listed as pending its redrawn leaves (`oratrim::opamp::offset_pending`) is sized for its other limits and its offset printed as missed |
 | `bin/oratrim netlist-opamps CHIP` | `build/CHIP/opamp_{la,a12,a3}.spice` from the counts file |
 | `bin/oratrim tile-opamps CHIP` | `build/CHIP/mag/opamp_{la,a12,a3}.mag` and their GDS, tiled from the op-amp leaves |
 
@@ -57,11 +57,13 @@ here; none was replaced.
 
     chips/      per-chip spec dicts (chip_a.tcl, chip_b.tcl)
     oratrim/    the Tcl stages: spec, equations, char, mismatch, gmid, size, budget, opamp, netlist, tile
-    char/       PNP excess and MOS mismatch characterisation decks and their committed tables; measured sigma figures
+    char/       PNP excess and MOS mismatch characterisation decks and their committed tables; measured sigma figures;
+                op-amp areas at their offset lines (written by benches/probes/offset_redesign/area.tcl)
     gmid/       gm/ID sweep deck and its committed tables
     bin/        the command line
     leaf/       hand-drawn leaf cells (.mag) and their schematics (.spice)
-    benches/    ngspice decks, one folder per design
+    benches/    ngspice decks, one folder per design; probes/ holds studies (not sign-off runs), among them
+                offset_redesign: the op-amps redesigned for their offset lines on schematics
     checks/     own checks (guard ring; string order; predicted against extracted delta V_EB; predicted against signed-off op-amp offsets)
     signoff/    configurations, locked copies of the specification, pending
     docs/       the review table

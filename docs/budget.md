@@ -4,8 +4,10 @@
 the architecture's table of error budgets (section 2.6) at the chip's own gain, their
 RSS against the 2.0 mV gate, the systematic column against 1 mV, and the area of every
 sub-block against its line of the area table. It fails above the gate, naming the
-largest line, with the lines of op-amp roles out of reach taken at their own lines; `make` builds `build/CHIP/budget.txt` from it, so the build fails there
-too.
+largest line, with the lines of op-amp roles pending their redrawn leaves taken at their own
+lines; `make` builds `build/CHIP/budget.txt` from it, so the build fails there too. An op-amp
+whose drawn cell misses its offset line enters the area rows at the area of a design that
+meets it (`char/opamp_line_areas.tcl`, section "Op-amps at their lines").
 
 ## Sigma lines (mV, output-referred, 25 C, tt)
 
@@ -25,14 +27,15 @@ to the input lines of architecture 2.6 (la 0.8257 / 0.4954, a12 0.3064 / 0.1838,
 | A3 offset (predicted 7.3121 mV) | 14.6242 | 14.6242 |
 | RSS of every line (gate 2.0) | 25.3514, not met | 37.4641, not met |
 | RSS with la, a12 and a3 at their own lines (what the gate judges) | 1.8167, met | 1.9068, met |
-| projected block (limit 40 000 um2) | 38 083, met | 42 843, warning |
+| projected block (limit 40 000 um2), the op-amps at their lines | 68 911, over | 93 591, over |
 
-Made by `make all` (build/CHIP/budget.txt), 2026-12-24, commit 8b374b5. The op-amp
-roles of both chips are out of reach with the leaves as drawn
-(`oratrim::opamp::offset_out_of_reach`; docs/opamp_sizing.md, "Op-amp offset"):
-their rows stand binding on `signoff/pending`, and the gate takes each of their
-lines at the line's own value so that every other line still closes it. The
-printed `sigma_rss_mV` and `budget_closes = no: ...` keep the true figure.
+Made by `bin/oratrim size chip_a` and `chip_b` on the working tree of this change,
+2026-12-24 (the sigma lines as `make all` printed them at commit 8b374b5). The op-amp roles
+of both chips are pending their redrawn leaves (`oratrim::opamp::offset_pending`;
+docs/opamp_sizing.md, "Op-amp offset"): their rows stand binding on `signoff/pending`, and the
+gate takes each of their lines at the line's own value so that every other line still closes
+it. The printed `sigma_rss_mV` and `budget_closes = no: ...` keep the true figure. The block
+was 38 083 and 42 843 um2 with the drawn op-amp cells, which miss their lines.
 
 | line | chip A line | chip A printed | source | chip B line | chip B printed | source |
 |---|---|---|---|---|---|---|
@@ -52,27 +55,55 @@ Without a measured figure the core line is the prediction from the sizes: chip A
 
 ## Areas (um2)
 
-Same runs. Drawn areas are bounding boxes; the mirrors use `pfet_01v8`'s pair
-coefficient from `char/mos_mismatch.csv` (8.8 mV um, printed by the run).
+Same runs as "Sigma lines" (`bin/oratrim size CHIP tests/cases/budget/opamps_X_lines.tcl`),
+remade 2026-12-24 on the working tree of this change. Drawn areas are bounding boxes; the
+mirrors use `pfet_01v8`'s pair coefficient from `char/mos_mismatch.csv` (8.8 mV um, printed
+by the run); the op-amps, whose drawn cells miss their offset lines, enter at the area of a
+design that meets them (next section).
 
 | sub-block | chip A line | chip A printed | source | chip B line | chip B printed | source |
 |---|---|---|---|---|---|---|
 | sensing core (cell `core`) | 10 500 | 10 379 | drawn | 12 000 | 14 236, warning | drawn |
-| two log-amp op-amps (2 x `opamp_la`) | 3 000 | 6 796, warning | drawn, 3 398 each | 3 500 | 6 796, warning | drawn |
-| A1, A2 (2 x `opamp_a12`) | 4 000 | 5 211, warning | drawn, 2 606 each | 7 000 | 5 211 | drawn |
-| A3 (`opamp_a3`) | 4 000 | 4 535, warning | drawn | 4 000 | 4 535, warning | drawn |
+| two log-amp op-amps (2 x `opamp_la`) | 3 000 | 11 664, warning | at its line, 2 x 5 832 (drawn: 3 398 each) | 3 500 | 14 600, warning | at its line, 2 x 7 300 |
+| A1, A2 (2 x `opamp_a12`) | 4 000 | 15 734, warning | at its line, 2 x 7 867 (drawn: 2 606 each) | 7 000 | 32 718, warning | at its line, 2 x 16 359 |
+| A3 (`opamp_a3`) | 4 000 | 19 972, warning | at its line (drawn: 4 535) | 4 000 | 19 972, warning | at its line |
 | IA resistors, `res_high_po` | 4 000 | 3 132 | projected: 4 x 749 + 15 x 9.06 | 4 200 | 3 744 | projected: 4 x 749 + 15 x 49.8 |
 | mirrors, bias cell, divider, mux, switches, logic | 4 000 | 3 530 | mirrors projected (4 x 132) + 3 000 line | 5 000 | 4 021 | mirrors projected (4 x 255) + 3 000 line |
 | routing and guard rings | 4 500 | 4 500 | line | 4 300 | 4 300 | line |
-| whole block (limit 40 000) | | 38 083, met | projected | | 42 843, warning | projected |
+| whole block (limit 40 000) | | 68 911, over | projected | | 93 591, over | projected |
 
-Chip A closes both budgets at these offsets (`budget_closes = yes`). Chip B closes the
-sigma gate but not the area: `budget_closes = no: area 42843 um2 is over the 40000 um2
-limit; largest overrun la, 3296 um2 over its line`, then the core (2 236 um2 over,
-the empty bounding box between the PNP group and the arrays of architecture 2.6) and
-A3 (535 um2). An area over its line is a warning, not a failure, until the top cell
-(`tsense_a`, `tsense_b`) is drawn; from then on its bounding box is the block's area
-and over 40 000 um2 fails.
+Neither chip closes both budgets: `budget_closes = no: area 68911 um2 is over the 40000 um2
+limit; largest overrun a3, 15972 um2 over its line` (chip A) and `... area 93591 um2 ...;
+largest overrun a12, 25718 um2 over its line` (chip B). The sigma gate closes on both at
+these offsets (1.8167 and 1.9066 mV). An area over its line is a warning, not a failure,
+until the top cell (`tsense_a`, `tsense_b`) is drawn; from then on its bounding box is the
+block's area and over 40 000 um2 fails. This is the finding S3-2 of the review table: the
+area table of architecture 2.6 cannot hold op-amps that meet the offset lines.
+
+## Op-amps at their lines
+
+`char/opamp_line_areas.tcl` (written by `tclsh benches/probes/offset_redesign/area.tcl
+-write`; its header says so) holds, per chip and role, the estimated area of one op-amp
+sized to meet its offset line on schematics (attempt 4 of the repair of step 3,
+benches/probes/offset_redesign/README.md), with the Miller units over the device rows:
+1.1 x max(1.5 x the devices' footprints, c x 11.48 x 12.14 um2), a footprint (W + 0.8)(L +
+0.9) a gate. `oratrim::budget` reads it in the spec loader's safe child interpreter
+(`read_line_areas`: a garbled file, an unknown role, an area that is not a positive number or
+an entry without its run fails) and uses it for each role that `offset_pending` lists; a role
+that meets its line with its drawn cell keeps the drawn area.
+
+| role | chip A, um2 | chip B, um2 | gate area of the schematics, A / B, um2 |
+|---|---|---|---|
+| la | 5 832 | 7 300 | 2 451 / 3 307 |
+| a12 | 7 867 | 16 359 | 3 042 / 6 372 |
+| a3 | 19 972 | 19 972 | 9 864 |
+
+Hand check of one gate area (la, chip A, from its schematics): a half holds M_in 20 x 7 =
+140, the fold stack 4 x 2.08 x 18 = 149.76, M_tail 16, M_nc 2, M_pc 2, M_ld 6: 315.76 um2;
+six halves (two dummies) 1 894.56, the bias leaf 460, four output units of 4 + 5 x 4 = 24:
+2 450.6 um2, as printed (2 451). The drawn estimate is not a layout: the prototype half of
+benches/probes/offset_redesign/layout drew 276 um2 of gate in a 1 316 um2 box, a factor of
+4.8 where the estimate takes about 2 to 3, so the areas above are, if anything, low.
 
 ## Output-referring
 

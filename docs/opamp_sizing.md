@@ -789,23 +789,37 @@ sqrt 2 x gain x V_T/V_bias, a12 sqrt 2 x gain, a3 2.
 The sizing rejects a role whose least prediction over the candidates it
 considers (every covered I_b, k from 2 to 8) is over its line. Every role of
 both chips is over its line with the leaves as drawn, by 10 to 29 times; the
-roles are listed as out of reach in `oratrim::opamp::offset_out_of_reach`
-after three recorded attempts (the signed-off leaves against k; long
-regular-Vt loads with W 12 L 20 um pairs, twice: benches/probes/long_leaves),
-so they are sized for their other limits as before, their offset line is
-printed as missed and out of reach, and the six sign-off rows are binding and
-pending. A role not on that list whose prediction is over its line is
-rejected (tests/opamp.test 12.6: 1 % over, rejected; 1 % under, chosen).
+roles are listed in `oratrim::opamp::offset_pending` as pending their redrawn
+leaves, so they are sized for their other limits as before, their offset line
+is printed as missed and pending with the best figure so far, and the six
+sign-off rows are binding and pending. A role not on that list whose
+prediction is over its line is rejected (tests/opamp.test 12.6: 1 % over,
+rejected; 1 % under, chosen).
 
-Why out of reach: in the two-column half a column has one width, so the pair
-and the fold unit in one column share it. The pair wants weak inversion (W/L
-about 5 and more at these currents) and the loads strong inversion (W/L about
-0.05, series stacks of L 20 um gates, since the kit bins no longer device);
-the long-load attempts put a W/L 0.6 pair in strong inversion (gm/ID 7.7 /V)
-beside fold units out of saturation, and the fold units out-weighed the pair.
-The next design needs the pair, the fold units and the mirror in rows of their
-own (interdigitated, with dummies), a cascode bias that leaves the loads
-V_DSAT plus margin, and the MIM capacitors over the rows.
+| role | chip | best so far, mV (line) | where |
+|---|---|---|---|
+| la | A / B | 0.586 (0.825) / 0.399 (0.495) | schematics, `tclsh benches/probes/offset_redesign/run.tcl la` |
+| a12 | A / B | 0.250 (0.306) / 0.156 (0.183) | schematics, `run.tcl a12` |
+| a3 | A / B | 0.291 (0.35) / 0.291 (0.35) | schematics, `run.tcl a3` |
+
+The redesign (benches/probes/offset_redesign, its README) gives each role its
+own leaves, every other row of the role met at the five corners: a regular-Vt
+pair for la, an nfet pair W 100 L 2.4 for a12, an lvt pair for a3 (forced by
+its input up to 0.6 V at ss_cold and sf_cold), fold devices as series stacks
+of L 17 to 20 gates in strong inversion, a small cascode branch (0.1 to 0.34 of
+the pair's current), a new bias output FB for a12's regular-Vt fold sources.
+Three earlier attempts kept the two-column halves with one width a column
+(the signed-off leaves against k: a12 4.76, 3.66, 2.80 mV at k 2, 4, 8,
+`benches/probes/opamp_offset_k.tcl`; long regular-Vt loads with W 12 L 20 um
+pairs, twice: la 1.51, a3 1.52 mV at best, a12 without a working point,
+`benches/probes/long_leaves`). The redesigned leaves are not drawn yet, and
+the sizing's model still describes the signed-off leaves (its stated figures,
+its device table), so the rows stay pending until both are redone.
+
+The price is area: about 5 800 (la), 7 900 (a12) and 20 000 um2 (a3) an
+op-amp on chip A and 7 300, 16 400 and 20 000 on chip B against area lines of
+1 500 to 4 000 (estimates, `benches/probes/offset_redesign/area.tcl`), so
+neither chip's block fits 40 000 um2 at these lines (docs/budget.md).
 
 Current (DR-17): each role prints `ROLE_idd_tt_uA` and `ROLE_idd_ff_hot_uA`,
 the latter at I_b as at tt and again with the card TC of the res_xhigh_po
