@@ -685,16 +685,17 @@ proc oratrim::opamp::offset_terms {op role k coeffs} {
     return $out
 }
 
-# Returns the roles of each chip whose offset line the op-amp leaves as drawn miss, pending their
-# redraw: chip -> role -> the best input sigma in mV reached so far and where it stands (the
-# schematic study benches/probes/offset_redesign, attempt 4: each role's own leaves, every other
-# row of the role met at the five corners; the leaves are not redrawn yet).
+# Returns the roles of each chip whose offset line the signed-off op-amp cells miss, pending their
+# rebuild from the redrawn leaves: chip -> role -> the best input sigma in mV reached so far and
+# where it stands (the schematic study benches/probes/offset_redesign, attempt 4: each role's own
+# leaves, every other row of the role met at the five corners; the leaves leaf/opamp_ROLE_* are
+# drawn from it, the cells not rebuilt yet).
 # Such a role is still sized for its other limits; its offset miss is printed, its sign-off row
 # stays binding and stands on signoff/pending (tsense_a/b:spec:opamp_*_offset_sigma).
 proc oratrim::opamp::offset_pending {} {
-    set why "on schematics, benches/probes/offset_redesign; the leaves are not redrawn"
+    set why "on schematics, benches/probes/offset_redesign; the cell is not rebuilt from its redrawn leaves"
     return [dict create \
-        chip_a [dict create la [list 0.586 $why] a12 [list 0.250 $why] a3 [list 0.291 $why]] \
+        chip_a [dict create la [list 0.399 $why] a12 [list 0.250 $why] a3 [list 0.291 $why]] \
         chip_b [dict create la [list 0.399 $why] a12 [list 0.156 $why] a3 [list 0.291 $why]]]
 }
 
@@ -726,7 +727,7 @@ proc oratrim::opamp::offset_text {choice ctx} {
     if {[dict get $o met]} { return "$text met" }
     if {![dict get $o pending]} { return "$text missed" }
     lassign [dict get $ctx pending $role] best why
-    return "$text missed with the leaves as drawn, pending their redraw (best $best mV, $why): the sign-off row stays binding and pending"
+    return "$text missed with the signed-off leaves, pending the rebuild from the redrawn leaves (best $best mV, $why): the sign-off row stays binding and pending"
 }
 
 # --- the required ranges ----------------------------------------------------------------

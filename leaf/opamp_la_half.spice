@@ -1,0 +1,16 @@
+* opamp_la_half: one side of the log-amp op-amp's PMOS-input folded-cascode first stage, offset redesign (hand-written schematic of leaf/opamp_la_half.mag; devices of benches/probes/offset_redesign/la/chip_b/opamp_half_p.spice)
+* G = input gate, X = output of the side (cascode drains), XM = gate of the side's mirror load,
+* S = tail node (M_in source and n-well, M_tail drain), TG = tail gate, NB = gate of the fold sinks,
+* CP = PMOS cascode gate, CN = NMOS cascode gate; F = fold node, H = load drain (inside the leaf);
+* xmbot_1 .. xmbot_3 are the middles of the fold sink, four L 18 gates in series (inside the leaf)
+.subckt opamp_la_half G X XM S TG NB CP CN VDD VSS
+xmin F G S S sky130_fd_pr__pfet_01v8 w=20 l=15
+xmtail S TG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4
+xmbota F NB xmbot_1 VSS sky130_fd_pr__nfet_01v8 w=1.84 l=18
+xmbotb xmbot_1 NB xmbot_2 VSS sky130_fd_pr__nfet_01v8 w=1.84 l=18
+xmbotc xmbot_2 NB xmbot_3 VSS sky130_fd_pr__nfet_01v8 w=1.84 l=18
+xmbotd xmbot_3 NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.84 l=18
+xmnc X CN F VSS sky130_fd_pr__nfet_01v8 w=1 l=2
+xmpc X CP H VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=2
+xmld H XM VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=10
+.ends opamp_la_half

@@ -84,6 +84,8 @@ here; none was replaced.
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME | 2 | 5 min 8 s (307.8 s, `time`) | 2026-12-24, df1829d |
 | `make -j2 signoff-a signoff-b` (both runs side by side) | 8 | 1 min 28 s (87.7 s, `time`) | 2026-12-24, working tree of 8b374b5 (with the offset rows binding) |
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME (`env -i`, CI=true) | 2 | 5 min 39 s (339.3 s, `time`) | 2026-12-24, 8b374b5 |
+| `make -j2 signoff-a signoff-b` (both runs side by side) | 8 | 1 min 19 s (79.0 s, `time`) | 2026-12-24, working tree of 283b613 |
+| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME (`env -i`, CI=true) | 2 | 6 min 53 s (413.1 s, `time`) | 2026-12-24, 283b613 (the gm/ID tables to L 20 and the study's tests; last line "634 passed, 1 failed", the 1 the listed guard-ring miss) |
 
 Times from `/usr/bin/time` around each command up to 533f949; the fa14a8b
 times are `time` around each run; the two fa14a8b runs ran at the same time, on cores 0-1 and

@@ -27,7 +27,7 @@ to the input lines of architecture 2.6 (la 0.8257 / 0.4954, a12 0.3064 / 0.1838,
 | A3 offset (predicted 7.3121 mV) | 14.6242 | 14.6242 |
 | RSS of every line (gate 2.0) | 25.3514, not met | 37.4641, not met |
 | RSS with la, a12 and a3 at their own lines (what the gate judges) | 1.8167, met | 1.9068, met |
-| projected block (limit 40 000 um2), the op-amps at their lines | 68 911, over | 93 591, over |
+| projected block (limit 40 000 um2), the op-amps at their lines | 62 583, over | 78 315, over |
 
 Made by `bin/oratrim size chip_a` and `chip_b` on the working tree of this change,
 2026-12-24 (the sigma lines as `make all` printed them at commit 8b374b5). The op-amp roles
@@ -64,17 +64,17 @@ design that meets them (next section).
 | sub-block | chip A line | chip A printed | source | chip B line | chip B printed | source |
 |---|---|---|---|---|---|---|
 | sensing core (cell `core`) | 10 500 | 10 379 | drawn | 12 000 | 14 236, warning | drawn |
-| two log-amp op-amps (2 x `opamp_la`) | 3 000 | 11 664, warning | at its line, 2 x 5 832 (drawn: 3 398 each) | 3 500 | 14 600, warning | at its line, 2 x 7 300 |
-| A1, A2 (2 x `opamp_a12`) | 4 000 | 15 734, warning | at its line, 2 x 7 867 (drawn: 2 606 each) | 7 000 | 32 718, warning | at its line, 2 x 16 359 |
-| A3 (`opamp_a3`) | 4 000 | 19 972, warning | at its line (drawn: 4 535) | 4 000 | 19 972, warning | at its line |
+| two log-amp op-amps (2 x `opamp_la`) | 3 000 | 12 986, warning | at its line, 2 x 6 493 (signed-off cell: 3 398 each) | 3 500 | 12 986, warning | at its line, 2 x 6 493 |
+| A1, A2 (2 x `opamp_a12`) | 4 000 | 10 270, warning | at its line, 2 x 5 135 (signed-off cell: 2 606 each) | 7 000 | 21 242, warning | at its line, 2 x 10 621 |
+| A3 (`opamp_a3`) | 4 000 | 17 786, warning | at its line (signed-off cell: 4 535) | 4 000 | 17 786, warning | at its line |
 | IA resistors, `res_high_po` | 4 000 | 3 132 | projected: 4 x 749 + 15 x 9.06 | 4 200 | 3 744 | projected: 4 x 749 + 15 x 49.8 |
 | mirrors, bias cell, divider, mux, switches, logic | 4 000 | 3 530 | mirrors projected (4 x 132) + 3 000 line | 5 000 | 4 021 | mirrors projected (4 x 255) + 3 000 line |
 | routing and guard rings | 4 500 | 4 500 | line | 4 300 | 4 300 | line |
-| whole block (limit 40 000) | | 68 911, over | projected | | 93 591, over | projected |
+| whole block (limit 40 000) | | 62 583, over | projected | | 78 315, over | projected |
 
-Neither chip closes both budgets: `budget_closes = no: area 68911 um2 is over the 40000 um2
-limit; largest overrun a3, 15972 um2 over its line` (chip A) and `... area 93591 um2 ...;
-largest overrun a12, 25718 um2 over its line` (chip B). The sigma gate closes on both at
+Neither chip closes both budgets: `budget_closes = no: area 62583 um2 is over the 40000 um2
+limit; largest overrun a3, 13786 um2 over its line` (chip A) and `... area 78315 um2 ...;
+largest overrun a12, 14242 um2 over its line` (chip B). The sigma gate closes on both at
 these offsets (1.8167 and 1.9066 mV). An area over its line is a warning, not a failure,
 until the top cell (`tsense_a`, `tsense_b`) is drawn; from then on its bounding box is the
 block's area and over 40 000 um2 fails. This is the finding S3-2 of the review table: the
@@ -85,25 +85,25 @@ area table of architecture 2.6 cannot hold op-amps that meet the offset lines.
 `char/opamp_line_areas.tcl` (written by `tclsh benches/probes/offset_redesign/area.tcl
 -write`; its header says so) holds, per chip and role, the estimated area of one op-amp
 sized to meet its offset line on schematics (attempt 4 of the repair of step 3,
-benches/probes/offset_redesign/README.md), with the Miller units over the device rows:
-1.1 x max(1.5 x the devices' footprints, c x 11.48 x 12.14 um2), a footprint (W + 0.8)(L +
-0.9) a gate. `oratrim::budget` reads it in the spec loader's safe child interpreter
-(`read_line_areas`: a garbled file, an unknown role, an area that is not a positive number or
-an entry without its run fails) and uses it for each role that `offset_pending` lists; a role
-that meets its line with its drawn cell keeps the drawn area.
+benches/probes/offset_redesign/README.md), from the leaves drawn for it (leaf/opamp_ROLE_*):
+1.1 x max(the abutment boxes of its halves, bias leaf and output units summed, c x 11.48 x
+12.14 um2), the Miller units over the device rows, 1.1 for the channel and straps.
+`oratrim::budget` reads it in the spec loader's safe child interpreter (`read_line_areas`: a
+garbled file, an unknown role, an area that is not a positive number or an entry without its
+run fails) and uses it for each role that `offset_pending` lists; a role whose signed-off cell
+meets its line keeps the cell's area.
 
-| role | chip A, um2 | chip B, um2 | gate area of the schematics, A / B, um2 |
-|---|---|---|---|
-| la | 5 832 | 7 300 | 2 451 / 3 307 |
-| a12 | 7 867 | 16 359 | 3 042 / 6 372 |
-| a3 | 19 972 | 19 972 | 9 864 |
+| role | chip A, um2 | chip B, um2 | instances | gate area of the schematics, A / B, um2 |
+|---|---|---|---|---|
+| la | 6 493 | 6 493 | 6 halves, bias, 4 output units, 22 MIM units | 3 307 |
+| a12 | 5 135 | 10 621 | 6 (A) or 13 (B) halves, bias, 5 or 8 `opamp_out`, 6 or 16 MIM units | 3 042 / 6 372 |
+| a3 | 17 786 | 17 786 | 6 halves, bias, 2 `opamp_out`, 6 MIM units | 9 864 |
 
-Hand check of one gate area (la, chip A, from its schematics): a half holds M_in 20 x 7 =
-140, the fold stack 4 x 2.08 x 18 = 149.76, M_tail 16, M_nc 2, M_pc 2, M_ld 6: 315.76 um2;
-six halves (two dummies) 1 894.56, the bias leaf 460, four output units of 4 + 5 x 4 = 24:
-2 450.6 um2, as printed (2 451). The drawn estimate is not a layout: the prototype half of
-benches/probes/offset_redesign/layout drew 276 um2 of gate in a 1 316 um2 box, a factor of
-4.8 where the estimate takes about 2 to 3, so the areas above are, if anything, low.
+Hand check of one figure (la): six `opamp_la_half` of 12.40 x 63.88 = 792.11 um2, one
+`opamp_la_bias` of 75.47 x 12.505 = 943.75, four `opamp_la_out` of 3.06 x 16.88 = 51.65: 5 903.0
+um2, over the 22 MIM units' 22 x 139.37 = 3 066.1; 1.1 x 5 903.0 = 6 493 um2, as printed
+(`tests/study_area.test`). The cells are not tiled from these leaves yet, so the figure is an
+estimate: the channel's share (1.1) and the dummies as full halves are the tiler's of today.
 
 ## Output-referring
 

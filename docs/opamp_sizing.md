@@ -798,7 +798,7 @@ rejected; 1 % under, chosen).
 
 | role | chip | best so far, mV (line) | where |
 |---|---|---|---|
-| la | A / B | 0.586 (0.825) / 0.399 (0.495) | schematics, `tclsh benches/probes/offset_redesign/run.tcl la` |
+| la | A / B | 0.399 (0.825) / 0.399 (0.495) | schematics, `tclsh benches/probes/offset_redesign/run.tcl la` |
 | a12 | A / B | 0.250 (0.306) / 0.156 (0.183) | schematics, `run.tcl a12` |
 | a3 | A / B | 0.291 (0.35) / 0.291 (0.35) | schematics, `run.tcl a3` |
 
@@ -812,13 +812,15 @@ Three earlier attempts kept the two-column halves with one width a column
 (the signed-off leaves against k: a12 4.76, 3.66, 2.80 mV at k 2, 4, 8,
 `benches/probes/opamp_offset_k.tcl`; long regular-Vt loads with W 12 L 20 um
 pairs, twice: la 1.51, a3 1.52 mV at best, a12 without a working point,
-`benches/probes/long_leaves`). The redesigned leaves are not drawn yet, and
-the sizing's model still describes the signed-off leaves (its stated figures,
-its device table), so the rows stay pending until both are redone.
+`benches/probes/long_leaves`). The redesigned leaves are drawn (`leaf/opamp_la_*`,
+`opamp_a12_*`, `opamp_a3_*`, library cells of the sign-off), but the cells are
+not tiled from them and the sizing's model still describes the signed-off leaves
+(its stated figures, its device table), so the rows stay pending until both are
+redone.
 
-The price is area: about 5 800 (la), 7 900 (a12) and 20 000 um2 (a3) an
-op-amp on chip A and 7 300, 16 400 and 20 000 on chip B against area lines of
-1 500 to 4 000 (estimates, `benches/probes/offset_redesign/area.tcl`), so
+The price is area: about 6 500 (la), 5 100 (a12) and 17 800 um2 (a3) an
+op-amp on chip A and 6 500, 10 600 and 17 800 on chip B against area lines of
+1 500 to 4 000 (from the drawn leaves, `benches/probes/offset_redesign/area.tcl`), so
 neither chip's block fits 40 000 um2 at these lines (docs/budget.md).
 
 Current (DR-17): each role prints `ROLE_idd_tt_uA` and `ROLE_idd_ff_hot_uA`,

@@ -16,6 +16,13 @@ between them.
 | `opamp_bias` | 19.67 x 9.32 | 19.67 x 9.32 | `NB` (1), `PB` (2), `CN` (3), `CP` (4): pads, see [opamp_bias](#opamp_bias); `VDD` (5): rail, full width, y 8.64 to 9.14; `VSS` (6): rail, full width, y 0 to 0.50 | `leaf/opamp_bias.tcl` |
 | `opamp_out` | 3.06 x 5.38 | 3.06 x 5.38 | `OUT` (1), `GN` (2), `GP` (3): pads, see [op-amp ports](#op-amp-ports); `VDD` (4): rail, full width, y 4.70 to 5.20; `VSS` (5): rail, full width, y 0 to 0.50 | `leaf/opamp_out.tcl` |
 | `mim_cap` | 11.48 x 12.14 | 10.28 x 10.94 | `TOP` (1), met4: the top plate, x 0.74 to 10.74, y 1.40 to 11.40; `BOT` (2), met3: the bottom plate's strip below the cap, x 0.60 to 10.88, y 0.60 to 1.40 | `leaf/mim_cap.tcl` |
+| `opamp_la_half` | 12.40 x 63.88 | 12.40 x 63.88 | `G` (1), `X` (2), `XM` (3), `S` (4), `TG` (5), `NB` (6), `CP` (7), `CN` (8): pads, each under its own met2 track heights, see [the redrawn op-amp leaves](#the-redrawn-op-amp-leaves); `VDD` (9): rail, full width, y 63.20 to 63.70; `VSS` (10): rail, full width, y 0 to 0.50 | `leaf/opamp_la_half.tcl` |
+| `opamp_la_bias` | 75.47 x 12.505 | 75.47 x 12.505 | `NB` (1), `PB` (2), `CN` (3), `CP` (4): pads, see [the redrawn op-amp leaves](#the-redrawn-op-amp-leaves); `VDD` (5): rail, full width, y 11.825 to 12.325; `VSS` (6): rail, full width, y 0 to 0.50 | `leaf/opamp_la_bias.tcl` |
+| `opamp_la_out` | 3.06 x 16.88 | 3.06 x 16.88 | `OUT` (1), `GN` (2), `GP` (3): pads, see [the redrawn op-amp leaves](#the-redrawn-op-amp-leaves); `VDD` (4): rail, full width, y 16.20 to 16.70; `VSS` (5): rail, full width, y 0 to 0.50 | `leaf/opamp_la_out.tcl` |
+| `opamp_a12_half` | 21.32 x 33.085 | 21.32 x 33.085 | `G` (1), `X` (2), `XM` (3), `S` (4), `TG` (5), `FB` (6), `CP` (7), `CN` (8): pads, each under its own met2 track heights, see [the redrawn op-amp leaves](#the-redrawn-op-amp-leaves); `VDD` (9): rail, full width, y 32.405 to 32.905; `VSS` (10): rail, full width, y 0 to 0.50 | `leaf/opamp_a12_half.tcl` |
+| `opamp_a12_bias` | 24.21 x 14.615 | 24.21 x 14.615 | `NB` (1), `PB` (2), `CN` (3), `CP` (4), `FB` (5): pads, see [the redrawn op-amp leaves](#the-redrawn-op-amp-leaves); `VDD` (6): rail, full width, y 13.935 to 14.435; `VSS` (7): rail, full width, y 0 to 0.50 | `leaf/opamp_a12_bias.tcl` |
+| `opamp_a3_half` | 38.015 x 64.48 | 38.015 x 64.48 | `G` (1), `X` (2), `XM` (3), `S` (4), `TG` (5), `NB` (6), `CP` (7), `CN` (8): pads, each under its own met2 track heights, see [the redrawn op-amp leaves](#the-redrawn-op-amp-leaves); `VDD` (9): rail, full width, y 63.80 to 64.30; `VSS` (10): rail, full width, y 0 to 0.50 | `leaf/opamp_a3_half.tcl` |
+| `opamp_a3_bias` | 23.80 x 60.02 | 23.80 x 60.02 | `NB` (1), `PB` (2), `CN` (3), `CP` (4): pads, see [the redrawn op-amp leaves](#the-redrawn-op-amp-leaves); `VDD` (5): rail, full width, y 59.34 to 59.84; `VSS` (6): rail, full width, y 0 to 0.50 | `leaf/opamp_a3_bias.tcl` |
 
 Coordinates are from each cell's lower left corner. The pitch is stored in
 each `.mag` as its `FIXED_BBOX` property; `oratrim::tile` compares it, and
@@ -33,6 +40,13 @@ places anything.
 | `opamp_bias.spice` | `.subckt opamp_bias NB PB CN CP VDD VSS` | M_nb `sky130_fd_pr__nfet_01v8` `w=2 l=2` (NB NB VSS VSS); M_pb1 `sky130_fd_pr__nfet_01v8` `w=2 l=2` (PB NB VSS VSS); M_pb2 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (PB PB VDD VDD); M_cn1 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (CN PB VDD VDD); M_cn2 `sky130_fd_pr__nfet_01v8` `w=2 l=2` (CN CN SCN VSS); M_cn3 `sky130_fd_pr__nfet_01v8` `w=2 l=16` (SCN CN VSS VSS); M_cp1 `sky130_fd_pr__nfet_01v8` `w=2 l=2` (CP NB VSS VSS); M_cp2 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (CP CP SCP VDD); M_cp3 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=16` (SCP CP VDD VDD) |
 | `opamp_out.spice` | `.subckt opamp_out OUT GN GP VDD VSS` | MN `sky130_fd_pr__nfet_01v8` `w=2 l=1` (OUT GN VSS VSS); MP `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=1` (OUT GP VDD VDD) |
 | `mim_cap.spice` | `.subckt mim_cap TOP BOT` | one `sky130_fd_pr__cap_mim_m3_1` (pins c0 c1: top plate first) `w=10 l=10` |
+| `opamp_la_half.spice` | `.subckt opamp_la_half G X XM S TG NB CP CN VDD VSS` | M_in `sky130_fd_pr__pfet_01v8` `w=20 l=15` (F G S S); M_tail `sky130_fd_pr__pfet_01v8_lvt` `w=4 l=4` (S TG VDD VDD); M_bota to M_botd `sky130_fd_pr__nfet_01v8` `w=1.84 l=18` in series from F to VSS (gates NB); M_nc `sky130_fd_pr__nfet_01v8` `w=1 l=2` (X CN F VSS); M_pc `sky130_fd_pr__pfet_01v8_lvt` `w=1 l=2` (X CP H VDD); M_ld `sky130_fd_pr__pfet_01v8` `w=0.6 l=10` (H XM VDD VDD); F, H and the stack's middles inside |
+| `opamp_la_bias.spice` | `.subckt opamp_la_bias NB PB CN CP VDD VSS` | M_nb, M_pb1, M_cp1: each four `sky130_fd_pr__nfet_01v8` `w=1.6 l=18` in series (gates NB) from NB, PB and CP to VSS; M_pb2, M_cn1 `sky130_fd_pr__pfet_01v8_lvt` `w=4 l=4` (PB PB VDD VDD; CN PB VDD VDD); M_cn2 `sky130_fd_pr__nfet_01v8` `w=4 l=2` (CN CN SCN VSS); M_cn3 three `sky130_fd_pr__nfet_01v8` `w=1 l=18` in series (gates CN) from SCN to VSS; M_cp2 `sky130_fd_pr__pfet_01v8_lvt` `w=4 l=2` (CP CP SCP VDD); M_cp3 `sky130_fd_pr__pfet_01v8_lvt` `w=0.8 l=16` (SCP CP VDD VDD) |
+| `opamp_la_out.spice` | `.subckt opamp_la_out OUT GN GP VDD VSS` | MN `sky130_fd_pr__nfet_01v8` `w=4 l=1` (OUT GN VSS VSS); MP `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2 m=5` (OUT GP VDD VDD) |
+| `opamp_a12_half.spice` | `.subckt opamp_a12_half G X XM S TG FB CP CN VDD VSS` | M_in `sky130_fd_pr__nfet_01v8` `w=100 l=2.4` (F G S VSS; drawn as five fingers of W 20); M_tail `sky130_fd_pr__nfet_01v8` `w=2 l=2` (S TG VSS VSS); M_top a to d `sky130_fd_pr__pfet_01v8` `w=1.5 l=17` in series from F to VDD (gates FB); M_pc `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (X CP F VDD); M_nc `sky130_fd_pr__nfet_01v8` `w=2 l=2` (X CN K VSS); M_sk a to e `sky130_fd_pr__nfet_01v8` `w=1.2 l=20` in series from K to VSS (gates XM); F, K and the stacks' middles inside |
+| `opamp_a12_bias.spice` | `.subckt opamp_a12_bias NB PB CN CP FB VDD VSS` | M_nb, M_pb1 `sky130_fd_pr__nfet_01v8` `w=5 l=2` (NB NB VSS VSS; PB NB VSS VSS); M_pb2, M_cn1, M_cp2 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (PB PB VDD VDD; CN PB VDD VDD; CP CP SCP VDD); M_fb1, M_cn2, M_cp1 `sky130_fd_pr__nfet_01v8` `w=2 l=2` (FB NB VSS VSS; CN CN SCN VSS; CP NB VSS VSS); M_fb2 a to d `sky130_fd_pr__pfet_01v8` `w=1 l=17` in series from FB to VDD (gates FB); M_cn3 `sky130_fd_pr__nfet_01v8` `w=0.9 l=20` (SCN CN VSS VSS); M_cp3 a, b `sky130_fd_pr__pfet_01v8` `w=1.2 l=20` in series from SCP to VDD (gates CP) |
+| `opamp_a3_half.spice` | `.subckt opamp_a3_half G X XM S TG NB CP CN VDD VSS` | M_in `sky130_fd_pr__pfet_01v8_lvt` five fingers `w=22 l=10` (F G S VDD: n-well on VDD); M_tail `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=8` (S TG VDD VDD); M_bot1 to M_bot8 `sky130_fd_pr__nfet_01v8` `w=1.62` in series from F to VSS, `l=1.5`, six `l=18.5`, `l=17` (gates NB); M_nc `sky130_fd_pr__nfet_01v8` `w=0.42 l=4.5` (X CN F VSS); M_pc `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (X CP H VDD); M_ld1, M_ld2 `sky130_fd_pr__pfet_01v8` `w=6 l=15` in series from H to VDD (gates XM) |
+| `opamp_a3_bias.spice` | `.subckt opamp_a3_bias NB PB CN CP VDD VSS` | M_nb, M_pb1, M_cp1: each eight `sky130_fd_pr__nfet_01v8` `w=1.47` in series (l 1.5, six 18.5, 17; gates NB) from NB, PB, CP to VSS; M_pb2, M_cn1 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=8` (PB PB VDD VDD; CN PB VDD VDD); M_cn2 `sky130_fd_pr__nfet_01v8` `w=4 l=1` (CN CN SCN VSS); M_cn3 eight `sky130_fd_pr__nfet_01v8` `w=1 l=18.1` in series (gates CN) from SCN to VSS; M_cp2 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=2` (CP CP SCP VDD); M_cp3 `sky130_fd_pr__pfet_01v8_lvt` `w=2 l=16` (SCP CP VDD VDD) |
 
 The transistors' nets are given in the kit's pin order d g s b.
 
@@ -49,6 +63,13 @@ file cannot hold a comment). From the repository root:
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_bias.tcl
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_out.tcl
     magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/mim_cap.tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_la_half.tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_la_bias.tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_la_out.tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_a12_half.tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_a12_bias.tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_a3_half.tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc leaf/opamp_a3_bias.tcl
 
 `leaf/draw.tcl` holds the painting helpers the generators source (box in
 um, contacted tap bar, port label on met1 or any metal, abutment box, and
@@ -373,6 +394,110 @@ and TOP (the met4 plate over the met3 plate) beside the device, whose own
 value is 206.6 fF at tt (an ngspice AC run of the one kit device at 1 MHz
 with the kit's tt library, not kept): the extracted netlist carries that
 4.4 % more.
+
+## The redrawn op-amp leaves
+
+Leaves drawn from the schematics of the op-amp offset study (benches/probes/offset_redesign,
+its README: each role's own leaves meet its offset line and every other row of the role on
+schematics), one set a role, the same on both chips. No op-amp cell is tiled from them yet:
+the tiler and the netlister use `opamp_half_n`, `opamp_half_p`, `opamp_bias` and `opamp_out`
+(the signed-off cells), and the sizing's model describes those. They are library cells of
+both sign-off configurations, so every run checks their DRC, LVS and extraction. Drawn with
+the two-column helpers of `draw.tcl` and procs of each generator's own namespace; the two a3
+generators share `leaf/opamp_a3_draw.tcl` (namespace `a3draw`), sourced after `draw.tcl`.
+
+| leaf | role | pitch, um | gate area, um2 | gate / box | from the study's schematic |
+|---|---|---|---|---|---|
+| `opamp_la_half` | la | 12.40 x 63.88 | 458.5 | 57.9 % | la/chip_b/opamp_half_p.spice |
+| `opamp_la_bias` | la | 75.47 x 12.505 | 460.4 | 48.8 % | la/chip_b/opamp_bias.spice |
+| `opamp_la_out` | la | 3.06 x 16.88 | 24.0 | 46.5 % | la/chip_b/opamp_out.spice |
+| `opamp_a12_half` | a12 | 21.32 x 33.085 | 474.0 | 67.2 % | a12/chip_a/opamp_half_n.spice, port PB named FB |
+| `opamp_a12_bias` | a12 | 24.21 x 14.615 | 178.0 | 50.3 % | a12/chip_a/opamp_bias.spice |
+| `opamp_a3_half` | a3 | 38.015 x 64.48 | 1 511.7 | 61.7 % | a3/chip_a/opamp_half_p.spice; the pair as five fingers of W 22, the fold sink W 1.62 (1.617 in the study, off the 0.005 um grid) |
+| `opamp_a3_bias` | a3 | 23.80 x 60.02 | 787.9 | 55.2 % | a3/chip_a/opamp_bias.spice |
+
+Pitch and gate area: the last lines each generator prints. a12 and a3 keep `opamp_out`.
+
+### Tracks and pads of the redrawn halves
+
+The halves keep the track protocol of "Half ports and tracks": the VSS rail on the bottom
+edge, the VDD rail 0.18 under the top edge, each port's met1 pad under its met2 track(s), two
+G tracks and two X tracks, tracks 0.45 apart or more (`check_tracks`).
+
+| leaf | tracks, bottom up: port y |
+|---|---|
+| `opamp_la_half` | NB 10.00, CN 18.05, G1 36.00, G2 36.50, S 37.00, X1 37.50, X2 38.00, CP 53.65, TG 57.00, XM 60.00 |
+| `opamp_a12_half` | XM 8.17, TG 8.90, CN 9.90, G1 12.50, G2 13.00, S 15.00, X1 21.50, X2 22.00, FB 25.005, CP 27.645 |
+| `opamp_a3_half` | NB 3.00, TG 5.00, S 27.00, G1 27.50, G2 28.00, XM 45.00, CN 60.50, CP 62.00, X1 62.55, X2 63.05 |
+
+| leaf | port (index) | pad: what it covers | x | y | tracks | via1 x |
+|---|---|---|---|---|---|---|
+| `opamp_la_half` | `G` (1) | M_in's two gate contacts and the bar between them (left edge) | 0.380 to 0.780 | 20.185 to 50.405 | G1, G2 | 0.58 |
+| `opamp_la_half` | `X` (2) | met1 strap from M_nc's X row up to M_pc's X row (right lane) | 10.740 to 11.635 | 19.050 to 54.935 | X1, X2 | 11.19 |
+| `opamp_la_half` | `XM` (3) | M_ld's gate contact (left edge) | 0.380 to 0.780 | 52.685 to 62.605 | XM | 0.58 |
+| `opamp_la_half` | `S` (4) | met1 strap from M_in's S row up to M_tail's S row | 7.740 to 10.600 | 35.150 to 55.490 | S | 9.17 |
+| `opamp_la_half` | `TG` (5) | M_tail's gate contact (right edge) | 11.775 to 12.175 | 55.525 to 59.445 | TG | 11.975 |
+| `opamp_la_half` | `NB` (6) | the fold sink's gate contact, one finger over its four columns (left edge) | 0.380 to 0.780 | 1.095 to 19.015 | NB | 0.58 |
+| `opamp_la_half` | `CP` (7) | M_pc's gate contact (right edge) | 11.775 to 12.175 | 52.685 to 54.605 | CP | 11.975 |
+| `opamp_la_half` | `CN` (8) | M_nc's gate contact (right edge) | 11.775 to 12.175 | 17.095 to 19.015 | CN | 11.975 |
+| `opamp_a12_half` | `G` (1) | the five poly contacts of M_in's fingers and the met1 bar joining them (left edge) | 0.225 to 0.625 | 11.285 to 24.405 | G1, G2 | 0.425 |
+| `opamp_a12_half` | `X` (2) | met1 lane from M_nc's drain row up over M_in to M_pc's drain column | 19.600 to 20.555 | 10.350 to 27.305 | X1, X2 | 20.08 |
+| `opamp_a12_half` | `XM` (3) | the sink's poly contact row | 10.460 to 10.860 | 8.010 to 8.330 | XM | 10.66 |
+| `opamp_a12_half` | `S` (4) | met1 lane over M_in's three S rows (li on to M_tail's drain) | 0.765 to 2.765 | 10.960 to 22.040 | S | 1.765 |
+| `opamp_a12_half` | `TG` (5) | M_tail's gate contact (left edge) | 0.225 to 0.625 | 8.445 to 10.365 | TG | 0.425 |
+| `opamp_a12_half` | `FB` (6) | the fold sources' contact row, from the left edge (where PB's pad is in `opamp_half_n`) | 0.225 to 1.600 | 24.845 to 25.165 | FB | 0.425 |
+| `opamp_a12_half` | `CP` (7) | M_pc's poly contact row | 18.565 to 20.485 | 27.485 to 27.805 | CP | 19.525 |
+| `opamp_a12_half` | `CN` (8) | M_nc's gate contact (right edge) | 20.695 to 21.095 | 8.445 to 10.365 | CN | 20.895 |
+| `opamp_a3_half` | `G` (1) | M_in's five gate contacts and the bar joining them (right of the pair) | 29.945 to 30.345 | 1.805 to 52.925 | G1, G2 | 30.145 |
+| `opamp_a3_half` | `X` (2) | the X bar (M_nc's drain row to M_pc's) | 18.710 to 19.110 | 62.390 to 63.280 | X1, X2 | 18.91 |
+| `opamp_a3_half` | `XM` (3) | M_ld's two gate contacts and the bar (right edge) | 37.390 to 37.790 | 29.895 to 60.115 | XM | 37.59 |
+| `opamp_a3_half` | `S` (4) | M_in's S lane (its three S rows), down to the S bar | 18.925 to 29.665 | 0.880 to 42.960 | S | 24.295 |
+| `opamp_a3_half` | `TG` (5) | M_tail's gate contact (right edge) | 37.390 to 37.790 | 1.205 to 9.125 | TG | 37.59 |
+| `opamp_a3_half` | `NB` (6) | the fold sink's four finger contacts and the bar (left edge) | 0.225 to 0.625 | 1.095 to 57.615 | NB | 0.425 |
+| `opamp_a3_half` | `CP` (7) | M_pc's gate contact (right edge) | 37.390 to 37.790 | 61.035 to 62.955 | CP | 37.59 |
+| `opamp_a3_half` | `CN` (8) | M_nc's gate contact (left edge) | 0.225 to 0.625 | 58.535 to 62.955 | CN | 0.425 |
+
+### Pads of the redrawn bias and output leaves
+
+| leaf | port (index) | pad: what it covers | x | y |
+|---|---|---|---|---|
+| `opamp_la_bias` | `NB` (1) | M_nb's drain column at the right end of the top NB row | 73.525 to 73.925 | 5.110 to 5.510 |
+| `opamp_la_bias` | `PB` (2) | the PB lane from M_pb1's drain to M_pb2's drain column | 74.125 to 74.525 | 3.100 to 3.500 |
+| `opamp_la_bias` | `CN` (3) | M_cn1's drain column | 61.715 to 62.115 | 8.300 to 8.700 |
+| `opamp_la_bias` | `CP` (4) | the CP lane from M_cp1's drain to M_cp2's drain column | 74.725 to 75.125 | 1.100 to 1.500 |
+| `opamp_la_out` | `OUT` (1) | the right met1 lane over every OUT row | 1.420 to 2.295 | 2.060 to 13.640 |
+| `opamp_la_out` | `GN` (2) | MN's two gate contacts and their bar (right edge) | 2.435 to 2.835 | 1.095 to 3.315 |
+| `opamp_la_out` | `GP` (3) | MP's five gate contacts and their bar (right edge) | 2.435 to 2.835 | 4.485 to 15.605 |
+| `opamp_a12_bias` | `NB` (1) | M_nb's drain column (the diode) | 4.935 to 5.335 | 3.400 to 3.800 |
+| `opamp_a12_bias` | `PB` (2) | met1 strap over both PB columns, on to PB's column from M_pb2 | 0.400 to 18.600 | 4.200 to 4.600 |
+| `opamp_a12_bias` | `CN` (3) | met1 from M_cn3's contact row across M_cn2's to CN's column from M_cn1 | 19.900 to 23.190 | 2.890 to 3.290 |
+| `opamp_a12_bias` | `CP` (4) | the CP contact row (M_cp3's sheet and M_cp2's gate) | 15.200 to 15.600 | 4.870 to 5.270 |
+| `opamp_a12_bias` | `FB` (5) | the FB li column from M_fb1's drain up to the FB contact row (the diode) | 10.085 to 10.485 | 6.300 to 6.700 |
+| `opamp_a3_bias` | `NB` (1) | the fold-type stacks' contact bars (left edge) and M_nb's drain row | 0.225 to 0.625 | 1.095 to 57.945 |
+| `opamp_a3_bias` | `PB` (2) | M_cn1's and M_pb2's gate contacts (right edge), M_pb2's PB row, the PB route from M_pb1 | 23.175 to 23.575 | 40.525 to 59.175 |
+| `opamp_a3_bias` | `CN` (3) | M_cn3's two finger contacts and M_cn2's (right edge), M_cn2's CN row | 23.175 to 23.575 | 1.095 to 39.685 |
+| `opamp_a3_bias` | `CP` (4) | M_cp2's and M_cp3's gate contacts, M_cp2's CP row, the CP route from M_cp1 | 17.665 to 18.065 | 40.200 to 58.745 |
+
+### Drawing and checks
+
+Long series stacks are narrow strips under one poly finger or sheet a gate net, joined end to
+end in li, each gate its own device for LVS (which compares W and L). The kit's latch-up rules
+forced tap columns: a p+ substrate tap beside the tall n+ stacks (LU.2, n+ within 15 um of a
+p+ tap) and an n+ well tap beside long p+ pairs (LU.3). Fingered devices (a12's and a3's
+pairs, la's output unit) are separate devices in the extracted netlist, which netgen merges
+into the schematic's one device; the kit draws one mismatch a device, so fingers average as
+one device of their total W (a3's study reran its pair as five W 22 instances: 0.294 mV
+against 0.291).
+
+| check | command | result |
+|---|---|---|
+| DRC, LVS and extraction of each leaf in both configurations | `make -j2 signoff-a signoff-b`, 2026-12-24, working tree of this change | drc 22 of 22, lvs 20 of 22 (the two `tool:` guard-ring rows), pex 22 of 22, in each run |
+| Magic DRC of each leaf alone, and of scratch abutment cells (side by side, mirrored, in rows A B B A, stacked VSS to VSS and VDD to VDD) | scratch scripts of the drawing runs (not committed) | 0 errors in every cell; controls 0.5 um closer than the pitch fail |
+| the generators write the committed layouts | each generator rerun on this tree, the `.mag` compared without its timestamp line | the same |
+
+Not yet: the tiler's pitch tables for these leaves (outline, pads, tracks, the met1 ties over
+dummy halves: the new halves put G and TG on opposite edges, so the old ties would cross other
+pads), slim dummies, the FB net of a12 in the netlister, and any run on a tiled cell.
 
 ## Abutment
 

@@ -6,6 +6,10 @@
 > there are not committed. The final schematics are in `chip_a/` and `chip_b/` beside this file,
 > and `tclsh benches/probes/offset_redesign/run.tcl la` reruns their figures from the
 > repository (README.md of this folder). Nothing here was laid out or extracted.
+>
+> Since then `chip_a/` holds the chip B set (pair L 15, k 2, m 4, c 22), the one drawn as
+> leaves (leaf/opamp_la_*); it meets chip A's rows too, offset 0.399 mV. The chip A set of
+> this report (pair L 7, c 13, 0.586 mV) is kept in `chip_a_l7/`; `run.tcl` does not run it.
 
 Every la row is met on the schematics at all five corners on chip A and on chip B, with the
 offset line: chip A 0.586 mV (line 0.825), chip B 0.399 mV (line 0.495). The area line
