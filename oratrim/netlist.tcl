@@ -497,6 +497,38 @@ namespace eval oratrim::netlist {
     # or p (PMOS pair, opamp_half_p). Counts come from the counts file: ROLE_k halves a
     # side, ROLE_m opamp_out units, ROLE_c mim_cap units; ROLE_ib_uA is the bias current.
     variable opamp_roles {la {opamp_half_p p} a12 {opamp_half_n n} a3 {opamp_half_p p}}
+    # Leaf sets: role -> set -> {half bias out fb dummy halves}. default (today's leaves) is
+    # every role's set unless its counts file says ROLE_leaves redrawn (the role's own leaves
+    # of the offset study, leaf/README.md "The redrawn op-amp leaves"). fb 1: the bias leaf has
+    # a pin FB (after CP) and the halves' pin in PB's place is FB. dummy: the nets on a dummy
+    # half's pins {G X XM S TG PB|NB|FB CP CN VDD VSS}, as oratrim::tile's met1 ties draw them.
+    # halves: the schematic's comment on the halves' bias pins and dummies.
+    variable opamp_leaf_sets {
+        la {
+            default {half opamp_half_p bias opamp_bias out opamp_out fb 0
+                dummy {VDD VSS VDD VDD VDD VSS VDD VSS VDD VSS}
+                halves {NB on IB (sinks), TG on PB (tail); dummies: G, XM, S, TG and CP on VDD (M_in's n-well with S); X, NB and CN on VSS}}
+            redrawn {half opamp_la_half bias opamp_la_bias out opamp_la_out fb 0
+                dummy {VDD VSS VDD VDD VDD VSS VDD VSS VDD VSS}
+                halves {NB on IB (sinks), TG on PB (tail); dummies: G, XM, S, TG and CP on VDD (M_in's n-well with S); X, NB and CN on VSS}}
+        }
+        a12 {
+            default {half opamp_half_n bias opamp_bias out opamp_out fb 0
+                dummy {VSS VSS VSS VSS VSS VDD VDD VSS VDD VSS}
+                halves {TG on IB (tail), PB on PB (tops); dummies: G, X, XM, S, TG and CN on VSS; PB and CP on VDD}}
+            redrawn {half opamp_a12_half bias opamp_a12_bias out opamp_out fb 1
+                dummy {VSS VSS VSS VSS VSS VDD VDD VSS VDD VSS}
+                halves {TG on IB (tail), FB on FB (fold sources, the bias leaf's FB diode); dummies: G, X, XM, S, TG and CN on VSS; FB and CP on VDD}}
+        }
+        a3 {
+            default {half opamp_half_p bias opamp_bias out opamp_out fb 0
+                dummy {VDD VSS VDD VDD VDD VSS VDD VSS VDD VSS}
+                halves {NB on IB (sinks), TG on PB (tail); dummies: G, XM, S, TG and CP on VDD (M_in's n-well with S); X, NB and CN on VSS}}
+            redrawn {half opamp_a3_half bias opamp_a3_bias out opamp_out fb 0
+                dummy {VDD VDD VDD VDD VDD VSS VDD VSS VDD VSS}
+                halves {NB on IB (sinks), TG on PB (tail); dummies: G, X, XM, S, TG and CP on VDD (M_in's n-well on VDD); NB and CN on VSS}}
+        }
+    }
     # Allowed counts: suffix -> {least most why}.
     variable opamp_limits {
         k {2 32 "halves a side; one row holds a common centroid only from 2 a side"}
@@ -515,6 +547,23 @@ proc oratrim::netlist::opamp_role {role} {
         error "unknown op-amp role '$role': [join [dict keys $opamp_roles] {, }]"
     }
     return [dict get $opamp_roles $role]
+}
+
+# Returns the leaf set of op-amp ROLE chosen by COUNTS (key ROLE_leaves, optional) as a dict:
+# set (default or redrawn), half, bias, out, fb, dummy, halves (opamp_leaf_sets). Fails,
+# naming the key, when ROLE_leaves is there and is not redrawn.
+proc oratrim::netlist::opamp_leaf_set {counts role} {
+    variable opamp_leaf_sets
+    opamp_role $role
+    set name default
+    set key ${role}_leaves
+    if {[dict exists $counts $key]} {
+        set name [dict get $counts $key]
+        if {$name ne "redrawn"} {
+            error "$key = '$name' is not redrawn (the role's own leaves; leave the key out for today's)"
+        }
+    }
+    return [dict merge [dict create set $name] [dict get $opamp_leaf_sets $role $name]]
 }
 
 # Returns the counts of op-amp ROLE in COUNTS (a counts dict) as a dict k m c (keys
@@ -566,7 +615,8 @@ proc oratrim::netlist::counts_path {root chip} {
 
 # Returns the counts dict read from the counts file PATH of CHIP in the spec loader's
 # safe child interpreter: ROLE_k, ROLE_m, ROLE_c and ROLE_ib_uA of every role, checked
-# (opamp_counts, opamp_ib_uA), and no other key. Every failure names PATH, and the key.
+# (opamp_counts, opamp_ib_uA), ROLE_offset_mV and ROLE_leaves (opamp_leaf_set) where given,
+# and no other key. Every failure names PATH, and the key.
 proc oratrim::netlist::read_counts {path chip} {
     variable opamp_roles
     if {![file exists $path]} {
@@ -575,13 +625,13 @@ proc oratrim::netlist::read_counts {path chip} {
     set counts [oratrim::spec::read_dict_file $path]
     set known {}
     foreach role [dict keys $opamp_roles] {
-        lappend known ${role}_k ${role}_m ${role}_c ${role}_ib_uA ${role}_offset_mV
+        lappend known ${role}_k ${role}_m ${role}_c ${role}_ib_uA ${role}_offset_mV ${role}_leaves
     }
     foreach key [dict keys $counts] {
         if {$key ni $known} { error "$path: unknown key $key (a counts file holds [join $known {, }])" }
     }
     foreach role [dict keys $opamp_roles] {
-        if {[catch {opamp_counts $counts $role; opamp_ib_uA $counts $role} msg]} {
+        if {[catch {opamp_counts $counts $role; opamp_ib_uA $counts $role; opamp_leaf_set $counts $role} msg]} {
             error "$path: $msg"
         }
     }
@@ -615,11 +665,13 @@ proc oratrim::netlist::opamp_pair_slots {k} {
 }
 
 # Returns the plan of op-amp ROLE for COUNTS as a dict: role, leaf (the half), kind (n
-# or p), k, m, c, slots (the pair row left to right, each {role flip}: flip 1 for the
+# or p), the leaf set (opamp_leaf_set: set, half, bias, out, fb, dummy, halves), k, m, c, slots (the pair row left to right, each {role flip}: flip 1 for the
 # slots left of the row's centre, drawn mirrored left to right), cap_rows and cap_cols
 # (the mim_cap block, filled row by row from the bottom left).
 proc oratrim::netlist::opamp_plan {counts role} {
-    lassign [opamp_role $role] leaf kind
+    lassign [opamp_role $role] - kind
+    set lset [opamp_leaf_set $counts $role]
+    set leaf [dict get $lset half]
     set n [opamp_counts $counts $role]
     set roles [opamp_pair_slots [dict get $n k]]
     set ns [llength $roles]
@@ -631,7 +683,7 @@ proc oratrim::netlist::opamp_plan {counts role} {
     }
     set c [dict get $n c]
     set rows [expr {min($c, 2)}]
-    return [dict merge $n [dict create role $role leaf $leaf kind $kind slots $slots \
+    return [dict merge $n $lset [dict create role $role leaf $leaf kind $kind slots $slots \
         cap_rows $rows cap_cols [expr {($c + $rows - 1) / $rows}]]]
 }
 
@@ -659,11 +711,14 @@ proc oratrim::netlist::opamp_cap_cells {plan} {
 # Returns the nets on the pins {G X XM S TG PB|NB CP CN VDD VSS} of a half of input KIND
 # (n: opamp_half_n, pins ... TG PB ...; p: opamp_half_p, pins ... TG NB ...) in ROLE: L
 # (side 1: G = INN, X = X1) or R (side 2: G = INP, X = X2), both with XM on X1; or D
-# (dummy: every device off, every pin on a rail).
-proc oratrim::netlist::opamp_half_pins {kind role} {
+# (dummy: every device off, every pin on a rail). With FB 1 (opamp_a12_half) the pin in
+# PB's place is FB, on net FB. DUMMY, where given, are a dummy's nets (the leaf set's).
+proc oratrim::netlist::opamp_half_pins {kind role {fb 0} {dummy ""}} {
+    if {$role eq "D" && $dummy ne ""} { return $dummy }
+    set top [expr {$fb ? "FB" : "PB"}]
     switch -- $kind,$role {
-        n,L { return {INN X1 X1 TAIL IB PB CP CN VDD VSS} }
-        n,R { return {INP X2 X1 TAIL IB PB CP CN VDD VSS} }
+        n,L { return [list INN X1 X1 TAIL IB $top CP CN VDD VSS] }
+        n,R { return [list INP X2 X1 TAIL IB $top CP CN VDD VSS] }
         p,L { return {INN X1 X1 TAIL PB IB CP CN VDD VSS} }
         p,R { return {INP X2 X1 TAIL PB IB CP CN VDD VSS} }
         n,D { return {VSS VSS VSS VSS VSS VDD VDD VSS VDD VSS} }
@@ -673,9 +728,10 @@ proc oratrim::netlist::opamp_half_pins {kind role} {
 }
 
 # Returns the nets on the pins {NB PB CN CP VDD VSS} of the bias leaf opamp_bias: NB
-# takes the bias current (IB).
-proc oratrim::netlist::opamp_bias_pins {} {
-    return {IB PB CN CP VDD VSS}
+# takes the bias current (IB). With FB 1 (opamp_a12_bias) the pins are {NB PB CN CP FB VDD
+# VSS}, FB on net FB.
+proc oratrim::netlist::opamp_bias_pins {{fb 0}} {
+    return [expr {$fb ? {IB PB CN CP FB VDD VSS} : {IB PB CN CP VDD VSS}}]
 }
 
 # Returns the nets on the pins {OUT GN GP VDD VSS} of an output unit: MN the common
@@ -691,22 +747,24 @@ proc oratrim::netlist::opamp_head {plan chip source} {
     set kind [dict get $plan kind]
     set order [lmap s [dict get $plan slots] { lindex $s 0 }]
     set nflip [llength [lsearch -all -index 1 [dict get $plan slots] 1]]
-    set dev [dict get {n {NMOS input pair, opamp_half_n} p {PMOS input pair, opamp_half_p}} $kind]
+    set dev "[dict get {n {NMOS input pair} p {PMOS input pair}} $kind], [dict get $plan half]"
+    set bias [dict get $plan bias]
     set lines [list \
         "* opamp_$role of $chip: two-stage op-amp, folded-cascode first stage ($dev), NMOS common-source second stage; k = [dict get $plan k] halves a side, m = [dict get $plan m] output units, c = [dict get $plan c] Miller units" \
         "* generated by bin/oratrim netlist-opamps $chip (oratrim::netlist) from $source; edit oratrim/netlist.tcl, not this file" \
         "* INP, INN: inputs; OUT: output; IB: bias current into the bias leaf's NB diode (the bench pushes I_b into IB)" \
         "* X1: the side-1 fold output and the gate of the low-voltage cascode mirror (XM); X2: the first stage's output; TAIL: the pair's tail node" \
-        "* PB: the bias leaf's PMOS diode; CN, CP: the NMOS and PMOS cascode gates, from the bias leaf xbias (opamp_bias)" \
+        "* PB: the bias leaf's PMOS diode; CN, CP: the NMOS and PMOS cascode gates, from the bias leaf xbias ($bias)" \
         "* pair row, slots 0 ... [expr {[llength $order] - 1}] from the left (L: G = INN, X = X1; R: G = INP, X = X2; D: dummy): [join $order { }]" \
         "* slots 0 ... [expr {$nflip - 1}] are drawn mirrored left to right; L and R share the row's centre as x centroid" \
         "* below the pair row, mirrored in y: xbias; above it, mirrored in y: the m output units; right of the rows: the c Miller units"]
-    switch -- $kind {
-        n { lappend lines \
-            "* halves: TG on IB (tail), PB on PB (tops); dummies: G, X, XM, S, TG and CN on VSS; PB and CP on VDD" }
-        p { lappend lines \
-            "* halves: NB on IB (sinks), TG on PB (tail); dummies: G, XM, S, TG and CP on VDD (M_in's n-well with S); X, NB and CN on VSS" }
+    if {[dict get $plan fb]} {
+        lappend lines "* FB: the fold sources' gate, from the bias leaf's FB diode"
     }
+    if {[dict get $plan set] ne "default"} {
+        lappend lines "* leaves: the role's redrawn set ([dict get $plan set], counts key ${role}_leaves): [dict get $plan half], $bias, [dict get $plan out]"
+    }
+    lappend lines "* halves: [dict get $plan halves]"
     lappend lines "* second stage: MN common source (GN = X2), MP current source (GP = PB); Miller: TOP on X2, BOT on OUT"
     return $lines
 }
@@ -718,14 +776,16 @@ proc oratrim::netlist::opamp_text {counts role chip source} {
     set leaf [dict get $plan leaf]
     set lines [opamp_head $plan $chip $source]
     lappend lines ".subckt opamp_$role INP INN OUT IB VDD VSS"
+    set fb [dict get $plan fb]
     set s 0
     foreach slot [dict get $plan slots] {
-        lappend lines [format "%-10s %s %s" xh_s$s [join [opamp_half_pins $kind [lindex $slot 0]] { }] $leaf]
+        set pins [opamp_half_pins $kind [lindex $slot 0] $fb [dict get $plan dummy]]
+        lappend lines [format "%-10s %s %s" xh_s$s [join $pins { }] $leaf]
         incr s
     }
-    lappend lines [format "%-10s %s opamp_bias" xbias [join [opamp_bias_pins] { }]]
+    lappend lines [format "%-10s %s %s" xbias [join [opamp_bias_pins $fb] { }] [dict get $plan bias]]
     for {set i 0} {$i < [dict get $plan m]} {incr i} {
-        lappend lines [format "%-10s %s opamp_out" xo_$i [join [opamp_out_pins] { }]]
+        lappend lines [format "%-10s %s %s" xo_$i [join [opamp_out_pins] { }] [dict get $plan out]]
     }
     foreach rc [opamp_cap_cells $plan] {
         lappend lines [format "%-10s X2 OUT mim_cap" xc_r[lindex $rc 0]_c[lindex $rc 1]]

@@ -73,75 +73,159 @@ namespace eval oratrim::tile {
     # Op-amps. The leaves' pitch table oa_leaf (oa_leaf_table builds it from the tables
     # below; checked against the leaves' FIXED_BBOX and port labels): outlines (abutment
     # boxes) and met1 port pads, x0 y0 x1 y1 from each leaf's lower left corner
-    # (leaf/README.md, half ports and tracks, op-amp ports; leaf/opamp_bias.tcl). Outlines
-    # {leaf w h rails}: with rails 1 the pads vss and vdd are the full-width VSS and VDD
-    # rails, oa_rail high, VSS on the bottom edge and VDD oa_rail_top below the top edge.
+    # (leaf/README.md, half ports and tracks, op-amp ports, the redrawn op-amp leaves;
+    # leaf/opamp_bias.tcl). Outlines {leaf w h rails}: with rails 1 the pads vss and vdd are
+    # the full-width VSS and VDD rails, oa_rail high, VSS on the bottom edge and VDD
+    # oa_rail_top below the top edge. Today's leaves first, then the redrawn sets
+    # (oratrim::netlist::opamp_leaf_sets).
     variable oa_outline {
-        opamp_half_n 5.82  11.98  1
-        opamp_half_p 5.995 13.785 1
-        opamp_bias   19.67 9.32   1
-        opamp_out    3.06  5.38   1
-        mim_cap      11.48 12.14  0
+        opamp_half_n   5.82   11.98  1
+        opamp_half_p   5.995  13.785 1
+        opamp_bias     19.67  9.32   1
+        opamp_out      3.06   5.38   1
+        mim_cap        11.48  12.14  0
+        opamp_la_half  12.40  63.88  1
+        opamp_la_bias  75.47  12.505 1
+        opamp_la_out   3.06   16.88  1
+        opamp_a12_half 21.32  33.085 1
+        opamp_a12_bias 24.21  14.615 1
+        opamp_a3_half  38.015 64.48  1
+        opamp_a3_bias  23.80  60.02  1
     }
     set P(oa_rail)     0.50 ;# VSS and VDD rails of the op-amp leaves: height (met1 over li)
     set P(oa_rail_top) 0.18 ;# VDD rail's top edge below the leaf's top edge (n-well over the tap)
-    # The other pads of the bias leaf (its via1 sits on each pad's centre), the output
-    # unit and the MIM unit.
+    # The other pads of the bias leaves, the output units and the MIM unit; a via1 sits on
+    # each pad's centre unless oa_pad_vias gives its point.
     variable oa_pads {
-        opamp_bias {NB {4.840 3.870 5.240 4.270}  PB {11.055 4.870 11.455 5.270}
-                    CN {18.840 1.570 19.240 1.970}  CP {0.430 7.170 0.830 7.570}}
-        opamp_out  {OUT {0.400 2.050 2.295 3.150}  GN {2.435 1.095 2.835 2.015}
-                    GP {2.435 3.185 2.835 4.105}}
-        mim_cap    {TOP {0.74 1.40 10.74 11.40}  BOT {0.60 0.60 10.88 1.40}}
+        opamp_bias  {NB {4.840 3.870 5.240 4.270}  PB {11.055 4.870 11.455 5.270}
+                     CN {18.840 1.570 19.240 1.970}  CP {0.430 7.170 0.830 7.570}}
+        opamp_out   {OUT {0.400 2.050 2.295 3.150}  GN {2.435 1.095 2.835 2.015}
+                     GP {2.435 3.185 2.835 4.105}}
+        mim_cap     {TOP {0.74 1.40 10.74 11.40}  BOT {0.60 0.60 10.88 1.40}}
+        opamp_la_bias  {NB {73.525 5.110 73.925 5.510}  PB {74.125 3.100 74.525 3.500}
+                        CN {61.715 8.300 62.115 8.700}  CP {74.725 1.100 75.125 1.500}}
+        opamp_la_out   {OUT {1.420 2.060 2.295 13.640}  GN {2.435 1.095 2.835 3.315}
+                        GP {2.435 4.485 2.835 15.605}}
+        opamp_a12_bias {NB {4.935 3.400 5.335 3.800}  PB {0.400 4.200 18.600 4.600}
+                        CN {19.900 2.890 23.190 3.290}  CP {15.200 4.870 15.600 5.270}
+                        FB {10.085 6.300 10.485 6.700}}
+        opamp_a3_bias  {NB {0.225 1.095 0.625 57.945}  PB {23.175 40.525 23.575 59.175}
+                        CN {23.175 1.095 23.575 39.685}  CP {17.665 40.200 18.065 58.745}}
     }
-    # The halves' pads, a row per port: its pad and the x of the via1 that lands it on its
-    # track (via_x) in opamp_half_n, then in opamp_half_p; - where a half has no such port.
+    # Via1 points {x y} (um, leaf coordinates) of the pads whose centres will not do: the tall
+    # PB and CP pads of opamp_a3_bias have centres 0.38 apart in y, too close for two tracks.
+    variable oa_pad_vias {
+        opamp_a3_bias {PB {23.375 52.00} CP {17.865 46.00}}
+    }
+    # The halves' pads, a block per half, a row per port: its pad and the x of the via1 that
+    # lands it on its track (via_x).
     variable oa_half_pads {
-        G  {0.225 3.395 0.625 4.410}  0.425  {0.380 4.200 0.780 5.120}   0.58
-        X  {3.160 5.355 5.055 6.450}  4.11   {3.335 5.300 5.230 6.510}   4.28
-        XM {5.195 1.095 5.595 3.015}  5.395  {5.370 10.590 5.770 12.510} 5.57
-        S  {0.765 3.005 2.660 3.405}  1.71   {0.920 5.105 2.815 5.510}   1.87
-        TG {0.225 1.095 0.625 3.015}  0.425  {0.380 10.590 0.780 12.510} 0.58
-        PB {0.225 8.785 0.625 10.705} 0.425  -                           -
-        NB -                          -      {0.380 1.095 0.780 3.015}   0.58
-        CP {5.195 6.485 5.595 8.405}  5.395  {5.370 8.170 5.770 10.090}  5.57
-        CN {5.195 3.395 5.595 5.315}  5.395  {5.370 3.395 5.770 5.315}   5.57
+        opamp_half_n {
+            G  {0.225 3.395 0.625 4.410}  0.425
+            X  {3.160 5.355 5.055 6.450}  4.11
+            XM {5.195 1.095 5.595 3.015}  5.395
+            S  {0.765 3.005 2.660 3.405}  1.71
+            TG {0.225 1.095 0.625 3.015}  0.425
+            PB {0.225 8.785 0.625 10.705} 0.425
+            CP {5.195 6.485 5.595 8.405}  5.395
+            CN {5.195 3.395 5.595 5.315}  5.395
+        }
+        opamp_half_p {
+            G  {0.380 4.200 0.780 5.120}   0.58
+            X  {3.335 5.300 5.230 6.510}   4.28
+            XM {5.370 10.590 5.770 12.510} 5.57
+            S  {0.920 5.105 2.815 5.510}   1.87
+            TG {0.380 10.590 0.780 12.510} 0.58
+            NB {0.380 1.095 0.780 3.015}   0.58
+            CP {5.370 8.170 5.770 10.090}  5.57
+            CN {5.370 3.395 5.770 5.315}   5.57
+        }
+        opamp_la_half {
+            G  {0.380 20.185 0.780 50.405}   0.58
+            X  {10.740 19.050 11.635 54.935} 11.19
+            XM {0.380 52.685 0.780 62.605}   0.58
+            S  {7.740 35.150 10.600 55.490}  9.17
+            TG {11.775 55.525 12.175 59.445} 11.975
+            NB {0.380 1.095 0.780 19.015}    0.58
+            CP {11.775 52.685 12.175 54.605} 11.975
+            CN {11.775 17.095 12.175 19.015} 11.975
+        }
+        opamp_a12_half {
+            G  {0.225 11.285 0.625 24.405}   0.425
+            X  {19.600 10.350 20.555 27.305} 20.08
+            XM {10.460 8.010 10.860 8.330}   10.66
+            S  {0.765 10.960 2.765 22.040}   1.765
+            TG {0.225 8.445 0.625 10.365}    0.425
+            FB {0.225 24.845 1.600 25.165}   0.425
+            CP {18.565 27.485 20.485 27.805} 19.525
+            CN {20.695 8.445 21.095 10.365}  20.895
+        }
+        opamp_a3_half {
+            G  {29.945 1.805 30.345 52.925}  30.145
+            X  {18.710 62.390 19.110 63.280} 18.91
+            XM {37.390 29.895 37.790 60.115} 37.59
+            S  {18.925 0.880 29.665 42.960}  24.295
+            TG {37.390 1.205 37.790 9.125}   37.59
+            NB {0.225 1.095 0.625 57.615}    0.425
+            CP {37.390 61.035 37.790 62.955} 37.59
+            CN {0.225 58.535 0.625 62.955}   0.425
+        }
     }
-    # The halves' met2 tracks, a row per track: its centre (y) and the net it carries in
-    # an op-amp in opamp_half_n, then in opamp_half_p (G1 and X1 for side 1, G2 and X2 for
-    # side 2; the row-wide tracks for both sides); - where a half has no such track.
+    # The halves' met2 tracks, a block per half, a row per track: its centre (y) and the net
+    # it carries in an op-amp (G1 and X1 for side 1, G2 and X2 for side 2; the row-wide
+    # tracks for both sides).
     variable oa_half_tracks {
-        TG 1.50  IB     11.05 PB
-        XM 2.50  X1     11.95 X1
-        S  3.205 TAIL   5.35  TAIL
-        G1 3.75  INN    4.40  INN
-        G2 4.25  INP    4.90  INP
-        CN 4.75  CN     3.75  CN
-        X1 5.55  X1     5.85  X1
-        X2 6.05  X2     6.35  X2
-        CP 7.45  CP     9.10  CP
-        PB 9.75  PB     -     -
-        NB -     -      1.50  IB
+        opamp_half_n {
+            TG 1.50 IB  XM 2.50 X1  S 3.205 TAIL  G1 3.75 INN  G2 4.25 INP  CN 4.75 CN
+            X1 5.55 X1  X2 6.05 X2  CP 7.45 CP  PB 9.75 PB
+        }
+        opamp_half_p {
+            NB 1.50 IB  CN 3.75 CN  G1 4.40 INN  G2 4.90 INP  S 5.35 TAIL  X1 5.85 X1
+            X2 6.35 X2  CP 9.10 CP  TG 11.05 PB  XM 11.95 X1
+        }
+        opamp_la_half {
+            NB 10.00 IB  CN 18.05 CN  G1 36.00 INN  G2 36.50 INP  S 37.00 TAIL  X1 37.50 X1
+            X2 38.00 X2  CP 53.65 CP  TG 57.00 PB  XM 60.00 X1
+        }
+        opamp_a12_half {
+            XM 8.17 X1  TG 8.90 IB  CN 9.90 CN  G1 12.50 INN  G2 13.00 INP  S 15.00 TAIL
+            X1 21.50 X1  X2 22.00 X2  FB 25.005 FB  CP 27.645 CP
+        }
+        opamp_a3_half {
+            NB 3.00 IB  TG 5.00 PB  S 27.00 TAIL  G1 27.50 INN  G2 28.00 INP  XM 45.00 X1
+            CN 60.50 CN  CP 62.00 CP  X1 62.55 X1  X2 63.05 X2
+        }
     }
-    # Nets on the pads of the bias leaf and of the output units (oratrim::netlist,
+    # Nets on the pads of the bias leaves and of the output units (oratrim::netlist,
     # opamp_bias_pins and opamp_out_pins).
-    variable oa_bias_nets {NB IB PB PB CN CN CP CP}
+    variable oa_bias_nets {
+        opamp_bias     {NB IB PB PB CN CN CP CP}
+        opamp_la_bias  {NB IB PB PB CN CN CP CP}
+        opamp_a12_bias {NB IB PB PB CN CN CP CP FB FB}
+        opamp_a3_bias  {NB IB PB PB CN CN CP CP}
+    }
     variable oa_out_nets {GN X2 GP PB OUT OUT}
-    # Met1 ties drawn over a dummy half, each {pad pad} or {pad rail}, that put every pin
-    # on a rail and turn every device off (oratrim::netlist::opamp_half_pins, D): n, G S
-    # TG XM CN and X on VSS, PB and CP on VDD; p, NB CN and X on VSS, G S TG XM and CP on
-    # VDD. See oa_tie_rect for the rectangle of a tie.
+    # Met1 ties drawn over a dummy half, each {pad pad ?w?} or {pad rail ?w?}, that put every
+    # pin on a rail and turn every device off (the leaf set's dummy nets in
+    # oratrim::netlist::opamp_leaf_sets): n, G S TG XM CN and X on VSS, PB (FB) and CP on VDD;
+    # p, NB CN and X on VSS, G S TG XM and CP on VDD; a3's redrawn half, NB and CN on VSS and
+    # every other pin on VDD (its X bar lies under the VDD rail). See oa_tie_rect for the
+    # rectangle of a tie; oa_check_ties checks each against the leaf's own met1.
     variable oa_ties {
-        opamp_half_n {{TG vss} {G TG} {S G} {XM vss} {CN XM} {X CN} {PB vdd} {CP vdd}}
-        opamp_half_p {{NB vss} {CN vss} {X CN} {TG vdd} {G TG} {S G} {XM vdd} {CP XM}}
+        opamp_half_n   {{TG vss} {G TG} {S G} {XM vss} {CN XM} {X CN} {PB vdd} {CP vdd}}
+        opamp_half_p   {{NB vss} {CN vss} {X CN} {TG vdd} {G TG} {S G} {XM vdd} {CP XM}}
+        opamp_la_half  {{NB vss} {CN vss} {X CN} {TG vdd} {CP TG} {XM vdd} {G XM} {S vdd}}
+        opamp_a12_half {{TG vss} {G TG} {S G 0.50} {XM vss} {CN vss} {X CN} {FB vdd} {CP vdd}}
+        opamp_a3_half  {{NB vss} {CN NB} {X vdd} {TG XM} {CP XM} {CP vdd} {G XM 0.50} {S G 0.50}}
     }
     # Channel right of the rows: met1 verticals from the left, each joining its net's
-    # met2 tracks of the three rows (VSS: the rails).
-    variable oa_channel {VSS IB PB CN CP X1 X2}
+    # met2 tracks of the three rows (VSS: the rails); FB only in a cell whose leaf set has it.
+    variable oa_channel {VSS IB PB FB CN CP X1 X2}
     # Op-amp straps (um):
     set P(oa_track_w)  0.26 ;# met2 track: as wide as a via1 (0.15 cut, 0.055 around; m2.1 0.14)
     set P(oa_end)      0.17 ;# met2 or met1 past the centre of an end via: 0.095 around the cut (>= 0.085, via.5a, m2.5)
     set P(oa_tie)      0.14 ;# a dummy's met1 tie reaches this far into each pad it joins (m1.1 0.14)
+    set P(oa_m1_space) 0.14 ;# a tie to any met1 of the leaf not on its pads' nets, at least (m1.2)
     set P(oa_port)     0.60 ;# INP and INN run this far left of the rows, where they are labelled
     set P(oa_vdd_dx)   1.20 ;# the VDD vertical (met1, left of the rows) this far left of x = 0
     set P(oa_ch_gap)   0.50 ;# the widest row's right edge to the first channel vertical (met1)
@@ -931,10 +1015,11 @@ proc oratrim::tile::core {root chip} {
 # ------------------------------------------------------ op-amps (plain Tcl)
 #
 # An op-amp cell, three rows stacked in y with rails against rails: the pair row
-# (opamp_half_n or opamp_half_p, slots from oratrim::netlist::opamp_plan, the slots left
-# of the centre mirrored left to right) at y = 0; below it, mirrored in y (VSS rail
-# against VSS rail), the bias leaf opamp_bias at x = 0; above it, mirrored in y (VDD
-# against VDD), the m opamp_out units from x = 0. Halves and output units have n-wells
+# (the plan's half, opamp_half_n or opamp_half_p or a redrawn one, slots from
+# oratrim::netlist::opamp_plan, the slots left of the centre mirrored left to right) at
+# y = 0; below it, mirrored in y (VSS rail against VSS rail), the plan's bias leaf at x = 0;
+# above it, mirrored in y (VDD against VDD), the m output units of the plan from x = 0. The
+# plan's leaf set (oratrim::netlist::opamp_leaf_sets) names the three leaves. Halves and output units have n-wells
 # of different heights, so they sit in different rows. Met2 tracks run along the rows
 # over the pads they join (via1 on each pad of their net) and on to a channel of met1
 # verticals right of the widest row (oa_channel), then X2's met2-met3-met4 stack, the BOT
@@ -942,31 +1027,27 @@ proc oratrim::tile::core {root chip} {
 # vertical, the VDD rails on a met1 vertical left of the rows.
 
 # Returns the op-amp leaves' pitch table as a dict by leaf: w, h (um), pads (name ->
-# {x0 y0 x1 y1}, um: vss and vdd from the outline, then the leaf's own), and for the
-# halves tracks (name -> {y net}, y in um, bottom up) and via_x (pad -> x, um); from
-# oa_outline, oa_pads, oa_half_pads and oa_half_tracks.
+# {x0 y0 x1 y1}, um: vss and vdd from the outline, then the leaf's own), vias (pad -> {x y},
+# um, from oa_pad_vias), and for the halves tracks (name -> {y net}, y in um, bottom up) and
+# via_x (pad -> x, um); from oa_outline, oa_pads, oa_pad_vias, oa_half_pads, oa_half_tracks.
 proc oratrim::tile::oa_leaf_table {} {
     variable P
     variable oa_outline
     variable oa_pads
+    variable oa_pad_vias
     variable oa_half_pads
     variable oa_half_tracks
-    foreach {name table n} [list oa_outline $oa_outline 4 oa_half_pads $oa_half_pads 5 \
-                                oa_half_tracks $oa_half_tracks 5] {
-        if {[llength $table] % $n} { error "pitch table $name: a row is not $n words long" }
-    }
-    set halves {opamp_half_n opamp_half_p}
-    foreach {port pn xn pp xp} $oa_half_pads {
-        foreach leaf $halves pad [list $pn $pp] x [list $xn $xp] {
-            if {$pad eq "-"} { continue }
+    if {[llength $oa_outline] % 4} { error "pitch table oa_outline: a row is not 4 words long" }
+    dict for {leaf rows} $oa_half_pads {
+        if {[llength $rows] % 3} { error "pitch table oa_half_pads: a row of $leaf is not 3 words long" }
+        foreach {port pad x} $rows {
             dict set more $leaf $port $pad
             dict set via $leaf $port $x
         }
     }
-    foreach {t yn nn yp np} $oa_half_tracks {
-        foreach leaf $halves y [list $yn $yp] net [list $nn $np] {
-            if {$y ne "-"} { lappend tr($leaf) [list $t $y $net] }
-        }
+    dict for {leaf rows} $oa_half_tracks {
+        if {[llength $rows] % 3} { error "pitch table oa_half_tracks: a row of $leaf is not 3 words long" }
+        foreach {t y net} $rows { lappend tr($leaf) [list $t $y $net] }
     }
     dict for {leaf pads} $oa_pads { dict set more $leaf $pads }
     set out [dict create]
@@ -978,13 +1059,20 @@ proc oratrim::tile::oa_leaf_table {} {
             dict set pads vdd [list 0 [format %.3f [expr {$top - $P(oa_rail)}]] $w [format %.3f $top]]
         }
         dict set out $leaf [dict create w $w h $h pads [dict merge $pads [dict get $more $leaf]]]
-        if {$leaf in $halves} {
+        if {[dict exists $oa_pad_vias $leaf]} { dict set out $leaf vias [dict get $oa_pad_vias $leaf] }
+        if {[dict exists $oa_half_pads $leaf]} {
             dict set out $leaf tracks [concat {*}[lmap r [lsort -real -index 1 $tr($leaf)] {
                 list [lindex $r 0] [lrange $r 1 2] }]]
             dict set out $leaf via_x [dict get $via $leaf]
         }
     }
     return $out
+}
+
+# Returns the half leaves of the pitch table (those with tracks).
+proc oratrim::tile::oa_halves {} {
+    variable oa_half_pads
+    return [dict keys $oa_half_pads]
 }
 set oratrim::tile::oa_leaf [oratrim::tile::oa_leaf_table]
 
@@ -1025,8 +1113,11 @@ proc oratrim::tile::oa_rect {inst r} {
     return [list [expr {min($a, $c)}] [expr {min($b, $d)}] [expr {max($a, $c)}] [expr {max($b, $d)}]]
 }
 
-# Returns the centre {x y} (um, leaf coordinates, on the grid) of pad NAME of LEAF.
+# Returns the centre {x y} (um, leaf coordinates, on the grid) of pad NAME of LEAF, or
+# the via1 point the pitch table gives the pad (oa_pad_vias).
 proc oratrim::tile::oa_pad_centre {leaf name} {
+    variable oa_leaf
+    if {[dict exists $oa_leaf $leaf vias $name]} { return [dict get $oa_leaf $leaf vias $name] }
     lassign [oa_pad $leaf $name] x0 y0 x1 y1
     return [list [oa_snap [expr {($x0 + $x1) / 2.0}]] [oa_snap [expr {($y0 + $y1) / 2.0}]]]
 }
@@ -1046,15 +1137,17 @@ proc oratrim::tile::oa_half_lands {leaf side} {
 }
 
 # Returns nothing; fails naming the pad when a half's via1 (via_x, track y; 0.26 square)
-# does not lie inside its pad in the pitch table, or a track names no net.
+# does not lie inside its pad in the pitch table, or a track names no net; or when a via1
+# of oa_pad_vias does not lie inside its pad.
 proc oratrim::tile::oa_check_table {} {
     variable P
-    foreach leaf {opamp_half_n opamp_half_p} {
+    variable oa_leaf
+    set h [expr {$P(via) / 2.0}]
+    foreach leaf [oa_halves] {
         foreach side {L R} {
             foreach land [oa_half_lands $leaf $side] {
                 lassign $land pad t x y net
                 lassign [oa_pad $leaf $pad] x0 y0 x1 y1
-                set h [expr {$P(via) / 2.0}]
                 if {$x - $h < $x0 - 1e-9 || $x + $h > $x1 + 1e-9 || $y - $h < $y0 - 1e-9 || $y + $h > $y1 + 1e-9} {
                     error "$leaf: the via1 at $x $y um (track $t) is not inside pad $pad {$x0 $y0 $x1 $y1}"
                 }
@@ -1062,14 +1155,25 @@ proc oratrim::tile::oa_check_table {} {
             }
         }
     }
+    dict for {leaf d} $oa_leaf {
+        if {![dict exists $d vias]} { continue }
+        dict for {pad xy} [dict get $d vias] {
+            lassign $xy x y
+            lassign [oa_pad $leaf $pad] x0 y0 x1 y1
+            if {$x - $h < $x0 - 1e-9 || $x + $h > $x1 + 1e-9 || $y - $h < $y0 - 1e-9 || $y + $h > $y1 + 1e-9} {
+                error "$leaf: the via1 at $x $y um is not inside pad $pad {$x0 $y0 $x1 $y1}"
+            }
+        }
+    }
 }
 
-# Returns the met1 rectangle (um, leaf coordinates) of tie T {a b} of LEAF (pads or
+# Returns the met1 rectangle (um, leaf coordinates) of tie T {a b ?w?} of LEAF (pads or
 # rails a and b): across x, the two pads' common span if they share one, else from oa_tie
 # inside the left one to oa_tie inside the right one; across y the same, a span shared
-# by less than oa_tie counting as none.
+# by less than oa_tie counting as none. With W, a common span is cut to W about its centre.
 proc oratrim::tile::oa_tie_rect {leaf t} {
     variable P
+    set w [lindex $t 2]
     set r {}
     foreach {lo hi} {0 2 1 3} {
         set a [lmap i [list $lo $hi] { lindex [oa_pad $leaf [lindex $t 0]] $i }]
@@ -1077,7 +1181,10 @@ proc oratrim::tile::oa_tie_rect {leaf t} {
         if {[lindex $a 0] > [lindex $b 0]} { lassign [list $b $a] a b }
         set s0 [expr {max([lindex $a 0], [lindex $b 0])}]
         set s1 [expr {min([lindex $a 1], [lindex $b 1])}]
-        if {$s1 - $s0 >= $P(oa_tie) - 1e-9} {
+        if {$s1 - $s0 >= $P(oa_tie) - 1e-9 && $w ne ""} {
+            set c [expr {($s0 + $s1) / 2.0}]
+            lappend r [oa_snap [expr {$c - $w / 2.0}]] [oa_snap [expr {$c + $w / 2.0}]]
+        } elseif {$s1 - $s0 >= $P(oa_tie) - 1e-9} {
             lappend r $s0 $s1
         } else {
             lappend r [expr {[lindex $a 1] - $P(oa_tie)}] [expr {[lindex $b 0] + $P(oa_tie)}]
@@ -1085,6 +1192,71 @@ proc oratrim::tile::oa_tie_rect {leaf t} {
     }
     lassign $r x0 x1 y0 y1
     return [list $x0 $y0 $x1 $y1]
+}
+
+# Returns the met1 rectangles {x0 y0 x1 y1} (um) of the leaf layout PATH: its metal1 and
+# viali (mcon, met1 over the cut) boxes, Magic's 0.005 um units (magscale 1 2).
+proc oratrim::tile::oa_mag_met1 {path} {
+    variable per_um
+    set fh [open $path]
+    set lines [split [read $fh] \n]
+    close $fh
+    set layer ""
+    set out {}
+    foreach l $lines {
+        if {[regexp {^<< (\S+) >>} $l -> layer]} { continue }
+        if {$layer in {metal1 viali} && [regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $l -> a b c d]} {
+            lappend out [lmap v [list $a $b $c $d] { expr {double($v) / $per_um} }]
+        }
+    }
+    return $out
+}
+
+# Returns 1 if rectangles A and B {x0 y0 x1 y1} (um) overlap or come closer than GAP.
+proc oratrim::tile::oa_near {a b gap} {
+    lassign $a a0 a1 a2 a3
+    lassign $b b0 b1 b2 b3
+    set e [expr {$gap - 1e-9}]
+    return [expr {$a0 < $b2 + $e && $b0 < $a2 + $e && $a1 < $b3 + $e && $b1 < $a3 + $e}]
+}
+
+# Returns the met1 of RECTS joined to SEED (a list of rectangles, um): every rectangle that
+# overlaps or abuts one already joined, grown until nothing more joins.
+proc oratrim::tile::oa_joined {rects seed} {
+    set in $seed
+    set rest $rects
+    set grew 1
+    while {$grew} {
+        set grew 0
+        set left {}
+        foreach r $rest {
+            set hit 0
+            foreach q $in { if {[oa_near $r $q 1e-6]} { set hit 1; break } }
+            if {$hit} { lappend in $r; set grew 1 } else { lappend left $r }
+        }
+        set rest $left
+    }
+    return $in
+}
+
+# Returns nothing; fails naming the leaf and the tie when a dummy's met1 tie (oa_ties,
+# oa_tie_rect) comes closer than oa_m1_space to leaf met1 that is not joined to one of the
+# two pads or rails it ties (leaf layouts LEAF_DIR/LEAF.mag).
+proc oratrim::tile::oa_check_ties {leaf_dir} {
+    variable P
+    variable oa_ties
+    dict for {leaf ties} $oa_ties {
+        set rects [oa_mag_met1 [file join $leaf_dir $leaf.mag]]
+        foreach t $ties {
+            set own [oa_joined $rects [list [oa_pad $leaf [lindex $t 0]] [oa_pad $leaf [lindex $t 1]]]]
+            set r [oa_tie_rect $leaf $t]
+            foreach q $rects {
+                if {[oa_near $r $q $P(oa_m1_space)] && $q ni $own} {
+                    error "$leaf: tie {$t} at {$r} um comes within $P(oa_m1_space) um of met1 {$q} of another net"
+                }
+            }
+        }
+    }
 }
 
 # Returns GEO with a met2 track of width oa_track_w at Y (um) and a via1 at each x of
@@ -1116,34 +1288,43 @@ proc oratrim::tile::oa_to_channel {geo net y xs {hi ""}} {
 # w (the widest row), all in um.
 proc oratrim::tile::oa_rows {plan} {
     set leaf [dict get $plan leaf]
+    set bias [dict get $plan bias]
+    set out [dict get $plan out]
     lassign [oa_size $leaf] wh hh
-    lassign [oa_size opamp_bias] wb hb
-    lassign [oa_size opamp_out] wo ho
+    lassign [oa_size $bias] wb hb
+    lassign [oa_size $out] wo ho
     set insts {}
     set s 0
     foreach slot [dict get $plan slots] {
         lappend insts [list xh_s$s $leaf [oa_snap [expr {$s * $wh}]] 0.0 [lindex $slot 1] 0]
         incr s
     }
-    lappend insts [list xbias opamp_bias 0.0 [expr {-$hb}] 0 1]
+    lappend insts [list xbias $bias 0.0 [expr {-$hb}] 0 1]
     for {set i 0} {$i < [dict get $plan m]} {incr i} {
-        lappend insts [list xo_$i opamp_out [oa_snap [expr {$i * $wo}]] $hh 0 1]
+        lappend insts [list xo_$i $out [oa_snap [expr {$i * $wo}]] $hh 0 1]
     }
     set w1 [oa_snap [expr {$s * $wh}]]
     set w2 [oa_snap [expr {[dict get $plan m] * $wo}]]
     return [dict create insts $insts w1 $w1 wb $wb w2 $w2 h1 $hh hb $hb w [expr {max($w1, $wb, $w2)}]]
 }
 
-# Returns the x (um) of the verticals and the cap block of rows ROWS (oa_rows) as a dict:
-# one key per net of oa_channel (met1 verticals right of the rows), vdd (the met1
+# Returns the nets of op-amp PLAN's channel verticals, from the left: oa_channel without
+# FB unless the plan's leaf set has it (fb 1).
+proc oratrim::tile::oa_channel_nets {plan} {
+    variable oa_channel
+    if {[dict get $plan fb]} { return $oa_channel }
+    return [lsearch -all -inline -exact -not $oa_channel FB]
+}
+
+# Returns the x (um) of the verticals and the cap block of rows ROWS (oa_rows) of PLAN as a
+# dict: one key per net of oa_channel_nets (met1 verticals right of the rows), vdd (the met1
 # vertical left of the rows), stack (X2's stack centre), bot (the BOT vertical), cap (the
 # mim_cap block's left edge).
-proc oratrim::tile::oa_columns {rows} {
+proc oratrim::tile::oa_columns {rows plan} {
     variable P
-    variable oa_channel
     set x [expr {[dict get $rows w] + $P(oa_ch_gap) + $P(oa_ch_w) / 2.0}]
     set c [dict create vdd [expr {-$P(oa_vdd_dx)}]]
-    foreach net $oa_channel {
+    foreach net [oa_channel_nets $plan] {
         dict set c $net $x
         set x [expr {$x + $P(oa_ch_pitch)}]
     }
@@ -1195,12 +1376,13 @@ proc oratrim::tile::oa_pair {geo plan} {
 }
 
 # Returns GEO with the bias leaf's tracks: from a via1 on each of its pads (NB, PB, CN,
-# CP) on to the channel vertical of the pad's net.
+# CP, and FB where the leaf has it) on to the channel vertical of the pad's net.
 proc oratrim::tile::oa_bias {geo} {
     variable oa_bias_nets
     set bias [lsearch -inline -index 0 [dict get $geo insts] xbias]
-    dict for {pad net} $oa_bias_nets {
-        lassign [oa_pt $bias {*}[oa_pad_centre opamp_bias $pad]] x y
+    set leaf [lindex $bias 1]
+    dict for {pad net} [dict get $oa_bias_nets $leaf] {
+        lassign [oa_pt $bias {*}[oa_pad_centre $leaf $pad]] x y
         set geo [oa_to_channel $geo $net $y [list $x]]
     }
     return $geo
@@ -1213,10 +1395,11 @@ proc oratrim::tile::oa_stage2 {geo plan} {
     variable oa_out_nets
     set xs [dict create]
     set ys [dict create]
+    set out [dict get $plan out]
     foreach inst [dict get $geo insts] {
-        if {[lindex $inst 1] ne "opamp_out"} { continue }
+        if {[lindex $inst 1] ne $out} { continue }
         dict for {pad net} $oa_out_nets {
-            lassign [oa_pt $inst {*}[oa_pad_centre opamp_out $pad]] x y
+            lassign [oa_pt $inst {*}[oa_pad_centre $out $pad]] x y
             dict lappend xs $net $x
             dict set ys $net $y
         }
@@ -1239,8 +1422,9 @@ proc oratrim::tile::oa_stage2 {geo plan} {
 # the pair and output rows. Sets key port_rects (IB, VDD, VSS).
 proc oratrim::tile::oa_channel {geo plan} {
     variable P
-    variable oa_channel
     set leaf [dict get $plan leaf]
+    set bleaf [dict get $plan bias]
+    set oleaf [dict get $plan out]
     set insts [dict get $geo insts]
     set row1 [lindex $insts 0]
     set bias [lsearch -inline -index 0 $insts xbias]
@@ -1249,18 +1433,18 @@ proc oratrim::tile::oa_channel {geo plan} {
     set h [expr {$P(oa_ch_w) / 2.0}]
     set xv [dict get $col VSS]
     lassign [oa_rect $row1 [oa_pad $leaf vss]] - a0 - a1
-    lassign [oa_rect $out0 [oa_pad opamp_out vss]] - o0 - o1
+    lassign [oa_rect $out0 [oa_pad $oleaf vss]] - o0 - o1
     dict set geo port_rects VSS [list metal1 [expr {$xv - $h}] $a0 [expr {$xv + $h}] $o1]
     dict lappend geo shapes [dict get $geo port_rects VSS] \
         [list metal1 [dict get $geo w1] $a0 $xv $a1] [list metal1 [dict get $geo w2] $o0 $xv $o1]
     set xd [dict get $col vdd]
-    lassign [oa_rect $bias [oa_pad opamp_bias vdd]] - b0 - b1
+    lassign [oa_rect $bias [oa_pad $bleaf vdd]] - b0 - b1
     lassign [oa_rect $row1 [oa_pad $leaf vdd]] - v0
-    lassign [oa_rect $out0 [oa_pad opamp_out vdd]] - - - v1
+    lassign [oa_rect $out0 [oa_pad $oleaf vdd]] - - - v1
     dict set geo port_rects VDD [list metal1 [expr {$xd - $h}] $b0 [expr {$xd + $h}] $v1]
     dict lappend geo shapes [dict get $geo port_rects VDD] [list metal1 $xd $b0 0.0 $b1] \
         [list metal1 $xd $v0 [expr {min([dict get $geo w1], [dict get $geo w2])}] $v1]
-    foreach net [lrange $oa_channel 1 end] {
+    foreach net [lrange [oa_channel_nets $plan] 1 end] {
         set x [dict get $col $net]
         set ys [dict get $geo vy $net]
         set r [list metal1 [expr {$x - $h}] [expr {[tcl::mathfunc::min {*}$ys] - $P(oa_end)}] \
@@ -1346,9 +1530,8 @@ proc oratrim::tile::oa_square {x y side more} {
 # Returns GEO with the port labels, each {net layer x0 y0 x1 y1}: INP and INN on their
 # met2 tracks left of the row, OUT on its met2 track over the channel, IB and VSS on their
 # channel verticals and VDD on its vertical left of the rows (met1).
-proc oratrim::tile::oa_ports {geo} {
+proc oratrim::tile::oa_ports {geo plan} {
     variable P
-    variable oa_channel
     set h [expr {$P(oa_track_w) / 2.0}]
     foreach net {INP INN} {
         set y [dict get $geo ty $net]
@@ -1357,7 +1540,7 @@ proc oratrim::tile::oa_ports {geo} {
     set y [dict get $geo ty OUT]
     set col [dict get $geo cols]
     dict lappend geo labels [list OUT metal2 [dict get $col VSS] [expr {$y - $h}] \
-        [dict get $col [lindex $oa_channel end]] [expr {$y + $h}]]
+        [dict get $col [lindex [oa_channel_nets $plan] end]] [expr {$y + $h}]]
     foreach net {IB VDD VSS} {
         dict lappend geo labels [list $net {*}[dict get $geo port_rects $net]]
     }
@@ -1371,7 +1554,7 @@ proc oratrim::tile::oa_ports {geo} {
 proc oratrim::tile::oa_geometry {plan} {
     oa_check_table
     set geo [oa_rows $plan]
-    dict set geo cols [oa_columns $geo]
+    dict set geo cols [oa_columns $geo $plan]
     foreach k {shapes vias labels} { dict set geo $k {} }
     dict set geo vy [dict create]
     dict set geo ty [dict create]
@@ -1381,7 +1564,7 @@ proc oratrim::tile::oa_geometry {plan} {
     set geo [oa_channel $geo $plan]
     set geo [oa_caps $geo $plan]
     set geo [oa_cap_straps $geo]
-    return [oa_ports $geo]
+    return [oa_ports $geo $plan]
 }
 # ---------------------------------------------------- op-amps (in Magic)
 
@@ -1397,11 +1580,13 @@ proc oratrim::tile::label_box {cell name} {
     return [lmap v [box values] { expr {double($v) / $per_um} }]
 }
 
-# Checks the op-amp leaves in LEAF_DIR against the pitch table: each abutment box, and
-# each port label's box against its pad (or rail). Returns nothing; fails on a mismatch.
+# Checks the op-amp leaves in LEAF_DIR against the pitch table: each abutment box, each
+# port label's box against its pad (or rail), and the dummies' ties against the halves' met1
+# (oa_check_ties). Returns nothing; fails on a mismatch.
 proc oratrim::tile::check_opamp_leaves {leaf_dir} {
     variable oa_leaf
     oa_check_table
+    oa_check_ties $leaf_dir
     dict for {leaf d} $oa_leaf {
         set want [list 0 0 [dict get $d w] [dict get $d h]]
         set got [leaf_box $leaf $leaf_dir]

@@ -7,8 +7,10 @@
 # naming the file or the key, through both commands, leaving no op-amp view behind; every
 # leaf instance of the built layouts wired as the schematic's of its name (hierarchical
 # extraction); and two count sets tiled in both orders, each cell's bounding box equal to
-# the pitch arithmetic written out below; and the tiler's own checks of its pitch table (a
-# via1 off its pad, a pad that is not the leaf's label) refused.
+# the pitch arithmetic written out below; the tiler's own checks of its pitch table (a
+# via1 off its pad, a pad that is not the leaf's label, a dummy's tie near another net's
+# met1) refused; and the optional key ROLE_leaves (a garbled value refused, the redrawn
+# sets' pins written out by hand, today's leaves without the key).
 # The sizing writes no counts file while it rejects (docs: "Op-amp sizing from the gm/ID
 # tables", the counts file), so every case writes its own counts file under
 # build/tests/opamp_cells/ and builds its own scratch chip build/oatest_* with the commands;
@@ -667,6 +669,60 @@ test oc-5.2 {the leaves against the pitch table in Magic: the table passes; opam
     list [oc::leaf_check {} {}] [oc::leaf_check {opamp_bias w} 19.675] \
          [oc::leaf_check {opamp_bias pads NB} {4.840 3.875 5.240 4.275}]
 } -result {ok {leaf opamp_bias is 0.0 0.0 19.67 9.32 um, the pitch table says 0 0 19.675 9.32} {opamp_bias port NB is labelled over {4.84 3.87 5.24 4.27} um, the pitch table's pad is {4.840 3.875 5.240 4.275}}}
+
+# --- 6. the leaf sets: ROLE_leaves ------------------------------------------------------
+
+# Returns the lines of instances NAMES in op-amp schematic TEXT, each as one space-separated
+# string (name, nets, leaf).
+proc oc::inst_lines {text names} {
+    set out {}
+    foreach line [split $text \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[lindex $w 0] in $names} { lappend out [join $w { }] }
+    }
+    return $out
+}
+
+foreach {id key value} {6.1a la_leaves redrawnn  6.1b a12_leaves {}  6.1c a3_leaves default  6.1d a12_leaves {redrawn redrawn}} {
+    test oc-$id "$key = '$value' (garbled) is refused by netlist-opamps, naming the key, and no op-amp schematic is left" -body {
+        oc::refused netlist-opamps oatest_c[string map {. _} $id] [dict replace $base $key $value] 0
+    } -match glob -result [list 1 "*: $key = '$value' is not redrawn (the role's own leaves; leave the key out for today's)" {}]
+}
+
+test oc-6.2 {tile-opamps refuses a garbled la_leaves too, naming the key, and removes an earlier run's op-amp layouts} -body {
+    lassign [oc::refused tile-opamps oatest_c62 [dict replace $base la_leaves new] 1] code msg left
+    list $code $msg [lsearch -all -inline -not $left opamp_*.spice]
+} -match glob -result {1 {*oatest_c62.tcl: la_leaves = 'new' is not redrawn *} {}}
+
+test oc-6.3 {every role redrawn (set one's counts): the dummy, the first L half, the bias leaf and the first output unit of each cell, pins written out by hand} -body {
+    set name oatest_c63
+    oc::chip $name 0
+    set path [oc::counts_file $name [dict merge $base {la_leaves redrawn a12_leaves redrawn a3_leaves redrawn}]]
+    lassign [oc::run netlist-opamps $name $path] code msg
+    set out [list $code]
+    foreach role {la a12 a3} {
+        lappend out {*}[oc::inst_lines [oc::slurp [file join $root build $name opamp_$role.spice]] {xh_s0 xh_s1 xbias xo_0}]
+    }
+    set out
+} -result {0 {xh_s0 VDD VSS VDD VDD VDD VSS VDD VSS VDD VSS opamp_la_half} {xh_s1 INN X1 X1 TAIL PB IB CP CN VDD VSS opamp_la_half} {xbias IB PB CN CP VDD VSS opamp_la_bias} {xo_0 OUT X2 PB VDD VSS opamp_la_out} {xh_s0 VSS VSS VSS VSS VSS VDD VDD VSS VDD VSS opamp_a12_half} {xh_s1 INN X1 X1 TAIL IB FB CP CN VDD VSS opamp_a12_half} {xbias IB PB CN CP FB VDD VSS opamp_a12_bias} {xo_0 OUT X2 PB VDD VSS opamp_out} {xh_s0 VDD VDD VDD VDD VDD VSS VDD VSS VDD VSS opamp_a3_half} {xh_s1 INN X1 X1 TAIL PB IB CP CN VDD VSS opamp_a3_half} {xbias IB PB CN CP VDD VSS opamp_a3_bias} {xo_0 OUT X2 PB VDD VSS opamp_out}}
+
+test oc-6.4 {without ROLE_leaves every role keeps today's leaves; a12 redrawn alone changes a12 only and adds FB to its channel} -body {
+    set plain [oratrim::netlist::read_counts [oc::counts_file oatest_c64a $base] oatest_c64a]
+    set one [oratrim::netlist::read_counts [oc::counts_file oatest_c64b [dict replace $base a12_leaves redrawn]] oatest_c64b]
+    list [lmap r {la a12 a3} { dict get [oratrim::netlist::opamp_plan $plain $r] leaf }] \
+         [lmap r {la a12 a3} { dict get [oratrim::netlist::opamp_plan $one $r] leaf }] \
+         [oratrim::tile::oa_channel_nets [oratrim::netlist::opamp_plan $plain a12]] \
+         [oratrim::tile::oa_channel_nets [oratrim::netlist::opamp_plan $one a12]]
+} -result {{opamp_half_p opamp_half_n opamp_half_p} {opamp_half_p opamp_a12_half opamp_half_p} {VSS IB PB CN CP X1 X2} {VSS IB PB FB CN CP X1 X2}}
+
+test oc-6.5 {the ties' check against the halves' met1: the table passes; a tie from la's G to its TG, across the row, fails} -body {
+    set saved $oratrim::tile::oa_ties
+    set ok [catch {oratrim::tile::oa_check_ties [file join $root leaf]} m1]
+    dict set oratrim::tile::oa_ties opamp_la_half {{G TG}}
+    set bad [catch {oratrim::tile::oa_check_ties [file join $root leaf]} m2]
+    set oratrim::tile::oa_ties $saved
+    list $ok $m1 $bad $m2
+} -match glob -result {0 {} 1 {opamp_la_half: tie {G TG} at * um comes within 0.14 um of met1 * of another net}}
 
 foreach name $oc::made { file delete -force [file join $root build $name] }
 tcltest::cleanupTests

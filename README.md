@@ -50,7 +50,7 @@ here; none was replaced.
 | `bin/oratrim netlist CHIP` | `build/CHIP/{pnp_group,res_array,core}.spice` |
 | `bin/oratrim tile CHIP` | `build/CHIP/mag/*.mag` and `build/CHIP/gds/*.gds` of the same cells (Magic, `-dnull`) |
 | `bin/oratrim opamps CHIP` | the op-amp sizing of the three roles (log-amp op-amp la, A1/A2 a12, A3 a3) from the gm/ID tables at the five corners and the predicted input offset sigma against each role's line (mismatch table); each op-amp's current at tt and at ff_hot with the card TC applied by hand, and their sum at tt; `build/CHIP/opamps.tcl` (the counts and predicted offsets) only when every role passes, otherwise exit 1 naming the role and the corner or the offset. A role listed as pending its redrawn leaves (`oratrim::opamp::offset_pending`) is sized for its other limits and its offset printed as missed |
-| `bin/oratrim netlist-opamps CHIP` | `build/CHIP/opamp_{la,a12,a3}.spice` from the counts file |
+| `bin/oratrim netlist-opamps CHIP` | `build/CHIP/opamp_{la,a12,a3}.spice` from the counts file (a role whose counts say `ROLE_leaves redrawn` is built from its redrawn leaf set, docs/opamp_topology.md "Leaf sets"; the sizing writes no such key) |
 | `bin/oratrim tile-opamps CHIP` | `build/CHIP/mag/opamp_{la,a12,a3}.mag` and their GDS, tiled from the op-amp leaves |
 
 ## Layout of the repository
@@ -86,6 +86,7 @@ here; none was replaced.
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME (`env -i`, CI=true) | 2 | 5 min 39 s (339.3 s, `time`) | 2026-12-24, 8b374b5 |
 | `make -j2 signoff-a signoff-b` (both runs side by side) | 8 | 1 min 19 s (79.0 s, `time`) | 2026-12-24, working tree of 283b613 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME (`env -i`, CI=true) | 2 | 6 min 53 s (413.1 s, `time`) | 2026-12-24, 283b613 (the gm/ID tables to L 20 and the study's tests; last line "634 passed, 1 failed", the 1 the listed guard-ring miss) |
+| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME (`env -i`, CI=true) | 2 | 7 min 38 s (457.6 s, `time`) | 2026-12-24, 09b99d6 (with the seven redrawn op-amp leaves in both runs' libraries; "636 passed, 1 failed") |
 
 Times from `/usr/bin/time` around each command up to 533f949; the fa14a8b
 times are `time` around each run; the two fa14a8b runs ran at the same time, on cores 0-1 and

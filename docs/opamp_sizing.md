@@ -816,7 +816,11 @@ pairs, twice: la 1.51, a3 1.52 mV at best, a12 without a working point,
 `opamp_a12_*`, `opamp_a3_*`, library cells of the sign-off), but the cells are
 not tiled from them and the sizing's model still describes the signed-off leaves
 (its stated figures, its device table), so the rows stay pending until both are
-redone.
+redone. Tiled from the redrawn leaves under scratch chip names (counts key
+`ROLE_leaves redrawn`), the cells are DRC and LVS clean, but extracted they lose
+3 to 17 deg of phase margin (worst la 59.0, a12 57.3, a3 47.5 deg) and a3's offset
+is 0.352 mV (benches/probes/offset_redesign/tiled/README.md): the compensation
+must be sized on the extracted cells.
 
 The price is area: about 6 500 (la), 5 100 (a12) and 17 800 um2 (a3) an
 op-amp on chip A and 6 500, 10 600 and 17 800 on chip B against area lines of

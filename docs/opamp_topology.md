@@ -87,6 +87,21 @@ PB), both L = 1 um.
 INP rises: the output-side fold current falls (n) or rises (p) and X2 falls,
 so OUT rises: INP is the non-inverting input in both kinds.
 
+### Leaf sets
+
+| role | today's set (no `ROLE_leaves` key) | redrawn set (`ROLE_leaves redrawn`) | nets the redrawn set adds |
+|---|---|---|---|
+| la | `opamp_half_p`, `opamp_bias`, `opamp_out` | `opamp_la_half`, `opamp_la_bias`, `opamp_la_out` | none |
+| a12 | `opamp_half_n`, `opamp_bias`, `opamp_out` | `opamp_a12_half`, `opamp_a12_bias`, `opamp_out` | FB: FB of `opamp_a12_bias` and of every half (the fold sources), its own channel vertical; PB then joins only the bias leaf and GP of every `opamp_out` |
+| a3 | `opamp_half_p`, `opamp_bias`, `opamp_out` | `opamp_a3_half`, `opamp_a3_bias`, `opamp_out` | none; a dummy's X is on VDD (its X bar lies under the VDD rail) |
+
+The set is chosen per role by the optional counts-file key `ROLE_leaves`, whose only
+value is `redrawn` (oratrim::netlist::opamp_leaf_sets, read_counts refuses any other).
+The sizing writes no such key, so the chips' cells are today's. The nets of the table
+above hold for either set with the leaf names swapped. The redrawn sets' cells were
+tiled and signed off (DRC, LVS, extraction) only under scratch chip names
+(build/tile_redrawn/REPORT.md, not committed); the sizing's model does not describe them.
+
 ## Study at the five corners (schematic, kit devices)
 
 `tclsh benches/probes/opamp_fold.tcl` runs the probe decks

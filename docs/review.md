@@ -119,8 +119,8 @@ Rules taken into the plan of the parts not built yet:
 
 | id | finding (short) | covered by | state |
 |---|---|---|---|
-| S3-1 | the step-3 op-amps are not sized for offset (W 2 um L 1 um pairs, k = 2, about 4 um2 a side), lvt devices sit in matched positions (fold sources, pairs), and the Miller capacitors spend the area | the offset model of the sizing (`oratrim::opamp::offset_terms`: pair, fold units and mirror, each with its coefficient from the committed MOS mismatch table; a role whose least prediction is over its line is rejected, `tests/opamp.test` 12.1 to 12.12); `checks/offset_vs_signoff.tcl` (`make check-offset`): each role's prediction within 25 % of the sign-off's 40 samples (`tests/offset_check.test`); the six offset rows, now binding in both configurations | open, pending the redrawn leaves: the rows stand on `tsense_*:spec:opamp_*_offset_sigma` (pending) with their best figures. Prediction against the sign-off's 40 samples (`make check-offset` after `make -j2 signoff-a signoff-b`, both chips alike): la 7.31 / 8.48 mV (-13.8 %), a12 4.83 / 4.76 mV (+1.6 %), a3 7.31 / 8.09 mV (-9.6 %). Attempt 4 (`benches/probes/offset_redesign`, on schematics, each role its own leaves; `tclsh benches/probes/offset_redesign/run.tcl`) meets every row of every role on both chips, offsets la 0.399 / 0.399, a12 0.250 / 0.156, a3 0.291 / 0.291 mV (chip A / chip B) against 0.825 / 0.495, 0.306 / 0.183, 0.35 mV, the five op-amps at 33.3 / 36.0 uA at tt; earlier attempts kept the two-column halves (a12 4.76, 3.66, 2.80 mV at k 2, 4, 8, `benches/probes/opamp_offset_k.tcl`; long regular-Vt loads, la 1.51, a3 1.52 mV at best, `benches/probes/long_leaves/README.md`). The two-column helpers now draw slots of their own widths, fingered devices and series stacks (`leaf/draw.tcl`, prototype half DRC and LVS clean in `signoff`: `benches/probes/offset_redesign/layout`); the gm/ID tables reach L 20 um. The leaves are drawn from the study's schematics (`opamp_la_half`, `opamp_la_bias`, `opamp_la_out`, `opamp_a12_half`, `opamp_a12_bias`, `opamp_a3_half`, `opamp_a3_bias`; DRC, LVS and extraction clean as library cells of both configurations, `make -j2 signoff-a signoff-b`). Not done: one leaf set per role in the netlister and tiler, a12's FB net, the sizing's stated figures for the new leaves, slim dummies, the MIM over the rows. Area: S3-2. |
-| S3-2 | op-amps that meet their offset lines do not fit the area table: neither chip's block closes at 40 000 um2 | `benches/probes/offset_redesign/area.tcl` (gate areas and drawn estimates of attempt 4; `-write` writes `char/opamp_line_areas.tcl`); `bin/oratrim size CHIP` projects every op-amp whose drawn cell misses its offset line at that area (`oratrim::budget::area_rows`, `tests/budget.test` 7.1 to 7.5; the estimate by hand and the committed file against a fresh one, `tests/study_area.test`) and names the largest overrun | open, a finding for the architecture's area table: an op-amp at its line is about 6 500 (la), 5 100 (a12), 17 800 um2 (a3) on chip A and 6 500, 10 600, 17 800 on chip B (from the leaves drawn for them, MIM over the rows) against lines of 1 500 to 4 000; `bin/oratrim size` projects the block at 62 583 um2 (chip A, largest overrun a3) and 78 315 um2 (chip B, largest overrun a12); with attempt 4's offsets chip A's sigma RSS is 1.59 mV (hand calculation, benches/probes/offset_redesign/README.md): the sigma budget closes and the area budget does not; moving lines within 2.0 mV RSS does not close it (a3 at its widest line 0.54 mV still about 8 400 um2) |
+| S3-1 | the step-3 op-amps are not sized for offset (W 2 um L 1 um pairs, k = 2, about 4 um2 a side), lvt devices sit in matched positions (fold sources, pairs), and the Miller capacitors spend the area | the offset model of the sizing (`oratrim::opamp::offset_terms`: pair, fold units and mirror, each with its coefficient from the committed MOS mismatch table; a role whose least prediction is over its line is rejected, `tests/opamp.test` 12.1 to 12.12); `checks/offset_vs_signoff.tcl` (`make check-offset`): each role's prediction within 25 % of the sign-off's 40 samples (`tests/offset_check.test`); the six offset rows, now binding in both configurations | open, pending the redrawn leaves: the rows stand on `tsense_*:spec:opamp_*_offset_sigma` (pending) with their best figures. Prediction against the sign-off's 40 samples (`make check-offset` after `make -j2 signoff-a signoff-b`, both chips alike): la 7.31 / 8.48 mV (-13.8 %), a12 4.83 / 4.76 mV (+1.6 %), a3 7.31 / 8.09 mV (-9.6 %). Attempt 4 (`benches/probes/offset_redesign`, on schematics, each role its own leaves; `tclsh benches/probes/offset_redesign/run.tcl`) meets every row of every role on both chips, offsets la 0.399 / 0.399, a12 0.250 / 0.156, a3 0.291 / 0.291 mV (chip A / chip B) against 0.825 / 0.495, 0.306 / 0.183, 0.35 mV, the five op-amps at 33.3 / 36.0 uA at tt; earlier attempts kept the two-column halves (a12 4.76, 3.66, 2.80 mV at k 2, 4, 8, `benches/probes/opamp_offset_k.tcl`; long regular-Vt loads, la 1.51, a3 1.52 mV at best, `benches/probes/long_leaves/README.md`). The two-column helpers now draw slots of their own widths, fingered devices and series stacks (`leaf/draw.tcl`, prototype half DRC and LVS clean in `signoff`: `benches/probes/offset_redesign/layout`); the gm/ID tables reach L 20 um. The leaves are drawn from the study's schematics (`opamp_la_half`, `opamp_la_bias`, `opamp_la_out`, `opamp_a12_half`, `opamp_a12_bias`, `opamp_a3_half`, `opamp_a3_bias`; DRC, LVS and extraction clean as library cells of both configurations, `make -j2 signoff-a signoff-b`). The netlister and tiler build a role's cell from its redrawn set when the counts file says `ROLE_leaves redrawn` (`tests/opamp_cells.test` 6.1 to 6.5; the signed-off cells unchanged, `make all` before and after): tiled under scratch chip names the three cells are DRC, LVS and extraction clean, but extracted their phase margin falls to 59.0 (la), 57.3 (a12) and 47.5 deg (a3) at their worst corners and a3's offset to 0.352 mV (`benches/probes/offset_redesign/tiled/README.md`). Not done: the compensation sized on the extracted cells, the sizing's stated figures for the new leaves (its model describes the signed-off leaves, so no counts file names the redrawn sets), the mismatch table at the new sizes, slim dummies, the MIM over the rows. Area: S3-2. |
+| S3-2 | op-amps that meet their offset lines do not fit the area table: neither chip's block closes at 40 000 um2 | `benches/probes/offset_redesign/area.tcl` (gate areas and drawn estimates of attempt 4; `-write` writes `char/opamp_line_areas.tcl`); `bin/oratrim size CHIP` projects every op-amp whose drawn cell misses its offset line at that area (`oratrim::budget::area_rows`, `tests/budget.test` 7.1 to 7.5; the estimate by hand and the committed file against a fresh one, `tests/study_area.test`) and names the largest overrun | open, a finding for the architecture's area table: an op-amp at its line is about 6 500 (la), 5 100 (a12), 17 800 um2 (a3) on chip A and 6 500, 10 600, 17 800 on chip B (from the leaves drawn for them, MIM over the rows) against lines of 1 500 to 4 000; `bin/oratrim size` projects the block at 62 583 um2 (chip A, largest overrun a3) and 78 315 um2 (chip B, largest overrun a12); as tiled today (full dummies, the MIM beside the rows) the cells are larger still, 19 712 (la), 9 170 (a12, chip A), 20 139 (a12, chip B), 35 344 um2 (a3) (`benches/probes/offset_redesign/tiled/README.md`); with attempt 4's offsets chip A's sigma RSS is 1.59 mV (hand calculation, benches/probes/offset_redesign/README.md): the sigma budget closes and the area budget does not; moving lines within 2.0 mV RSS does not close it (a3 at its widest line 0.54 mV still about 8 400 um2) |
 | DR-13 | chip B's sigma lines were chip A's | `bin/oratrim size CHIP` prints the chip's own column of table 2.6 at its gain with each line's predicted or measured figure, their RSS against 2.0 mV, and fails the build over it unless every line over its own figure is a role pending its redrawn leaves (`oratrim::budget`, `tests/budget.test`) | printed for both chips; the RSS is over 2.0 mV on both chips through the op-amp lines (S3-1) |
 | DR-14 | mirror matching at 0.17 uA needs area no row held | log-amp pair's mismatch row lap_mc (step 4) | not built: pending `oratrim:block:log_amp_pair` |
 | DR-15 | the mirror's copy error does not cancel between branches at short L | log-amp pair's deviation row lap_dev at every corner (step 4) | not built: pending `oratrim:block:log_amp_pair` |

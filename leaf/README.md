@@ -399,9 +399,10 @@ with the kit's tt library, not kept): the extracted netlist carries that
 
 Leaves drawn from the schematics of the op-amp offset study (benches/probes/offset_redesign,
 its README: each role's own leaves meet its offset line and every other row of the role on
-schematics), one set a role, the same on both chips. No op-amp cell is tiled from them yet:
-the tiler and the netlister use `opamp_half_n`, `opamp_half_p`, `opamp_bias` and `opamp_out`
-(the signed-off cells), and the sizing's model describes those. They are library cells of
+schematics), one set a role, the same on both chips. The chips' op-amp cells still use
+`opamp_half_n`, `opamp_half_p`, `opamp_bias` and `opamp_out` (the signed-off cells), and the
+sizing's model describes those; a counts file with `ROLE_leaves redrawn` builds a role from
+its set (below). They are library cells of
 both sign-off configurations, so every run checks their DRC, LVS and extraction. Drawn with
 the two-column helpers of `draw.tcl` and procs of each generator's own namespace; the two a3
 generators share `leaf/opamp_a3_draw.tcl` (namespace `a3draw`), sourced after `draw.tcl`.
@@ -495,9 +496,25 @@ against 0.291).
 | Magic DRC of each leaf alone, and of scratch abutment cells (side by side, mirrored, in rows A B B A, stacked VSS to VSS and VDD to VDD) | scratch scripts of the drawing runs (not committed) | 0 errors in every cell; controls 0.5 um closer than the pitch fail |
 | the generators write the committed layouts | each generator rerun on this tree, the `.mag` compared without its timestamp line | the same |
 
-Not yet: the tiler's pitch tables for these leaves (outline, pads, tracks, the met1 ties over
-dummy halves: the new halves put G and TG on opposite edges, so the old ties would cross other
-pads), slim dummies, the FB net of a12 in the netlister, and any run on a tiled cell.
+The tiler's pitch tables hold these leaves (oratrim/tile.tcl: oa_outline, oa_pads, oa_pad_vias,
+oa_half_pads, oa_half_tracks, oa_ties), and the netlister builds a role's cell from them when its
+counts file says `ROLE_leaves redrawn` (docs/opamp_topology.md, "Leaf sets"); the FB net of a12
+has its own channel vertical. The dummies' met1 ties follow each half's own pads (la: the left
+column NB, G, XM and the right column CN, CP, TG, each to its rail; a12: as `opamp_half_n`, the
+S-G tie 0.50 high; a3: NB and CN to VSS, X to the VDD rail above it, TG, XM and CP up the right
+edge to VDD, G and S by 0.50 straps to XM), and `oa_check_ties` checks each against the leaf's
+own met1 (no other net within 0.14 um) in every tiling run. Not yet: slim dummies; no chip's
+counts file names the redrawn sets.
+
+| leaf | ties of a dummy half (oa_ties) | dummy nets {G X XM S TG NB/FB CP CN} |
+|---|---|---|
+| `opamp_la_half` | NB-VSS, CN-VSS, X-CN, TG-VDD, CP-TG, XM-VDD, G-XM, S-VDD | VDD VSS VDD VDD VDD VSS VDD VSS |
+| `opamp_a12_half` | TG-VSS, G-TG, S-G (0.50), XM-VSS, CN-VSS, X-CN, FB-VDD, CP-VDD | VSS VSS VSS VSS VSS VDD VDD VSS |
+| `opamp_a3_half` | NB-VSS, CN-NB, X-VDD, TG-XM, CP-XM, CP-VDD, G-XM (0.50), S-G (0.50) | VDD VDD VDD VDD VDD VSS VDD VSS |
+
+The ties were checked by `oa_check_ties` (tclsh, every `tile-opamps` run, and
+`tests/opamp_cells.test` oc-6.5) and by DRC and LVS of the tiled scratch cells
+(build/tile_redrawn/REPORT.md, not committed).
 
 ## Abutment
 

@@ -64,6 +64,29 @@ a3 at chip A's widest line (0.54 mV at the input) still takes about 8 400 um2, a
 um2 the least a3 reaches is 0.87 mV, or 0.55 mV with slim dummies and the MIM over the rows
 (a3's `study.md`, table 4b, with that study's own area estimate).
 
+## Cells tiled from the redrawn leaves
+
+The netlister and the tiler build an op-amp from its role's redrawn leaf set when the counts
+file says `ROLE_leaves redrawn` (docs/opamp_topology.md, "Leaf sets"; the sizing's counts files
+do not, so `make` builds the signed-off cells unchanged). With the study's counts under the
+scratch chip names rda and rdb (`tiled/README.md`, its commands and inputs):
+
+| cell (chip A counts) | bounding box, um | area, um2 | DRC, LVS, extraction | worst PM, deg, extracted / schematic | offset sigma, 40 samples at tt, mV, extracted / schematic (line) |
+|---|---|---|---|---|---|
+| opamp_la | 211.35 x 93.27 | 19 712 | clean | 59.00 / 63.56 (ff_hot) | 0.459 / 0.399 (0.825) |
+| opamp_a12 | 172.76 x 53.08 | 9 170 | clean | 57.32 / 62.55 (sf_cold) | 0.271 / 0.250 (0.306) |
+| opamp_a3 | 272.13 x 129.88 | 35 344 | clean | 47.52 / 64.64 (ff_hot) | 0.352 / 0.295 (0.35) |
+
+Chip B's a12 (k 5) tiles at 379.40 x 53.08 um, 20 139 um2, clean; rdb was not simulated. As
+tiled today (full dummy halves, the Miller units beside the rows, the bias leaf in a row of its
+own) the cells are 1.1 to 3 times the estimate from the drawn leaves that the budget uses. After
+extraction gain, windows and supply hold within 1 dB and a few per cent, but the phase margin
+falls 3 to 5 deg in la and a12 and 11 to 17 deg in a3 (the devices' diffusion areas and the
+wiring capacitance, 2.7 pF in a3, not separated), so la, a12 and a3 each miss the 60 deg row at
+one or more corners, and a3's offset comes out at 0.352 mV, over its 0.35 mV line by less than
+the 40-sample standard error. The compensation (c, m, the cascodes) must be sized on the
+extracted cells: the sizing's next step.
+
 ## What each role's leaves change
 
 | role | input pair | fold devices | mirror | bias leaf | counts, I_b |
@@ -105,7 +128,7 @@ every sizing tried (16 for la, 24 for a3, and a12's).
 | step | what | where |
 |---|---|---|
 | 1 | done: the leaves drawn from these schematics, one set per role (`opamp_la_half`, `opamp_la_bias`, `opamp_la_out`, `opamp_a12_half`, `opamp_a12_bias`, `opamp_a3_half`, `opamp_a3_bias`), DRC, LVS and extraction clean as library cells of both sign-off configurations | `leaf/`, leaf/README.md |
-| 2 | one leaf set per role in the netlister and the tiler (today one half per input kind and one bias leaf for all), a12's bias output FB as a net of its own, slim edge dummies | `oratrim/netlist.tcl`, `oratrim/tile.tcl` (pitch tables `oa_outline`, `oa_half_pads`, `oa_half_tracks`, `oa_ties`) |
+| 2 | done: one leaf set per role in the netlister and the tiler, chosen by the counts key `ROLE_leaves redrawn`, a12's FB net and channel vertical, dummy ties for the new halves (`oa_check_ties`); still to do: slim edge dummies, the MIM over the rows, the compensation sized on the extracted cells (section "Cells tiled from the redrawn leaves") | `oratrim/netlist.tcl`, `oratrim/tile.tcl` (pitch tables `oa_outline`, `oa_half_pads`, `oa_half_tracks`, `oa_ties`) |
 | 3 | the sizing's model of the new leaves: its device table per role, the stated figures of each role's bias leaf and folded stage at the I_b grid (knee gds/ID, capacitances at F and X1, copy ratios, V(SCN) and V(SCP)) from an operating-point deck of the new leaves, the composite gm/ID of the series stacks (the gm/ID tables stop at L 20 um), the copy ratios of the fold devices against their diodes (s of 0.1 to 0.34) | `oratrim/opamp.tcl` (`leaf_devices`, `bias_leaf_nodes`, `currents`, `offset_terms`), `tests/cases/opamp/bias_leaf_op.sp` |
 | 4 | mismatch coefficients at the new sizes (the committed table has W 2/1, 10/10, 20/20, 4/20 um only) | `char/mos_mismatch.sp`, `oratrim::mismatch` |
 | 5 | the extracted cells through the sign-off, the offset rows off `signoff/pending`, `make check-offset` on the new predictions | `signoff/tsense_*.toml` |
@@ -120,6 +143,7 @@ every sizing tried (16 for la, 24 for a3, and a12's).
 | `ROLE/ib_uA.tcl` | the bias current of each chip's benches (`.param ib_uA`) |
 | `ROLE/chip_X/*.spice` | the leaf schematics of the role on chip X and the cell netlist `opamp_ROLE.spice` (made by `bin/oratrim netlist-opamps` from the role's counts; a12's hand-edited for the FB net, as its first lines say) |
 | `ROLE/study.md` | the study's report of that role |
+| `tiled/` | the op-amp cells tiled from the redrawn leaves under scratch chip names: counts files, scratch configurations, deck copies and the report of their DRC, LVS, extraction and extracted runs |
 | `layout/` | the two-column helpers' probe and the prototype half `proto_half_p` (DRC and LVS clean in `signoff`) |
 
 The leaves drawn from these schematics are in `leaf/` (leaf/README.md, section "The redrawn op-amp leaves"). Two differ from the study's schematics in a size: a3's fold-sink width, 1.617 um in the study, is drawn 1.62 um (the 0.005 um grid); a3's pair W 110 is drawn as five fingers of W 22, which the study reran once (`run.tcl a3` with five W 22 instances in the schematic: 0.294 mV against 0.291, every other row still met; the study's schematic here keeps one W 110 instance).
