@@ -87,6 +87,7 @@ here; none was replaced.
 | `make -j2 signoff-a signoff-b` (both runs side by side) | 8 | 1 min 19 s (79.0 s, `time`) | 2026-12-24, working tree of 283b613 |
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME (`env -i`, CI=true) | 2 | 6 min 53 s (413.1 s, `time`) | 2026-12-24, 283b613 (the gm/ID tables to L 20 and the study's tests; last line "634 passed, 1 failed", the 1 the listed guard-ring miss) |
 | `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME (`env -i`, CI=true) | 2 | 7 min 38 s (457.6 s, `time`) | 2026-12-24, 09b99d6 (with the seven redrawn op-amp leaves in both runs' libraries; "636 passed, 1 failed") |
+| `taskset -c 0,1 bash .ci/run` on a clean clone, empty HOME (`env -i`, CI=true) | 2 | 7 min 8 s (427.9 s, `time`) | 2026-12-24, c1a1307 (leaf sets per role in the netlister and tiler; "644 passed, 1 failed", the 1 the listed guard-ring miss) |
 
 Times from `/usr/bin/time` around each command up to 533f949; the fa14a8b
 times are `time` around each run; the two fa14a8b runs ran at the same time, on cores 0-1 and
