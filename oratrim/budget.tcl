@@ -322,9 +322,9 @@ proc oratrim::budget::area_rows {chip sizes drawn coeff {at_lines {}}} {
             lassign [dict get $drawn_cells $name] cell n
             set a [dict get $drawn $cell]
             if {[dict exists $at_lines $name]} {
-                lassign [dict get $at_lines $name] la what run
-                lappend rows [row $name $line [expr {$n * $la}] "projected at its line" [format \
-                    "%d x %.0f um2, %s (%s); the drawn cell %s, %.0f um2, misses its offset line" $n $la $what $run $cell $a]]
+                lassign [dict get $at_lines $name] each what run
+                lappend rows [row $name $line [expr {$n * $each}] "projected at its line" [format \
+                    "%d x %.0f um2, %s (%s); the drawn cell %s, %.0f um2, misses its offset line" $n $each $what $run $cell $a]]
                 continue
             }
             lappend rows [row $name $line [expr {$n * $a}] drawn [format "%d x cell %s, %.0f um2 bounding box" $n $cell $a]]

@@ -711,18 +711,16 @@ proc oratrim::netlist::opamp_cap_cells {plan} {
 # Returns the nets on the pins {G X XM S TG PB|NB CP CN VDD VSS} of a half of input KIND
 # (n: opamp_half_n, pins ... TG PB ...; p: opamp_half_p, pins ... TG NB ...) in ROLE: L
 # (side 1: G = INN, X = X1) or R (side 2: G = INP, X = X2), both with XM on X1; or D
-# (dummy: every device off, every pin on a rail). With FB 1 (opamp_a12_half) the pin in
-# PB's place is FB, on net FB. DUMMY, where given, are a dummy's nets (the leaf set's).
-proc oratrim::netlist::opamp_half_pins {kind role {fb 0} {dummy ""}} {
-    if {$role eq "D" && $dummy ne ""} { return $dummy }
+# (dummy: every device off, every pin on a rail: DUMMY, the leaf set's dummy nets). With
+# FB 1 (opamp_a12_half) the pin in PB's place is FB, on net FB.
+proc oratrim::netlist::opamp_half_pins {kind role fb dummy} {
+    if {$role eq "D"} { return $dummy }
     set top [expr {$fb ? "FB" : "PB"}]
     switch -- $kind,$role {
         n,L { return [list INN X1 X1 TAIL IB $top CP CN VDD VSS] }
         n,R { return [list INP X2 X1 TAIL IB $top CP CN VDD VSS] }
         p,L { return {INN X1 X1 TAIL PB IB CP CN VDD VSS} }
         p,R { return {INP X2 X1 TAIL PB IB CP CN VDD VSS} }
-        n,D { return {VSS VSS VSS VSS VSS VDD VDD VSS VDD VSS} }
-        p,D { return {VDD VSS VDD VDD VDD VSS VDD VSS VDD VSS} }
     }
     error "no op-amp half of kind '$kind' in role '$role'"
 }

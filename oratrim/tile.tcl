@@ -1136,20 +1136,25 @@ proc oratrim::tile::oa_half_lands {leaf side} {
     return $out
 }
 
+# Returns 1 when a via1 (0.26 um square) centred at X Y (um) lies inside pad PAD of LEAF.
+proc oratrim::tile::oa_via_in_pad {leaf pad x y} {
+    variable P
+    set h [expr {$P(via) / 2.0}]
+    lassign [oa_pad $leaf $pad] x0 y0 x1 y1
+    return [expr {$x - $h >= $x0 - 1e-9 && $x + $h <= $x1 + 1e-9 && $y - $h >= $y0 - 1e-9 && $y + $h <= $y1 + 1e-9}]
+}
+
 # Returns nothing; fails naming the pad when a half's via1 (via_x, track y; 0.26 square)
 # does not lie inside its pad in the pitch table, or a track names no net; or when a via1
 # of oa_pad_vias does not lie inside its pad.
 proc oratrim::tile::oa_check_table {} {
-    variable P
     variable oa_leaf
-    set h [expr {$P(via) / 2.0}]
     foreach leaf [oa_halves] {
         foreach side {L R} {
             foreach land [oa_half_lands $leaf $side] {
                 lassign $land pad t x y net
-                lassign [oa_pad $leaf $pad] x0 y0 x1 y1
-                if {$x - $h < $x0 - 1e-9 || $x + $h > $x1 + 1e-9 || $y - $h < $y0 - 1e-9 || $y + $h > $y1 + 1e-9} {
-                    error "$leaf: the via1 at $x $y um (track $t) is not inside pad $pad {$x0 $y0 $x1 $y1}"
+                if {![oa_via_in_pad $leaf $pad $x $y]} {
+                    error "$leaf: the via1 at $x $y um (track $t) is not inside pad $pad {[oa_pad $leaf $pad]}"
                 }
                 if {$net eq ""} { error "$leaf: track $t carries no net" }
             }
@@ -1159,9 +1164,8 @@ proc oratrim::tile::oa_check_table {} {
         if {![dict exists $d vias]} { continue }
         dict for {pad xy} [dict get $d vias] {
             lassign $xy x y
-            lassign [oa_pad $leaf $pad] x0 y0 x1 y1
-            if {$x - $h < $x0 - 1e-9 || $x + $h > $x1 + 1e-9 || $y - $h < $y0 - 1e-9 || $y + $h > $y1 + 1e-9} {
-                error "$leaf: the via1 at $x $y um is not inside pad $pad {$x0 $y0 $x1 $y1}"
+            if {![oa_via_in_pad $leaf $pad $x $y]} {
+                error "$leaf: the via1 at $x $y um is not inside pad $pad {[oa_pad $leaf $pad]}"
             }
         }
     }

@@ -140,7 +140,7 @@ above M_nc with nothing between.
 
 | item | why |
 |---|---|
-| choose the sizes, then the arrangement | this prototype's sizes are the brief's examples; the offset benches have not run on them |
+| choose the sizes, then the arrangement | this prototype's sizes are examples, not the sizing's choice; the offset benches have not run on them |
 | put the long narrow stacks side by side (a third slot, or several columns per slot with x offsets) | the two-slot form leaves 16 um x 37 um empty beside two W 1 stacks |
 | an L-shaped VDD well (the right slot's well lower, 1.27 um clear of the S-well in x) | about 9 um of height here, for about 1.1 um more gap between the slots |
 | the n half (`opamp_half_n`) in the same form | only the p half was prototyped |
