@@ -17,7 +17,7 @@ stretch), worst figure and the run that made it.
 | DR-4 | dev_eq10's target came from the spec dict | `tests/benches.test`: each chip's core bench carries the gain and m_r of its locked limits file; a bench at m_r = 1/8 and a swapped bench are caught | covered for the core benches; the tsweep benches come with the whole sensor (pending `tsense_a:spec:*`) |
 | DR-5 | trim4 has no leaves for fuse, R_ref, read sources | trim4 signoff run (step 10) | not built: pending `oratrim:cell:fuse_link`, `oratrim:cell:ref_finger`, `oratrim:cell:fet_unit` |
 | DR-6 | a fault aimed at a pending row can't land | `no_guard_ring` aims at the own check `make check-guard`, which passes on the built group; signoff's faults check on every run | covered for no_guard_ring; other faults not built (pending `oratrim:fault:*`) |
-| DR-7 | power-down leakage of own logic at ff, 125 C | pd bench with each sub-block's share (step 6) | not built: pending `oratrim:block:control_logic`, `tsense_*:spec:idd_pd` |
+| DR-7 | power-down leakage of own logic at ff, 125 C, and of the op-amps at fs, 125 C (PMOS, chiefly lvt); the log-amp op-amp's output stage stays on with its bias off | pd bench with each sub-block's share (step 6) | failing for the op-amps as built; pending `tsense_*:spec:idd_pd` |
 | DR-8 | ngspice applies no TC to res_xhigh_po | `bin/oratrim predict CHIP` applies the model card's body TC by hand (R(125 C)/R(25 C) = 0.7801; log branches 2 (I_1 + I_2) at 125 C and 1.98 V: 6.05 uA chip A, 7.42 uA chip B, against 4.72 and 5.79 uA without the TC); `tests/size.test` holds the 125 C figure to the hand arithmetic 1 - 2.47e-3 x 100 + 2.7e-6 x 100^2 | covered for the log branches; the whole block's budget comes with `tsense_*:spec:idd_on` (pending) |
 | DR-9 | a dead block passes the startup bench | startup compares with the operating point and with Eq. 10 (see R2-4); fault bias_off (step 7) | not built: pending `tsense_*:spec:startup`, `oratrim:fault:bias_off` |
 | DR-10 | chip B's Monte Carlo misses at the planned resistor area | `bin/oratrim size CHIP` prints the PNP I_S and R_1:R_2 lines from the kit's coefficients (chip A 0.118 and 0.198 mV, chip B 0.196 and 0.316 mV, against 0.5 and 0.4 mV); rows core_ratio_sigma and core_dvbe_sigma measure them after extraction | covered for the core's lines; the gain-resistor lines come with the instrumentation amplifier, the total with `tsense_*:spec:mc_sigma` (pending) |
