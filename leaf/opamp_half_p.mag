@@ -1,20 +1,20 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1798094145
+timestamp 1798213462
 << checkpaint >>
-rect -1260 -1260 2459 4017
+rect -1260 -1260 2459 4081
 << nwell >>
-rect 0 1533 1199 2757
+rect 0 1533 1199 2821
 rect 127 739 599 1279
 << nmos >>
 rect 667 671 1067 1071
 rect 163 211 563 611
 rect 667 211 1067 611
 << pmos >>
-rect 667 2110 1067 2510
+rect 667 2174 1067 2574
 << pmoslvt >>
-rect 163 2110 563 2510
+rect 163 2174 563 2574
 rect 667 1626 1067 2026
 rect 163 832 563 1032
 << ndiff >>
@@ -39,19 +39,19 @@ rect 667 166 683 200
 rect 1051 166 1067 200
 rect 667 154 1067 166
 << pdiff >>
-rect 163 2556 563 2567
-rect 163 2521 179 2556
-rect 547 2521 563 2556
-rect 163 2510 563 2521
-rect 667 2556 1067 2567
-rect 667 2521 683 2556
-rect 1051 2521 1067 2556
-rect 667 2510 1067 2521
-rect 163 2099 563 2110
-rect 163 2064 179 2099
-rect 547 2064 563 2099
-rect 163 2053 563 2064
-rect 667 2026 1067 2110
+rect 163 2620 563 2631
+rect 163 2585 179 2620
+rect 547 2585 563 2620
+rect 163 2574 563 2585
+rect 667 2620 1067 2631
+rect 667 2585 683 2620
+rect 1051 2585 1067 2620
+rect 667 2574 1067 2585
+rect 163 2163 563 2174
+rect 163 2128 179 2163
+rect 547 2128 563 2163
+rect 163 2117 563 2128
+rect 667 2026 1067 2174
 rect 667 1615 1067 1626
 rect 667 1580 683 1615
 rect 1051 1580 1067 1615
@@ -71,9 +71,9 @@ rect 683 624 1051 658
 rect 179 166 547 200
 rect 683 166 1051 200
 << pdiffc >>
-rect 179 2521 547 2556
-rect 683 2521 1051 2556
-rect 179 2064 547 2099
+rect 179 2585 547 2620
+rect 683 2585 1051 2620
+rect 179 2128 547 2163
 rect 683 1580 1051 1615
 rect 179 1044 547 1078
 rect 179 787 547 821
@@ -83,10 +83,10 @@ rect 0 33 50 67
 rect 1149 33 1199 67
 rect 0 0 1199 33
 << nsubdiff >>
-rect 64 2688 1135 2721
-rect 64 2654 97 2688
-rect 1102 2654 1135 2688
-rect 64 2621 1135 2654
+rect 64 2752 1135 2785
+rect 64 2718 97 2752
+rect 1102 2718 1135 2752
+rect 64 2685 1135 2718
 rect 163 1210 533 1243
 rect 163 1176 196 1210
 rect 500 1176 533 1210
@@ -94,19 +94,19 @@ rect 163 1143 533 1176
 << psubdiffcont >>
 rect 50 33 1149 67
 << nsubdiffcont >>
-rect 97 2654 1102 2688
+rect 97 2718 1102 2752
 rect 196 1176 500 1210
 << poly >>
-rect 66 2490 163 2510
-rect 66 2130 82 2490
-rect 116 2130 163 2490
-rect 66 2110 163 2130
-rect 563 2110 589 2510
-rect 641 2110 667 2510
-rect 1067 2490 1164 2510
-rect 1067 2130 1114 2490
-rect 1148 2130 1164 2490
-rect 1067 2110 1164 2130
+rect 66 2554 163 2574
+rect 66 2194 82 2554
+rect 116 2194 163 2554
+rect 66 2174 163 2194
+rect 563 2174 589 2574
+rect 641 2174 667 2574
+rect 1067 2554 1164 2574
+rect 1067 2194 1114 2554
+rect 1148 2194 1164 2554
+rect 1067 2174 1164 2194
 rect 641 1626 667 2026
 rect 1067 2006 1164 2026
 rect 1067 1646 1114 2006
@@ -129,30 +129,30 @@ rect 66 211 163 231
 rect 563 211 667 611
 rect 1067 211 1093 611
 << polycont >>
-rect 82 2130 116 2490
-rect 1114 2130 1148 2490
+rect 82 2194 116 2554
+rect 1114 2194 1148 2554
 rect 1114 1646 1148 2006
 rect 82 852 116 1012
 rect 1114 691 1148 1051
 rect 82 231 116 591
 << locali >>
-rect 0 2688 1199 2721
-rect 0 2654 50 2688
-rect 1149 2654 1199 2688
-rect 0 2621 1199 2654
-rect 163 2556 563 2621
-rect 163 2521 179 2556
-rect 547 2521 563 2556
-rect 667 2556 1067 2621
-rect 667 2521 683 2556
-rect 1051 2521 1067 2556
-rect 82 2490 116 2510
-rect 82 2110 116 2130
-rect 1114 2490 1148 2510
-rect 1114 2110 1148 2130
-rect 163 2064 179 2099
-rect 547 2064 563 2099
-rect 163 1210 563 2064
+rect 0 2752 1199 2785
+rect 0 2718 50 2752
+rect 1149 2718 1199 2752
+rect 0 2685 1199 2718
+rect 163 2620 563 2685
+rect 163 2585 179 2620
+rect 547 2585 563 2620
+rect 667 2620 1067 2685
+rect 667 2585 683 2620
+rect 1051 2585 1067 2620
+rect 82 2554 116 2574
+rect 82 2174 116 2194
+rect 1114 2554 1148 2574
+rect 1114 2174 1148 2194
+rect 163 2128 179 2163
+rect 547 2128 563 2163
+rect 163 1210 563 2128
 rect 1114 2006 1148 2026
 rect 1114 1626 1148 1646
 rect 163 1176 196 1210
@@ -188,11 +188,11 @@ rect 0 33 50 67
 rect 1149 33 1199 67
 rect 0 0 1199 33
 << viali >>
-rect 50 2654 97 2688
-rect 97 2654 1102 2688
-rect 1102 2654 1149 2688
-rect 82 2130 116 2490
-rect 1114 2130 1148 2490
+rect 50 2718 97 2752
+rect 97 2718 1102 2752
+rect 1102 2718 1149 2752
+rect 82 2194 116 2554
+rect 1114 2194 1148 2554
 rect 1114 1646 1148 2006
 rect 679 1083 683 1117
 rect 683 1083 1034 1117
@@ -203,18 +203,18 @@ rect 1114 691 1148 1051
 rect 82 231 116 591
 rect 50 33 1149 67
 << metal1 >>
-rect 0 2688 1199 2721
-rect 0 2654 50 2688
-rect 1149 2654 1199 2688
-rect 0 2621 1199 2654
-rect 76 2490 156 2502
-rect 76 2130 82 2490
-rect 116 2130 156 2490
-rect 76 2118 156 2130
-rect 1074 2490 1154 2502
-rect 1074 2130 1114 2490
-rect 1148 2130 1154 2490
-rect 1074 2118 1154 2130
+rect 0 2752 1199 2785
+rect 0 2718 50 2752
+rect 1149 2718 1199 2752
+rect 0 2685 1199 2718
+rect 76 2554 156 2566
+rect 76 2194 82 2554
+rect 116 2194 156 2554
+rect 76 2178 156 2194
+rect 1074 2554 1154 2566
+rect 1074 2194 1114 2554
+rect 1148 2194 1154 2554
+rect 1074 2182 1154 2194
 rect 1074 2006 1154 2018
 rect 1074 1646 1114 2006
 rect 1148 1646 1154 2006
@@ -246,24 +246,24 @@ rect 0 0 1199 33
 << labels >>
 rlabel metal1 0 0 1199 100 0 VSS
 port 10 nsew
-rlabel metal1 0 2621 1199 2721 0 VDD
+rlabel metal1 0 2685 1199 2785 0 VDD
 port 9 nsew
 rlabel metal1 76 219 156 603 0 NB
 port 6 nsew
 rlabel metal1 76 840 156 1024 0 G
 port 1 nsew
-rlabel metal1 76 2118 156 2502 0 TG
+rlabel metal1 76 2178 156 2566 0 TG
 port 5 nsew
 rlabel metal1 1074 679 1154 1063 0 CN
 port 8 nsew
 rlabel metal1 1074 1634 1154 2018 0 CP
 port 7 nsew
-rlabel metal1 1074 2118 1154 2502 0 XM
+rlabel metal1 1074 2182 1154 2566 0 XM
 port 3 nsew
 rlabel metal1 667 1060 1046 1302 0 X
 port 2 nsew
 rlabel metal1 184 1021 563 1102 0 S
 port 4 nsew
 << properties >>
-string FIXED_BBOX 0 0 1199 2757
+string FIXED_BBOX 0 0 1199 2821
 << end >>

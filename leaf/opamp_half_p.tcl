@@ -33,7 +33,7 @@ array set P {
     tap_diff    0.27
     sd_end      0.285
     sd_mid      0.30
-    h_row       0.42
+    h_row       0.74
     ndiff_well  0.34
     well_diff   0.18
     well_tap    0.18
@@ -78,7 +78,12 @@ array set P {
 #              end, kept level with the right one) too
 # h_row      : H, between M_pc (lvt) and M_ld (not lvt), no contact: an lvt
 #              gate at least 0.415 from the other gate along the diffusion
-#              (Magic's lvtn.3b)
+#              (Magic's lvtn.3b); and M_pc's LVTN (its gate + 0.18, lvtn.4b)
+#              at least 0.38 (lvtn.2) below M_tail's, which is level with
+#              M_ld across the 0.52 column gap. Closer, Magic's LVTN output
+#              bridges the two marks at their corners, and the bridge comes
+#              within 0.18 of M_ld's gate (lvtn.3a): M_tail's gate bottom
+#              (M_ld's) = M_pc's top + h_row, so h_row = 0.38 + 2 x 0.18
 # ndiff_well : n+ diffusion to n-well, >= 0.34 (difftap.9), below the S-well
 #              and beside it (the right n+ column)
 # well_diff  : n-well over p+ diffusion, >= 0.18 (difftap.8)

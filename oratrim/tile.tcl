@@ -80,7 +80,7 @@ namespace eval oratrim::tile {
     # (oratrim::netlist::opamp_leaf_sets).
     variable oa_outline {
         opamp_half_n   5.82   11.98  1
-        opamp_half_p   5.995  13.785 1
+        opamp_half_p   5.995  14.105 1
         opamp_bias     19.67  9.32   1
         opamp_out      3.06   5.38   1
         mim_cap        11.48  12.14  0
@@ -133,9 +133,9 @@ namespace eval oratrim::tile {
         opamp_half_p {
             G  {0.380 4.200 0.780 5.120}   0.58
             X  {3.335 5.300 5.230 6.510}   4.28
-            XM {5.370 10.590 5.770 12.510} 5.57
+            XM {5.370 10.910 5.770 12.830} 5.57
             S  {0.920 5.105 2.815 5.510}   1.87
-            TG {0.380 10.590 0.780 12.510} 0.58
+            TG {0.380 10.890 0.780 12.830} 0.58
             NB {0.380 1.095 0.780 3.015}   0.58
             CP {5.370 8.170 5.770 10.090}  5.57
             CN {5.370 3.395 5.770 5.315}   5.57

@@ -129,7 +129,7 @@ proc oc::read_mag {path} {
 
 # --- the pitch arithmetic of an op-amp cell (um), written out ------------------------
 #
-# Leaves: opamp_half_n 5.82 x 11.98, opamp_half_p 5.995 x 13.785, opamp_bias 19.67 x 9.32,
+# Leaves: opamp_half_n 5.82 x 11.98, opamp_half_p 5.995 x 14.105, opamp_bias 19.67 x 9.32,
 # opamp_out 3.06 x 5.38, mim_cap 11.48 x 12.14 (its met3 plate, the outermost paint, ends
 # 10.88 right of and 11.54 above the unit's lower left corner).
 # Pair row at y = 0: 2k halves, a dummy half at each end and, for odd k, one in the
@@ -145,7 +145,7 @@ proc oc::read_mag {path} {
 
 # Returns {half width, half height} (um) of op-amp input KIND (n or p).
 proc oc::half_size {kind} {
-    return [dict get {n {5.82 11.98} p {5.995 13.785}} $kind]
+    return [dict get {n {5.82 11.98} p {5.995 14.105}} $kind]
 }
 
 # Returns the x (um) of the cap block's left edge for input KIND with counts K and M.
@@ -569,13 +569,13 @@ test oc-3.13 {usage: no chip, or a third argument, is refused by both commands} 
 # Both sets' expected boxes, as oc::bbox works them out (every box from x0 = -1.40 and
 # y0 = -9.32; the bias row, 19.67 wide, is never the widest):
 #   one: la  p k 2: 6 x 5.995 = 35.97 > 4 x 3.06 = 12.24; 2 x 2 caps:
-#            x1 = 35.97 + 8.80 + 11.48 + 10.88 = 67.13; y1 = max(13.785 + 5.38, 12.14 + 11.54) = 23.68
+#            x1 = 35.97 + 8.80 + 11.48 + 10.88 = 67.13; y1 = max(14.105 + 5.38, 12.14 + 11.54) = 23.68
 #        a12 n k 4: 10 x 5.82 = 58.20 > 6 x 3.06 = 18.36; 2 x 3 caps:
 #            x1 = 58.20 + 8.80 + 2 x 11.48 + 10.88 = 100.84; y1 = max(17.36, 23.68) = 23.68
 #        a3  p k 3: 9 x 5.995 = 53.955 > 18.36; 2 x 3 caps:
 #            x1 = 53.955 + 8.80 + 22.96 + 10.88 = 96.595; y1 = 23.68
 #   two: la  p k 3: 53.955 > 2 x 3.06 = 6.12; 1 cap: x1 = 53.955 + 8.80 + 10.88 = 73.635;
-#            y1 = max(19.165, 11.54) = 19.165
+#            y1 = max(19.485, 11.54) = 19.485
 #        a12 n k 2: 6 x 5.82 = 34.92 < 13 x 3.06 = 39.78; 2 x 2 caps (3 units):
 #            x1 = 39.78 + 8.80 + 11.48 + 10.88 = 70.94; y1 = 23.68
 #        a3  p k 5: 13 x 5.995 = 77.935 > 3.06; 2 x 3 caps (5 units):
@@ -588,7 +588,7 @@ test oc-4.0 {oc::bbox gives the boxes worked out above} -body {
         }
     }
     set out
-} -result {{-1.400 -9.320 67.130 23.680} {-1.400 -9.320 100.840 23.680} {-1.400 -9.320 96.595 23.680} {-1.400 -9.320 73.635 19.165} {-1.400 -9.320 70.940 23.680} {-1.400 -9.320 120.575 23.680}}
+} -result {{-1.400 -9.320 67.130 23.680} {-1.400 -9.320 100.840 23.680} {-1.400 -9.320 96.595 23.680} {-1.400 -9.320 73.635 19.485} {-1.400 -9.320 70.940 23.680} {-1.400 -9.320 120.575 23.680}}
 
 foreach {id first second} {4.1 one two 4.2 two one} {
     test oc-$id "tiling set $first then set $second: each of the six cells has its own set's box and placement" -body {

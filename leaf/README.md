@@ -12,7 +12,7 @@ between them.
 | `guard_ring_corner` | 0.50 x 0.50 | 0.50 x 0.50 | `VSS` (1): the whole square | `leaf/guard_ring.tcl` |
 | `res_finger` | 1.20 x 40.34 | 1.20 x 40.34 | `R0` (1): top head, x 0.255 to 0.945, y 38.18 to 40.34; `R1` (2): bottom head, x 0.255 to 0.945, y 1.02 to 3.18; `SUB` (3): p+ tap strip, full width, y 0 to 0.50 | `leaf/res_finger.tcl` |
 | `opamp_half_n` | 5.82 x 11.98 | 5.82 x 11.98 | `G` (1), `X` (2), `XM` (3), `S` (4), `TG` (5), `PB` (6), `CP` (7), `CN` (8): pads, each under its own met2 track heights, see [half ports and tracks](#half-ports-and-tracks); `VDD` (9): rail, full width, y 11.30 to 11.80; `VSS` (10): rail, full width, y 0 to 0.50 | `leaf/opamp_half_n.tcl` |
-| `opamp_half_p` | 5.995 x 13.785 | 5.995 x 13.785 | `G` (1), `X` (2), `XM` (3), `S` (4), `TG` (5), `NB` (6), `CP` (7), `CN` (8): pads, each under its own met2 track heights, see [half ports and tracks](#half-ports-and-tracks); `VDD` (9): rail, full width, y 13.105 to 13.605; `VSS` (10): rail, full width, y 0 to 0.50 | `leaf/opamp_half_p.tcl` |
+| `opamp_half_p` | 5.995 x 14.105 | 5.995 x 14.105 | `G` (1), `X` (2), `XM` (3), `S` (4), `TG` (5), `NB` (6), `CP` (7), `CN` (8): pads, each under its own met2 track heights, see [half ports and tracks](#half-ports-and-tracks); `VDD` (9): rail, full width, y 13.425 to 13.925; `VSS` (10): rail, full width, y 0 to 0.50 | `leaf/opamp_half_p.tcl` |
 | `opamp_bias` | 19.67 x 9.32 | 19.67 x 9.32 | `NB` (1), `PB` (2), `CN` (3), `CP` (4): pads, see [opamp_bias](#opamp_bias); `VDD` (5): rail, full width, y 8.64 to 9.14; `VSS` (6): rail, full width, y 0 to 0.50 | `leaf/opamp_bias.tcl` |
 | `opamp_out` | 3.06 x 5.38 | 3.06 x 5.38 | `OUT` (1), `GN` (2), `GP` (3): pads, see [op-amp ports](#op-amp-ports); `VDD` (4): rail, full width, y 4.70 to 5.20; `VSS` (5): rail, full width, y 0 to 0.50 | `leaf/opamp_out.tcl` |
 | `mim_cap` | 11.48 x 12.14 | 10.28 x 10.94 | `TOP` (1), met4: the top plate, x 0.74 to 10.74, y 1.40 to 11.40; `BOT` (2), met3: the bottom plate's strip below the cap, x 0.60 to 10.88, y 0.60 to 1.40 | `leaf/mim_cap.tcl` |
@@ -168,9 +168,9 @@ right) x becomes pitch - x, via1 x too; y never changes.
 | `opamp_half_n` | `CN` (8) | M_nc's gate contact (right edge) | 5.195 to 5.595 | 3.395 to 5.315 | CN | 5.395 |
 | `opamp_half_p` | `G` (1) | M_in's gate contact (left edge) | 0.380 to 0.780 | 4.200 to 5.120 | G1, G2 | 0.58 |
 | `opamp_half_p` | `X` (2) | M_nc's drain row (li on up to M_pc's drain row) | 3.335 to 5.230 | 5.300 to 6.510 | X1, X2 | 4.28 |
-| `opamp_half_p` | `XM` (3) | M_ld's gate contact (right edge) | 5.370 to 5.770 | 10.590 to 12.510 | XM | 5.57 |
+| `opamp_half_p` | `XM` (3) | M_ld's gate contact (right edge) | 5.370 to 5.770 | 10.910 to 12.830 | XM | 5.57 |
 | `opamp_half_p` | `S` (4) | M_in's S row (li on to the S-well tap and M_tail's drain row) | 0.920 to 2.815 | 5.105 to 5.510 | S | 1.87 |
-| `opamp_half_p` | `TG` (5) | M_tail's gate contact (left edge) | 0.380 to 0.780 | 10.590 to 12.510 | TG | 0.58 |
+| `opamp_half_p` | `TG` (5) | M_tail's gate contact (left edge), grown down to its track | 0.380 to 0.780 | 10.890 to 12.830 | TG | 0.58 |
 | `opamp_half_p` | `NB` (6) | the gate contact of M_bot1 and M_bot2, one finger (left edge) | 0.380 to 0.780 | 1.095 to 3.015 | NB | 0.58 |
 | `opamp_half_p` | `CP` (7) | M_pc's gate contact (right edge) | 5.370 to 5.770 | 8.170 to 10.090 | CP | 5.57 |
 | `opamp_half_p` | `CN` (8) | M_nc's gate contact (right edge) | 5.370 to 5.770 | 3.395 to 5.315 | CN | 5.57 |
@@ -195,11 +195,11 @@ and join into one rail in a row.
 | leaf | x (um) | left column, bottom up (y in um) | right column, bottom up |
 |---|---|---|---|
 | `opamp_half_n` | poly contacts 0.255 to 0.425 and 5.395 to 5.565; diffusions 0.66 to 2.66 and 3.16 to 5.16 | n+ 0.77 to 4.64: VSS row, M_tail (gate 1.055 to 3.055), S row, M_in (gate 3.355 to 4.355), F row; p+ 8.445 to 11.03: F row, M_top1 (lvt gate 8.745 to 10.745), VDD row | n+ 0.77 to 5.64: VSS row, M_sk (gate 1.055 to 3.055), K (no contact), M_nc (gate 3.355 to 5.355), X row; p+ 6.16 to 11.03: X row, M_pc (lvt gate 6.445 to 8.445), F row, M_top2 (lvt gate 8.745 to 10.745), VDD row |
-| `opamp_half_p` | poly contacts 0.41 to 0.58 and 5.57 to 5.74; diffusions 0.815 to 2.815 and 3.335 to 5.335 | n+ 0.77 to 3.355: VSS row, M_bot1 (gate 1.055 to 3.055), F row; S-well 3.695 to 6.395 (x 0.635 to 2.995) with M_in's p+ 3.875 to 5.445 (F row, lvt gate 4.16 to 5.16, S row) and its n+ tap 5.715 to 6.215 (x 0.815 to 2.665); p+ 10.265 to 12.835: S row, M_tail (lvt gate 10.55 to 12.55), VDD row | n+ 0.77 to 5.64: VSS row, M_bot2 (gate 1.055 to 3.055), F row, M_nc (gate 3.355 to 5.355), X row; p+ 7.845 to 12.835: X row, M_pc (lvt gate 8.13 to 10.13), H (0.42, no contact), M_ld (regular Vt, gate 10.55 to 12.55), VDD row |
+| `opamp_half_p` | poly contacts 0.41 to 0.58 and 5.57 to 5.74; diffusions 0.815 to 2.815 and 3.335 to 5.335 | n+ 0.77 to 3.355: VSS row, M_bot1 (gate 1.055 to 3.055), F row; S-well 3.695 to 6.395 (x 0.635 to 2.995) with M_in's p+ 3.875 to 5.445 (F row, lvt gate 4.16 to 5.16, S row) and its n+ tap 5.715 to 6.215 (x 0.815 to 2.665); p+ 10.585 to 13.155: S row, M_tail (lvt gate 10.87 to 12.87), VDD row | n+ 0.77 to 5.64: VSS row, M_bot2 (gate 1.055 to 3.055), F row, M_nc (gate 3.355 to 5.355), X row; p+ 7.845 to 13.155: X row, M_pc (lvt gate 8.13 to 10.13), H (0.74, no contact), M_ld (regular Vt, gate 10.87 to 12.87), VDD row |
 
 Both leaves: VSS rail (p+ tap) 0 to 0.50; n-well (the VDD well) full width
 from 5.98 (n) or 7.665 (p) to the top edge; VDD rail (n+ tap) 11.30 to
-11.80 (n) or 13.105 to 13.605 (p).
+11.80 (n) or 13.425 to 13.925 (p).
 
 Drawn from layers; no kit layout or device generator is copied or
 instanced. Two columns of W 2 um devices: every gate is one straight poly
@@ -224,8 +224,9 @@ column from M_nc's drain to M_pc's. The VSS and VDD rows at the columns'
 ends join their rails with li.
 
 Spacings (um; rule names as in the pitch tables): S/D row at a diffusion's
-end 0.285, between two gates 0.30; H 0.42 (an lvt gate 0.415 from a
-regular-Vt one along the diffusion, Magic's lvtn.3b); n+ diffusion to
+end 0.285, between two gates 0.30; H 0.74 (an lvt gate at least 0.415
+from a regular-Vt one along the diffusion, Magic's lvtn.3b; and M_pc's
+LVTN, its gate + 0.18, 0.38 below M_tail's, lvtn.2, see below); n+ diffusion to
 n-well 0.34 (difftap.9), also beside the S-well, which sets the p leaf's
 column gap at 0.52 (0.50 in the n leaf: two gate ends 0.13 and poly.2
 0.21); S-well to VDD well 1.27 (nwell.2a) and 0.635 from the left edge;
@@ -234,9 +235,24 @@ and the right n+ column's stay 0.42 apart and Magic bridges no sliver
 between them (with a full-width tap the KLayout deck found an NSDM piece
 narrower than 0.38 there, nsdm.2); poly contact 0.255
 (n) or 0.41 (p) from the side edges (the NPC of two abutted leaves 0.27
-apart or more, npc.2). Inside a leaf Magic bridges the implants (LVTN,
-NSDM, PSDM) of the two columns; toward the side edges every implant stays
+apart or more, npc.2). Inside a leaf Magic bridges the implants of the two
+columns where they come closer than 0.38 (in `opamp_half_n` the LVTN of its
+three lvt gates is one piece); toward the side edges every implant stays
 at least 0.19 inside, so abutted leaves need no bridge.
+
+In `opamp_half_p`, M_tail (lvt, left column) is level with M_ld (regular
+Vt, right column) across the 0.52 column gap, and M_pc (lvt) lies below
+M_ld. Magic writes LVTN as each lvt gate grown by 0.18 and bridges two
+pieces closer than 0.38 at their corners. A bridge between the LVTN of
+M_tail and of M_pc would come within 0.18 of M_ld's gate, the space LVTN
+must keep from a gate it does not mark (lvtn.3a); so H is 0.74, and the
+two pieces stay 0.38 apart in y (lvtn.2) and are not bridged. Magic's DRC
+(its lvtn.3a rule measures lvt gates to other gates, 0.36) and the kit's
+KLayout deck (no lvtn.3a rule) do not check that space. A scratch KLayout
+script (LVTN 125/44 against poly 66/20 AND diff 65/20 not touching LVTN,
+space under 0.18; not kept) found none in any leaf of `leaf/`, in the
+abutment and track cells below, or in the six tiled op-amps of both
+chips.
 
 Magic extracts (`extract all` and `ext2spice lvs` on the leaf, the kit's
 magicrc):
@@ -259,8 +275,13 @@ magicrc):
 | Netgen LVS alone, extracted netlist against the `.spice`, `sky130A_setup.tcl` | match uniquely, pins equivalent | match uniquely, pins equivalent |
 | `signoff run signoff/tsense_a.toml --only drc,lvs,pex -v`: drc | pass: no violation | pass: no violation |
 | the same run: lvs | pass: 7 devices and 10 ports match | pass: 7 devices and 10 ports match |
-| the same run: pex | pass: 11.07 fF and 0 resistors of wiring | pass: 12.2 fF and 0 resistors of wiring |
-| the same run: area (GDS bounding box, implants included) | 73.477 um2 | 86.868 um2 |
+| the same run: pex | pass: 11.07 fF and 0 resistors of wiring | pass: 12.48 fF and 0 resistors of wiring |
+| the same run: area (GDS bounding box, implants included) | 73.477 um2 | 88.866 um2 |
+
+The `opamp_half_p` column is of the leaf as drawn now (H 0.74): Magic DRC
+and Netgen LVS were run again on the leaf alone, and its drc, lvs, pex and
+area figures are from `signoff run signoff/tsense_a.toml -v` on the change
+that made H 0.74. The `opamp_half_n` column is from the earlier run.
 
 Abutment (scratch cells, not kept, of the pairs named under Abutment below,
 and `row8`: eight halves side by side, mirrored every other one, the second
@@ -279,7 +300,9 @@ report. `plain` fails as for the other op-amp leaves (Magic: diff/tap.3,
 diff/tap.11; KLayout: difftap.3). Controls, same run: a face pair
 overlapping by 0.37 um (Magic 34 errors flat, both leaves) and a back pair
 0.50 um closer than the pitch (Magic 19 (n) and 5 (p) errors flat; KLayout
-31 and 5 items).
+31 and 5 items). The `opamp_half_p` row and its controls are of the leaf
+with H at 0.74 (scratch cells under `build/scratch_opamp/`, not kept); the
+overlapping face pair gave 36 KLayout items.
 
 Tracks (scratch cells, not kept): four halves A B B A side by side, in both
 mirror phases (A plain and B mirrored, and the reverse), a met2 strap 0.26
@@ -287,7 +310,10 @@ high on every track across the row, and a via1 on every pad as the tables
 above say (A on G1 and X1, B on G2 and X2). Magic drc(full) 0 errors and
 KLayout deck 0 items in all four cells; Magic's hierarchical extraction
 gives every instance the pins G1 X1 (A) or G2 X2 (B) and XM S TG PB CP CN
-(or NB) VDD VSS, each strap its own net.
+(or NB) VDD VSS, each strap its own net. The two `opamp_half_p` cells are
+of the leaf with H at 0.74 (the XM and TG pads as in the table above);
+there VSS extracts as the substrate, the cells having no top-level VSS
+label.
 
 ## opamp_bias
 

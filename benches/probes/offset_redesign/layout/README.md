@@ -144,6 +144,6 @@ above M_nc with nothing between.
 | put the long narrow stacks side by side (a third slot, or several columns per slot with x offsets) | the two-slot form leaves 16 um x 37 um empty beside two W 1 stacks |
 | an L-shaped VDD well (the right slot's well lower, 1.27 um clear of the S-well in x) | about 9 um of height here, for about 1.1 um more gap between the slots |
 | the n half (`opamp_half_n`) in the same form | only the p half was prototyped |
-| `oratrim/tile.tcl`: `oa_outline` (19.995 x 65.805 here, against 5.995 x 13.785), `oa_half_pads` (the pads and via1 x above), `oa_half_tracks` (the t_* rows above) | the tiler checks each leaf against these tables before it places anything; the new leaf's numbers must go in, and its row heights and channel plan follow |
+| `oratrim/tile.tcl`: `oa_outline` (19.995 x 65.805 here, against 5.995 x 14.105), `oa_half_pads` (the pads and via1 x above), `oa_half_tracks` (the t_* rows above) | the tiler checks each leaf against these tables before it places anything; the new leaf's numbers must go in, and its row heights and channel plan follow |
 | `docs/opamp_topology.md`, `leaf/README.md` tables, `signoff/tsense_a.toml` | the devices, ports and pads of the new leaves |
 | antenna check | signoff runs none; the long gates and bars need one before tape-out |
