@@ -760,21 +760,26 @@ V_DSAT too, which is why their gds is now stated from ngspice.
 
 | role | chip A line, mV (input) | chip B line, mV | predicted, committed table (A 4.99 / 8.80 / 12.49 mV um) | predicted, architecture's A (4.7 / 8.5 / 15.3), pair / fold / mirror | sign-off, 40 samples, mV | committed prediction against sign-off |
 |---|---|---|---|---|---|---|
-| la | 0.8257 | 0.4954 | 7.31 | 8.46 (7.65 / 2.97 / 2.05) | 8.48 | -13.8 % |
+| la | 0.8257 | 0.4954 | 7.31 | 8.46 (7.65 / 2.97 / 2.05) | 7.59 | -3.7 % |
 | a12 | 0.3064 | 0.1838 | 4.83 | 5.39 (2.35 / 4.53 / 1.76) | 4.76 | +1.6 % |
-| a3 | 0.35 | 0.35 | 7.31 | 8.46 (7.65 / 2.97 / 2.05) | 8.09 | -9.6 % |
+| a3 | 0.35 | 0.35 | 7.31 | 8.46 (7.65 / 2.97 / 2.05) | 8.92 | -18.1 % |
 
 Predictions with the committed table: `bin/oratrim opamps CHIP`
 (`ROLE_offset_sigma_tt_mV`, the same on both chips: the counts are the same);
 with the architecture's coefficients: `oratrim::opamp::offset_terms` on the
-same counts, a scratch run of this session. Sign-off figures: `make -j2
-signoff-a signoff-b` of this session on the cells of these counts (chip A and
-chip B alike to 0.001 mV); `make check-offset` (checks/offset_vs_signoff.tcl)
-takes the sigma of the 40 printed samples again and holds each prediction
-within 25 % of it on every CI run. The committed table's lvt coefficient
-(12.5 mV um, 200 seeds a size; char/README.md) is 18 % under the
-architecture's 15.3, which is why la and a3 now predict 14 and 10 % low; the
-pair term dominates both.
+same counts, a scratch run of an earlier session. Sign-off figures:
+`signoff run signoff/tsense_a.toml -v` and `signoff/tsense_b.toml -v` of f19279c
+on the cells of these counts (chip A and chip B alike to 0.002 mV), and the
+percentages from `make check-offset` (checks/offset_vs_signoff.tcl) on those
+runs, which takes the sigma of the 40 printed samples again and holds each
+prediction within 25 % of it on every CI run. The committed table's lvt
+coefficient (12.5 mV um, 200 seeds a size; char/README.md) is 18 % under the
+architecture's 15.3; the pair term dominates la and a3. Their cells hold the
+same devices at the same counts, yet the sign-off figures differ by 18 %:
+the sigma of 40 samples scatters by about 11 % (1/sqrt(2 x 39)) round the
+true sigma, and which draw of the fixed seeds each device takes follows the
+order of the devices in the extracted netlist, which any change of the
+drawing may reorder.
 
 The model (architecture 2.6): sigma^2 = A_in^2/(k W L)_in + (gm_fold/gm_in)^2
 A_fold^2/(2k W L)_fold + (gm_mir/gm_in)^2 A_mir^2/(k W L)_mir, each side's pair

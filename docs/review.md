@@ -2,10 +2,11 @@
 
 The design review of the plan (findings DR-1 to DR-12), the cases of a second
 review of the plan (R2-1 to R2-4), the third review's findings (DR-13 to DR-17)
-and the repair of step 3 (S3-1), each with the test or run that covers it and
-its state on this commit. "Pending" names the row of `signoff/pending` that holds
-it open. Project-own rows are listed at the end with their state (binding or
-stretch), worst figure and the run that made it.
+and the repair of step 3 (S3-1), and findings of runs outside the sign-off
+(L-1), each with the test or run that covers it and its state on this commit.
+"Pending" names the row of `signoff/pending` that holds it open. Project-own
+rows are listed at the end with their state (binding or stretch), worst
+figure and the run that made it.
 
 ## Design review of the plan
 
@@ -127,6 +128,12 @@ Rules taken into the plan of the parts not built yet:
 | DR-16 | the instrumentation amplifier's common-mode line in res_xhigh_po needs twice the IA area | ia_cm and ia_mc rows (step 5); `bin/oratrim size CHIP` projects the IA resistors' area from their lines in res_high_po | projected only: pending `oratrim:block:inst_amp` |
 | DR-17 | the area table could not hold op-amps sized to their offset lines; current buys capacitor area | `bin/oratrim size CHIP`: every sub-block's area, drawn or projected, and the projected block against 40 000 um2 (a warning while the block is not whole); `bin/oratrim opamps CHIP`: each op-amp's current at tt and at ff_hot with the card TC applied by hand, and the op-amps' sum against the block's 45 uA at tt | printed for both chips; the op-amps of the signed-off counts draw 45.74 uA at tt (over the 45 uA of the whole block); op-amps sized to their lines do not fit the area table (S3-2) |
 
+## Findings of runs outside the sign-off
+
+| id | finding (short) | covered by | state |
+|---|---|---|---|
+| L-1 | lvtn.3a (LVTN 0.18 from a gate it does not mark) in `opamp_half_p` and in every tiled `opamp_la` and `opamp_a3` of both chips: `tsense_a:drc:opamp_half_p/lvtn.3a`, `tsense_a:drc:opamp_la/lvtn.3a`, `tsense_a:drc:opamp_a3/lvtn.3a` and the same three of `tsense_b`; Magic bridged the LVTN of M_tail and M_pc next to M_ld's gate, and neither Magic's DRC nor the kit's KLayout deck, which signoff's drc runs, checks that space | a scratch KLayout script, not kept (LVTN against poly AND diff not touching LVTN, space under 0.18), on every leaf, the abutment and track cells of `opamp_half_p` and the six tiled op-amps: 0 on f19279c; signoff's drc, lvs and pex of both chips on f19279c ("Leaf cells", section "opamp_half_n and opamp_half_p") | fixed: H of `opamp_half_p` is 0.74 um and the two LVTN pieces stay 0.38 apart; no committed check guards the space (signoff's drc has no lvtn.3a rule, and no own check is written) |
+
 ## Project-own rows
 
 | configuration | row | figure | limit | why the limit | state | worst figure (corner) | run |
@@ -140,7 +147,7 @@ Rules taken into the plan of the parts not built yet:
 | tsense_a | opamp_la_pm | opamp_la.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 60.85 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_la_in_window | opamp_la.in_err_mV | <= 0.1 mV | 1/1000 of the 100 mV input span (V_bias -+ 50 mV): an average 60 dB of 1/A + 1/CMRR across it | binding, met | 0.063 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_la_out_window | opamp_la.out_err_mV | <= 0.55 mV | 1/1000 of the 550 mV output span (VDD - 0.9 V to VDD - 0.35 V): an average 60 dB across it | binding, met | 0.0062 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
-| tsense_a | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.825 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 3 x V_T/V_bias (0.0856) | binding, missed: pending (S3-1) | 8.48 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.825 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 3 x V_T/V_bias (0.0856) | binding, missed: pending (S3-1) | 7.59 mV (tt) | `signoff run signoff/tsense_a.toml -v`, f19279c |
 | tsense_a | opamp_a12_gain | opamp_a12.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 85.58 dB (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a12_pm | opamp_a12.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 61.68 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a12_in_window | opamp_a12.in_err_mV | <= 0.089 mV | 1/1000 of the narrowest input span (89.9 mV, sf_cold) | binding, met | 0.0074 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
@@ -150,7 +157,7 @@ Rules taken into the plan of the parts not built yet:
 | tsense_a | opamp_a3_pm | opamp_a3.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 64.68 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a3_in_window | opamp_a3.in_err_mV | <= 0.25 mV | 1/1000 of the 250 mV input span (0.35 to 0.60 V) | binding, met | 0.031 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
 | tsense_a | opamp_a3_out_window | opamp_a3.out_err_mV | <= 0.04 mV | 1/1000 of the 40 mV output span (Eq. 10 at gain 3 at the corner's temperature -+ 20 mV) | binding, met | 0.0027 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
-| tsense_a | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.35 mV | 0.7 mV A3 line of 2.6 over A3's noise gain 2 | binding, missed: pending (S3-1) | 8.09 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_a.toml`, fa14a8b |
+| tsense_a | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.35 mV | 0.7 mV A3 line of 2.6 over A3's noise gain 2 | binding, missed: pending (S3-1) | 8.92 mV (tt) | `signoff run signoff/tsense_a.toml -v`, f19279c |
 | tsense_b | core_ratio | core.ratio_err_pct | -0.2 to 0.2 % | as chip A | binding, met | 0.035 % (all corners) | make check, fec4a66 |
 | tsense_b | core_ratio_sigma | sigma/mean of core.ratio, 40 samples | <= 0.00311 | 0.4 mV over 5 x V_T(25 C) | binding, met | 0.00229 (tt) | make check, fec4a66 |
 | tsense_b | core_excess_err | core.excess_err_mV | <= 0.4 mV | as chip A, at gain 5 | stretch, missed | 0.433 mV (ss_cold) | make check, fec4a66 |
@@ -159,7 +166,7 @@ Rules taken into the plan of the parts not built yet:
 | tsense_b | opamp_la_pm | opamp_la.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 60.85 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_la_in_window | opamp_la.in_err_mV | <= 0.1 mV | 1/1000 of the 100 mV input span (V_bias -+ 50 mV): an average 60 dB of 1/A + 1/CMRR across it | binding, met | 0.063 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_la_out_window | opamp_la.out_err_mV | <= 0.55 mV | 1/1000 of the 550 mV output span (VDD - 0.9 V to VDD - 0.35 V): an average 60 dB across it | binding, met | 0.0062 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
-| tsense_b | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.495 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 5 x V_T/V_bias (0.0856) | binding, missed: pending (S3-1) | 8.48 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_la_offset_sigma | sigma of opamp_la_offset.offset_mV, 40 samples | <= 0.495 mV | 0.3 mV log-amp line of 2.6, shared by two op-amps in RSS, over gain 5 x V_T/V_bias (0.0856) | binding, missed: pending (S3-1) | 7.59 mV (tt) | `signoff run signoff/tsense_b.toml -v`, f19279c |
 | tsense_b | opamp_a12_gain | opamp_a12.gain_dB | >= 80 dB | architecture 2.3 (DR-1) | binding, met | 85.59 dB (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a12_pm | opamp_a12.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 61.67 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a12_in_window | opamp_a12.in_err_mV | <= 0.095 mV | 1/1000 of the narrowest input span (95.6 mV, sf_cold) | binding, met | 0.0080 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
@@ -169,7 +176,7 @@ Rules taken into the plan of the parts not built yet:
 | tsense_b | opamp_a3_pm | opamp_a3.pm_deg | >= 60 deg | architecture 2.1 and 5.1 (DR-2) | binding, met | 64.68 deg (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a3_in_window | opamp_a3.in_err_mV | <= 0.25 mV | 1/1000 of the 250 mV input span (0.35 to 0.60 V) | binding, met | 0.031 mV (fs_hot) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
 | tsense_b | opamp_a3_out_window | opamp_a3.out_err_mV | <= 0.04 mV | 1/1000 of the 40 mV output span (Eq. 10 at gain 5 at the corner's temperature -+ 20 mV) | binding, met | 0.0023 mV (sf_cold) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
-| tsense_b | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.35 mV | 0.7 mV A3 line of 2.6 over A3's noise gain 2 | binding, missed: pending (S3-1) | 8.09 mV (tt) | `taskset -c 0,1 signoff run signoff/tsense_b.toml`, fa14a8b |
+| tsense_b | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.35 mV | 0.7 mV A3 line of 2.6 over A3's noise gain 2 | binding, missed: pending (S3-1) | 8.92 mV (tt) | `signoff run signoff/tsense_b.toml -v`, f19279c |
 
 Core rows: figures from `make check` (signoff runs of both configurations) on
 commit fec4a66, 2026-12-24. Op-amp rows: the signoff runs of commit fa14a8b,
