@@ -775,7 +775,8 @@ runs, which takes the sigma of the 40 printed samples again and holds each
 prediction within 25 % of it on every CI run. The committed table's lvt
 coefficient (12.5 mV um, 200 seeds a size; char/README.md) is 18 % under the
 architecture's 15.3; the pair term dominates la and a3. Their cells hold the
-same devices at the same counts, yet the sign-off figures differ by 18 %:
+same transistors at the same counts (k 2, m 2, I_b 0.56 uA; they differ only
+in their MIM units, 9 and 16), yet the sign-off figures differ by 18 %:
 the sigma of 40 samples scatters by about 11 % (1/sqrt(2 x 39)) round the
 true sigma, and which draw of the fixed seeds each device takes follows the
 order of the devices in the extracted netlist, which any change of the

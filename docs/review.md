@@ -179,7 +179,8 @@ Rules taken into the plan of the parts not built yet:
 | tsense_b | opamp_a3_offset_sigma | sigma of opamp_a3_offset.offset_mV, 40 samples | <= 0.35 mV | 0.7 mV A3 line of 2.6 over A3's noise gain 2 | binding, missed: pending (S3-1) | 8.92 mV (tt) | `signoff run signoff/tsense_b.toml -v`, f19279c |
 
 Core rows: figures from `make check` (signoff runs of both configurations) on
-commit fec4a66, 2026-12-24. Op-amp rows: the signoff runs of commit fa14a8b,
+commit fec4a66, 2026-12-24. Op-amp rows (but the la and a3 offset rows,
+which name the signoff runs of f19279c): the signoff runs of commit fa14a8b,
 2026-12-24, on 2 cores (1 min 45 s for tsense_a, 1 min 54 s for tsense_b, both
 ending SIGNOFF OPEN with only the locked pending rows and the `tool:`
 guard-ring rows open); per-corner figures in "Op-amp benches", section

@@ -280,8 +280,8 @@ magicrc):
 
 The `opamp_half_p` column is of the leaf as drawn now (H 0.74): Magic DRC
 and Netgen LVS were run again on the leaf alone, and its drc, lvs, pex and
-area figures are from `signoff run signoff/tsense_a.toml -v` on the change
-that made H 0.74. The `opamp_half_n` column is from the earlier run.
+area figures are from `signoff run signoff/tsense_a.toml -v` of f19279c,
+which made H 0.74. The `opamp_half_n` column is from the earlier run.
 
 Abutment (scratch cells, not kept, of the pairs named under Abutment below,
 and `row8`: eight halves side by side, mirrored every other one, the second
